@@ -1,0 +1,70 @@
+# egret build and test
+
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+export TIMEFORMAT := time: %0R s
+
+VENV := .venv
+Z3 := $(VENV)/bin/z3
+EGRET := target/release/egret
+
+RECIPES := $(sort $(wildcard cells/*.toml))
+NAMES := $(notdir $(RECIPES:.toml=))
+SCHEMATICS := $(RECIPES:.toml=.spice)
+BUILT_GDS := $(NAMES:%=build/gds/%.gds)
+BUILT_LEF := $(NAMES:%=build/lef/%.lef)
+CELL_REPORT := build/reports/cells.md
+
+.PHONY: all venv tool cells views test clean FORCE
+
+all: venv tool cells
+
+# install the pinned z3
+venv: $(Z3)
+
+$(Z3): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# build the generator
+tool: $(EGRET)
+
+# Cargo decides what to rebuild, and leaves the binary untouched when nothing changed.
+$(EGRET): FORCE
+	cargo build --release --locked
+
+# generate every cell
+cells: $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT)
+
+$(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(Z3) tech/sg13g2.toml $(RECIPES) $(SCHEMATICS)
+	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
+	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
+
+# copy the committed views
+views: cells
+	mkdir -p lef reports
+	cp $(BUILT_LEF) lef/
+	cp $(CELL_REPORT) reports/cells.md
+
+# run the tests and sign-off
+test: venv
+	@echo "== cargo test"
+	time cargo test --release --locked
+	@echo "== build every cell"
+	$(MAKE) --no-print-directory all
+	@echo "== signoff run signoff/egret.toml"
+	@status=0; time signoff run signoff/egret.toml || status=$$?; \
+	echo "== open items in signoff/pending"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending)"; fi; \
+	if [ $$status -ne 0 ]; then echo "error: signoff run exited with $$status" >&2; fi; \
+	exit $$status
+
+clean:
+	rm -rf build
+	cargo clean
+
+FORCE:

@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the request and the plan. They worked concrete cases through it with hand calculations and short ngspice, KLayout and z3 runs, and reported only faults that they could show with a failing case. Findings 1 to 9 come from that round. Finding 10 came from a later reading of the plan, and nothing was simulated for it. Each fix is part of the plan, and the last column names the test or run that covers it, or the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The contacted gate pitch is 0.51 um (Gat.a, Cnt.f, Cnt.a), more than one 0.48 um site. With gates on the site grid, parallel fingers sit 0.96 um apart, so egret_inv_x4 would take 9 sites (16.3 um²) against its 10.8864 um² goal, and the two buffers would miss by 40% or more.
+     - high
+     - Gates are placed in 5 nm steps at 0.51 um contacted and 0.31 um uncontacted pitch. Only Metal2 tracks and pin access points stay on the 0.48 um grid.
+     - The generator test that egret_inv_x1 is 3 sites and egret_inv_x4 is 6 sites, and signoff's goals on both areas. The buffers' areas follow with their cells.
+   * - 2
+     - The PDK's cells draw the PMOS-row pSD 0.07 um past both edges. An abutment rule that exempts only rails, wells and taps flags every good cell, and pulling pSD back inside breaks pSD.b (0.31 um) next to a PDK cell.
+     - medium
+     - The pSD band (y = 1.76 to 3.60 um, 0.07 um past each side) belongs to the template and is exempt from the edge clearance.
+     - signoff's abutment check on egret_inv_x1 and egret_inv_x4, with PDK neighbours. The abutment deck follows with its copied cell.
+   * - 3
+     - The stock OpenROAD flow deletes buffers that are not dont_touch (egret_buf_x2 and egret_clkbuf_x4 vanish), may resize inverters and buffers input ports, which would drive the bias nets rail to rail. The routed LVS compares against the flow's own netlist and would not notice.
+     - high
+     - dont_touch on every egret instance and on the three bias nets, DONT_BUFFER_PORTS = 1, and a comparison of the final netlist with the intended one in ``make block``.
+     - Not covered yet. The routed block brings the netlist check and its tests.
+   * - 4
+     - When z3's optimiser runs out of rlimit before proving the optimum it answers unknown, even with a usable model, and when it runs out earlier it prints an error line, exits 1 and reports objective 0. The first plan failed on unknown and would have read the error as width 0.
+     - medium
+     - Each objective is solved by plain check-sat calls under a tightening bound, each with its own rlimit. Only a literal sat with a parsed model is accepted, the last such model is kept and marked not proven minimal, and an error line, a non-zero exit or unparsed output fails the build.
+     - The solver-boundary unit tests in src/smt.rs on captured z3 outputs.
+   * - 5
+     - The z3-solver version was not pinned, and z3 4.13.3 is also on ``PATH``. Another z3 can choose a different placement of equal cost, so the rebuilt check fails on a landing that changed nothing.
+     - medium
+     - z3-solver is pinned in requirements.txt and installed into the project's venv, the generator calls that binary by path and fails when its version differs from the pin.
+     - The version test in src/smt.rs, and signoff's rebuilt check on the LEF.
+   * - 6
+     - The generator keeps every QA rule by construction, and a copied schematic moves the deck's reference with it, so a copied cell built from source cannot break a rule and the faults would never be caught. The decks also read the template from the generator's own file, so an error there passes both.
+     - medium
+     - Each copied cell is a KLayout script that makes one edit to a copy of the built GDS, with a second script just inside the limit. The faults run the same scripts on the product's GDS. The decks take site, rails and tracks from the PDK's LEF and the platform copy.
+     - Not covered yet. The QA decks bring their copied cells, near misses and faults.
+   * - 7
+     - hold_ratio and the H2 side of buffer_margin were taken in the mixed input state with the most pull-up current, which is their best case. In egret_ndrc4_x1 at ss the pull-up with one input high is 1/1.9 of that with three high (1/2.4 at sf), so a passing row can hide a cell that drops Q.
+     - medium
+     - The bench sweeps every mixed state. peak_ratio and L2 use the largest single-PMOS current, hold_ratio and H2 the least, and the bench prints the state it used.
+     - Not covered yet. The load-line study brings the bench and the state picker's tests.
+   * - 8
+     - Cell Metal2 tracks at x = 0.24 + 0.48·k are half a pitch off the block's tracks. A 0.2 um bias pin between two block tracks blocks both, with 0.04 um left against M2.b (0.21 um).
+     - low
+     - Cell Metal2 tracks at x = 0.48·k, block tracks at offset 0 and the core origin on the 0.48 um grid.
+     - Not covered yet. The routed block brings the check that every egret pin access point is on a block track.
+   * - 9
+     - The Monte Carlo cost depended on an unstated vector time and step. One sequence of egret_ndrc4_x1 took 1.26 s at a 100 ps step and 102 s at 1 ps, and a sweep of all its hold states needs 37 vectors. With 200 samples of two cells this alone could exceed 60 minutes on 2 cores.
+     - medium
+     - 2 ns vectors, breakpoints at input edges, a step of at most 20 ps, about 16 vectors for egret_ndrc4_x1, one thread a run, and a Monte Carlo line of its own in the CI budget.
+     - Not covered yet. The Monte Carlo bench's first full run fills its line of the measured CI table.
+   * - 10
+     - A hold state that is lost slowly counts as correct. In egret_ndrc4_x1 with Q high and one input high, a sample whose pull-up at the valley is 0.5 uA below the valley current has no stable high state, but with about 10 fF on x it takes about 3 ns to fall. A 2 ns vector ends before the loss, and the next vector hides it.
+     - medium
+     - Every hold vector lasts at least 20 ns and Q is checked at its end. The 20 ps step limit applies only around input edges.
+     - Not covered yet. The Monte Carlo bench brings it.
+
+Two observations were not faults. An NDR cell draws about 0.1 mW of static power in a mixed input state, which the datasheet will give for every input state. Characterisation at a 10 ps step was within 0.4 ps of a 0.5 ps step on the PDK's inverter, well inside the 2 ps floor of the arcs check.

@@ -1,0 +1,137 @@
+egret
+=====
+
+egret is a standard-cell library for the IHP SG13G2 PDK. Its central cells are Muller C-elements built on a MOS-NDR device, after "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), re-sized for 1.2 V sg13_lv devices. These cells carry bias nets and ratioed stages, which the PDK's own DRC and LVS decks do not check, so the library comes with KLayout QA decks that add those rules. A few plain cells sit beside the nearest cells of sg13g2_stdcell and share their rows.
+
+Every cell is generated from source. The egret tool reads a hand-written schematic (``cells/NAME.spice``) and a recipe (``cells/NAME.toml``), places the transistors and routes them by solving SMT models with z3, and writes GDS and LEF. The command ``signoff`` then judges the built library against the specification.
+
+Building and testing
+--------------------
+
+You build the library from the repository root with::
+
+    make
+
+This creates the venv in ``.venv/`` with the pinned z3-solver package, builds the tool with cargo and generates every cell in ``cells/`` into ``build/`` (``build/gds``, ``build/lef`` and the cell report ``build/reports/cells.md``). The generator calls ``.venv/bin/z3`` by its path, and a z3 of another version is refused, because rlimit accounting and search order change between releases.
+
+You run the tests with::
+
+    make test
+
+This runs ``cargo test``, rebuilds every cell and runs ``signoff run signoff/egret.toml``. The last line of the sign-off is its verdict. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item is listed in ``signoff/pending`` with its reason, and ``make test`` still passes. ``SIGNOFF FAIL`` fails ``make test``. The report of the run is ``build/signoff/egret/report.json``.
+
+The LEF views in ``lef/`` and the cell report in ``reports/`` are committed. After you change a cell, run ``make views`` to copy the built files there, and commit them with the change. The sign-off holds every committed LEF equal to the one just built.
+
+Cells
+-----
+
+The first release contains seven row cells. The two inverters exist now, and the other cells follow in later issues.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - PDK's nearest cell
+     - status
+   * - egret_inv_x1
+     - Y = !A
+     - sg13g2_inv_1
+     - built
+   * - egret_inv_x4
+     - Y = !A
+     - sg13g2_inv_4
+     - built
+   * - egret_buf_x2
+     - X = A
+     - sg13g2_buf_2
+     - planned
+   * - egret_clkbuf_x4
+     - X = A, rise and fall balanced
+     - sg13g2_buf_4
+     - planned
+   * - egret_c2_x1
+     - static 2-input C-element, the reference
+     - none
+     - planned
+   * - egret_ndrc2_x1
+     - MOS-NDR 2-input C-element
+     - none
+     - planned
+   * - egret_ndrc4_x1
+     - MOS-NDR 4-input C-element
+     - none
+     - planned
+
+A C-element drives its output Q to the common value of its inputs once they all agree, and holds Q otherwise. The MOS-NDR cells have three bias pins (VNMOS, VINV and VBIAS) on Metal2, which never touch a rail. The next release adds egret_ndrc8_x1, egret_ndrc16_x1 and a static N-input reference built as a tree of egret_c2_x1.
+
+Template
+--------
+
+Every cell shares the row template of sg13g2_stdcell, so egret cells and PDK cells can abut in one row. Coordinates are in um from the cell's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - row height
+     - 3.78 um
+   * - site
+     - CoreSite, 0.48 um wide; every cell is a whole number of sites
+   * - VSS rail
+     - Metal1, y = -0.22 to 0.22
+   * - VDD rail
+     - Metal1, y = 3.56 to 4.00
+   * - NWell
+     - y = 1.75 to 4.17, drawn 0.24 um past each side, tied to VDD
+   * - substrate tap
+     - Activ under the VSS rail, y = -0.15 to 0.15
+   * - well tap
+     - Activ under the VDD rail, y = 3.63 to 3.93
+   * - pSD band
+     - PMOS row, y = 1.76 to 3.60, drawn 0.07 um past each side
+   * - Metal2 tracks
+     - x = 0.48·k
+   * - gate pitch
+     - 0.51 um contacted, 0.31 um uncontacted, placed in 5 nm steps
+
+Signal pins are on Metal1, and each must offer a Via1 access point on a Metal2 track. The pSD band is part of the template and may cross the cell edge, as it does in the PDK's cells. Gates are not on the site grid, because the contacted gate pitch is wider than a site. The generator reads these values from ``tech/sg13g2.toml``, whose rule values are taken from IHP's SG13G2 layout rules.
+
+CI time
+-------
+
+CI runs ``.ci/run`` on every landing. It installs the apt packages, the venv and the Rust crates, checks that the tools of the machine image are on ``PATH``, and runs ``make test``. The whole run must end within 60 minutes on a 2-core machine, and ``.ci/run`` stops ``make test`` when that budget runs out, which fails the run. Each step prints the seconds elapsed since the start.
+
+The budget column gives the plan's estimate on 2 cores. The measured column names the CI run that gave each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - budget, 2 cores
+     - measured, 2 cores
+   * - install and cargo build
+     - 5 min
+     - not measured yet
+   * - cargo test and deck tests
+     - 2 min
+     - not measured yet
+   * - generate the cells
+     - 4 min
+     - not measured yet
+   * - characterise at two corners
+     - 10 min
+     - not in CI yet
+   * - routed block
+     - 8 min
+     - not in CI yet
+   * - signoff run without Monte Carlo
+     - 14 min
+     - not measured yet
+   * - Monte Carlo, 200 samples of each NDR cell
+     - 15 min
+     - not in CI yet
+   * - total
+     - 58 min
+     - not measured yet

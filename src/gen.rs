@@ -1,0 +1,137 @@
+// Cell generation
+
+use crate::place::{self, Objective};
+use crate::recipe::Recipe;
+use crate::route;
+use crate::smt::Solver;
+use crate::spice;
+use crate::tech::Tech;
+use crate::{gds, layout, lef};
+use anyhow::{bail, Context, Result};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+/// Widths tried past the least one before the build gives up.
+const EXTRA_SITES: i64 = 3;
+
+pub struct Settings {
+    pub z3: PathBuf,
+    pub z3_version: String,
+    pub out: PathBuf,
+}
+
+pub struct CellReport {
+    pub name: String,
+    pub description: String,
+    pub sites: i64,
+    pub width: i64,
+    pub height: i64,
+    pub transistors: usize,
+    pub fingers: usize,
+    pub objectives: Vec<Objective>,
+    pub solver_calls: usize,
+}
+
+/// Builds one cell from its recipe and schematic.
+pub fn generate(recipe_path: &Path, tech: &Tech, settings: &Settings) -> Result<CellReport> {
+    let (recipe, schematic_path) = Recipe::load(recipe_path)?;
+    let name = recipe.cell.clone();
+    build(&recipe, &schematic_path, tech, settings).with_context(|| format!("cell {name}"))
+}
+
+fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Settings) -> Result<CellReport> {
+    let name = &recipe.cell;
+    let text = std::fs::read_to_string(schematic_path).with_context(|| format!("cannot read schematic {}", schematic_path.display()))?;
+    let circuit = spice::parse(&text).with_context(|| format!("in {}", schematic_path.display()))?;
+    recipe.check(&tech.kit, &circuit)?;
+    let fingers = place::fold(&circuit, recipe, tech)?;
+    let signals: Vec<String> = circuit.ports.iter().filter(|port| *port != "VDD" && *port != "VSS").cloned().collect();
+
+    let work = settings.out.join("gen").join(name);
+    if work.exists() {
+        std::fs::remove_dir_all(&work)?;
+    }
+    std::fs::create_dir_all(&work)?;
+    let mut solver = Solver::new(&settings.z3, &settings.z3_version, tech.model.seed, tech.model.rlimit, &work)?;
+
+    // place, route, and widen by a site when no routing exists
+    eprintln!("egret gen: {name}: {} transistors in {} fingers", circuit.devices.len(), fingers.len());
+    let mut min_sites = 1;
+    let mut least: Option<i64> = None;
+    let (placement, frame, routing) = loop {
+        let placement = place::place(&circuit, &fingers, tech, &mut solver, &format!("w{min_sites}"), min_sites)?;
+        let least_sites = *least.get_or_insert(placement.sites);
+        eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
+        let frame = route::frame(&fingers, &placement, tech)?;
+        match route::route(&circuit, &signals, &frame, tech, &mut solver, &format!("w{}", placement.sites))? {
+            Some(routing) => break (placement, frame, routing),
+            None if placement.sites < least_sites + EXTRA_SITES => {
+                eprintln!("egret gen: {name}: no routing in {} sites, widening", placement.sites);
+                min_sites = placement.sites + 1;
+            }
+            None => bail!("no routing found up to {} sites", placement.sites),
+        }
+    };
+
+    // draw and write the views
+    let view = layout::draw(&circuit, recipe, tech, &frame, &routing)?;
+    for folder in ["gds", "lef"] {
+        std::fs::create_dir_all(settings.out.join(folder))?;
+    }
+    std::fs::write(settings.out.join("gds").join(format!("{name}.gds")), gds::write(&view))?;
+    std::fs::write(settings.out.join("lef").join(format!("{name}.lef")), lef::write(&view, &tech.template.site_name))?;
+    eprintln!("egret gen: {name}: wrote {} shapes", view.shapes.len());
+
+    let mut objectives = placement.objectives.clone();
+    objectives.extend(routing.objectives.clone());
+    Ok(CellReport {
+        name: name.clone(),
+        description: recipe.description.clone(),
+        sites: placement.sites,
+        width: view.width,
+        height: view.height,
+        transistors: circuit.devices.len(),
+        fingers: fingers.len(),
+        objectives,
+        solver_calls: solver.records().len(),
+    })
+}
+
+/// Writes the cell report as Markdown.
+pub fn report(cells: &[CellReport], tech: &Tech, settings: &Settings, command: &str, commit: &str) -> String {
+    let mut out = String::new();
+    writeln!(out, "# Generated cells\n").unwrap();
+    writeln!(out, "Written by `{command}` at commit {commit}, with z3 {} (seed {}, rlimit {} a call).\n", settings.z3_version, tech.model.seed, tech.model.rlimit).unwrap();
+    writeln!(out, "| cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |").unwrap();
+    writeln!(out, "|---|---|---|---|---|---|---|---|").unwrap();
+    for cell in cells {
+        writeln!(
+            out,
+            "| {} | {} | {} | {:.2} | {:.4} | {} | {} | {} |",
+            cell.name,
+            cell.description,
+            cell.sites,
+            cell.width as f64 / 1000.0,
+            (cell.width * cell.height) as f64 / 1e6,
+            cell.transistors,
+            cell.fingers,
+            cell.solver_calls
+        )
+        .unwrap();
+    }
+    writeln!(out, "\n## Objectives\n").unwrap();
+    writeln!(out, "Each objective is minimised in turn by plain check-sat calls under a tightening bound. An objective that is not proven minimal names the bound whose call ran out of its rlimit.\n").unwrap();
+    writeln!(out, "| cell | objective | value | status | calls |").unwrap();
+    writeln!(out, "|---|---|---|---|---|").unwrap();
+    for cell in cells {
+        for objective in &cell.objectives {
+            let status = match (objective.proven, objective.open_bound) {
+                (true, _) => "proven minimal".to_string(),
+                (false, Some(bound)) => format!("not proven minimal (unknown at {bound})"),
+                (false, None) => "not proven minimal".to_string(),
+            };
+            writeln!(out, "| {} | {} | {} | {} | {} |", cell.name, objective.name, objective.value, status, objective.calls).unwrap();
+        }
+    }
+    out
+}

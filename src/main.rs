@@ -1,0 +1,82 @@
+// egret command line
+
+mod gds;
+mod gen;
+mod geom;
+mod layout;
+mod lef;
+mod place;
+mod recipe;
+mod route;
+mod smt;
+mod spice;
+mod tech;
+
+use anyhow::{bail, Context, Result};
+use std::path::PathBuf;
+
+fn main() {
+    if let Err(error) = run() {
+        eprintln!("egret: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run() -> Result<()> {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match args.first().map(String::as_str) {
+        Some("gen") => generate(&args[1..]),
+        Some(other) => bail!("unknown command '{other}'"),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ..."),
+    }
+}
+
+fn generate(args: &[String]) -> Result<()> {
+    let mut tech_path = PathBuf::from("tech/sg13g2.toml");
+    let mut z3 = PathBuf::from(".venv/bin/z3");
+    let mut requirements = PathBuf::from("requirements.txt");
+    let mut out = PathBuf::from("build");
+    let mut recipes = Vec::new();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--tech" => tech_path = value()?.into(),
+            "--z3" => z3 = value()?.into(),
+            "--requirements" => requirements = value()?.into(),
+            "--out" => out = value()?.into(),
+            option if option.starts_with("--") => bail!("unknown option {option}"),
+            recipe => recipes.push(PathBuf::from(recipe)),
+        }
+    }
+    if recipes.is_empty() {
+        bail!("egret gen needs at least one recipe");
+    }
+
+    let tech = tech::Tech::load(&tech_path)?;
+    let pinned = std::fs::read_to_string(&requirements).with_context(|| format!("cannot read {}", requirements.display()))?;
+    let settings = gen::Settings { z3, z3_version: smt::pinned_version(&pinned)?, out };
+
+    // build every cell, then the report
+    let mut reports = Vec::new();
+    for recipe in &recipes {
+        reports.push(gen::generate(recipe, &tech, &settings)?);
+    }
+    let command = format!("egret gen {}", args.join(" "));
+    let report = gen::report(&reports, &tech, &settings, &command, &commit());
+    std::fs::create_dir_all(settings.out.join("reports"))?;
+    std::fs::write(settings.out.join("reports").join("cells.md"), report)?;
+    Ok(())
+}
+
+/// Names the source commit, marking uncommitted changes.
+fn commit() -> String {
+    let run = |args: &[&str]| std::process::Command::new("git").args(args).output().ok().filter(|o| o.status.success()).map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string());
+    match run(&["rev-parse", "--short=12", "HEAD"]) {
+        Some(hash) => {
+            let dirty = run(&["status", "--porcelain", "--untracked-files=no"]).map(|s| !s.is_empty()).unwrap_or(true);
+            if dirty { format!("{hash} with uncommitted changes") } else { hash }
+        }
+        None => "none (not a git checkout)".to_string(),
+    }
+}

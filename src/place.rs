@@ -1,0 +1,301 @@
+// Folding and placement model
+
+use crate::recipe::Recipe;
+use crate::smt::{Minimum, Model, Solver};
+use crate::spice::{Circuit, Polarity};
+use crate::tech::Tech;
+use anyhow::{bail, Result};
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+/// Placement unit: the 5 nm manufacturing grid.
+pub const UNIT: i64 = 5;
+
+#[derive(Clone, Debug)]
+pub struct Finger {
+    pub device: String,
+    pub polarity: Polarity,
+    pub gate: String,
+    pub drain: String,
+    pub source: String,
+    pub width: i64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Placed {
+    pub finger: usize,
+    /// left edge of the gate, nm
+    pub x: i64,
+    /// drain on the left when set
+    pub flipped: bool,
+}
+
+impl Placed {
+    pub fn left_net<'a>(&self, fingers: &'a [Finger]) -> &'a str {
+        let finger = &fingers[self.finger];
+        if self.flipped { &finger.drain } else { &finger.source }
+    }
+
+    pub fn right_net<'a>(&self, fingers: &'a [Finger]) -> &'a str {
+        let finger = &fingers[self.finger];
+        if self.flipped { &finger.source } else { &finger.drain }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Objective {
+    pub name: String,
+    pub value: i64,
+    pub proven: bool,
+    pub open_bound: Option<i64>,
+    pub calls: usize,
+}
+
+impl Objective {
+    fn from(name: &str, minimum: &Minimum) -> Objective {
+        Objective { name: name.to_string(), value: minimum.value, proven: minimum.proven, open_bound: minimum.open_bound, calls: minimum.calls }
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Placement {
+    pub sites: i64,
+    /// NMOS row first, then PMOS, each from left to right
+    pub rows: [Vec<Placed>; 2],
+    pub objectives: Vec<Objective>,
+}
+
+pub fn row_index(polarity: Polarity) -> usize {
+    match polarity {
+        Polarity::Nmos => 0,
+        Polarity::Pmos => 1,
+    }
+}
+
+/// Splits each device into fingers that fit its row.
+pub fn fold(circuit: &Circuit, recipe: &Recipe, tech: &Tech) -> Result<Vec<Finger>> {
+    let contact_width = tech.rule("Cnt.a")? + 2 * tech.rule("Cnt.c")?;
+    let mut fingers = Vec::new();
+    for device in &circuit.devices {
+        if device.length != tech.rule("Gat.a")? {
+            bail!("device {}: l = {} nm, the generator draws only the minimum length", device.name, device.length);
+        }
+        let expected_bulk = match device.polarity {
+            Polarity::Nmos => "VSS",
+            Polarity::Pmos => "VDD",
+        };
+        if device.bulk != expected_bulk {
+            bail!("device {}: bulk {} is not {expected_bulk}, which its row's well or substrate is tied to", device.name, device.bulk);
+        }
+        let limit = match device.polarity {
+            Polarity::Nmos => tech.rows.nmos_max_width,
+            Polarity::Pmos => tech.rows.pmos_max_width,
+        };
+        let count = match recipe.devices.get(&device.name).and_then(|entry| entry.fingers) {
+            Some(count) => count,
+            None if device.fingers > 1 => device.fingers,
+            None => ((device.width + limit - 1) / limit) as u32,
+        };
+        if count == 0 || device.width % count as i64 != 0 || (device.width / count as i64) % tech.grid != 0 {
+            bail!("device {}: {} nm does not split into {count} fingers on the {} nm grid", device.name, device.width, tech.grid);
+        }
+        let width = device.width / count as i64;
+        if width > limit {
+            bail!("device {}: fingers of {width} nm are wider than the row's {limit} nm", device.name);
+        }
+        if width < contact_width {
+            bail!("device {}: fingers of {width} nm cannot hold a contact ({contact_width} nm)", device.name);
+        }
+        for _ in 0..count {
+            fingers.push(Finger {
+                device: device.name.clone(),
+                polarity: device.polarity,
+                gate: device.gate.clone(),
+                drain: device.drain.clone(),
+                source: device.source.clone(),
+                width,
+            });
+        }
+    }
+    Ok(fingers)
+}
+
+/// Nets whose shared diffusion needs no contact: an inner node of exactly two fingers.
+pub fn uncontacted_nets(circuit: &Circuit, fingers: &[Finger]) -> BTreeSet<String> {
+    let mut diffusion: BTreeMap<&str, usize> = BTreeMap::new();
+    let mut gates: BTreeSet<&str> = BTreeSet::new();
+    for finger in fingers {
+        *diffusion.entry(&finger.drain).or_default() += 1;
+        *diffusion.entry(&finger.source).or_default() += 1;
+        gates.insert(&finger.gate);
+    }
+    diffusion
+        .into_iter()
+        .filter(|(net, count)| *count == 2 && !gates.contains(net) && !circuit.ports.iter().any(|port| port == net))
+        .map(|(net, _)| net.to_string())
+        .collect()
+}
+
+/// Places the fingers of both rows at the least width from `min_sites` up.
+pub fn place(circuit: &Circuit, fingers: &[Finger], tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64) -> Result<Placement> {
+    let rows = &tech.rows;
+    let site = tech.template.site;
+    let nets: Vec<String> = circuit.nets().into_iter().collect();
+    let net_id = |name: &str| nets.iter().position(|net| net == name).unwrap() + 1;
+    let plain = uncontacted_nets(circuit, fingers);
+
+    let contacted = rows.contacted_pitch / UNIT;
+    let uncontacted = rows.uncontacted_pitch / UNIT;
+    let gate = tech.rule("Gat.a")?;
+    let edge_gap = tech.rule("Act.b")? / 2;
+    let broken = (2 * rows.contact_extension + tech.rule("Act.b")? + gate) / UNIT;
+    let left_limit = (edge_gap + rows.contact_extension + UNIT - 1) / UNIT;
+    let right_reach = (gate + rows.contact_extension + edge_gap + UNIT - 1) / UNIT;
+    let poly_apart = (gate + tech.rule("Gat.b")?) / UNIT;
+
+    let mut script = String::new();
+    writeln!(script, "(declare-const sites Int)\n(assert (>= sites {min_sites}))")?;
+    let contacted_net = |net: &str| -> String { format!("(not (or false{}))", plain.iter().map(|name| format!(" (= {net} {})", net_id(name))).collect::<String>()) };
+
+    // slots, fingers and diffusion nets of each row
+    let mut left_of: BTreeMap<usize, String> = BTreeMap::new();
+    let mut right_of: BTreeMap<usize, String> = BTreeMap::new();
+    let mut members: [Vec<usize>; 2] = [vec![], vec![]];
+    for (index, finger) in fingers.iter().enumerate() {
+        members[row_index(finger.polarity)].push(index);
+    }
+    for (row, list) in members.iter().enumerate() {
+        let count = list.len();
+        for &finger in list {
+            writeln!(script, "(declare-const flip{finger} Bool)")?;
+            let data = &fingers[finger];
+            left_of.insert(finger, format!("(ite flip{finger} {} {})", net_id(&data.drain), net_id(&data.source)));
+            right_of.insert(finger, format!("(ite flip{finger} {} {})", net_id(&data.source), net_id(&data.drain)));
+            for slot in 0..count {
+                writeln!(script, "(declare-const at{finger}_{slot} Bool)")?;
+            }
+            let sum: String = (0..count).map(|slot| format!(" (ite at{finger}_{slot} 1 0)")).collect();
+            writeln!(script, "(assert (= (+ 0{sum}) 1))")?;
+        }
+        for slot in 0..count {
+            let sum: String = list.iter().map(|finger| format!(" (ite at{finger}_{slot} 1 0)")).collect();
+            writeln!(script, "(assert (= (+ 0{sum}) 1))")?;
+            writeln!(script, "(declare-const x{row}_{slot} Int)")?;
+        }
+        for &finger in list {
+            let position: String = (0..count).rev().fold(String::from("0"), |rest, slot| format!("(ite at{finger}_{slot} x{row}_{slot} {rest})"));
+            writeln!(script, "(declare-const xf{finger} Int)\n(assert (= xf{finger} {position}))")?;
+        }
+
+        // pitch between neighbours
+        for slot in 0..count.saturating_sub(1) {
+            let next = slot + 1;
+            let right = select(list, slot, &right_of);
+            let left = select(list, next, &left_of);
+            writeln!(
+                script,
+                "(assert (>= (- x{row}_{next} x{row}_{slot}) (ite (= {right} {left}) (ite {} {contacted} {uncontacted}) {broken})))",
+                contacted_net(&right)
+            )?;
+        }
+
+        // row inside the cell
+        if count > 0 {
+            writeln!(script, "(assert (>= x{row}_0 {left_limit}))")?;
+            writeln!(script, "(assert (<= (+ x{row}_{} {right_reach}) (* sites {})))", count - 1, site / UNIT)?;
+        }
+
+        // fingers of one device in order
+        for pair in list.windows(2) {
+            if fingers[pair[0]].device == fingers[pair[1]].device {
+                writeln!(script, "(assert (< xf{} xf{}))", pair[0], pair[1])?;
+            }
+        }
+    }
+
+    // gates of the two rows meet only on one net
+    let mut misaligned = Vec::new();
+    for &p in &members[1] {
+        let mut partners = Vec::new();
+        for &n in &members[0] {
+            let distance = format!("(ite (>= xf{p} xf{n}) (- xf{p} xf{n}) (- xf{n} xf{p}))");
+            if fingers[p].gate == fingers[n].gate {
+                writeln!(script, "(assert (or (= xf{p} xf{n}) (>= {distance} {poly_apart})))")?;
+                partners.push(n);
+            } else {
+                writeln!(script, "(assert (>= {distance} {poly_apart}))")?;
+            }
+        }
+        let any: String = partners.iter().map(|n| format!(" (= xf{p} xf{n})")).collect();
+        misaligned.push(format!("(ite (or false{any}) 0 1)"));
+    }
+    for &n in &members[0] {
+        let any: String = members[1].iter().filter(|&&p| fingers[p].gate == fingers[n].gate).map(|p| format!(" (= xf{p} xf{n})")).collect();
+        misaligned.push(format!("(ite (or false{any}) 0 1)"));
+    }
+    writeln!(script, "(declare-const misaligned Int)\n(assert (= misaligned (+ 0 {})))", misaligned.join(" "))?;
+
+    // span of each signal net
+    let mut spans = Vec::new();
+    for (index, net) in nets.iter().enumerate() {
+        if net == "VDD" || net == "VSS" {
+            continue;
+        }
+        let touching: Vec<usize> =
+            (0..fingers.len()).filter(|&f| [&fingers[f].gate, &fingers[f].drain, &fingers[f].source].contains(&net)).collect();
+        if touching.len() < 2 {
+            continue;
+        }
+        writeln!(script, "(declare-const high{index} Int)\n(declare-const low{index} Int)")?;
+        for finger in touching {
+            writeln!(script, "(assert (<= low{index} xf{finger} high{index}))")?;
+        }
+        spans.push(format!("(- high{index} low{index})"));
+    }
+    writeln!(script, "(declare-const wirelength Int)\n(assert (= wirelength (+ 0 {})))", spans.join(" "))?;
+
+    // slack on both sides, kept even
+    let mut balance = Vec::new();
+    for (row, list) in members.iter().enumerate() {
+        if list.is_empty() {
+            continue;
+        }
+        let last = list.len() - 1;
+        let difference = format!("(- (- x{row}_0 {left_limit}) (- (* sites {}) (+ x{row}_{last} {right_reach})))", site / UNIT);
+        balance.push(format!("(ite (>= {difference} 0) {difference} (- {difference}))"));
+    }
+    writeln!(script, "(declare-const balance Int)\n(assert (= balance (+ 0 {})))", balance.join(" "))?;
+
+    // solve the objectives in turn
+    let mut objectives = Vec::new();
+    let mut model: Option<Model> = None;
+    for (name, lower) in [("sites", min_sites), ("misaligned", 0), ("wirelength", 0), ("balance", 0)] {
+        let minimum = solver.minimise(&format!("{tag}-place-{name}"), &script, name, lower)?;
+        writeln!(script, "(assert ({} {name} {}))", if minimum.proven { "=" } else { "<=" }, minimum.value)?;
+        objectives.push(Objective::from(name, &minimum));
+        model = Some(minimum.model);
+    }
+    let model = model.unwrap();
+
+    // read the rows back
+    let sites = model.int("sites")?;
+    let mut placed_rows: [Vec<Placed>; 2] = [vec![], vec![]];
+    for (row, list) in members.iter().enumerate() {
+        for slot in 0..list.len() {
+            let mut found = None;
+            for &finger in list {
+                if model.bool(&format!("at{finger}_{slot}"))? {
+                    found = Some(finger);
+                }
+            }
+            let Some(finger) = found else { bail!("placement model left slot {slot} of row {row} empty") };
+            placed_rows[row].push(Placed { finger, x: model.int(&format!("x{row}_{slot}"))? * UNIT, flipped: model.bool(&format!("flip{finger}"))? });
+        }
+    }
+    Ok(Placement { sites, rows: placed_rows, objectives })
+}
+
+/// Expression for the value of whichever finger sits in a slot.
+fn select(list: &[usize], slot: usize, values: &BTreeMap<usize, String>) -> String {
+    list.iter().rev().skip(1).fold(values[&list[list.len() - 1]].clone(), |rest, finger| format!("(ite at{finger}_{slot} {} {rest})", values[finger]))
+}

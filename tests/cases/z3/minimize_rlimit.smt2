@@ -1,0 +1,11 @@
+; (minimize) whose rlimit runs out reports an error and exits with code 1
+(set-option :smt.random_seed 1)
+(set-option :sat.random_seed 1)
+(set-option :rlimit 10)
+(declare-const x Int)
+(declare-const y Int)
+(assert (>= x 7))
+(assert (> y 20))
+(assert (>= (* x x) (+ (* 3 y) 50)))
+(minimize x)
+(check-sat)

@@ -1,0 +1,11 @@
+; (minimize) with a larger rlimit answers unknown and still prints a model
+(set-option :smt.random_seed 1)
+(set-option :sat.random_seed 1)
+(set-option :rlimit 500)
+(declare-const x Int)
+(declare-const y Int)
+(assert (>= x 7))
+(assert (> y 20))
+(assert (>= (* x x) (+ (* 3 y) 50)))
+(minimize x)
+(check-sat)

@@ -1,0 +1,13 @@
+; sat with Int, negative Int and Bool values
+(set-option :smt.random_seed 1)
+(set-option :sat.random_seed 1)
+(set-option :rlimit 1000000)
+(declare-const x Int)
+(declare-const offset Int)
+(declare-const flipped Bool)
+(declare-const spare Bool)
+(assert (> x 10))
+(assert (= offset (- 5)))
+(assert flipped)
+(assert (not spare))
+(check-sat)

@@ -1,0 +1,47 @@
+# egret
+
+egret is a standard-cell library for the IHP SG13G2 PDK, together with KLayout QA decks for cells that carry bias nets and ratioed stages, which the PDK's own DRC and LVS decks do not cover. The decks are proven on MOS-NDR Muller C-elements taken from "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), re-sized for 1.2 V sg13_lv devices, and on plain cells that are set beside the nearest cells of sg13g2_stdcell.
+
+Every cell is generated from its schematic and recipe by the egret tool, which places and routes the transistors by solving SMT models with z3. The library is signed off by the command `signoff`.
+
+## Build and test
+
+On a fresh machine, run these from the repository root:
+
+```
+make          # build the library
+make test     # run the tests
+```
+
+`make` creates the venv, builds the tool and generates every cell in cells/ into build/. `make test` runs `cargo test`, builds every cell from source and then runs `signoff run signoff/egret.toml`. It fails when the sign-off fails, and prints signoff/pending at the end.
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell, run `make views` to copy the built LEF and cell report into lef/ and reports/, and commit them, because the sign-off holds the committed LEF equal to the rebuilt one.
+
+## Requirements
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off command, installed on the machine |
+| KLayout, Magic, Netgen, ngspice | DRC, extraction, LVS and simulation, run by `signoff` |
+| OpenROAD, Yosys | the routed block and the Liberty checks of `signoff` |
+| Rust and cargo | the egret tool |
+| Python 3 with venv | the venv in .venv/ |
+| z3 | from the z3-solver package on PyPI, pinned in requirements.txt and installed into .venv/ |
+
+The generator calls .venv/bin/z3 by its path and refuses any other version. The system z3 is a different release and is never used, because rlimit accounting and search order change between releases, and a different z3 can give a different layout from the same source.
+
+The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which installs the packages, the venv and the Rust crates before it runs `make test`.
+
+## Repository
+
+| path | contents |
+|---|---|
+| Cargo.toml, src/ | the egret tool (the cell generator, later also the characteriser, QA driver and report writers) |
+| tech/sg13g2.toml | template, layers and the rule values that the generator uses |
+| cells/ | schematic (NAME.spice), recipe (NAME.toml) and Verilog model (NAME.v) of each cell |
+| lef/ | committed LEF views |
+| signoff/ | egret.toml, egret.limits.toml (the locked specification, never edited) and pending |
+| doc/ | user guide and design review |
+| reports/ | short reports, such as the cell report from the generator |
+| tests/cases/, tests/fixtures/, tests/faults/ | own test inputs, inputs taken from elsewhere and deliberate-bug patches |
+| decks/, benches/, block/, lib/, verilog/ | QA decks, ngspice benches, the routed block and the Liberty and Verilog views (coming in later issues) |
