@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The contacted gate pitch is 0.51 um (Gat.a, Cnt.f, Cnt.a), more than one 0.48 um site. With gates on the site grid, parallel fingers sit 0.96 um apart, so egret_inv_x4 would take 9 sites (16.3 um²) against its 10.8864 um² goal, and the two buffers would miss by 40% or more.
      - high
      - Gates are placed in 5 nm steps at 0.51 um contacted and 0.31 um uncontacted pitch. Only Metal2 tracks and pin access points stay on the 0.48 um grid.
-     - The generator test that egret_inv_x1 is 3 sites and egret_inv_x4 is 6 sites, and signoff's goals on both areas. The buffers' areas follow with their cells.
+     - ``inverters_take_three_and_six_sites`` in tests/generator.rs, and signoff's goals on both areas in every CI run. The buffers' areas follow with their cells.
    * - 2
      - The PDK's cells draw the PMOS-row pSD 0.07 um past both edges. An abutment rule that exempts only rails, wells and taps flags every good cell, and pulling pSD back inside breaks pSD.b (0.31 um) next to a PDK cell.
      - medium
@@ -31,12 +31,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - When z3's optimiser runs out of rlimit before proving the optimum it answers unknown, even with a usable model, and when it runs out earlier it prints an error line, exits 1 and reports objective 0. The first plan failed on unknown and would have read the error as width 0.
      - medium
      - Each objective is solved by plain check-sat calls under a tightening bound, each with its own rlimit. Only a literal sat with a parsed model is accepted, the last such model is kept and marked not proven minimal, and an error line, a non-zero exit or unparsed output fails the build.
-     - The solver-boundary unit tests in src/smt.rs on captured z3 outputs.
+     - The solver-boundary tests in src/smt.rs on z3 outputs captured in tests/fixtures/z3 (sat with a model, sat then unknown, unsat and unknown first, the error line with exit 1, garbled models).
    * - 5
      - The z3-solver version was not pinned, and z3 4.13.3 is also on ``PATH``. Another z3 can choose a different placement of equal cost, so the rebuilt check fails on a landing that changed nothing.
      - medium
      - z3-solver is pinned in requirements.txt and installed into the project's venv, the generator calls that binary by path and fails when its version differs from the pin.
-     - The version test in src/smt.rs, and signoff's rebuilt check on the LEF.
+     - ``versions_must_match_the_pin`` in src/smt.rs, ``wrong_z3_fails`` and ``two_builds_give_equal_views`` in tests/generator.rs, and signoff's rebuilt check on the LEF.
    * - 6
      - The generator keeps every QA rule by construction, and a copied schematic moves the deck's reference with it, so a copied cell built from source cannot break a rule and the faults would never be caught. The decks also read the template from the generator's own file, so an error there passes both.
      - medium

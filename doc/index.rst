@@ -103,7 +103,7 @@ CI time
 
 CI runs ``.ci/run`` on every landing. It installs the apt packages, the venv and the Rust crates, checks that the tools of the machine image are on ``PATH``, and runs ``make test``. The whole run must end within 60 minutes on a 2-core machine, and ``.ci/run`` stops ``make test`` when that budget runs out, which fails the run. Each step prints the seconds elapsed since the start.
 
-The budget column gives the plan's estimate on 2 cores. The measured column names the CI run that gave each figure.
+The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit ba34b88 with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine (2026-12-20). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``.
 
 .. list-table::
    :header-rows: 1
@@ -111,15 +111,18 @@ The budget column gives the plan's estimate on 2 cores. The measured column name
    * - step
      - budget, 2 cores
      - measured, 2 cores
-   * - install and cargo build
+   * - install (apt, venv, crates)
      - 5 min
-     - not measured yet
-   * - cargo test and deck tests
+     - 17 s
+   * - cargo build and cargo test
      - 2 min
-     - not measured yet
+     - 68 s
+   * - deck tests
+     - included above
+     - not in CI yet
    * - generate the cells
      - 4 min
-     - not measured yet
+     - 16 s (two cells)
    * - characterise at two corners
      - 10 min
      - not in CI yet
@@ -128,10 +131,10 @@ The budget column gives the plan's estimate on 2 cores. The measured column name
      - not in CI yet
    * - signoff run without Monte Carlo
      - 14 min
-     - not measured yet
+     - 33 s (two cells, no block)
    * - Monte Carlo, 200 samples of each NDR cell
      - 15 min
      - not in CI yet
    * - total
      - 58 min
-     - not measured yet
+     - 136 s

@@ -18,6 +18,10 @@ fn scratch(name: &str) -> PathBuf {
 fn generate(out: &Path, recipes: &[&str]) -> Output {
     let z3 = root().join(".venv/bin/z3");
     assert!(z3.is_file(), "{} is missing: run make venv first", z3.display());
+    generate_with(&z3, out, recipes)
+}
+
+fn generate_with(z3: &Path, out: &Path, recipes: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_egret"))
         .arg("gen")
         .arg("--tech")
@@ -25,7 +29,7 @@ fn generate(out: &Path, recipes: &[&str]) -> Output {
         .arg("--requirements")
         .arg(root().join("requirements.txt"))
         .arg("--z3")
-        .arg(&z3)
+        .arg(z3)
         .arg("--out")
         .arg(out)
         .args(recipes.iter().map(|recipe| root().join(recipe)))
@@ -102,17 +106,6 @@ fn wrong_z3_fails() {
         panic!("no z3 on PATH to try against the pin");
     };
     let out = scratch("wrong-z3");
-    let output = Command::new(env!("CARGO_BIN_EXE_egret"))
-        .args(["gen", "--z3"])
-        .arg(&system)
-        .arg("--tech")
-        .arg(root().join("tech/sg13g2.toml"))
-        .arg("--requirements")
-        .arg(root().join("requirements.txt"))
-        .arg("--out")
-        .arg(&out)
-        .arg(root().join("cells/egret_inv_x1.toml"))
-        .output()
-        .unwrap();
+    let output = generate_with(&system, &out, &["cells/egret_inv_x1.toml"]);
     fails_with(&output, &["4.15.4"]);
 }
