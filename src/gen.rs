@@ -45,6 +45,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     let circuit = spice::parse(&text).with_context(|| format!("in {}", schematic_path.display()))?;
     recipe.check(&tech.kit, &circuit)?;
     let fingers = place::fold(&circuit, recipe, tech)?;
+    let uncontacted = place::uncontacted_nets(&circuit, &fingers);
     let signals: Vec<String> = circuit.ports.iter().filter(|port| *port != "VDD" && *port != "VSS").cloned().collect();
 
     let work = settings.out.join("gen").join(name);
@@ -62,7 +63,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         let placement = place::place(&circuit, &fingers, tech, &mut solver, &format!("w{min_sites}"), min_sites)?;
         let least_sites = *least.get_or_insert(placement.sites);
         eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
-        let frame = route::frame(&fingers, &placement, tech)?;
+        let frame = route::frame(&fingers, &uncontacted, &placement, tech)?;
         match route::route(&circuit, &signals, &frame, tech, &mut solver, &format!("w{}", placement.sites))? {
             Some(routing) => break (placement, frame, routing),
             None if placement.sites < least_sites + EXTRA_SITES => {

@@ -77,7 +77,7 @@ pub struct Routing {
 }
 
 /// Builds the nodes, edges, diffusions and poly of a placement.
-pub fn frame(fingers: &[Finger], placement: &Placement, tech: &Tech) -> Result<Frame> {
+pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Placement, tech: &Tech) -> Result<Frame> {
     let rows = &tech.rows;
     let gate = tech.rule("Gat.a")?;
     let contact = tech.rule("Cnt.a")?;
@@ -86,7 +86,8 @@ pub fn frame(fingers: &[Finger], placement: &Placement, tech: &Tech) -> Result<F
     let width = placement.sites * tech.template.site;
     let wire = rows.wire_width;
     let metal_edge = tech.rule("M1.b")? / 2;
-    let poly_edge = tech.rule("Gat.b")? / 2;
+    let poly_space = tech.rule("Gat.b")?;
+    let poly_edge = poly_space / 2;
     let channel_y = (rows.channel_bottom + rows.channel_top) / 2;
 
     // contact levels of both bands
@@ -127,7 +128,7 @@ pub fn frame(fingers: &[Finger], placement: &Placement, tech: &Tech) -> Result<F
             }
             if shared_right {
                 let next = &placed[slot + 1];
-                if next.x - item.x >= rows.contacted_pitch {
+                if !uncontacted.contains(item.right_net(fingers)) {
                     let (next_bottom, next_top) = span(fingers[next.finger].width);
                     diffusions.push(Diffusion {
                         row,
@@ -283,7 +284,7 @@ pub fn frame(fingers: &[Finger], placement: &Placement, tech: &Tech) -> Result<F
             if drawn.x0 < poly_edge || drawn.x1 > width - poly_edge {
                 continue;
             }
-            let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&drawn) >= tech.rule("Gat.b").unwrap_or(0)));
+            let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&drawn) >= poly_space));
             let touches_own = groups[index].shapes.iter().any(|shape| shape.touches(&drawn));
             if clear && touches_own {
                 groups[index].candidates.push((id, drawn));
