@@ -1,6 +1,6 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit 0addc7818a88, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
+Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit cd852e42071e, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
