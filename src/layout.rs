@@ -137,3 +137,41 @@ pub fn check_metal(metal: &BTreeMap<String, Vec<Rect>>, tech: &Tech) -> Result<(
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tech() -> Tech {
+        Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tech/sg13g2.toml"))).unwrap()
+    }
+
+    fn metal(rects: &[(&str, Rect)]) -> BTreeMap<String, Vec<Rect>> {
+        let mut map: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+        for (net, rect) in rects {
+            map.entry(net.to_string()).or_default().push(*rect);
+        }
+        map
+    }
+
+    #[test]
+    fn spacing_just_under_m1_b_fails() {
+        let a = Rect::new(0, 0, 300, 300);
+        assert!(check_metal(&metal(&[("A", a), ("Y", Rect::new(480, 0, 780, 300))]), &tech()).is_ok());
+        assert!(check_metal(&metal(&[("A", a), ("Y", Rect::new(475, 0, 775, 300))]), &tech()).is_err());
+        assert!(check_metal(&metal(&[("Y", Rect::new(475, 0, 775, 300)), ("A", a)]), &tech()).is_err());
+    }
+
+    #[test]
+    fn separate_pieces_of_one_net_keep_their_spacing() {
+        let pieces = metal(&[("A", Rect::new(0, 0, 300, 300)), ("A", Rect::new(475, 0, 775, 300))]);
+        assert!(check_metal(&pieces, &tech()).is_err());
+    }
+
+    #[test]
+    fn area_just_under_m1_d_fails() {
+        assert!(check_metal(&metal(&[("A", Rect::new(0, 0, 300, 300))]), &tech()).is_ok());
+        assert!(check_metal(&metal(&[("A", Rect::new(0, 0, 300, 295))]), &tech()).is_err());
+        assert!(check_metal(&metal(&[("VSS", Rect::new(0, 0, 100, 100))]), &tech()).is_ok());
+    }
+}
