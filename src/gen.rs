@@ -60,7 +60,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     let mut min_sites = 1;
     let mut least: Option<i64> = None;
     let (placement, frame, routing) = loop {
-        let placement = place::place(&circuit, &fingers, tech, &mut solver, &format!("w{min_sites}"), min_sites)?;
+        let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &format!("w{min_sites}"), min_sites)?;
         let least_sites = *least.get_or_insert(placement.sites);
         eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
         let frame = route::frame(&fingers, &uncontacted, &placement, tech)?;

@@ -137,12 +137,11 @@ pub fn uncontacted_nets(circuit: &Circuit, fingers: &[Finger]) -> BTreeSet<Strin
 }
 
 /// Places the fingers of both rows at the least width from `min_sites` up.
-pub fn place(circuit: &Circuit, fingers: &[Finger], tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64) -> Result<Placement> {
+pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64) -> Result<Placement> {
     let rows = &tech.rows;
     let site = tech.template.site;
     let nets: Vec<String> = circuit.nets().into_iter().collect();
     let net_id = |name: &str| nets.iter().position(|net| net == name).unwrap() + 1;
-    let plain = uncontacted_nets(circuit, fingers);
 
     let contacted = rows.contacted_pitch / UNIT;
     let uncontacted = rows.uncontacted_pitch / UNIT;
@@ -298,4 +297,29 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], tech: &Tech, solver: &mut So
 /// Expression for the value of whichever finger sits in a slot.
 fn select(list: &[usize], slot: usize, values: &BTreeMap<usize, String>) -> String {
     list.iter().rev().skip(1).fold(values[&list[list.len() - 1]].clone(), |rest, finger| format!("(ite at{finger}_{slot} {} {rest})", values[finger]))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice;
+
+    fn fold_nmos(width: &str) -> Result<Vec<Finger>> {
+        let tech = Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tech/sg13g2.toml")))?;
+        let schematic = format!("* one device\n.subckt cell A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w={width} l=0.13u\n.ends\n");
+        let recipe: Recipe = toml::from_str("cell = \"cell\"\nkit = \"ihp-sg13g2\"\ndescription = \"test\"\n[pins]\n[devices.MN]\nfingers = 1\n")?;
+        fold(&spice::parse(&schematic)?, &recipe, &tech)
+    }
+
+    #[test]
+    fn widest_finger_fits_the_row() {
+        assert_eq!(fold_nmos("0.85u").unwrap()[0].width, 850);
+        assert!(fold_nmos("0.855u").is_err());
+    }
+
+    #[test]
+    fn narrowest_finger_holds_a_contact() {
+        assert_eq!(fold_nmos("0.30u").unwrap()[0].width, 300);
+        assert!(fold_nmos("0.295u").is_err());
+    }
 }

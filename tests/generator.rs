@@ -109,3 +109,11 @@ fn wrong_z3_fails() {
     let output = generate_with(&system, &out, &["cells/egret_inv_x1.toml"]);
     fails_with(&output, &["4.15.4"]);
 }
+
+#[test]
+fn missing_recipe_and_schematic_fail() {
+    eprintln!("recipe that does not exist, and a recipe whose schematic does not exist");
+    let out = scratch("missing");
+    fails_with(&generate(&out, &["tests/cases/gen/absent.toml"]), &["absent.toml"]);
+    fails_with(&generate(&out, &["tests/cases/gen/no_schematic.toml"]), &["egret_inv_x9.spice"]);
+}
