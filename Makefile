@@ -17,8 +17,9 @@ SCHEMATICS := $(RECIPES:.toml=.spice)
 BUILT_GDS := $(NAMES:%=build/gds/%.gds)
 BUILT_LEF := $(NAMES:%=build/lef/%.lef)
 CELL_REPORT := build/reports/cells.md
+KIT_REPORT := build/reports/qa_kit.md
 
-.PHONY: all venv tool cells views test clean FORCE
+.PHONY: all venv tool cells qa views test clean FORCE
 
 all: venv tool cells
 
@@ -44,11 +45,25 @@ $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(Z3) tech/sg13g2.toml $(RE
 	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
 	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
 
+# run the QA decks on the built cells, the copied cells and the kit's cells
+# The built layouts are not remade here, so a copy whose layout was edited on purpose keeps its edit.
+qa: tool
+	@for layout in $(BUILT_GDS); do \
+	  if [ ! -f "$$layout" ]; then echo "error: $$layout is missing: run make first" >&2; exit 1; fi; \
+	done
+	@echo "== QA decks on the built cells"
+	time $(EGRET) qa $(BUILT_GDS)
+	@echo "== QA decks on the copied cells"
+	time $(EGRET) qa --cases tests/cases
+	@echo "== abutment deck on the kit's cells"
+	time $(EGRET) qa --kit abutment --report $(KIT_REPORT)
+
 # copy the committed views
-views: cells
+views: cells qa
 	mkdir -p lef reports
 	cp $(BUILT_LEF) lef/
 	cp $(CELL_REPORT) reports/cells.md
+	cp $(KIT_REPORT) reports/qa_kit.md
 
 # run the tests and sign-off
 test: venv
@@ -56,6 +71,8 @@ test: venv
 	time cargo test --release --locked
 	@echo "== build every cell"
 	$(MAKE) --no-print-directory all
+	@echo "== QA decks"
+	$(MAKE) --no-print-directory qa
 	@echo "== signoff run signoff/egret.toml"
 	@status=0; time signoff run signoff/egret.toml || status=$$?; \
 	echo "== open items in signoff/pending"; \

@@ -3,9 +3,12 @@
 mod gds;
 mod gen;
 mod geom;
+mod kit;
 mod layout;
 mod lef;
+mod lyrdb;
 mod place;
+mod qa;
 mod recipe;
 mod route;
 mod smt;
@@ -26,8 +29,9 @@ fn run() -> Result<()> {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
         Some("gen") => generate(&args[1..]),
+        Some("qa") => check(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ..."),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]"),
     }
 }
 
@@ -67,6 +71,54 @@ fn generate(args: &[String]) -> Result<()> {
     std::fs::create_dir_all(settings.out.join("reports"))?;
     std::fs::write(settings.out.join("reports").join("cells.md"), report)?;
     Ok(())
+}
+
+fn check(args: &[String]) -> Result<()> {
+    let mut pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let mut klayout = PathBuf::from("klayout");
+    let mut decks = PathBuf::from("decks");
+    let mut out = PathBuf::from("build/qa");
+    let mut rules: Vec<&'static qa::Rule> = qa::RULES.iter().collect();
+    let mut cases: Option<PathBuf> = None;
+    let mut layouts = PathBuf::from("build/gds");
+    let mut misses = PathBuf::from("tests/cases/qa_misses.toml");
+    let mut kit_rule: Option<&'static qa::Rule> = None;
+    let mut findings = PathBuf::from("tests/cases/kit_findings.toml");
+    let mut report = PathBuf::from("build/reports/qa_kit.md");
+    let mut jobs = 2;
+    let mut gds = Vec::new();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--pdk-root" => pdk_root = Some(value()?.into()),
+            "--klayout" => klayout = value()?.into(),
+            "--decks" => decks = value()?.into(),
+            "--out" => out = value()?.into(),
+            "--rules" => rules = value()?.split(',').map(qa::rule).collect::<Result<_>>()?,
+            "--cases" => cases = Some(value()?.into()),
+            "--layouts" => layouts = value()?.into(),
+            "--misses" => misses = value()?.into(),
+            "--kit" => kit_rule = Some(qa::rule(&value()?)?),
+            "--findings" => findings = value()?.into(),
+            "--report" => report = value()?.into(),
+            "--jobs" => jobs = value()?.parse().context("--jobs needs a count")?,
+            option if option.starts_with("--") => bail!("unknown option {option}"),
+            layout => gds.push(PathBuf::from(layout)),
+        }
+    }
+    let Some(pdk_root) = pdk_root else { bail!("PDK_ROOT is not set and no --pdk-root is given") };
+    let setup = qa::Setup::from_kit(&pdk_root, klayout, decks, out)?;
+
+    // one of three runs: built cells, copied cells or the kit
+    match (cases, kit_rule) {
+        (Some(_), Some(_)) => bail!("--cases and --kit are separate runs"),
+        (Some(folder), None) if gds.is_empty() => qa::check_cases(&setup, &folder, &layouts, &misses),
+        (None, Some(rule)) if gds.is_empty() => qa::check_kit(&setup, rule, &findings, &report, jobs, &format!("egret qa {}", args.join(" "))),
+        (None, None) if !gds.is_empty() => qa::check_cells(&setup, &rules, &gds),
+        (None, None) => bail!("egret qa needs at least one layout"),
+        _ => bail!("layouts are given only without --cases and --kit"),
+    }
 }
 
 /// Names the source commit, marking uncommitted changes.

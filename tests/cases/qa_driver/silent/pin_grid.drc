@@ -1,0 +1,1 @@
+# Stand-in pin_grid deck that writes no report
