@@ -64,3 +64,43 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Not covered yet. The Monte Carlo bench brings it.
 
 Two observations were not faults. An NDR cell draws about 0.1 mW of static power in a mixed input state, which the datasheet will give for every input state. Characterisation at a 10 ps step was within 0.4 ps of a 0.5 ps step on the PDK's inverter, well inside the 2 ps floor of the arcs check.
+
+Review of the generator change
+------------------------------
+
+The first generator could not route a cell of more than four transistors, so the routing grid was made richer, and that change was reviewed in the same way by one reviewer who read only the request and the plan. Findings 11 to 15 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 11
+     - With the diffusion edges at y = 0.59 and 3.195 um, the widest devices leave 0.62 um between the rows, and the PDK's 0.74/1.12 um widths leave 0.745 um. Two staggered poly pads need about 0.92 um, so the gates of a series stack at 0.31 um pitch cannot both hold a contact. The PDK's sg13g2_a22oi_1 draws its diffusions from 0.48 um and to 3.30 um, which leaves 0.96 um.
+     - high
+     - The diffusion edges may move to 0.48 and 3.30 um as in the PDK's cells. Where the widths leave less than 0.92 um, pads go past the ends of the stack or the inner gate sits at least 0.395 um from its neighbours.
+     - Not covered yet. The generator for the central cells brings tests on a NAND2 and an and-or-invert 2-2 at the PDK's sizes, and egret_c2_x1 through the sign-off.
+   * - 12
+     - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
+     - high
+     - Gate-contact room and bias-track alignment are placement constraints, and a routing failure becomes a placement constraint before the cell is widened. unsat proves a width unroutable, unknown leaves it undecided and reported. Each cell has a total rlimit budget, and bounds are found by bisection.
+     - Not covered yet. The generator for the central cells brings the measured generation time of every cell on 2 cores and the status of every width in the cell report.
+   * - 13
+     - A bias pin that ends at a rail band edge is 0 um from the Metal2 of a block's power-grid via stacks (M2.b is 0.21 um). A bias strap can hold a Via1 on a track only if a track lies within 0.095 um, which placement ignored.
+     - medium
+     - Bias pins lie between y = 0.43 and 3.35 um, and bias columns are held within 0.095 um of a track by the placement model.
+     - Not covered yet. The NDR layouts bring the generator test on the bias pins and the bias_rail deck with that band.
+   * - 14
+     - A density target of 1.25 times the PDK's sites allowed egret_buf_x2 at 6 sites (10.89 um²), which fails its locked goal of 9.072 um², and 11 sites for egret_c2_x1 assumed a stagger that finding 11 ruled out.
+     - medium
+     - The plain cells keep their locked goals (the PDK's sites exactly). PDK topologies get 1.25 times, and egret_c2_x1 about 0.94 sites a transistor (12 sites).
+     - signoff's goals on the areas of the four plain cells, and ``buffers_take_five_and_at_most_eight_sites`` in tests/generator.rs. egret_c2_x1 follows with its cell.
+   * - 15
+     - With no DRC pass of the generator's own, every rule that the layout can break must be a model constraint, yet Act.c, V1.b, M2.c, M2.c1 and M2.d were missing from the rule table. A Metal2 stub at one Via1 (0.058 um²) breaks M2.d (0.144 um²).
+     - medium
+     - The missing rules are added, and the generator refuses to draw on a layer whose width, space, enclosure and area rules are not all in the table. New cells get the sign-off's drawn checks before they land.
+     - Not covered yet. Metal2 routing brings the rules and the test that a table without M2.d refuses Metal2.

@@ -13,16 +13,18 @@ make          # build the library
 make test     # run the tests
 ```
 
-`make` creates the venv, builds the tool and generates every cell in cells/ into build/. `make test` runs `cargo test`, builds every cell from source and then runs `signoff run signoff/egret.toml`. It fails when the sign-off fails, and prints signoff/pending at the end.
+`make` creates the venv, builds the tool and generates every cell in cells/ into build/. `make test` runs `cargo test`, builds every cell from source, runs the QA decks (`make qa`) and then runs `signoff run signoff/egret.toml`. It fails when the QA decks or the sign-off fail, and prints signoff/pending at the end.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell, run `make views` to copy the built LEF and cell report into lef/ and reports/, and commit them, because the sign-off holds the committed LEF equal to the rebuilt one.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell or a deck, run `make views` to copy the built LEF, the cell report and the report of the abutment deck on the PDK's cells into lef/ and reports/, and commit them, because the sign-off holds the committed copies equal to the rebuilt ones.
+
+`make qa` runs the project's KLayout QA decks (decks/) through `egret qa` on every built cell, on the copied cells in tests/cases/ that each break or just keep one rule, and on every cell of sg13g2_stdcell. doc/qa.rst describes the rules.
 
 ## Requirements
 
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command, installed on the machine |
-| KLayout, Magic, Netgen, ngspice | DRC, extraction, LVS and simulation, run by `signoff` |
+| KLayout, Magic, Netgen, ngspice | DRC, extraction, LVS and simulation, run by `signoff`; KLayout also runs the QA decks |
 | OpenROAD, Yosys | the routed block and the Liberty checks of `signoff` |
 | Rust and cargo | the egret tool |
 | Python 3 with venv | the venv in .venv/ |
@@ -36,7 +38,8 @@ The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which instal
 
 | path | contents |
 |---|---|
-| Cargo.toml, src/ | the egret tool (the cell generator, later also the characteriser, QA driver and report writers) |
+| Cargo.toml, src/ | the egret tool: the cell generator (`egret gen`) and the QA deck driver (`egret qa`), later also the characteriser and report writers |
+| decks/ | KLayout QA decks |
 | tech/sg13g2.toml | template, layers and the rule values that the generator uses |
 | cells/ | schematic (NAME.spice), recipe (NAME.toml) and Verilog model (NAME.v) of each cell |
 | lef/ | committed LEF views |
@@ -44,4 +47,5 @@ The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which instal
 | doc/ | user guide and design review |
 | reports/ | short reports, such as the cell report from the generator |
 | tests/cases/, tests/fixtures/, tests/faults/ | own test inputs, inputs taken from elsewhere and deliberate-bug patches |
-| decks/, benches/, block/, lib/, verilog/ | QA decks, ngspice benches, the routed block and the Liberty and Verilog views (coming in later issues) |
+| benches/ | ngspice benches that the sign-off runs at every corner |
+| block/, lib/, verilog/ | the routed block and the Liberty and Verilog views (coming in later issues) |
