@@ -151,6 +151,7 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     let left_limit = (edge_gap + rows.contact_extension + UNIT - 1) / UNIT;
     let right_reach = (gate + rows.contact_extension + edge_gap + UNIT - 1) / UNIT;
     let poly_apart = (gate + tech.rule("Gat.b")?) / UNIT;
+    let stepped = (gate + tech.rule("Act.c")? + tech.rule("Gat.d")? + UNIT - 1) / UNIT;
 
     let mut script = String::new();
     writeln!(script, "(declare-const sites Int)\n(assert (>= sites {min_sites}))")?;
@@ -159,6 +160,7 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     // slots, fingers and diffusion nets of each row
     let mut left_of: BTreeMap<usize, String> = BTreeMap::new();
     let mut right_of: BTreeMap<usize, String> = BTreeMap::new();
+    let width_of: BTreeMap<usize, String> = fingers.iter().enumerate().map(|(index, finger)| (index, (finger.width / UNIT).to_string())).collect();
     let mut members: [Vec<usize>; 2] = [vec![], vec![]];
     for (index, finger) in fingers.iter().enumerate() {
         members[row_index(finger.polarity)].push(index);
@@ -191,10 +193,13 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
             let next = slot + 1;
             let right = select(list, slot, &right_of);
             let left = select(list, next, &left_of);
+            let equal = format!("(= {} {})", select(list, slot, &width_of), select(list, next, &width_of));
             writeln!(
                 script,
-                "(assert (>= (- x{row}_{next} x{row}_{slot}) (ite (= {right} {left}) (ite {} {contacted} {uncontacted}) {broken})))",
-                contacted_net(&right)
+                "(assert (>= (- x{row}_{next} x{row}_{slot}) (ite (= {right} {left}) (ite {} {} {}) {broken})))",
+                contacted_net(&right),
+                contacted.max(stepped),
+                format!("(ite {equal} {uncontacted} {})", uncontacted.max(stepped)),
             )?;
         }
 
@@ -309,6 +314,40 @@ mod tests {
         let schematic = format!("* one device\n.subckt cell A Y VDD VSS\nXMN Y A VSS VSS sg13_lv_nmos w={width} l=0.13u\n.ends\n");
         let recipe: Recipe = toml::from_str("cell = \"cell\"\nkit = \"ihp-sg13g2\"\ndescription = \"test\"\n[pins]\n[devices.MN]\nfingers = 1\n")?;
         fold(&spice::parse(&schematic)?, &recipe, &tech)
+    }
+
+    /// Places a two-transistor NMOS stack whose inner node carries no contact, and gives the gate pitch in nm.
+    fn stack_pitch(upper: &str, lower: &str) -> i64 {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        let schematic = format!(
+            "* stack\n.subckt cell A B Y VDD VSS\nXMA Y A MID VSS sg13_lv_nmos w={upper} l=0.13u\nXMB MID B VSS VSS sg13_lv_nmos w={lower} l=0.13u\n.ends\n"
+        );
+        let circuit = spice::parse(&schematic).unwrap();
+        let recipe: Recipe = toml::from_str("cell = \"cell\"\nkit = \"ihp-sg13g2\"\ndescription = \"test\"\n[pins]\n").unwrap();
+        let fingers = fold(&circuit, &recipe, &tech).unwrap();
+        let plain = uncontacted_nets(&circuit, &fingers);
+        assert!(plain.contains("MID"), "{plain:?}");
+        let work = std::env::temp_dir().join(format!("egret-place-{}-{upper}-{lower}", std::process::id()));
+        let pin = crate::smt::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
+        let mut solver = Solver::new(&root.join(".venv/bin/z3"), &pin, 1, tech.model.rlimit, &work).unwrap();
+        let placement = place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1).unwrap();
+        std::fs::remove_dir_all(&work).unwrap();
+        let row = &placement.rows[0];
+        row[1].x - row[0].x
+    }
+
+    #[test]
+    fn equal_stack_takes_the_uncontacted_pitch() {
+        eprintln!("place: 0.74 um over 0.74 um stack");
+        assert_eq!(stack_pitch("0.74u", "0.74u"), 310);
+    }
+
+    #[test]
+    fn unequal_stack_leaves_room_for_act_c() {
+        eprintln!("place: 0.85 um over 0.74 um stack, and 0.74 um over 0.85 um");
+        assert_eq!(stack_pitch("0.85u", "0.74u"), 430);
+        assert_eq!(stack_pitch("0.74u", "0.85u"), 430);
     }
 
     #[test]

@@ -80,6 +80,7 @@ pub struct Routing {
 pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Placement, tech: &Tech) -> Result<Frame> {
     let rows = &tech.rows;
     let gate = tech.rule("Gat.a")?;
+    let extension = tech.rule("Act.c")?;
     let contact = tech.rule("Cnt.a")?;
     let to_contact = tech.rule("Cnt.f")? + contact / 2;
     let enclosure = tech.rule("Cnt.c")? + contact / 2;
@@ -119,6 +120,10 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
             let shared_right = slot + 1 < placed.len() && placed[slot + 1].left_net(fingers) == item.right_net(fingers);
             let left = if shared_left { (placed[slot - 1].x + gate + item.x) / 2 } else { item.x - rows.contact_extension };
             let right = if shared_right { (item.x + gate + placed[slot + 1].x) / 2 } else { item.x + gate + rows.contact_extension };
+
+            // Carry the wider finger's Activ at least Act.c past its gate, so the step sits nearer the narrower one.
+            let left = if shared_left && finger.width > fingers[placed[slot - 1].finger].width { left.min(item.x - extension) } else { left };
+            let right = if shared_right && finger.width > fingers[placed[slot + 1].finger].width { right.max(item.x + gate + extension) } else { right };
             actives.push((row, Rect::new(left, bottom, right, top)));
             lines.push((item.x, row, finger.gate.clone()));
 
@@ -589,4 +594,67 @@ fn between(a: &Rect, b: &Rect) -> Rect {
     let (x0, x1) = if a.x1 <= b.x0 { (a.x1, b.x0) } else if b.x1 <= a.x0 { (b.x1, a.x0) } else { (a.x0.max(b.x0), a.x1.min(b.x1)) };
     let (y0, y1) = if a.y1 <= b.y0 { (a.y1, b.y0) } else if b.y1 <= a.y0 { (b.y1, a.y0) } else { (a.y0.max(b.y0), a.y1.min(b.y1)) };
     Rect::new(x0, y0, x1, y1)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::place::Placed;
+    use crate::spice::Polarity;
+
+    fn tech() -> Tech {
+        Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tech/sg13g2.toml"))).unwrap()
+    }
+
+    fn finger(polarity: Polarity, gate: &str, drain: &str, source: &str, width: i64) -> Finger {
+        Finger { device: format!("M{gate}{width}"), polarity, gate: gate.into(), drain: drain.into(), source: source.into(), width }
+    }
+
+    /// Frames an NMOS pair that shares VSS at the contacted pitch, the first finger `left` wide, with a PMOS pair above.
+    fn shared_pair(left: i64, right: i64) -> (Frame, i64) {
+        let fingers = vec![
+            finger(Polarity::Nmos, "A", "N1", "VSS", left),
+            finger(Polarity::Nmos, "N1", "X", "VSS", right),
+            finger(Polarity::Pmos, "A", "N1", "VDD", 1120),
+            finger(Polarity::Pmos, "N1", "X", "VDD", 1120),
+        ];
+        let (first, second) = (445, 955);
+        let placed = |finger: usize, x: i64, flipped: bool| Placed { finger, x, flipped };
+        let placement = Placement {
+            sites: 4,
+            rows: [vec![placed(0, first, true), placed(1, second, false)], vec![placed(2, first, true), placed(3, second, false)]],
+            objectives: vec![],
+        };
+        (frame(&fingers, &BTreeSet::new(), &placement, &tech()).unwrap(), first)
+    }
+
+    fn nmos_actives(frame: &Frame) -> Vec<Rect> {
+        frame.actives.iter().filter(|(row, _)| *row == 0).map(|(_, shape)| *shape).collect()
+    }
+
+    #[test]
+    fn wider_finger_on_the_left_keeps_act_c() {
+        eprintln!("route: 0.85 um finger left of a 0.74 um finger");
+        let (frame, first) = shared_pair(850, 740);
+        let actives = nmos_actives(&frame);
+        assert_eq!(actives[0].x1, first + 130 + 230, "{actives:?}");
+        assert_eq!(actives[1].x0, first + 130 + 190, "{actives:?}");
+    }
+
+    #[test]
+    fn wider_finger_on_the_right_keeps_act_c() {
+        eprintln!("route: 0.74 um finger left of a 0.85 um finger");
+        let (frame, first) = shared_pair(740, 850);
+        let actives = nmos_actives(&frame);
+        assert_eq!(actives[0].x1, first + 130 + 190, "{actives:?}");
+        assert_eq!(actives[1].x0, first + 510 - 230, "{actives:?}");
+    }
+
+    #[test]
+    fn equal_fingers_meet_at_the_midpoint() {
+        eprintln!("route: two 0.74 um fingers");
+        let (frame, first) = shared_pair(740, 740);
+        let actives = nmos_actives(&frame);
+        assert_eq!((actives[0].x1, actives[1].x0), (first + 320, first + 320), "{actives:?}");
+    }
 }

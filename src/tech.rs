@@ -199,8 +199,8 @@ impl Tech {
     }
 }
 
-const REQUIRED_RULES: [&str; 19] = [
-    "Act.b", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b",
+const REQUIRED_RULES: [&str; 20] = [
+    "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b",
     "M1.c1", "M1.d", "M1.e", "V1.a", "V1.c", "V1.c1",
 ];
 
