@@ -16,7 +16,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The contacted gate pitch is 0.51 um (Gat.a, Cnt.f, Cnt.a), more than one 0.48 um site. With gates on the site grid, parallel fingers sit 0.96 um apart, so egret_inv_x4 would take 9 sites (16.3 um²) against its 10.8864 um² goal, and the two buffers would miss by 40% or more.
      - high
      - Gates are placed in 5 nm steps at 0.51 um contacted and 0.31 um uncontacted pitch. Only Metal2 tracks and pin access points stay on the 0.48 um grid.
-     - ``inverters_take_three_and_six_sites`` in tests/generator.rs, and signoff's goals on both areas in every CI run. The buffers' areas follow with their cells.
+     - ``inverters_take_three_and_six_sites`` and ``buffers_fit_their_area_goals`` in tests/generator.rs, and signoff's goals on the four areas in every CI run.
    * - 2
      - The PDK's cells draw the PMOS-row pSD 0.07 um past both edges. An abutment rule that exempts only rails, wells and taps flags every good cell, and pulling pSD back inside breaks pSD.b (0.31 um) next to a PDK cell.
      - medium

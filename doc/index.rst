@@ -25,7 +25,7 @@ The LEF views in ``lef/`` and the cell report in ``reports/`` are committed. Aft
 Cells
 -----
 
-The first release contains seven row cells. The two inverters exist now, and the other cells follow in later issues.
+The first release contains seven row cells. The two inverters and the two buffers exist now, and the C-elements follow in later issues.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +45,11 @@ The first release contains seven row cells. The two inverters exist now, and the
    * - egret_buf_x2
      - X = A
      - sg13g2_buf_2
-     - planned
+     - built
    * - egret_clkbuf_x4
      - X = A, rise and fall balanced
      - sg13g2_buf_4
-     - planned
+     - built
    * - egret_c2_x1
      - static 2-input C-element, the reference
      - none
@@ -62,6 +62,26 @@ The first release contains seven row cells. The two inverters exist now, and the
      - MOS-NDR 4-input C-element
      - none
      - planned
+
+The two buffers are an input inverter driving an output inverter. egret_buf_x2 has the output stage of sg13g2_buf_2 (1.48 um NMOS and 2.24 um PMOS, two fingers each) behind an egret_inv_x1, and takes the five sites of sg13g2_buf_2. egret_clkbuf_x4 has the output stage of sg13g2_buf_4 (2.96 um NMOS and 4.48 um PMOS, four fingers each). Its input inverter has a 0.85 um NMOS and a 1.12 um PMOS. The wider NMOS speeds the rising output, which on the schematic at tt was 5.1% slower than the falling one with a 0.74 um NMOS and is 1.1% slower with 0.85 um. The row ``clkbuf_x4_balance`` of the sign-off holds the larger of the two delays to at most 10% above the smaller at every corner. Its bench, ``benches/clkbuf_balance.sp``, drives the extracted cell with a 0.549 ns rail-to-rail ramp (0.3294 ns from 20% to 80%) into 0.2592 pF, the middle point of the delay table of sg13g2_buf_4, and measures both delays at 50% of the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise (ps)
+     - fall (ps)
+     - imbalance
+   * - tt, 1.2 V, 25 °C
+     - 346.1
+     - 339.9
+     - 1.84%
+   * - ss, 1.08 V, 125 °C
+     - 502.2
+     - 497.4
+     - 0.98%
+
+These figures come from ``signoff sim signoff/egret.toml clkbuf_balance`` on the netlist that ``signoff extract`` writes. You run the tests of the bench's measurement with ``cargo test --release --locked --test clkbuf_balance``. They replace the cell with ideal switches into the bench's load, whose delays are ln 2 · R · C, and check the printed delays against that value, a case on each side of the 10% limit, and cells that are garbled, missing, stuck or inverting.
 
 A C-element drives its output Q to the common value of its inputs once they all agree, and holds Q otherwise. The MOS-NDR cells have three bias pins (VNMOS, VINV and VBIAS) on Metal2, which never touch a rail. The next release adds egret_ndrc8_x1, egret_ndrc16_x1 and a static N-input reference built as a tree of egret_c2_x1.
 

@@ -64,6 +64,19 @@ fn inverters_take_three_and_six_sites() {
 }
 
 #[test]
+fn buffers_fit_their_area_goals() {
+    eprintln!("generating egret_buf_x2 and egret_clkbuf_x4");
+    let out = scratch("buffers");
+    let output = generate(&out, &["cells/egret_buf_x2.toml", "cells/egret_clkbuf_x4.toml"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert_eq!(lef_width(&out.join("lef/egret_buf_x2.lef")), 5.0 * 0.48);
+    let clock_sites = lef_width(&out.join("lef/egret_clkbuf_x4.lef")) / 0.48;
+    eprintln!("  egret_clkbuf_x4 is {clock_sites} sites wide");
+    assert!(clock_sites <= 8.0 + 1e-9, "egret_clkbuf_x4 takes {clock_sites} sites");
+    std::fs::remove_dir_all(out).unwrap();
+}
+
+#[test]
 fn two_builds_give_equal_views() {
     eprintln!("generating egret_inv_x4 twice");
     let (first, second) = (scratch("first"), scratch("second"));

@@ -44,4 +44,5 @@ The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which instal
 | doc/ | user guide and design review |
 | reports/ | short reports, such as the cell report from the generator |
 | tests/cases/, tests/fixtures/, tests/faults/ | own test inputs, inputs taken from elsewhere and deliberate-bug patches |
-| decks/, benches/, block/, lib/, verilog/ | QA decks, ngspice benches, the routed block and the Liberty and Verilog views (coming in later issues) |
+| benches/ | ngspice benches that the sign-off runs at every corner |
+| decks/, block/, lib/, verilog/ | QA decks, the routed block and the Liberty and Verilog views (coming in later issues) |
