@@ -98,7 +98,7 @@ The first generator could not route a cell of more than four transistors, so the
      - A density target of 1.25 times the PDK's sites allowed egret_buf_x2 at 6 sites (10.89 um²), which fails its locked goal of 9.072 um², and 11 sites for egret_c2_x1 assumed a stagger that finding 11 ruled out.
      - medium
      - The plain cells keep their locked goals (the PDK's sites exactly). PDK topologies get 1.25 times, and egret_c2_x1 about 0.94 sites a transistor (12 sites).
-     - signoff's goals on the areas of the four plain cells, and ``buffers_take_five_and_at_most_eight_sites`` in tests/generator.rs. egret_c2_x1 follows with its cell.
+     - signoff's goals on the areas of the four plain cells, and ``buffers_fit_their_area_goals`` in tests/generator.rs. egret_c2_x1 follows with its cell.
    * - 15
      - With no DRC pass of the generator's own, every rule that the layout can break must be a model constraint, yet Act.c, V1.b, M2.c, M2.c1 and M2.d were missing from the rule table. A Metal2 stub at one Via1 (0.058 um²) breaks M2.d (0.144 um²).
      - medium

@@ -81,7 +81,7 @@ The two buffers are an input inverter driving an output inverter. egret_buf_x2 h
      - 497.4
      - 0.98%
 
-These figures come from ``signoff sim signoff/egret.toml clkbuf_balance`` on the netlist that ``signoff extract`` writes. You run the tests of the bench's measurement with ``cargo test --release --locked --test clkbuf_balance``. They replace the cell with ideal switches into the bench's load, whose delays are ln 2 · R · C, and check the printed delays against that value, a case on each side of the 10% limit, and cells that are garbled, missing, stuck or inverting.
+These figures come from ``signoff sim signoff/egret.toml clkbuf_balance`` at each corner, on the netlist that ``signoff extract`` writes from the layout of commit c79b942. You run the tests of the bench's measurement with ``cargo test --release --locked --test clkbuf_balance``. They replace the cell with ideal switches into the bench's load, whose delays are ln 2 · R · C, and check the printed delays against that value, a case on each side of the 10% limit, and cells that are garbled, missing, stuck or inverting.
 
 A C-element drives its output Q to the common value of its inputs once they all agree, and holds Q otherwise. The MOS-NDR cells have three bias pins (VNMOS, VINV and VBIAS) on Metal2, which never touch a rail. The next release adds egret_ndrc8_x1, egret_ndrc16_x1 and a static N-input reference built as a tree of egret_c2_x1.
 
