@@ -19,7 +19,7 @@ BUILT_LEF := $(NAMES:%=build/lef/%.lef)
 CELL_REPORT := build/reports/cells.md
 KIT_REPORT := build/reports/qa_kit.md
 
-.PHONY: all venv tool cells qa views test clean FORCE
+.PHONY: all venv tool cells qa qa-kit views test clean FORCE
 
 all: venv tool cells
 
@@ -45,7 +45,7 @@ $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(Z3) tech/sg13g2.toml $(RE
 	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
 	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
 
-# run the QA decks on the built cells, the copied cells and the kit's cells
+# run the QA decks on the built cells and the copied cells
 # The built layouts are not remade here, so a copy whose layout was edited on purpose keeps its edit.
 qa: tool
 	@for layout in $(BUILT_GDS); do \
@@ -55,11 +55,14 @@ qa: tool
 	time $(EGRET) qa $(BUILT_GDS)
 	@echo "== QA decks on the copied cells"
 	time $(EGRET) qa --cases tests/cases
-	@echo "== abutment deck on the kit's cells"
+
+# run the abutment deck on every cell of sg13g2_stdcell
+qa-kit: tool
+	@echo "== abutment deck on the PDK's cells"
 	time $(EGRET) qa --kit abutment --report $(KIT_REPORT)
 
 # copy the committed views
-views: cells qa
+views: cells qa-kit
 	mkdir -p lef reports
 	cp $(BUILT_LEF) lef/
 	cp $(CELL_REPORT) reports/cells.md
@@ -72,7 +75,7 @@ test: venv
 	@echo "== build every cell"
 	$(MAKE) --no-print-directory all
 	@echo "== QA decks"
-	$(MAKE) --no-print-directory qa
+	$(MAKE) --no-print-directory qa qa-kit
 	@echo "== signoff run signoff/egret.toml"
 	@status=0; time signoff run signoff/egret.toml || status=$$?; \
 	echo "== open items in signoff/pending"; \

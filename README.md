@@ -13,11 +13,11 @@ make          # build the library
 make test     # run the tests
 ```
 
-`make` creates the venv, builds the tool and generates every cell in cells/ into build/. `make test` runs `cargo test`, builds every cell from source, runs the QA decks (`make qa`) and then runs `signoff run signoff/egret.toml`. It fails when the QA decks or the sign-off fail, and prints signoff/pending at the end.
+`make` creates the venv, builds the tool and generates every cell in cells/ into build/. `make test` runs `cargo test`, builds every cell from source, runs the QA decks (`make qa` and `make qa-kit`) and then runs `signoff run signoff/egret.toml`. It fails when the QA decks or the sign-off fail, and prints signoff/pending at the end.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell or a deck, run `make views` to copy the built LEF, the cell report and the report of the abutment deck on the PDK's cells into lef/ and reports/, and commit them, because the sign-off holds the committed copies equal to the rebuilt ones.
 
-`make qa` runs the project's KLayout QA decks (decks/) through `egret qa` on every built cell, on the copied cells in tests/cases/ that each break or just keep one rule, and on every cell of sg13g2_stdcell. doc/qa.rst describes the rules.
+`make qa` runs the project's KLayout QA decks (decks/) through `egret qa` on every built cell and on the copied cells in tests/cases/, each of which breaks or just keeps one rule. `make qa-kit` runs the abutment deck on every cell of sg13g2_stdcell and writes the markers with their reasons into build/reports/qa_kit.md. doc/qa.rst describes the rules.
 
 ## Requirements
 
