@@ -107,8 +107,10 @@ impl Outcome {
         let list: Vec<String> = counts.iter().map(|(category, count)| format!("{category} {count}")).collect();
         write!(line, "{} marker{plural}, {}", self.markers.len(), list.join(", "))?;
         if offsets {
-            if let Some((value, text)) = self.worst_offset()? {
-                write!(line, ", worst offset {value:.3} um ({text})")?;
+            match self.worst_offset()? {
+                Some((value, text)) if value.is_infinite() => write!(line, ", worst: no via fits ({text})")?,
+                Some((value, text)) => write!(line, ", worst offset {value:.3} um ({text})")?,
+                None => {}
             }
         } else if let Some(text) = self.markers.iter().find_map(|marker| marker.text.as_ref()) {
             write!(line, " ({text})")?;
@@ -117,12 +119,16 @@ impl Outcome {
     }
 }
 
-/// Reads the `offset X` of a marker's text, in um.
+/// Reads the `offset X` of a marker's text, in um. A pin on which no via fits at all says
+/// `offset none`, which counts as infinitely far.
 pub fn offset(marker: &Marker) -> Result<f64> {
     let text = marker.text.as_deref().unwrap_or("");
     let words: Vec<&str> = text.split_whitespace().collect();
     let Some(place) = words.iter().position(|word| *word == "offset") else { bail!("marker of {} has no offset in '{text}'", marker.category) };
     let Some(value) = words.get(place + 1) else { bail!("marker of {} has no offset value in '{text}'", marker.category) };
+    if *value == "none" {
+        return Ok(f64::INFINITY);
+    }
     let value: f64 = value.parse().with_context(|| format!("marker of {}: offset '{value}' is not a number", marker.category))?;
     if !value.is_finite() || value < 0.0 {
         bail!("marker of {}: offset {value} is not a distance", marker.category);
@@ -540,7 +546,20 @@ mod tests {
     }
 
     #[test]
+    fn a_pin_with_no_via_is_the_worst_in_both_orders() {
+        let near = marker("metal1_no_access", "pin A offset 0.050");
+        let none = marker("metal1_no_access", "pin Y offset none");
+        for markers in [vec![near.clone(), none.clone()], vec![none.clone(), near.clone()]] {
+            let result = outcome(markers);
+            assert_eq!(result.worst_offset().unwrap().unwrap().1, "pin Y offset none");
+            assert!(result.summary(true).unwrap().ends_with("worst: no via fits (pin Y offset none)"));
+        }
+    }
+
+    #[test]
     fn garbled_or_missing_offsets_fail() {
+        assert!(offset(&marker("metal1_no_access", "pin A offset nan")).is_err());
+        assert!(offset(&marker("metal1_no_access", "pin A offset inf")).is_err());
         assert!(offset(&marker("metal1_no_access", "pin A offset 0.05x")).is_err());
         assert!(offset(&marker("metal1_no_access", "pin A offset")).is_err());
         assert!(offset(&marker("metal1_no_access", "pin A")).is_err());
