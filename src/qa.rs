@@ -92,6 +92,18 @@ impl Outcome {
         Ok(worst)
     }
 
+    /// One indented line a marker, at most `limit` of them.
+    pub fn details(&self, limit: usize) -> String {
+        let mut out = String::new();
+        for marker in self.markers.iter().take(limit) {
+            writeln!(out, "    {}: {}", marker.category, marker.text.as_deref().unwrap_or("(no text)")).unwrap();
+        }
+        if self.markers.len() > limit {
+            writeln!(out, "    and {} more", self.markers.len() - limit).unwrap();
+        }
+        out
+    }
+
     /// One line for the log.
     pub fn summary(&self, offsets: bool) -> Result<String> {
         let mut line = format!("qa {} {}: ", self.rule, self.cell);
@@ -205,9 +217,10 @@ pub fn check_cells(setup: &Setup, rules: &[&'static Rule], layouts: &[PathBuf]) 
     for gds in layouts {
         let cell = stem(gds)?;
         for rule in rules {
-            match run_deck(setup, rule, gds, &cell, &setup.out.join(rule.name)).and_then(|outcome| Ok((outcome.summary(rule.offsets)?, outcome.markers.len()))) {
-                Ok((line, markers)) => {
+            match run_deck(setup, rule, gds, &cell, &setup.out.join(rule.name)).and_then(|outcome| Ok((outcome.summary(rule.offsets)?, outcome.details(20), outcome.markers.len()))) {
+                Ok((line, details, markers)) => {
                     println!("{line}");
+                    print!("{details}");
                     if markers > 0 {
                         failures += 1;
                     }
@@ -566,6 +579,13 @@ mod tests {
         assert!(offset(&marker("metal1_no_access", "pin A offset -0.010")).is_err());
         assert!(offset(&Marker { text: None, ..marker("metal1_no_access", "") }).is_err());
         assert!(outcome(vec![marker("metal1_no_access", "pin A offset 0.020"), marker("metal1_no_access", "pin Y")]).worst_offset().is_err());
+    }
+
+    #[test]
+    fn details_list_each_marker_up_to_the_limit() {
+        let markers = vec![marker("metal1_no_access", "pin A offset 0.050"), marker("metal1_no_access", "pin Y offset 0.020")];
+        assert_eq!(outcome(markers.clone()).details(5), "    metal1_no_access: pin A offset 0.050\n    metal1_no_access: pin Y offset 0.020\n");
+        assert_eq!(outcome(markers).details(1), "    metal1_no_access: pin A offset 0.050\n    and 1 more\n");
     }
 
     #[test]
