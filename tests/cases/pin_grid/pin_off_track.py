@@ -1,0 +1,51 @@
+# Metal1 pin moved 0.05 um off its track
+# source: egret_inv_x1
+# expect: metal1_no_access
+#
+# Pin A (Metal1 pin layer, merged) is a column x 0.360 to 0.570 from y 1.080
+# up to 1.835, widened to x 0.585 from y 1.535 by the gate contact, with a
+# foot x 0.335 to 0.595 at y 1.000 to 1.160. An upright Via1 needs 0.19 + 2 x
+# 0.01 = 0.21 um of Metal1 across and 0.19 + 2 x 0.05 = 0.29 um along. The
+# 0.29 um never fits across (the foot is 0.16 um high), so the legal via
+# centres lie at x 0.360 + 0.105 = 0.465 to 0.585 - 0.105 = 0.480 in the top
+# part, and the track at x = 0.480 is the right end of that range.
+# Moved left by 0.05 um the range is 0.415 to 0.430, so the nearest track
+# (0.480) is 0.480 - 0.430 = 0.050 away. Moved right by 0.05 um it would be
+# 0.515 to 0.530, only 0.035 from the same track.
+
+import pya
+
+PIN = "A"
+SHIFT = -0.05
+
+layout = pya.Layout()
+layout.read(input)
+top = layout.top_cell()
+metal = layout.find_layer(8, 0)
+pin_layer = layout.find_layer(8, 2)
+text_layer = layout.find_layer(8, 25)
+
+# find the pin under its label
+labels = [s for s in top.shapes(text_layer).each() if s.is_text() and s.text.string == PIN]
+if len(labels) != 1:
+    raise RuntimeError(f"{input}: expected one label {PIN}, found {len(labels)}")
+label = labels[0]
+point = label.text.trans.disp.to_p()
+pins = [p for p in pya.Region(top.shapes(pin_layer)).merged().each() if p.inside(point)]
+if not pins:
+    raise RuntimeError(f"{input}: no Metal1 pin under label {PIN}")
+pin = pya.Region(pins[0])
+
+# move the pin's Metal1, pin shapes and label
+shift = pya.Trans(round(SHIFT / layout.dbu), 0)
+moved = 0
+for layer in (metal, pin_layer):
+    for shape in list(top.shapes(layer).each()):
+        if shape.is_text() or not (pya.Region(shape.polygon) - pin).is_empty():
+            continue
+        shape.transform(shift)
+        moved += 1
+label.transform(shift)
+
+layout.write(output)
+print(f"pin {PIN} of {top.name}: {moved} shapes moved by {SHIFT:+.3f} um, wrote {output}")
