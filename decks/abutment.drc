@@ -101,9 +101,12 @@ if boundary.count == 1 && boundary[0].is_box?
                                  "not x from 0.000, y 0.000 to #{deck.um(row_height)}")
   end
 else
-  shape = boundary.is_empty? ? cell_box : boundary.bbox
-  deck.marker("width", shape, "#{boundary.count} prBoundary shapes, not one rectangle")
-  edges = boundary.bbox unless boundary.is_empty?
+  if boundary.is_empty?
+    deck.marker("width", cell_box, "no prBoundary")
+  else
+    edges = boundary.bbox
+    deck.marker("width", edges, "prBoundary is #{boundary.count} merged shapes, not one rectangle")
+  end
 end
 
 # The side edges come from the boundary. Without one, only the width marker

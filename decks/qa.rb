@@ -1,5 +1,6 @@
 # egret QA deck support
 
+require "fileutils"
 require "json"
 
 module EgretQA
@@ -213,6 +214,7 @@ module EgretQA
     end
 
     def save
+      FileUtils.mkdir_p(File.dirname(@report_path))
       @report.save(@report_path)
       summary = @counts.map { |name, count| "#{name} #{count}" }.join(", ")
       puts "#{@rule}: #{@cell_name}: #{summary}"
