@@ -55,6 +55,6 @@ These differ from sg13g2_inv_1 but lie outside what the deck compares, so they g
 | cells | deviation | why it is not flagged |
 |---|---|---|
 | sg13g2_dlhq_1, sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_o21ai_1, sg13g2_slgcp_1 | NWell drawn 0.25 to 0.30 um past an edge, against the template's 0.24 um | The NWell is compared only inside a strip 0.24 um wide on each side of each edge, and it matches the template there. |
-| sg13g2_buf_1, sg13g2_inv_16, sg13g2_and2_2 | pSD band drawn 0.065 um (and 0.03 um for the tap band of sg13g2_and2_2) past an edge | Less pSD than the template lies inside the exempt band and breaks no clearance. |
+| sg13g2_buf_1, sg13g2_inv_16, sg13g2_and2_2 | pSD drawn less far past an edge than the template, 0.065 um in sg13g2_buf_1 and sg13g2_inv_16 and 0.03 um for the tap band of sg13g2_and2_2 | Less pSD than the template lies inside the exempt band and breaks no clearance. |
 
 The same markers, one entry each, are in `tests/cases/kit_findings.toml`.
