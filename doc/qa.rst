@@ -153,13 +153,13 @@ These parts of a shape are exempt from the clearance:
 Copied cells
 ------------
 
-The generator keeps both rules by construction, so the decks are proven on copied cells. Each case in ``tests/cases/pin_grid/`` and ``tests/cases/abutment/`` is a KLayout Python script that reads a built GDS, makes exactly one change and writes the result. Its first three lines give a title, the built cell it starts from and the category that the deck must flag, or ``clean`` for a change just inside the limit::
+The generator keeps both rules by construction, so the decks are proven on copied cells. Each case in ``tests/cases/pin_grid/`` and ``tests/cases/abutment/`` is a KLayout Python script that reads a built GDS, makes exactly one change and writes the result. Its first three lines give a title, the built cell it starts from and the categories that the deck must flag, or ``clean`` for a change just inside the limit::
 
     # Metal1 pin moved 0.05 um off its track
     # source: egret_inv_x1
     # expect: metal1_no_access
 
-You run a case with::
+``make qa`` runs every case with ``egret qa --cases tests/cases``, which builds each copied cell into ``build/qa/cases/``, runs its rule's deck on it and passes only when the deck flags exactly the categories of the ``expect`` line. A case that comes out wrong fails the run unless it is listed, with its reason, in ``tests/cases/qa_misses.toml``. You can also run one case yourself::
 
     mkdir -p build/qa/cases
     klayout -b -r tests/cases/pin_grid/pin_off_track.py \
@@ -198,7 +198,7 @@ The input and output may be the same file, which is how the sign-off's fault ent
      - ``clean``
    * - ``abutment/boundary_wide.py``
      - prBoundary widened by 0.1 um
-     - ``width``
+     - ``width vss_rail vdd_rail nwell``
    * - ``abutment/metal1_in_clearance.py``
      - Metal1 stretched to 0.085 um from the left edge
      - ``edge_clearance``
@@ -212,7 +212,7 @@ The input and output may be the same file, which is how the sign-off's fault ent
      - NWell pulled 0.05 um in on the left side
      - ``nwell``
 
-Note that the widened boundary also leaves the rails and the NWell short of the new right edge, so that case flags ``vss_rail``, ``vdd_rail`` and ``nwell`` as well as ``width``. Every other case flags only its own category.
+Note that the widened boundary also leaves the rails and the NWell short of the new right edge, so that case must flag ``vss_rail``, ``vdd_rail`` and ``nwell`` as well as ``width``.
 
 PDK cells
 ---------

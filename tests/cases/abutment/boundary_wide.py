@@ -1,10 +1,10 @@
 # Cell boundary widened by 0.1 um
 # source: egret_inv_x1
-# expect: width
+# expect: width vss_rail vdd_rail nwell
 #
 # The prBoundary grows on the right from 1.44 um (3 sites) to 1.54 um (3.208
-# sites). The rails and the NWell still end at the old edge, so the deck also
-# flags vss_rail, vdd_rail and nwell at the new right edge.
+# sites). The rails and the NWell still end at the old edge, so the deck must
+# also flag vss_rail, vdd_rail and nwell at the new right edge.
 
 import pya
 
