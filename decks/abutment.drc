@@ -177,7 +177,7 @@ if edges
         box = piece.bbox
         distance = side == "left" ? box.left - left : right - box.right
         where = distance >= 0 ? "#{deck.um(distance)} from" : "#{deck.um(-distance)} past"
-        deck.marker("edge_clearance", piece, format("%s %s %s edge, clearance %.3f", layer, where, side, spacing[key] * dbu / 2))
+        deck.marker("edge_clearance", piece, format("%s %s %s edge at y %s to %s, clearance %.3f", layer, where, side, deck.um(box.bottom), deck.um(box.top), spacing[key] * dbu / 2))
       end
     end
   end
@@ -188,7 +188,8 @@ judged = (spacing_layers.map(&:first) + unjudged_layers).map { |name| EgretQA::L
 layout_source.drawn_layers.each do |layer, datatype|
   next if judged.include?([layer, datatype])
   layout_source.region_of(layer, datatype).each do |piece|
-    deck.marker("unknown_layer", piece, "shape on layer #{layer}/#{datatype}, which has no spacing rule here")
+    box = piece.bbox
+    deck.marker("unknown_layer", piece, "shape on layer #{layer}/#{datatype} at y #{deck.um(box.bottom)} to #{deck.um(box.top)}, which has no spacing rule here")
   end
 end
 

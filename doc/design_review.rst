@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The PDK's cells draw the PMOS-row pSD 0.07 um past both edges. An abutment rule that exempts only rails, wells and taps flags every good cell, and pulling pSD back inside breaks pSD.b (0.31 um) next to a PDK cell.
      - medium
      - The pSD band (y = 1.76 to 3.60 um, 0.07 um past each side) belongs to the template and is exempt from the edge clearance.
-     - signoff's abutment check on egret_inv_x1 and egret_inv_x4, with PDK neighbours. The abutment deck follows with its copied cell.
+     - signoff's abutment check on every cell, with PDK neighbours. ``make qa``, where the abutment deck is clean on every built cell, flags ``abutment/metal1_in_clearance`` (Metal1 5 nm inside the clearance) and passes ``abutment/metal1_at_clearance``. ``make qa-kit`` runs the deck on all 84 PDK cells, whose markers are listed with reasons in reports/qa_kit.md. That run counts 71 cells, not 61, that draw the band exactly 0.07 um past both edges.
    * - 3
      - The stock OpenROAD flow deletes buffers that are not dont_touch (egret_buf_x2 and egret_clkbuf_x4 vanish), may resize inverters and buffers input ports, which would drive the bias nets rail to rail. The routed LVS compares against the flow's own netlist and would not notice.
      - high
@@ -41,7 +41,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The generator keeps every QA rule by construction, and a copied schematic moves the deck's reference with it, so a copied cell built from source cannot break a rule and the faults would never be caught. The decks also read the template from the generator's own file, so an error there passes both.
      - medium
      - Each copied cell is a KLayout script that makes one edit to a copy of the built GDS, with a second script just inside the limit. The faults run the same scripts on the product's GDS. The decks take site, rails and tracks from the PDK's LEF and the platform copy.
-     - Not covered yet. The QA decks bring their copied cells, near misses and faults.
+     - For pin_grid and abutment: the cases in tests/cases/pin_grid and tests/cases/abutment run by ``make qa`` (each past-limit copy flagged, each near miss clean), the sign-off faults ``qa_pin_grid`` and ``qa_abutment``, and ``make qa-kit``. The decks read the site and rails from the PDK's cell LEF, the tracks from its technology LEF, the rules from its JSON rule table and the template NWell and implants from sg13g2_inv_1. The bias_rail and ratio decks bring theirs.
    * - 7
      - hold_ratio and the H2 side of buffer_margin were taken in the mixed input state with the most pull-up current, which is their best case. In egret_ndrc4_x1 at ss the pull-up with one input high is 1/1.9 of that with three high (1/2.4 at sf), so a passing row can hide a cell that drops Q.
      - medium

@@ -107,7 +107,7 @@ The abutment rule checks the cell against the row template, so that it can abut 
    * - ``nwell``
      - NWell that differs from the template NWell inside a strip of the overhang's width on both sides of each side edge; text such as ``NWell missing from template at left edge, x -0.240 to -0.190, y 1.750 to 4.170``
    * - ``edge_clearance``
-     - a shape closer to the left or right edge than half its layer's spacing; text such as ``Metal1 0.085 from left edge, clearance 0.090`` or ``pSD 0.100 past left edge, clearance 0.155``
+     - a shape closer to the left or right edge than half its layer's spacing; text such as ``Metal1 0.085 from left edge at y 0.660 to 0.820, clearance 0.090`` or ``pSD 0.100 past left edge at y 1.760 to 3.600, clearance 0.155``, which names the y extent of the piece
    * - ``unknown_layer``
      - a shape on a layer that the deck has no spacing rule for, because the deck cannot judge it
 
@@ -217,4 +217,14 @@ Note that the widened boundary also leaves the rails and the NWell short of the 
 PDK cells
 ---------
 
-The template is measured from the PDK, so the abutment deck is also run on all 84 cells of ``sg13g2_stdcell.gds``. Every marker that remains there is a finding about the PDK and has a written reason in ``reports/qa_kit.md``, and ``tests/cases/kit_findings.toml`` holds one entry for each of these markers.
+The template is measured from the PDK, so ``make qa-kit`` also runs the abutment deck on all 84 cells of ``sg13g2_stdcell.gds`` with ``egret qa --kit abutment``. Every marker there is a finding about the PDK or a fault of the deck, and each must have an entry with its reason in ``tests/cases/kit_findings.toml``, matched by cell, category and marker text. A marker without an entry, or an entry whose marker is gone, fails the run. The run writes ``build/reports/qa_kit.md``, a table of every marker with its reason, and ``make views`` copies it to ``reports/qa_kit.md``, which the sign-off holds equal to the rebuilt one.
+
+From ``sg13g2_inv_1`` the deck measures NWell from y = 1.75 to 4.17 um, 0.24 um past each edge, and two pSD bands that may cross the edge, y = -0.18 to 0.18 um (substrate tap) and y = 1.76 to 3.60 um (PMOS row), each 0.07 um past each edge. The PDK draws no nSD in these cells. 70 of the 84 cells are clean, and the width, height, rail and NWell categories are empty on every cell. The findings fall into three groups:
+
+* pSD drawn 0.08 to 0.30 um past an edge in 12 cells, against the template's 0.07 um. Every such piece stays inside its band's y range, and every PDK cell and egret cell covers both bands with pSD for at least 0.30 um inside each edge, so in a row the extra pSD lands on the neighbour's own pSD and breaks no rule. It is still off the template, and the deck flags it because exempting it would exempt more than ``sg13g2_inv_1`` draws.
+* The VSS rail of ``sg13g2_nor3_2``, which runs 5 nm past the right edge. It overlaps the neighbour's rail on the same net.
+* Two shapes of ``sg13g2_antennanp`` on layer 99/31, the diode recognition layer, which has no spacing rule, so the deck cannot judge them.
+
+71 of the 84 cells draw the PMOS-row pSD band exactly 0.07 um past both edges. Some deviations lie outside what the deck compares and give no marker. NWell is drawn 0.25 to 0.30 um past an edge in ``sg13g2_dlhq_1``, ``sg13g2_nor2b_1``, ``sg13g2_nor2b_2``, ``sg13g2_o21ai_1`` and ``sg13g2_slgcp_1``, but it matches the template inside the 0.24 um strip that the deck compares. ``sg13g2_buf_1`` and ``sg13g2_inv_16`` draw pSD only 0.065 um past an edge, and ``sg13g2_and2_2`` its tap pSD 0.03 um, which lies inside the exempt band and breaks no clearance.
+
+The pin_grid deck is not part of the PDK run. A trial run of it on the PDK's cells found pins with no Via1 access point on a track in 9 cells and one Metal2 pin off its track in ``sg13g2_sdfbbp_1``. These are not listed in any report.

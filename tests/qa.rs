@@ -103,3 +103,89 @@ fn missing_kit_fails() {
         .unwrap();
     fails_with(&output, &["nokit"]);
 }
+
+/// Runs a real deck on the PDK's sg13g2_inv_1, with one parameter changed or left out.
+fn run_real_deck(rule: &str, change: Option<(&str, &str)>, tag: &str) -> (Output, PathBuf) {
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set")).join("ihp-sg13g2");
+    let library = pdk.join("libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds").display().to_string();
+    let rules = pdk.join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json").display().to_string();
+    let folder = scratch(&format!("{rule}-{tag}"));
+    let report = folder.join("report.lyrdb");
+    let report_text = report.display().to_string();
+    let parameters = [
+        ("input", library.as_str()),
+        ("cell", "sg13g2_inv_1"),
+        ("report", report_text.as_str()),
+        ("site", "0.48"),
+        ("row_height", "3.78"),
+        ("vss_rail", "-0.22,0.22"),
+        ("vdd_rail", "3.56,4.0"),
+        ("metal2_pitch", "0.48"),
+        ("metal2_offset", "0"),
+        ("rules", rules.as_str()),
+        ("reference", library.as_str()),
+        ("reference_cell", "sg13g2_inv_1"),
+    ];
+    let mut command = Command::new("klayout");
+    command.arg("-b").arg("-r").arg(root().join("decks").join(format!("{rule}.drc")));
+    for (name, value) in parameters {
+        let value = match change {
+            Some((changed, new)) if changed == name => new,
+            _ => value,
+        };
+        if !value.is_empty() {
+            command.arg("-rd").arg(format!("{name}={value}"));
+        }
+    }
+    eprintln!("running decks/{rule}.drc on sg13g2_inv_1 with {change:?}");
+    (command.output().unwrap(), report)
+}
+
+fn deck_stops(output: &Output, report: &Path) {
+    let text = printed(output);
+    assert!(!output.status.success(), "the deck passed where it must stop: {text}");
+    assert!(!report.exists(), "the deck left a report behind");
+}
+
+#[test]
+fn real_decks_pass_the_reference_cell() {
+    for rule in ["abutment", "pin_grid"] {
+        let (output, report) = run_real_deck(rule, None, "good");
+        assert!(output.status.success(), "{}", printed(&output));
+        let text = std::fs::read_to_string(&report).unwrap();
+        assert!(!text.contains("<item>"), "decks/{rule}.drc flags sg13g2_inv_1: {text}");
+    }
+}
+
+#[test]
+fn real_decks_stop_on_missing_or_garbled_parameters() {
+    let cases = [
+        ("abutment", "vss_rail", "", "no_rail"),
+        ("abutment", "vss_rail", "0.22,-0.22", "falling_rail"),
+        ("abutment", "site", "0.48x", "garbled_site"),
+        ("abutment", "reference_cell", "nokit_inv_1", "no_reference"),
+        ("abutment", "cell", "nokit_cell", "no_cell"),
+        ("pin_grid", "metal2_pitch", "0", "zero_pitch"),
+        ("pin_grid", "metal2_offset", "", "no_offset"),
+        ("pin_grid", "input", "nokit.gds", "no_input"),
+    ];
+    for (rule, name, value, tag) in cases {
+        let (output, report) = run_real_deck(rule, Some((name, value)), tag);
+        deck_stops(&output, &report);
+    }
+}
+
+#[test]
+fn real_decks_stop_on_a_missing_rule() {
+    let pdk = PathBuf::from(std::env::var("PDK_ROOT").unwrap()).join("ihp-sg13g2");
+    let text = std::fs::read_to_string(pdk.join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")).unwrap();
+    for (rule, key) in [("abutment", "\"M1_b\""), ("pin_grid", "\"V1_c1\"")] {
+        let folder = scratch(&format!("rules-{rule}"));
+        let rules = folder.join("rules.json");
+        let renamed = text.replacen(key, "\"nokit_rule\"", 1);
+        assert_ne!(renamed, text, "the PDK's rule table has no {key}");
+        std::fs::write(&rules, renamed).unwrap();
+        let (output, report) = run_real_deck(rule, Some(("rules", rules.to_str().unwrap())), "no_rule");
+        deck_stops(&output, &report);
+    }
+}
