@@ -13,39 +13,10 @@
 # (0.480) is 0.480 - 0.430 = 0.050 away. Moved right by 0.05 um it would be
 # 0.515 to 0.530, only 0.035 from the same track.
 
-import pya
+import os
+import sys
 
-PIN = "A"
-SHIFT = -0.05
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from layout_edit import move_pin
 
-layout = pya.Layout()
-layout.read(input)
-top = layout.top_cell()
-metal = layout.find_layer(8, 0)
-pin_layer = layout.find_layer(8, 2)
-text_layer = layout.find_layer(8, 25)
-
-# find the pin under its label
-labels = [s for s in top.shapes(text_layer).each() if s.is_text() and s.text.string == PIN]
-if len(labels) != 1:
-    raise RuntimeError(f"{input}: expected one label {PIN}, found {len(labels)}")
-label = labels[0]
-point = label.text.trans.disp.to_p()
-pins = [p for p in pya.Region(top.shapes(pin_layer)).merged().each() if p.inside(point)]
-if not pins:
-    raise RuntimeError(f"{input}: no Metal1 pin under label {PIN}")
-pin = pya.Region(pins[0])
-
-# move the pin's Metal1, pin shapes and label
-shift = pya.Trans(round(SHIFT / layout.dbu), 0)
-moved = 0
-for layer in (metal, pin_layer):
-    for shape in list(top.shapes(layer).each()):
-        if shape.is_text() or not (pya.Region(shape.polygon) - pin).is_empty():
-            continue
-        shape.transform(shift)
-        moved += 1
-label.transform(shift)
-
-layout.write(output)
-print(f"pin {PIN} of {top.name}: {moved} shapes moved by {SHIFT:+.3f} um, wrote {output}")
+move_pin(input, output, "A", -0.05)
