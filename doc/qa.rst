@@ -153,7 +153,7 @@ These parts of a shape are exempt from the clearance:
 Copied cells
 ------------
 
-The generator keeps both rules by construction, so the decks are proven on copied cells. Each case in ``tests/cases/pin_grid/`` and ``tests/cases/abutment/`` is a KLayout Python script that reads a built GDS, makes exactly one change and writes the result. Its first three lines give a title, the built cell it starts from and the categories that the deck must flag, or ``clean`` for a change just inside the limit::
+The generator keeps both rules by construction, so the decks are proven on copied cells. Each case in ``tests/cases/pin_grid/`` and ``tests/cases/abutment/`` is a KLayout Python script that reads a built GDS, makes exactly one change and writes the result. Edits that several cases share are in ``tests/cases/layout_edit.py``. Its first three lines give a title, the built cell it starts from and the categories that the deck must flag, or ``clean`` for a change just inside the limit::
 
     # Metal1 pin moved 0.05 um off its track
     # source: egret_inv_x1
