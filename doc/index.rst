@@ -118,6 +118,11 @@ Every cell shares the row template of sg13g2_stdcell, so egret cells and PDK cel
 
 Signal pins are on Metal1, and each must offer a Via1 access point on a Metal2 track. The pSD band is part of the template and may cross the cell edge, as it does in the PDK's cells. Gates are not on the site grid, because the contacted gate pitch is wider than a site. The generator reads these values from ``tech/sg13g2.toml``, whose rule values are taken from IHP's SG13G2 layout rules.
 
+QA decks
+--------
+
+The library's own KLayout decks check what the PDK's decks do not. The pin_grid and abutment decks exist now and run on every built cell in ``make qa``, which fails on any marker. The bias_rail and ratio decks follow with the MOS-NDR cells. The decks, their copied cells and the run on the PDK's cells are described in ``doc/qa.rst``.
+
 CI time
 -------
 
