@@ -159,7 +159,7 @@ The generator keeps both rules by construction, so the decks are proven on copie
     # source: egret_inv_x1
     # expect: metal1_no_access
 
-``make qa`` runs every case with ``egret qa --cases tests/cases``, which builds each copied cell into ``build/qa/cases/``, runs its rule's deck on it and passes only when the deck flags exactly the categories of the ``expect`` line. A case that comes out wrong fails the run unless it is listed, with its reason, in ``tests/cases/qa_misses.toml``. You can also run one case yourself::
+A pin_grid case that moves a pin by a known amount also gives, in an ``offset`` line, the worst offset that its comment works out from the pin's coordinates, for example ``# offset: 0.050`` for ``pin_off_track.py``. ``make qa`` runs every case with ``egret qa --cases tests/cases``, which builds each copied cell into ``build/qa/cases/``, runs its rule's deck on it and passes only when the deck flags exactly the categories of the ``expect`` line and, where an ``offset`` line is given, reports that worst offset within 0.5 nm. A case that comes out wrong fails the run unless it is listed, with its reason, in ``tests/cases/qa_misses.toml``. You can also run one case yourself::
 
     mkdir -p build/qa/cases
     klayout -b -r tests/cases/pin_grid/pin_off_track.py \

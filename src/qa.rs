@@ -257,6 +257,8 @@ pub struct Case {
     pub source: String,
     /// categories that must be flagged, none for a case inside the limit
     pub expect: BTreeSet<String>,
+    /// worst offset that the deck must report, in um, from the script's own calculation
+    pub offset: Option<f64>,
 }
 
 impl std::fmt::Debug for Rule {
@@ -275,9 +277,13 @@ impl PartialEq for Rule {
 pub fn read_case(rule: &'static Rule, script: &Path, text: &str) -> Result<Case> {
     let mut source = None;
     let mut expect = None;
+    let mut offset = None;
     for line in text.lines().take_while(|line| line.starts_with('#')) {
         let body = line.trim_start_matches('#').trim();
-        if let Some(value) = body.strip_prefix("source:") {
+        if let Some(value) = body.strip_prefix("offset:") {
+            let value: f64 = value.trim().parse().with_context(|| format!("{}: offset '{}' is not a number", script.display(), value.trim()))?;
+            offset = Some(value);
+        } else if let Some(value) = body.strip_prefix("source:") {
             source = Some(value.trim().to_string());
         } else if let Some(value) = body.strip_prefix("expect:") {
             let words: BTreeSet<String> = value.split_whitespace().map(str::to_string).collect();
@@ -297,7 +303,10 @@ pub fn read_case(rule: &'static Rule, script: &Path, text: &str) -> Result<Case>
             bail!("{} expects category {category}, which deck {} does not define", script.display(), rule.name);
         }
     }
-    Ok(Case { rule, name: stem(script)?, script: script.to_path_buf(), source, expect })
+    if offset.is_some() && (!rule.offsets || expect.is_empty()) {
+        bail!("{} gives an offset, but its rule reports none or it expects no marker", script.display());
+    }
+    Ok(Case { rule, name: stem(script)?, script: script.to_path_buf(), source, expect, offset })
 }
 
 /// Finds every case script under the cases folder, by rule.
@@ -336,9 +345,16 @@ struct Miss {
     reason: String,
 }
 
-/// Whether a case came out as its header says.
-pub fn judge(case: &Case, outcome: &Outcome) -> bool {
-    outcome.flagged() == case.expect
+/// Whether a case came out as its header says: exactly its categories, and its offset within half a nanometre.
+pub fn judge(case: &Case, outcome: &Outcome) -> Result<bool> {
+    if outcome.flagged() != case.expect {
+        return Ok(false);
+    }
+    let Some(expected) = case.offset else { return Ok(true) };
+    match outcome.worst_offset()? {
+        Some((reported, _)) => Ok((reported - expected).abs() <= 0.0005),
+        None => Ok(false),
+    }
 }
 
 /// Builds each copied cell, runs its rule, and compares with its header.
@@ -363,11 +379,14 @@ pub fn check_cases(setup: &Setup, folder: &Path, layouts: &Path, misses_path: &P
         let key = format!("{}/{}", case.rule.name, case.name);
         let folder = setup.out.join("cases").join(case.rule.name);
         let result = build_case(setup, case, layouts, &folder).and_then(|gds| run_deck(setup, case.rule, &gds, &case.source, &folder.join(&case.name)));
-        let expected = if case.expect.is_empty() { "clean".to_string() } else { case.expect.iter().cloned().collect::<Vec<_>>().join(" ") };
+        let mut expected = if case.expect.is_empty() { "clean".to_string() } else { case.expect.iter().cloned().collect::<Vec<_>>().join(" ") };
+        if let Some(offset) = case.offset {
+            write!(expected, ", offset {offset:.3}")?;
+        }
         let (good, said) = match result {
             Ok(outcome) => {
                 let summary = outcome.summary(case.rule.offsets)?;
-                (judge(case, &outcome), summary)
+                (judge(case, &outcome)?, summary)
             }
             Err(error) => (false, format!("failed: {error:#}")),
         };
@@ -666,13 +685,32 @@ mod tests {
         let abutment = rule("abutment").unwrap();
         let case = read_case(abutment, Path::new("x.py"), "# source: c\n# expect: width\n").unwrap();
         let flagged = |categories: &[&str]| Outcome { rule: "abutment", cell: "c".into(), markers: categories.iter().map(|name| marker(name, "")).collect() };
-        assert!(judge(&case, &flagged(&["width"])));
-        assert!(judge(&case, &flagged(&["width", "width"])));
-        assert!(!judge(&case, &flagged(&[])));
-        assert!(!judge(&case, &flagged(&["width", "vss_rail"])));
+        assert!(judge(&case, &flagged(&["width"])).unwrap());
+        assert!(judge(&case, &flagged(&["width", "width"])).unwrap());
+        assert!(!judge(&case, &flagged(&[])).unwrap());
+        assert!(!judge(&case, &flagged(&["width", "vss_rail"])).unwrap());
         let clean = read_case(abutment, Path::new("x.py"), "# source: c\n# expect: clean\n").unwrap();
-        assert!(judge(&clean, &flagged(&[])));
-        assert!(!judge(&clean, &flagged(&["edge_clearance"])));
+        assert!(judge(&clean, &flagged(&[])).unwrap());
+        assert!(!judge(&clean, &flagged(&["edge_clearance"])).unwrap());
+    }
+
+    #[test]
+    fn a_case_offset_must_match_within_half_a_nanometre() {
+        let pin_grid = rule("pin_grid").unwrap();
+        let case = read_case(pin_grid, Path::new("x.py"), "# source: c\n# expect: metal1_no_access\n# offset: 0.050\n").unwrap();
+        assert_eq!(case.offset, Some(0.05));
+        let with = |text: &str| outcome(vec![marker("metal1_no_access", text)]);
+        assert!(judge(&case, &with("pin A offset 0.050")).unwrap());
+        assert!(!judge(&case, &with("pin A offset 0.051")).unwrap());
+        assert!(!judge(&case, &with("pin A offset 0.049")).unwrap());
+        assert!(!judge(&case, &with("pin A offset 0.025")).unwrap());
+        assert!(!judge(&case, &with("pin A offset 0.100")).unwrap());
+        assert!(!judge(&case, &with("pin A offset none")).unwrap());
+        assert!(judge(&case, &with("pin A offset garbled")).is_err());
+        assert!(read_case(pin_grid, Path::new("x.py"), "# source: c\n# expect: metal1_no_access\n# offset: 0.o5\n").is_err());
+        assert!(read_case(pin_grid, Path::new("x.py"), "# source: c\n# expect: clean\n# offset: 0.05\n").is_err());
+        let abutment = rule("abutment").unwrap();
+        assert!(read_case(abutment, Path::new("x.py"), "# source: c\n# expect: width\n# offset: 0.05\n").is_err());
     }
 
     #[test]

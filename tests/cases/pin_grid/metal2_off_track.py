@@ -1,6 +1,7 @@
 # Metal2 pin strap added 0.05 um off a track
 # source: egret_inv_x1
 # expect: metal2_off_track
+# offset: 0.050
 #
 # A labelled Metal2 pin, 0.20 um wide (M2.a) from y 0.43 to 3.35 um (the bias
 # pin band), is centred at x = 0.96 + 0.05 = 1.01, so its centre line is

@@ -1,6 +1,7 @@
 # Metal1 pin moved 0.05 um off its track
 # source: egret_inv_x1
 # expect: metal1_no_access
+# offset: 0.050
 #
 # Pin A (Metal1 pin layer, merged) is a column x 0.360 to 0.570 from y 1.080
 # up to 1.835, widened to x 0.585 from y 1.535 by the gate contact, with a

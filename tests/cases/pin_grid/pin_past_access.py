@@ -1,6 +1,7 @@
 # Metal1 pin moved 5 nm past its last access point
 # source: egret_inv_x1
 # expect: metal1_no_access
+# offset: 0.005
 #
 # The legal Via1 centres of pin A span x 0.465 to 0.480 in the top part of the
 # pin, so a shift to the right keeps the track at x = 0.480 up to 0.015 um.
