@@ -114,7 +114,7 @@ fn check(args: &[String]) -> Result<()> {
     match (cases, kit_rule) {
         (Some(_), Some(_)) => bail!("--cases and --kit are separate runs"),
         (Some(folder), None) if gds.is_empty() => qa::check_cases(&setup, &folder, &layouts, &misses),
-        (None, Some(rule)) if gds.is_empty() => qa::check_kit(&setup, rule, &findings, &report, jobs, &format!("egret qa {}", args.join(" "))),
+        (None, Some(rule)) if gds.is_empty() => qa::check_kit(&setup, rule, &findings, &report, jobs),
         (None, None) if !gds.is_empty() => qa::check_cells(&setup, &rules, &gds),
         (None, None) => bail!("egret qa needs at least one layout"),
         _ => bail!("layouts are given only without --cases and --kit"),
