@@ -6,6 +6,7 @@ mod geom;
 mod kit;
 mod layout;
 mod lef;
+mod logic;
 mod lyrdb;
 mod place;
 mod qa;

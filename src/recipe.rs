@@ -13,6 +13,7 @@ pub struct PinRecipe {
     pub direction: String,
     #[serde(rename = "use")]
     pub pin_use: String,
+    pub function: Option<String>,
 }
 
 #[derive(Deserialize, Debug, Clone)]
