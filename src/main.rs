@@ -1,5 +1,6 @@
 // egret command line
 
+mod char;
 mod gds;
 mod gen;
 mod geom;
@@ -15,6 +16,7 @@ mod route;
 mod smt;
 mod spice;
 mod tech;
+mod wave;
 
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
@@ -31,8 +33,9 @@ fn run() -> Result<()> {
     match args.first().map(String::as_str) {
         Some("gen") => generate(&args[1..]),
         Some("qa") => check(&args[1..]),
+        Some("char") => characterise(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]"),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]"),
     }
 }
 
@@ -120,6 +123,62 @@ fn check(args: &[String]) -> Result<()> {
         (None, None) => bail!("egret qa needs at least one layout"),
         _ => bail!("layouts are given only without --cases and --kit"),
     }
+}
+
+fn characterise(args: &[String]) -> Result<()> {
+    let mut pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let mut spec = PathBuf::from("signoff/egret.limits.toml");
+    let mut corner = None;
+    let mut netlists = PathBuf::from("build/extracted");
+    let mut lefs = Vec::new();
+    let mut out = None;
+    let mut work = None;
+    let mut ngspice = PathBuf::from("ngspice");
+    let mut jobs = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let mut recipes = Vec::new();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--pdk-root" => pdk_root = Some(value()?.into()),
+            "--spec" => spec = value()?.into(),
+            "--corner" => corner = Some(value()?),
+            "--netlists" => netlists = value()?.into(),
+            "--lef" => lefs.push(PathBuf::from(value()?)),
+            "--out" => out = Some(PathBuf::from(value()?)),
+            "--work" => work = Some(PathBuf::from(value()?)),
+            "--ngspice" => ngspice = value()?.into(),
+            "--jobs" => jobs = value()?.parse().context("--jobs needs a count")?,
+            option if option.starts_with("--") => bail!("unknown option {option}"),
+            recipe => recipes.push(PathBuf::from(recipe)),
+        }
+    }
+    let Some(pdk_root) = pdk_root else { bail!("PDK_ROOT is not set and no --pdk-root is given") };
+    let corner = char::Corner::from_spec(&spec, &corner.context("egret char needs --corner")?)?;
+    let out = out.context("egret char needs --out")?;
+    let library = out.file_stem().and_then(|stem| stem.to_str()).context("--out needs a file name")?.to_string();
+    if recipes.is_empty() {
+        bail!("egret char needs at least one recipe");
+    }
+    if lefs.is_empty() {
+        lefs = recipes.iter().map(|recipe| PathBuf::from("build/lef").join(recipe.file_stem().unwrap_or_default()).with_extension("lef")).collect();
+    }
+
+    let cells = recipes.iter().map(|recipe| char::Cell::load(recipe, &netlists, &lefs)).collect::<Result<Vec<_>>>()?;
+    let settings = char::Settings { work: work.unwrap_or_else(|| PathBuf::from("build/char").join(&corner.name)), corner, pdk_root, ngspice, jobs };
+    let tables = char::characterise(cells.clone(), &settings)?;
+    let text = char::liberty(&library, &settings.corner, &tables)?;
+    if let Some(folder) = out.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(&out, text)?;
+    println!("wrote {}", out.display());
+
+    // rerun one point of each cell with a finer time step
+    for line in char::recheck(&cells, &tables, &settings, 0.25, 0.01)? {
+        println!("recheck: {line}");
+    }
+    Ok(())
 }
 
 /// Names the source commit, marking uncommitted changes.
