@@ -19,9 +19,22 @@ BUILT_LEF := $(NAMES:%=build/lef/%.lef)
 CELL_REPORT := build/reports/cells.md
 KIT_REPORT := build/reports/qa_kit.md
 
-.PHONY: all venv tool cells qa qa-kit views test clean FORCE
+CORNERS := tt ss
+EXTRACTED := $(NAMES:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/%/egret_%.lib)
+VERILOG := $(NAMES:%=build/verilog/%.v)
+JOBS ?= $(shell nproc)
 
-all: venv tool cells
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_RECIPES := $(sort $(wildcard benches/kit/*.toml))
+KIT_NAMES := $(notdir $(KIT_RECIPES:.toml=))
+KIT_EXTRACTED := $(KIT_NAMES:%=build/extracted/%.spice)
+KIT_LIBS := $(CORNERS:%=build/lib/kit/%/kit_%.lib)
+COMPARE_REPORT := build/reports/kit_compare.md
+
+.PHONY: all venv tool cells extract char verilog compare qa qa-kit views test clean FORCE
+
+all: venv tool cells char verilog
 
 # install the pinned z3
 venv: $(Z3)
@@ -45,6 +58,36 @@ $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(Z3) tech/sg13g2.toml $(RE
 	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
 	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
 
+# extract the cells with signoff, the netlists that characterisation must use
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(BUILT_GDS) $(SCHEMATICS) signoff/egret.toml
+	signoff extract signoff/egret.toml $(NAMES)
+
+# characterise every cell at each corner
+char: $(LIBS)
+
+build/lib/%/egret_%.lib: $(EGRET) $(EXTRACTED) $(BUILT_LEF) $(RECIPES) signoff/egret.limits.toml
+	time $(EGRET) char --corner $* --jobs $(JOBS) --work build/char/$* --out $@ $(RECIPES)
+
+# write the Verilog models with delays from the typical Liberty
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(EGRET) build/lib/tt/egret_tt.lib $(RECIPES)
+	$(EGRET) verilog --liberty build/lib/tt/egret_tt.lib --out build/verilog $(RECIPES)
+
+# characterise the kit's nearest cells the same way and compare
+compare: $(COMPARE_REPORT)
+
+$(KIT_EXTRACTED) &: signoff/egret.toml
+	signoff extract signoff/egret.toml $(KIT_NAMES)
+
+build/lib/kit/%/kit_%.lib: $(EGRET) $(KIT_EXTRACTED) $(KIT_RECIPES) signoff/egret.limits.toml
+	time $(EGRET) char --corner $* --jobs $(JOBS) --lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --work build/char/kit/$* --out $@ $(KIT_RECIPES)
+
+$(COMPARE_REPORT): $(EGRET) $(LIBS) $(KIT_LIBS) benches/kit_compare.toml
+	$(EGRET) compare --config benches/kit_compare.toml --out $@
+
 # run the QA decks on the built cells and the copied cells
 # The built layouts are not remade here, so a copy whose layout was edited on purpose keeps its edit.
 qa: tool
@@ -62,11 +105,14 @@ qa-kit: tool
 	time $(EGRET) qa --kit abutment --report $(KIT_REPORT)
 
 # copy the committed views
-views: cells qa-kit
-	mkdir -p lef reports
+views: cells char verilog compare qa-kit
+	mkdir -p lef lib verilog reports
 	cp $(BUILT_LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 	cp $(CELL_REPORT) reports/cells.md
 	cp $(KIT_REPORT) reports/qa_kit.md
+	cp $(COMPARE_REPORT) reports/kit_compare.md
 
 # run the tests and sign-off
 test: venv
@@ -76,6 +122,8 @@ test: venv
 	$(MAKE) --no-print-directory all
 	@echo "== QA decks"
 	$(MAKE) --no-print-directory qa qa-kit
+	@echo "== kit comparison"
+	$(MAKE) --no-print-directory compare
 	@echo "== signoff run signoff/egret.toml"
 	@status=0; time signoff run signoff/egret.toml || status=$$?; \
 	echo "== open items in signoff/pending"; \

@@ -367,10 +367,12 @@ pub fn run_ngspice(settings: &Settings, folder: &Path, deck: &str) -> Result<Str
         .with_context(|| format!("cannot start {}", settings.ngspice.display()))?;
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     std::fs::write(folder.join("run.log"), &log)?;
+    let checked = check_log(&log);
     if !output.status.success() {
-        bail!("ngspice exited with {} in {}", output.status, folder.display());
+        let said = checked.err().map(|error| format!(": {error}")).unwrap_or_default();
+        bail!("ngspice exited with {} in {}{said}", output.status, folder.display());
     }
-    check_log(&log).with_context(|| format!("ngspice run in {}", folder.display()))?;
+    checked.with_context(|| format!("ngspice run in {}", folder.display()))?;
     Ok(log)
 }
 
