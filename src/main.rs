@@ -1,11 +1,13 @@
 // egret command line
 
+mod compare;
 mod gds;
 mod gen;
 mod geom;
 mod kit;
 mod layout;
 mod lef;
+mod liberty;
 mod logic;
 mod lyrdb;
 mod place;
@@ -15,6 +17,7 @@ mod route;
 mod smt;
 mod spice;
 mod tech;
+mod verilog;
 
 use anyhow::{bail, Context, Result};
 use std::path::PathBuf;
@@ -31,8 +34,10 @@ fn run() -> Result<()> {
     match args.first().map(String::as_str) {
         Some("gen") => generate(&args[1..]),
         Some("qa") => check(&args[1..]),
+        Some("verilog") => models(&args[1..]),
+        Some("compare") => compare_kit(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]"),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-ns NS] [--load-pf PF] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]"),
     }
 }
 
@@ -120,6 +125,45 @@ fn check(args: &[String]) -> Result<()> {
         (None, None) => bail!("egret qa needs at least one layout"),
         _ => bail!("layouts are given only without --cases and --kit"),
     }
+}
+
+fn models(args: &[String]) -> Result<()> {
+    let mut liberty = PathBuf::from("build/lib/tt/egret_tt.lib");
+    let mut out = PathBuf::from("build/verilog");
+    let mut point = verilog::Point { slew_ns: 0.0966, load_pf: 0.0234 };
+    let mut recipes = Vec::new();
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--liberty" => liberty = value()?.into(),
+            "--out" => out = value()?.into(),
+            "--slew-ns" => point.slew_ns = value()?.parse().context("--slew-ns needs a number")?,
+            "--load-pf" => point.load_pf = value()?.parse().context("--load-pf needs a number")?,
+            option if option.starts_with("--") => bail!("unknown option {option}"),
+            recipe => recipes.push(PathBuf::from(recipe)),
+        }
+    }
+    if recipes.is_empty() {
+        bail!("egret verilog needs at least one recipe");
+    }
+    verilog::write_models(&liberty, &recipes, &out, point)
+}
+
+fn compare_kit(args: &[String]) -> Result<()> {
+    let mut config = PathBuf::from("benches/kit_compare.toml");
+    let mut out = PathBuf::from("build/reports/kit_compare.md");
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--config" => config = value()?.into(),
+            "--out" => out = value()?.into(),
+            other => bail!("unknown argument {other}"),
+        }
+    }
+    let command = format!("egret compare {}", args.join(" "));
+    compare::run(&config, &out, command.trim_end(), &commit())
 }
 
 /// Names the source commit, marking uncommitted changes.
