@@ -21,7 +21,7 @@ KIT_REPORT := build/reports/qa_kit.md
 
 CORNERS := tt ss
 EXTRACTED := $(NAMES:%=build/extracted/%.spice)
-LIBS := $(CORNERS:%=build/lib/%/egret_%.lib)
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/egret_$(corner).lib)
 VERILOG := $(NAMES:%=build/verilog/%.v)
 JOBS ?= $(shell nproc)
 
@@ -29,7 +29,7 @@ KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_RECIPES := $(sort $(wildcard benches/kit/*.toml))
 KIT_NAMES := $(notdir $(KIT_RECIPES:.toml=))
 KIT_EXTRACTED := $(KIT_NAMES:%=build/extracted/%.spice)
-KIT_LIBS := $(CORNERS:%=build/lib/kit/%/kit_%.lib)
+KIT_LIBS := $(foreach corner,$(CORNERS),build/lib/kit/$(corner)/kit_$(corner).lib)
 COMPARE_REPORT := build/reports/kit_compare.md
 
 .PHONY: all venv tool cells extract char verilog compare qa qa-kit views test clean FORCE
@@ -67,8 +67,16 @@ $(EXTRACTED) &: $(BUILT_GDS) $(SCHEMATICS) signoff/egret.toml
 # characterise every cell at each corner
 char: $(LIBS)
 
-build/lib/%/egret_%.lib: $(EGRET) $(EXTRACTED) $(BUILT_LEF) $(RECIPES) signoff/egret.limits.toml
-	time $(EGRET) char --corner $* --jobs $(JOBS) --work build/char/$* --out $@ $(RECIPES)
+# one Liberty file of the egret cells and one of the kit's cells at each corner
+define corner_rules
+build/lib/$(1)/egret_$(1).lib: $$(EGRET) $$(EXTRACTED) $$(BUILT_LEF) $$(RECIPES) signoff/egret.limits.toml
+	time $$(EGRET) char --corner $(1) --jobs $$(JOBS) --work build/char/$(1) --out $$@ $$(RECIPES)
+
+build/lib/kit/$(1)/kit_$(1).lib: $$(EGRET) $$(KIT_EXTRACTED) $$(KIT_RECIPES) signoff/egret.limits.toml
+	time $$(EGRET) char --corner $(1) --jobs $$(JOBS) --lef $$(KIT_STDCELL)/lef/sg13g2_stdcell.lef --work build/char/kit/$(1) --out $$@ $$(KIT_RECIPES)
+endef
+
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # write the Verilog models with delays from the typical Liberty
 verilog: $(VERILOG)
@@ -81,9 +89,6 @@ compare: $(COMPARE_REPORT)
 
 $(KIT_EXTRACTED) &: signoff/egret.toml
 	signoff extract signoff/egret.toml $(KIT_NAMES)
-
-build/lib/kit/%/kit_%.lib: $(EGRET) $(KIT_EXTRACTED) $(KIT_RECIPES) signoff/egret.limits.toml
-	time $(EGRET) char --corner $* --jobs $(JOBS) --lef $(KIT_STDCELL)/lef/sg13g2_stdcell.lef --work build/char/kit/$* --out $@ $(KIT_RECIPES)
 
 $(COMPARE_REPORT): $(EGRET) $(LIBS) $(KIT_LIBS) benches/kit_compare.toml
 	$(EGRET) compare --config benches/kit_compare.toml --out $@

@@ -10,9 +10,18 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::Mutex;
 
-/// Index values of the kit's 7 by 7 tables (ns and pF).
+/// Index values of the kit's 7 by 7 tables (ns and pF). As in the kit, every load but the first
+/// is multiplied by the cell's drive strength.
 pub const SLEWS_NS: [f64; 7] = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074];
-pub const LOADS_PF: [f64; 7] = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3];
+pub const BASE_LOADS_PF: [f64; 7] = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3];
+
+pub fn loads_pf(drive: u32) -> [f64; 7] {
+    let mut loads = BASE_LOADS_PF;
+    for load in loads.iter_mut().skip(1) {
+        *load *= drive as f64;
+    }
+    loads
+}
 
 /// Measurement thresholds, as shares of the supply; the Liberty header states the same.
 #[derive(Debug, Clone, Copy)]
@@ -90,6 +99,8 @@ pub struct Cell {
     pub power: String,
     pub ground: String,
     pub netlist: PathBuf,
+    pub drive: u32,
+    pub loads_pf: [f64; 7],
 }
 
 impl Cell {
@@ -128,6 +139,10 @@ impl Cell {
         if outputs.is_empty() {
             bail!("cell {name} has no output");
         }
+        let drive = recipe.drive.unwrap_or(1);
+        if !(1..=16).contains(&drive) {
+            bail!("cell {name}: drive {drive} is not between 1 and 16");
+        }
         Ok(Cell {
             area_um2: lef_area(lefs, &name)?,
             ports,
@@ -136,6 +151,8 @@ impl Cell {
             power: power.with_context(|| format!("cell {name} has no power pin"))?,
             ground: ground.with_context(|| format!("cell {name} has no ground pin"))?,
             netlist,
+            drive,
+            loads_pf: loads_pf(drive),
             name,
         })
     }
@@ -249,24 +266,24 @@ pub fn ramp_s(slew_ns: f64) -> f64 {
     slew_ns * 1e-9 / (THRESHOLDS.slew_high - THRESHOLDS.slew_low)
 }
 
-/// Settling room after each input ramp.
-pub fn window_s(slew_ns: f64, load_pf: f64) -> f64 {
-    1e-9 + 0.5 * ramp_s(slew_ns) + 30e-9 * load_pf
+/// Settling room after each input ramp. A cell of drive 1 settles in about 30 ns/pF.
+pub fn window_s(slew_ns: f64, load_pf: f64, drive: u32) -> f64 {
+    1e-9 + 0.5 * ramp_s(slew_ns) + 30e-9 * load_pf / drive as f64
 }
 
 /// Largest time step of a run, a fiftieth of the fastest edge that the input or the load allows.
-/// The fastest cell drives about 1 ns/pF. A step of a round size such as 1 ps makes ngspice 45 stop
+/// A cell of drive 1 makes an edge of about 4 ns/pF, and half of that is taken. A step of a round size such as 1 ps makes ngspice 45 stop
 /// with 'Timestep too small' where whole steps land a rounding error short of a breakpoint, so the
 /// step is stretched by an odd factor.
-pub fn max_step_s(slew_ns: f64, load_pf: f64, factor: f64) -> f64 {
-    let fastest = ramp_s(slew_ns).max(1e-9 * load_pf);
+pub fn max_step_s(slew_ns: f64, load_pf: f64, drive: u32, factor: f64) -> f64 {
+    let fastest = ramp_s(slew_ns).max(2e-9 * load_pf / drive as f64);
     (fastest / 50.0).clamp(1e-12, 20e-12) * factor * 1.0137
 }
 
 /// Times of one run's rising edge, falling edge and end.
-pub fn edges_s(slew_ns: f64, load_pf: f64) -> (f64, f64, f64) {
+pub fn edges_s(slew_ns: f64, load_pf: f64, drive: u32) -> (f64, f64, f64) {
     let ramp = ramp_s(slew_ns);
-    let window = window_s(slew_ns, load_pf);
+    let window = window_s(slew_ns, load_pf, drive);
     let fall_at = FIRST_EDGE_S + ramp + window;
     (FIRST_EDGE_S, fall_at, fall_at + ramp + window)
 }
@@ -313,9 +330,10 @@ pub fn arc_deck(cell: &Cell, arc: &Arc, slew: usize, loads: &[usize], step_facto
 
     // each load has its own edge times and step
     for &load in loads {
-        let (rise_at, fall_at, stop) = edges_s(SLEWS_NS[slew], LOADS_PF[load]);
-        let step = max_step_s(SLEWS_NS[slew], LOADS_PF[load], step_factor);
-        writeln!(out, "alter cload {:e}", LOADS_PF[load] * 1e-12).unwrap();
+        let load_pf = cell.loads_pf[load];
+        let (rise_at, fall_at, stop) = edges_s(SLEWS_NS[slew], load_pf, cell.drive);
+        let step = max_step_s(SLEWS_NS[slew], load_pf, cell.drive, step_factor);
+        writeln!(out, "alter cload {:e}", load_pf * 1e-12).unwrap();
         writeln!(out, "alter @vin[pwl] = [ 0 0 {rise_at:e} 0 {:e} {vdd} {fall_at:e} {vdd} {:e} 0 ]", rise_at + ramp, fall_at + ramp).unwrap();
         writeln!(out, "tran {:e} {:e} 0 {step:e}", step / 2.0, stop + 0.1e-9).unwrap();
         writeln!(out, "wrdata load{load}.txt v({}) v({}) i(vvdd) i(vin)", node(&arc.input), node(&arc.output)).unwrap();
@@ -432,9 +450,10 @@ fn run_arc(cells: &[Cell], arcs: &[Vec<Arc>], job: &Job, settings: &Settings, fo
         let path = folder.join(format!("load{load}.txt"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
         let waves = wave::read_wrdata(&text, &names).with_context(|| format!("in {}", path.display()))?;
-        let (rise_at, fall_at, stop) = edges_s(SLEWS_NS[*slew], LOADS_PF[load]);
-        let input_rise = measure_edge(&waves, vdd, Edge::Rising, output_up, rise_at, fall_at, LOADS_PF[load]).with_context(|| format!("{} at load {} pF, rising {}", folder.display(), LOADS_PF[load], arc.input))?;
-        let input_fall = measure_edge(&waves, vdd, Edge::Falling, output_down, fall_at, stop, LOADS_PF[load]).with_context(|| format!("{} at load {} pF, falling {}", folder.display(), LOADS_PF[load], arc.input))?;
+        let load_pf = cell.loads_pf[load];
+        let (rise_at, fall_at, stop) = edges_s(SLEWS_NS[*slew], load_pf, cell.drive);
+        let input_rise = measure_edge(&waves, vdd, Edge::Rising, output_up, rise_at, fall_at, load_pf).with_context(|| format!("{} at load {load_pf} pF, rising {}", folder.display(), arc.input))?;
+        let input_fall = measure_edge(&waves, vdd, Edge::Falling, output_down, fall_at, stop, load_pf).with_context(|| format!("{} at load {load_pf} pF, falling {}", folder.display(), arc.input))?;
         points.push(PointFigures { input_rise, input_fall });
     }
     Ok(Outcome::Arc(points))
@@ -491,7 +510,7 @@ fn job_folder(cells: &[Cell], arcs: &[Vec<Arc>], job: &Job) -> String {
             let the_arc = &arcs[*cell][*arc];
             let side: String = the_arc.side.iter().map(|(name, value)| format!("_{name}{}", u8::from(*value))).collect();
             let fine = if *step_factor == 1.0 { String::new() } else { format!("_step{step_factor}") };
-            let loads: String = if loads.len() == LOADS_PF.len() { String::new() } else { loads.iter().map(|load| format!("_load{load}")).collect() };
+            let loads: String = if loads.len() == BASE_LOADS_PF.len() { String::new() } else { loads.iter().map(|load| format!("_load{load}")).collect() };
             format!("{}/{}_{}{side}_slew{slew}{loads}{fine}", cells[*cell].name, the_arc.input, the_arc.output)
         }
         Job::Leakage { cell } => format!("{}/leakage", cells[*cell].name),
@@ -531,7 +550,7 @@ pub fn characterise(cells: Vec<Cell>, settings: &Settings) -> Result<Vec<CellTab
         jobs.push(Job::Leakage { cell: cell_index });
         for arc_index in 0..cell_arcs.len() {
             for slew in 0..SLEWS_NS.len() {
-                jobs.push(Job::Arc { cell: cell_index, arc: arc_index, slew, loads: (0..LOADS_PF.len()).collect(), step_factor: 1.0 });
+                jobs.push(Job::Arc { cell: cell_index, arc: arc_index, slew, loads: (0..BASE_LOADS_PF.len()).collect(), step_factor: 1.0 });
             }
         }
     }
@@ -639,7 +658,7 @@ pub fn recheck(cells: &[Cell], tables: &[CellTables], settings: &Settings, facto
         let point = &points[0];
         let (rise, fall) = if arc.positive { (point.input_rise.delay_ns, point.input_fall.delay_ns) } else { (point.input_fall.delay_ns, point.input_rise.delay_ns) };
         for (name, table_value, value) in [("cell_rise", table.cell_rise[slew][load], rise), ("cell_fall", table.cell_fall[slew][load], fall)] {
-            let what = format!("{} {} {name} at {} ns, {} pF", cells[*cell].name, arc.input, SLEWS_NS[slew], LOADS_PF[load]);
+            let what = format!("{} {} {name} at {} ns, {} pF", cells[*cell].name, arc.input, SLEWS_NS[slew], figure(cells[*cell].loads_pf[load]));
             lines.push(compare_delay(&what, table_value, value, factor, tolerance)?);
         }
     }
@@ -666,10 +685,10 @@ fn row(values: &[f64]) -> String {
     values.iter().map(|value| figure(*value)).collect::<Vec<_>>().join(", ")
 }
 
-fn table(out: &mut String, name: &str, template: &str, values: &[[f64; 7]; 7]) {
+fn table(out: &mut String, name: &str, template: &str, loads: &[f64; 7], values: &[[f64; 7]; 7]) {
     writeln!(out, "        {name} ({template}) {{").unwrap();
     writeln!(out, "          index_1 (\"{}\");", row(&SLEWS_NS)).unwrap();
-    writeln!(out, "          index_2 (\"{}\");", row(&LOADS_PF)).unwrap();
+    writeln!(out, "          index_2 (\"{}\");", row(loads)).unwrap();
     out.push_str("          values ( \\\n");
     for (index, line) in values.iter().enumerate() {
         let end = if index + 1 == values.len() { " \\\n" } else { ", \\\n" };
@@ -712,11 +731,18 @@ pub fn liberty(library: &str, corner: &Corner, cells: &[CellTables]) -> Result<S
     }
     writeln!(out, "  operating_conditions ({library}) {{\n    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", corner.temp, corner.vdd).unwrap();
     writeln!(out, "  default_operating_conditions : {library};").unwrap();
-    writeln!(out, "  lu_table_template (delay_7x7) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", row(&SLEWS_NS), row(&LOADS_PF)).unwrap();
-    writeln!(out, "  power_lut_template (energy_7x7) {{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", row(&SLEWS_NS), row(&LOADS_PF)).unwrap();
+
+    // one pair of templates for each drive strength
+    let drives: std::collections::BTreeSet<u32> = cells.iter().map(|tables| tables.cell.drive).collect();
+    for drive in drives {
+        let loads = loads_pf(drive);
+        writeln!(out, "  lu_table_template (delay_7x7_x{drive}) {{\n    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", row(&SLEWS_NS), row(&loads)).unwrap();
+        writeln!(out, "  power_lut_template (energy_7x7_x{drive}) {{\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}", row(&SLEWS_NS), row(&loads)).unwrap();
+    }
 
     for tables in cells {
         let cell = &tables.cell;
+        let (delay, energy) = (format!("delay_7x7_x{}", cell.drive), format!("energy_7x7_x{}", cell.drive));
         let mean = tables.leakage.iter().map(|(_, value)| value).sum::<f64>() / tables.leakage.len() as f64;
         writeln!(out, "  cell ({}) {{", cell.name).unwrap();
         writeln!(out, "    area : {};", figure(cell.area_um2)).unwrap();
@@ -731,19 +757,19 @@ pub fn liberty(library: &str, corner: &Corner, cells: &[CellTables]) -> Result<S
         }
         for (output, function) in &cell.outputs {
             writeln!(out, "    pin ({output}) {{\n      direction : output;\n      function : \"{}\";", liberty_function(function)).unwrap();
-            writeln!(out, "      max_capacitance : {};", figure(LOADS_PF[6])).unwrap();
+            writeln!(out, "      max_capacitance : {};", figure(cell.loads_pf[6])).unwrap();
             for arc in &tables.arcs[output] {
                 writeln!(out, "      timing () {{\n        related_pin : \"{}\";\n        timing_sense : {};\n        timing_type : combinational;", arc.input, arc.sense.liberty()).unwrap();
-                table(&mut out, "cell_rise", "delay_7x7", &arc.cell_rise);
-                table(&mut out, "rise_transition", "delay_7x7", &arc.rise_transition);
-                table(&mut out, "cell_fall", "delay_7x7", &arc.cell_fall);
-                table(&mut out, "fall_transition", "delay_7x7", &arc.fall_transition);
+                table(&mut out, "cell_rise", &delay, &cell.loads_pf, &arc.cell_rise);
+                table(&mut out, "rise_transition", &delay, &cell.loads_pf, &arc.rise_transition);
+                table(&mut out, "cell_fall", &delay, &cell.loads_pf, &arc.cell_fall);
+                table(&mut out, "fall_transition", &delay, &cell.loads_pf, &arc.fall_transition);
                 out.push_str("      }\n");
             }
             for arc in &tables.arcs[output] {
                 writeln!(out, "      internal_power () {{\n        related_pin : \"{}\";", arc.input).unwrap();
-                table(&mut out, "rise_power", "energy_7x7", &arc.rise_power);
-                table(&mut out, "fall_power", "energy_7x7", &arc.fall_power);
+                table(&mut out, "rise_power", &energy, &cell.loads_pf, &arc.rise_power);
+                table(&mut out, "fall_power", &energy, &cell.loads_pf, &arc.fall_power);
                 out.push_str("      }\n");
             }
             out.push_str("    }\n");
@@ -855,6 +881,8 @@ mod tests {
             power: "VDD".into(),
             ground: "VSS".into(),
             netlist: PathBuf::new(),
+            drive: 1,
+            loads_pf: loads_pf(1),
         };
         let found = arcs(&cell).unwrap();
         assert_eq!(found.len(), 2);
@@ -867,6 +895,15 @@ mod tests {
         assert!(compare_delay("a", 0.100, 0.1011, 0.25, 0.01).is_err());
         assert!(compare_delay("a", 0.1011, 0.100, 0.25, 0.01).is_err());
         assert!(compare_delay("a", 0.100, f64::NAN, 0.25, 0.01).is_err());
+    }
+
+    #[test]
+    fn scales_loads_with_drive() {
+        assert_eq!(loads_pf(1), BASE_LOADS_PF);
+        let four = loads_pf(4);
+        assert_eq!(four[0], 0.001);
+        assert_eq!(figure(four[1]), "0.0936");
+        assert_eq!(figure(four[6]), "1.2");
     }
 
     #[test]

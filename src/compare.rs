@@ -2,10 +2,17 @@
 
 use crate::liberty::{Cell, Library};
 use crate::logic::Expr;
-use crate::verilog::{equivalent, Point};
+use crate::verilog::equivalent;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 use std::path::{Path, PathBuf};
+
+/// A table point by value: input transition and output load.
+#[derive(Debug, Clone, Copy)]
+pub struct Point {
+    pub slew_ns: f64,
+    pub load_pf: f64,
+}
 
 #[derive(Deserialize, Debug)]
 #[serde(deny_unknown_fields)]

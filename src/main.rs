@@ -40,7 +40,7 @@ fn run() -> Result<()> {
         Some("verilog") => models(&args[1..]),
         Some("compare") => compare_kit(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-ns NS] [--load-pf PF] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]"),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]"),
     }
 }
 
@@ -189,7 +189,7 @@ fn characterise(args: &[String]) -> Result<()> {
 fn models(args: &[String]) -> Result<()> {
     let mut liberty = PathBuf::from("build/lib/tt/egret_tt.lib");
     let mut out = PathBuf::from("build/verilog");
-    let mut point = verilog::Point { slew_ns: 0.0966, load_pf: 0.0234 };
+    let mut point = verilog::Point { slew_index: 1, load_index: 1 };
     let mut recipes = Vec::new();
     let mut words = args.iter();
     while let Some(word) = words.next() {
@@ -197,8 +197,8 @@ fn models(args: &[String]) -> Result<()> {
         match word.as_str() {
             "--liberty" => liberty = value()?.into(),
             "--out" => out = value()?.into(),
-            "--slew-ns" => point.slew_ns = value()?.parse().context("--slew-ns needs a number")?,
-            "--load-pf" => point.load_pf = value()?.parse().context("--load-pf needs a number")?,
+            "--slew-index" => point.slew_index = value()?.parse().context("--slew-index needs a count")?,
+            "--load-index" => point.load_index = value()?.parse().context("--load-index needs a count")?,
             option if option.starts_with("--") => bail!("unknown option {option}"),
             recipe => recipes.push(PathBuf::from(recipe)),
         }

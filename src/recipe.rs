@@ -30,6 +30,8 @@ pub struct Recipe {
     pub description: String,
     pub schematic: Option<String>,
     pub pins: BTreeMap<String, PinRecipe>,
+    /// drive strength, which scales the load index of the Liberty tables
+    pub drive: Option<u32>,
     #[serde(default)]
     pub devices: BTreeMap<String, DeviceRecipe>,
 }

@@ -113,16 +113,16 @@ fn models_compile_and_follow_their_specify_delays() {
 #[test]
 fn other_table_point_is_taken_from_the_options() {
     let out = scratch("point");
-    passes(&verilog(EGRET_TT, &out, &["--slew-ns", "0.3294", "--load-pf", "0.0648"], &["cells/egret_inv_x1.toml"]));
+    passes(&verilog(EGRET_TT, &out, &["--slew-index", "2", "--load-index", "2"], &["cells/egret_inv_x1.toml"]));
     let model = text(&out.join("egret_inv_x1.v"));
     assert!(model.contains("(A => Y) = (0.370, 0.330);") && model.contains("at 0.3294 ns input transition and 0.0648 pF load"), "{model}");
 }
 
 #[test]
-fn point_off_the_grid_fails() {
+fn point_past_the_table_fails() {
     let out = scratch("off_grid");
-    fails_with(&verilog(EGRET_TT, &out, &["--slew-ns", "0.0967"], &["cells/egret_inv_x1.toml"]), &["cell_rise", "96.7 is not one of 18.6, 96.6"]);
-    fails_with(&verilog(EGRET_TT, &out, &["--load-pf", "0.0235"], &["cells/egret_inv_x1.toml"]), &["23.5 is not one of"]);
+    fails_with(&verilog(EGRET_TT, &out, &["--slew-index", "7"], &["cells/egret_inv_x1.toml"]), &["cell_rise has no table point (7, 1)", "4 by 4"]);
+    fails_with(&verilog(EGRET_TT, &out, &["--load-index", "7"], &["cells/egret_inv_x1.toml"]), &["cell_rise has no table point (1, 7)"]);
 }
 
 #[test]
