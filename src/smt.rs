@@ -225,9 +225,12 @@ impl Solver {
         &self.records
     }
 
+    // z3 4.15's default arithmetic solver (smt.arith.solver 6) gave three different models, and
+    // sometimes unknown, for one routing query of egret_clkbuf_x4 run again and again with the
+    // same seeds and rlimit. Solver 2 gave one model in every run.
     fn header(&self) -> String {
         format!(
-            "(set-option :smt.random_seed {seed})\n(set-option :sat.random_seed {seed})\n(set-option :rlimit {rlimit})\n",
+            "(set-option :smt.random_seed {seed})\n(set-option :sat.random_seed {seed})\n(set-option :smt.arith.solver 2)\n(set-option :rlimit {rlimit})\n",
             seed = self.seed,
             rlimit = self.rlimit
         )
@@ -819,6 +822,26 @@ mod tests {
     }
 
     #[test]
+    fn routing_query_gives_one_model_under_load() {
+        eprintln!("smt: run the routing query of egret_clkbuf_x4 six times at once");
+        let script = fs::read_to_string(root().join("tests/cases/z3/clkbuf_route.smt2")).unwrap();
+        let answers: Vec<String> = std::thread::scope(|scope| {
+            let runs: Vec<_> = (0..6)
+                .map(|run| {
+                    let script = &script;
+                    scope.spawn(move || {
+                        let (mut solver, _dir) = start_solver(&format!("route-{run}"), 20_000_000);
+                        format!("{:?}", solver.check("route", script).unwrap())
+                    })
+                })
+                .collect();
+            runs.into_iter().map(|run| run.join().unwrap()).collect()
+        });
+        assert!(answers[0].starts_with("Sat"), "{}", &answers[0][..answers[0].len().min(80)]);
+        assert!(answers.iter().all(|answer| *answer == answers[0]), "the runs gave different answers");
+    }
+
+    #[test]
     fn versions_must_match_the_pin() {
         eprintln!("smt: compare versions with the pin");
         assert_eq!(
@@ -969,7 +992,7 @@ mod tests {
             assert_eq!(minimum.calls, solver.records().len());
             let script = fs::read_to_string(dir.0.join("square.smt2")).unwrap();
             assert!(script.starts_with(
-                "(set-option :smt.random_seed 1)\n(set-option :sat.random_seed 1)\n(set-option :rlimit 1000000)\n"
+                "(set-option :smt.random_seed 1)\n(set-option :sat.random_seed 1)\n(set-option :smt.arith.solver 2)\n(set-option :rlimit 1000000)\n"
             ));
             runs.push((solver.records().to_vec(), dir));
         }
