@@ -104,3 +104,23 @@ The first generator could not route a cell of more than four transistors, so the
      - medium
      - The missing rules are added, and the generator refuses to draw on a layer whose width, space, enclosure and area rules are not all in the table. New cells get the sign-off's drawn checks before they land.
      - Not covered yet. Metal2 routing brings the rules and the test that a table without M2.d refuses Metal2.
+
+Findings from the work
+----------------------
+
+These faults were not found by a review of the plan. Each was found while building, and each row names how it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - z3 4.15.4 is not deterministic on the generator's queries with its default arithmetic solver. The first routing query of egret_clkbuf_x4 at 7 sites, run 16 times at once with the same seeds and rlimit, gave sat with two different models in 4 runs and unknown ("canceled") in 12, and run one at a time it still gave three different models. A build of the characterisation work gave a LEF of egret_clkbuf_x4 that differed from the committed one, and one build stopped because the first call answered unknown. The plan's claim that a fixed seed and rlimit make the layout independent of the machine did not hold.
+     - high
+     - Every query sets ``smt.arith.solver 2``, the older arithmetic solver, which gave one model in every run of the same query. The four cells kept their widths and objective values, except that egret_clkbuf_x4's empty contact spots are now proven minimal at 6 (before, 14 and not proven).
+     - ``routing_query_gives_one_model_under_load`` in src/smt.rs runs that query six times at once and requires equal answers (it fails with the default solver). Six whole builds run at once gave byte-equal GDS and LEF.

@@ -12,15 +12,15 @@ You build the library from the repository root with::
 
     make
 
-This creates the venv in ``.venv/`` with the pinned z3-solver package, builds the tool with cargo and generates every cell in ``cells/`` into ``build/`` (``build/gds``, ``build/lef`` and the cell report ``build/reports/cells.md``). The generator calls ``.venv/bin/z3`` by its path, and a z3 of another version is refused, because rlimit accounting and search order change between releases.
+This creates the venv in ``.venv/`` with the pinned z3-solver package, builds the tool with cargo and generates every cell in ``cells/`` into ``build/`` (``build/gds``, ``build/lef`` and the cell report ``build/reports/cells.md``). It then extracts every cell with ``signoff extract``, characterises it at tt and ss into ``build/lib/`` and writes its Verilog model into ``build/verilog/`` (see ``doc/characterisation.rst``). The generator calls ``.venv/bin/z3`` by its path, and a z3 of another version is refused, because rlimit accounting and search order change between releases. Every query also selects z3's older arithmetic solver, because the default one gave different layouts from one source from run to run (finding 16 of ``doc/design_review.rst``).
 
 You run the tests with::
 
     make test
 
-This runs ``cargo test``, rebuilds every cell and runs ``signoff run signoff/egret.toml``. The last line of the sign-off is its verdict. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item is listed in ``signoff/pending`` with its reason, and ``make test`` still passes. ``SIGNOFF FAIL`` fails ``make test``. The report of the run is ``build/signoff/egret/report.json``.
+This runs ``cargo test``, rebuilds the library, runs the QA decks, characterises the PDK's nearest cells for the comparison and runs ``signoff run signoff/egret.toml``. The last line of the sign-off is its verdict. Only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every failing item is listed in ``signoff/pending`` with its reason, and ``make test`` still passes. ``SIGNOFF FAIL`` fails ``make test``. The report of the run is ``build/signoff/egret/report.json``.
 
-The LEF views in ``lef/`` and the cell report in ``reports/`` are committed. After you change a cell, run ``make views`` to copy the built files there, and commit them with the change. The sign-off holds every committed LEF equal to the one just built.
+The LEF, Liberty and Verilog views in ``lef/``, ``lib/`` and ``verilog/`` and the reports in ``reports/`` are committed. After you change a cell, run ``make views`` to copy the built files there, and commit them with the change. The sign-off holds every committed view equal to the one just built.
 
 Cells
 -----

@@ -1,0 +1,78 @@
+Characterisation
+================
+
+The Liberty files in ``lib/`` come from ``egret char``, which runs ngspice on the netlist that ``signoff extract`` writes for each cell (``build/extracted/NAME.spice``). That netlist is the one that signoff's arcs check simulates again, so the tables and the check see the same devices and the same wiring capacitance. The extraction carries capacitance only, with no wire resistance.
+
+You characterise the library with::
+
+    make char       # build/lib/tt/egret_tt.lib and build/lib/ss/egret_ss.lib
+    make verilog    # build/verilog/NAME.v, with delays from the tt Liberty
+    make compare    # build/reports/kit_compare.md
+    make views      # copies lef/, lib/, verilog/ and reports/
+
+``make`` runs the first two as part of the build, and ``make test`` runs the comparison. The sign-off holds the committed ``lib/`` and ``verilog/`` files equal to the rebuilt ones, so commit them after any change to a cell, a recipe or the characteriser.
+
+Corners
+-------
+
+The corners are read from the specification's ``[[corner]]`` tables in ``signoff/egret.limits.toml``, so the characteriser and the sign-off cannot disagree on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS models
+     - VDD
+     - temperature
+     - Liberty
+   * - tt
+     - ``mos_tt``
+     - 1.2 V
+     - 25 °C
+     - ``lib/egret_tt.lib``
+   * - ss
+     - ``mos_ss``
+     - 1.08 V
+     - 125 °C
+     - ``lib/egret_ss.lib``
+
+Resistor, capacitor and HBT models are the typical ones at every corner and the diode models follow the MOS corner, as in signoff's own decks.
+
+Measurement
+-----------
+
+Each timing arc is simulated at every input transition of the table. One ngspice run covers the seven loads of one input transition, each with a rising and a falling input edge. The input is a straight ramp whose 20 to 80 % time is the table's index value, so the full ramp takes the index value divided by 0.6. Every run uses one thread and has its own folder under ``build/char/CORNER/CELL/``, and the runs are spread over the cores (``JOBS``, default all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - delay (cell_rise, cell_fall)
+     - from the input crossing 50 % of VDD to the output crossing 50 %
+   * - transition (rise_transition, fall_transition)
+     - output time from 20 % to 80 % of VDD, not scaled (``slew_derate_from_library : 1``)
+   * - input capacitance
+     - charge into the input over one edge divided by VDD, less its static current, at 0.3294 ns input transition and the fourth load of the table. ``capacitance`` is the mean of the rise and fall values.
+   * - internal energy (rise_power, fall_power)
+     - energy drawn from VDD over the edge's window, less leakage over the window. Where the output rises, the energy C·V² that charges the load is taken off too.
+   * - leakage
+     - static power of all sources (VDD and the input drivers) at an operating point, once for every input state. ``cell_leakage_power`` is the mean over the states.
+
+The output must settle within 2 % of its rail before the window of an edge ends. An output that has not settled, a waveform that never crosses a threshold, an edge in the wrong direction, an ngspice error and a garbled output line each stop the run with a message. None of them ever gives a zero.
+
+The table index is the PDK's: seven input transitions from 0.0186 to 2.5074 ns and seven loads from 0.001 to 0.3 pF. As in the PDK, every load but the first is multiplied by the drive strength that the recipe states (``drive = 4`` gives 0.001 to 1.2 pF), so each cell's table covers the range of the PDK cell of the same drive.
+
+Where other inputs of a cell can take more than one state in which an arc switches, each such side state is simulated and the table takes the slowest entry.
+
+The time step is limited to a fiftieth of the fastest edge that the input ramp or the load allows, between 1 and 20 ps. After the tables are written, two points of each cell (the middle of the table and its fastest corner) are simulated again with a quarter of that step, and the run fails when a delay moves by more than 1 %.
+
+Verilog models
+--------------
+
+``egret verilog`` writes one model per cell from its recipe and the tt Liberty file. The function becomes a gate primitive where it is one and an ``assign`` otherwise, and it must equal the Liberty function. Each arc gets a ``specify`` path whose rise and fall delays are cell_rise and cell_fall at the table point (1, 1), counted from 0: 0.0966 ns input transition and the second load of the cell's table. The file names that point.
+
+Comparison with the PDK
+-----------------------
+
+``reports/kit_compare.md`` sets each plain cell beside the nearest cell of sg13g2_stdcell. The same characteriser runs on the netlist that ``signoff extract`` writes for the PDK cell, so the egret column and the PDK-measured column are measured the same way. The PDK's shipped Liberty is a third column. The report lists every figure in which an egret cell is larger, slower or hungrier than the PDK cell.

@@ -13,9 +13,9 @@ make          # build the library
 make test     # run the tests
 ```
 
-`make` creates the venv, builds the tool and generates every cell in cells/ into build/. `make test` runs `cargo test`, builds every cell from source, runs the QA decks (`make qa` and `make qa-kit`) and then runs `signoff run signoff/egret.toml`. It fails when the QA decks or the sign-off fail, and prints signoff/pending at the end.
+`make` creates the venv, builds the tool, generates every cell in cells/ into build/, extracts the cells with `signoff extract`, characterises them at tt and ss with `egret char` (build/lib/) and writes their Verilog models with `egret verilog` (build/verilog/). `make test` runs `cargo test`, builds the library from source, runs the QA decks (`make qa` and `make qa-kit`), characterises the PDK's nearest cells for the comparison (`make compare`) and then runs `signoff run signoff/egret.toml`. It fails when any of these fail, and prints signoff/pending at the end.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell or a deck, run `make views` to copy the built LEF, the cell report and the report of the abutment deck on the PDK's cells into lef/ and reports/, and commit them, because the sign-off holds the committed copies equal to the rebuilt ones.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell, a deck or the characteriser, run `make views` to copy the built LEF, Liberty and Verilog files and the reports into lef/, lib/, verilog/ and reports/, and commit them, because the sign-off holds the committed copies equal to the rebuilt ones. doc/characterisation.rst describes the characterisation.
 
 `make qa` runs the project's KLayout QA decks (decks/) through `egret qa` on every built cell and on the copied cells in tests/cases/, each of which breaks or just keeps one rule. `make qa-kit` runs the abutment deck on every cell of sg13g2_stdcell and writes the markers with their reasons into build/reports/qa_kit.md. doc/qa.rst describes the rules.
 
@@ -24,7 +24,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | tool | use |
 |---|---|
 | `signoff` | the project's sign-off command, installed on the machine |
-| KLayout, Magic, Netgen, ngspice | DRC, extraction, LVS and simulation, run by `signoff`; KLayout also runs the QA decks |
+| KLayout, Magic, Netgen, ngspice | DRC, extraction, LVS and simulation, run by `signoff`; KLayout also runs the QA decks and ngspice the characterisation |
+| Icarus Verilog | the tests of the generated Verilog models |
 | OpenROAD, Yosys | the routed block and the Liberty checks of `signoff` |
 | Rust and cargo | the egret tool |
 | Python 3 with venv | the venv in .venv/ |
@@ -38,14 +39,14 @@ The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which instal
 
 | path | contents |
 |---|---|
-| Cargo.toml, src/ | the egret tool: the cell generator (`egret gen`) and the QA deck driver (`egret qa`), later also the characteriser and report writers |
+| Cargo.toml, src/ | the egret tool: the cell generator (`egret gen`), the QA deck driver (`egret qa`), the characteriser (`egret char`), the Verilog writer (`egret verilog`) and the PDK comparison (`egret compare`) |
 | decks/ | KLayout QA decks |
 | tech/sg13g2.toml | template, layers and the rule values that the generator uses |
-| cells/ | schematic (NAME.spice), recipe (NAME.toml) and Verilog model (NAME.v) of each cell |
-| lef/ | committed LEF views |
+| cells/ | schematic (NAME.spice) and recipe (NAME.toml) of each cell |
+| lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, copies of the built ones |
 | signoff/ | egret.toml, egret.limits.toml (the locked specification, never edited) and pending |
 | doc/ | user guide and design review |
-| reports/ | short reports, such as the cell report from the generator |
+| reports/ | short reports: the cell report from the generator, the abutment deck on the PDK's cells and the comparison with the PDK's cells |
 | tests/cases/, tests/fixtures/, tests/faults/ | own test inputs, inputs taken from elsewhere and deliberate-bug patches |
-| benches/ | ngspice benches that the sign-off runs at every corner |
-| block/, lib/, verilog/ | the routed block and the Liberty and Verilog views (coming in later issues) |
+| benches/ | ngspice benches that the sign-off runs at every corner, and the PDK cells and table points of the comparison |
+| block/ | the routed block (coming in a later issue) |
