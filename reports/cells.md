@@ -1,6 +1,6 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit d81373195a91 with uncommitted changes, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
+Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit fcc72ed1261a, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
