@@ -1,6 +1,6 @@
-/* Test library in the characteriser's format, with units in ps, fF and nW. Its figures are
-   chosen by hand so that egret_inv_x1 lies above sg13g2_inv_1 of kit_tt.lib in some figures and
-   below it in others, and egret_buf_x2 lies below sg13g2_buf_2 in every figure. */
+/* Test library in the characteriser's format, with units in ps, fF and nW. Its figures are set
+   so that egret_inv_x1 lies above sg13g2_inv_1 of kit_tt.lib in some figures and below it in
+   others, and egret_buf_x2 lies below sg13g2_buf_2 in every figure. They come from no simulation. */
 library (egret_tt) {
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);

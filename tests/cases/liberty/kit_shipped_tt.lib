@@ -1,4 +1,4 @@
-/* Test library standing in for the kit's shipped Liberty, with figures unlike kit_tt.lib. Its figures are chosen by hand. */
+/* Test library standing in for the kit's shipped Liberty, with figures unlike kit_tt.lib. Its figures come from no simulation. */
 library (kit_shipped_tt) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);

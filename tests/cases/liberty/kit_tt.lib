@@ -1,4 +1,4 @@
-/* Test library standing in for the kit cells as the characteriser measures them. Its figures are chosen by hand. */
+/* Test library standing in for the kit cells as the characteriser measures them. Its figures come from no simulation. */
 library (kit_tt) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
