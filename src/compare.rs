@@ -194,12 +194,14 @@ fn header(config: &Config, corners: &[(&Corner, Vec<Library>)], command: &str, c
     ));
     text.push_str("| corner | column | file | library | voltage (V) | temperature (°C) |\n|---|---|---|---|---|---|\n");
     for (corner, libraries) in corners {
-        for (column, library) in ["egret measured", "kit measured", "kit shipped"].iter().zip(libraries) {
+        // name the files as the configuration does, so that no machine's PDK path is written
+        let paths = [&corner.egret, &corner.kit_measured, &corner.kit_shipped];
+        for ((column, library), path) in ["egret measured", "kit measured", "kit shipped"].iter().zip(libraries).zip(paths) {
             let stated = |name: &str| library.attribute(name).unwrap_or("not stated").to_string();
             text.push_str(&format!(
                 "| {} | {column} | {} | {} | {} | {} |\n",
                 corner.name,
-                library.source,
+                path,
                 library.name(),
                 stated("nom_voltage"),
                 stated("nom_temperature")
