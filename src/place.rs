@@ -75,37 +75,78 @@ pub fn row_index(polarity: Polarity) -> usize {
 /// Splits each device into fingers that fit its row.
 pub fn fold(circuit: &Circuit, recipe: &Recipe, tech: &Tech) -> Result<Vec<Finger>> {
     let contact_width = tech.rule("Cnt.a")? + 2 * tech.rule("Cnt.c")?;
-    let mut fingers = Vec::new();
+    let schematic = recipe.schematic_file();
+
+    // count and size the fingers of each device
+    let mut plan: Vec<(i64, i64)> = Vec::new();
     for device in &circuit.devices {
+        let at = format!("{schematic}, line {}, device {}", device.line, device.name);
         if device.length != tech.rule("Gat.a")? {
-            bail!("device {}: l = {} nm, the generator draws only the minimum length", device.name, device.length);
+            bail!("{at}: l = {} nm, the generator draws only the minimum length", device.length);
         }
         let expected_bulk = match device.polarity {
             Polarity::Nmos => "VSS",
             Polarity::Pmos => "VDD",
         };
         if device.bulk != expected_bulk {
-            bail!("device {}: bulk {} is not {expected_bulk}, which its row's well or substrate is tied to", device.name, device.bulk);
+            bail!("{at}: bulk {} is not {expected_bulk}, which its row's well or substrate is tied to", device.bulk);
         }
         let limit = match device.polarity {
             Polarity::Nmos => tech.rows.nmos_max_width,
             Polarity::Pmos => tech.rows.pmos_max_width,
         };
         let count = match recipe.devices.get(&device.name).and_then(|entry| entry.fingers) {
-            Some(count) => count,
-            None if device.fingers > 1 => device.fingers,
-            None => ((device.width + limit - 1) / limit) as u32,
+            Some(count) => i64::from(count),
+            None if device.fingers_given => i64::from(device.fingers),
+            None => (device.width - 1) / limit + 1,
         };
-        if count == 0 || device.width % count as i64 != 0 || (device.width / count as i64) % tech.grid != 0 {
-            bail!("device {}: {} nm does not split into {count} fingers on the {} nm grid", device.name, device.width, tech.grid);
+        if count == 0 || device.width % count != 0 || (device.width / count) % tech.grid != 0 {
+            bail!("{at}: {} nm does not split into {count} fingers on the {} nm grid", device.width, tech.grid);
         }
-        let width = device.width / count as i64;
+        let width = device.width / count;
         if width > limit {
-            bail!("device {}: fingers of {width} nm are wider than the row's {limit} nm", device.name);
+            bail!("{at}: fingers of {width} nm are wider than the row's {limit} nm");
         }
         if width < contact_width {
-            bail!("device {}: fingers of {width} nm cannot hold a contact ({contact_width} nm)", device.name);
+            bail!("{at}: fingers of {width} nm cannot hold a contact ({contact_width} nm)");
         }
+        plan.push((count, width));
+    }
+
+    // refuse rows that cannot fit at the least pitch
+    // This runs before any finger is built, because a bad width can ask for millions of them.
+    // The end room repeats left_limit and right_reach of place, and must change with them.
+    let edge_gap = tech.rule("Act.b")? / 2;
+    let left_limit = (edge_gap + tech.rows.contact_extension + UNIT - 1) / UNIT * UNIT;
+    let right_reach = (tech.rule("Gat.a")? + tech.rows.contact_extension + edge_gap + UNIT - 1) / UNIT * UNIT;
+    let pitch = tech.rows.uncontacted_pitch.min(tech.rows.contacted_pitch);
+    let room = tech.model.max_sites * tech.template.site;
+    for (polarity, label) in [(Polarity::Nmos, "NMOS"), (Polarity::Pmos, "PMOS")] {
+        let members: Vec<(&str, i64)> = circuit
+            .devices
+            .iter()
+            .zip(&plan)
+            .filter(|(device, _)| device.polarity == polarity)
+            .map(|(device, (count, _))| (device.name.as_str(), *count))
+            .collect();
+        let total = members.iter().fold(0i64, |sum, (_, count)| sum.saturating_add(*count));
+        if total == 0 {
+            continue;
+        }
+        let needed = (total - 1).saturating_mul(pitch).saturating_add(left_limit + right_reach);
+        if needed > room {
+            let list: Vec<String> = members.iter().map(|(name, count)| format!("{name} {count}")).collect();
+            bail!(
+                "{schematic}: the {label} row holds {total} fingers ({}), which need at least {needed} nm at the {pitch} nm gate pitch, more than the {} sites ({room} nm) of max_sites",
+                list.join(", "),
+                tech.model.max_sites
+            );
+        }
+    }
+
+    // build the fingers
+    let mut fingers = Vec::new();
+    for (device, (count, width)) in circuit.devices.iter().zip(plan) {
         for _ in 0..count {
             fingers.push(Finger {
                 device: device.name.clone(),
@@ -354,6 +395,68 @@ mod tests {
     fn widest_finger_fits_the_row() {
         assert_eq!(fold_nmos("0.85u").unwrap()[0].width, 850);
         assert!(fold_nmos("0.855u").is_err());
+    }
+
+    /// Folds a cell with the given device lines and recipe tail, and gives the finger count or the message.
+    fn fold_cell(devices: &str, recipe_tail: &str) -> std::result::Result<usize, String> {
+        let tech = Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tech/sg13g2.toml"))).unwrap();
+        let schematic = format!("* test cell\n.subckt cell A Y VDD VSS\n{devices}.ends\n");
+        let recipe: Recipe = toml::from_str(&format!("cell = \"cell\"\nkit = \"ihp-sg13g2\"\ndescription = \"test\"\n[pins]\n{recipe_tail}")).unwrap();
+        let outcome = fold(&spice::parse(&schematic).unwrap(), &recipe, &tech).map(|fingers| fingers.len()).map_err(|error| format!("{error:#}"));
+        eprintln!("  {}: {outcome:?}", devices.trim().replace('\n', " | "));
+        outcome
+    }
+
+    const NMOS: &str = "XMN Y A VSS VSS sg13_lv_nmos l=0.13u";
+    const PMOS: &str = "XMP Y A VDD VDD sg13_lv_pmos l=0.13u";
+
+    #[test]
+    fn forty_sites_hold_fifty_nine_fingers_a_row() {
+        eprintln!("fold: 59 fingers in one row, NMOS and PMOS");
+        assert_eq!(fold_cell(&format!("{NMOS} w=29.5u ng=59\n{PMOS} w=1.12u ng=1\n"), ""), Ok(60));
+        assert_eq!(fold_cell(&format!("{NMOS} w=0.74u ng=1\n{PMOS} w=29.5u ng=59\n"), ""), Ok(60));
+        assert_eq!(fold_cell(&format!("{NMOS} w=50.15u\n"), ""), Ok(59));
+    }
+
+    #[test]
+    fn sixty_fingers_in_a_row_fail() {
+        eprintln!("fold: 60 fingers in one row, NMOS and PMOS");
+        let error = fold_cell(&format!("{NMOS} w=30u ng=60\n{PMOS} w=1.12u ng=1\n"), "").unwrap_err();
+        assert!(error.contains("NMOS row holds 60 fingers (MN 60)") && error.contains("19310 nm") && error.contains("40 sites"), "{error}");
+        let error = fold_cell(&format!("{NMOS} w=0.74u ng=1\n{PMOS} w=30u ng=60\n"), "").unwrap_err();
+        assert!(error.contains("PMOS row holds 60 fingers (MP 60)"), "{error}");
+        let error = fold_cell(&format!("{NMOS} w=51u\n"), "").unwrap_err();
+        assert!(error.contains("NMOS row holds 60 fingers"), "{error}");
+    }
+
+    #[test]
+    fn fingers_of_a_row_add_up() {
+        eprintln!("fold: two NMOS devices sharing a row");
+        let pair = |first: &str, second: &str| format!("XMA Y A VSS VSS sg13_lv_nmos l=0.13u {first}\nXMB Y A VSS VSS sg13_lv_nmos l=0.13u {second}\n");
+        assert_eq!(fold_cell(&pair("w=15u ng=30", "w=14.5u ng=29"), ""), Ok(59));
+        assert_eq!(fold_cell(&pair("w=14.5u ng=29", "w=15u ng=30"), ""), Ok(59));
+        let error = fold_cell(&pair("w=15u ng=30", "w=15u ng=30"), "").unwrap_err();
+        assert!(error.contains("NMOS row holds 60 fingers (MA 30, MB 30)"), "{error}");
+    }
+
+    #[test]
+    fn metre_wide_device_fails_before_folding() {
+        eprintln!("fold: a million fingers are refused without being built");
+        let error = fold_cell(&format!("{NMOS} w=0.85e0\n"), "").unwrap_err();
+        assert!(error.contains("NMOS row holds 1000000 fingers"), "{error}");
+        let error = fold_cell(&format!("{NMOS} w=0.5u ng=4000000000\n"), "").unwrap_err();
+        assert!(error.contains("does not split into 4000000000 fingers"), "{error}");
+        let error = fold_cell(&format!("{NMOS} w=2000000000u ng=4000000000\n"), "").unwrap_err();
+        assert!(error.contains("NMOS row holds 4000000000 fingers"), "{error}");
+    }
+
+    #[test]
+    fn given_ng_is_kept() {
+        eprintln!("fold: ng=1 on a device wider than its row");
+        let error = fold_cell(&format!("{NMOS} w=1.7u ng=1\n"), "").unwrap_err();
+        assert!(error.contains("line 3, device MN: fingers of 1700 nm are wider than the row's 850 nm"), "{error}");
+        assert_eq!(fold_cell(&format!("{NMOS} w=1.7u\n"), ""), Ok(2));
+        assert_eq!(fold_cell(&format!("{NMOS} w=1.7u\n"), "[devices.MN]\nfingers = 4\n"), Ok(4));
     }
 
     #[test]

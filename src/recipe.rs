@@ -34,6 +34,11 @@ pub struct Recipe {
     pub drive: Option<u32>,
     #[serde(default)]
     pub devices: BTreeMap<String, DeviceRecipe>,
+    /// files the recipe and its schematic were read from, empty when parsed from text
+    #[serde(skip)]
+    pub path: PathBuf,
+    #[serde(skip)]
+    pub schematic_path: PathBuf,
 }
 
 #[derive(Debug, Clone)]
@@ -45,10 +50,22 @@ pub struct PinRole {
 impl Recipe {
     pub fn load(path: &Path) -> Result<(Recipe, PathBuf)> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read recipe {}", path.display()))?;
-        let recipe: Recipe = toml::from_str(&text).with_context(|| format!("in {}", path.display()))?;
+        let mut recipe: Recipe = toml::from_str(&text).with_context(|| format!("in {}", path.display()))?;
         let folder = path.parent().unwrap_or(Path::new("."));
         let schematic = folder.join(recipe.schematic.clone().unwrap_or(format!("{}.spice", recipe.cell)));
+        recipe.path = path.to_path_buf();
+        recipe.schematic_path = schematic.clone();
         Ok((recipe, schematic))
+    }
+
+    /// Names the recipe file in messages.
+    pub fn file(&self) -> String {
+        if self.path.as_os_str().is_empty() { format!("the recipe of {}", self.cell) } else { self.path.display().to_string() }
+    }
+
+    /// Names the schematic file in messages.
+    pub fn schematic_file(&self) -> String {
+        if self.schematic_path.as_os_str().is_empty() { format!("the schematic of {}", self.cell) } else { self.schematic_path.display().to_string() }
     }
 
     pub fn role(&self, pin: &str) -> Result<PinRole> {
@@ -77,9 +94,20 @@ impl Recipe {
         if circuit.name != self.cell {
             bail!("cell {}: the schematic's subcircuit is {}", self.cell, circuit.name);
         }
-        for name in self.devices.keys() {
-            if circuit.device(name).is_none() {
+        for (name, entry) in &self.devices {
+            let Some(device) = circuit.device(name) else {
                 bail!("cell {}: the recipe names device {name}, which the schematic lacks", self.cell);
+            };
+            if let Some(fingers) = entry.fingers {
+                if device.fingers_given && device.fingers != fingers {
+                    bail!(
+                        "{}: [devices.{name}] fingers = {fingers} contradicts ng={} of device {name} on line {} of {}",
+                        self.file(),
+                        device.fingers,
+                        device.line,
+                        self.schematic_file()
+                    );
+                }
             }
         }
         for port in &circuit.ports {
@@ -143,5 +171,41 @@ VSS = { direction = "inout", use = "ground" }
     #[test]
     fn missing_role_fails() {
         assert!(check(&RECIPE.replace("Y = { direction = \"output\", use = \"signal\" }\n", "")).is_err());
+    }
+
+    fn check_fingers(ng: &str, fingers: u32) -> Result<()> {
+        let recipe: Recipe = toml::from_str(&format!("{RECIPE}[devices.MN]\nfingers = {fingers}\n"))?;
+        recipe.check("ihp-sg13g2", &spice::parse(&SCHEMATIC.replace("l=0.13u\nXMP", &format!("l=0.13u {ng}\nXMP")))?)
+    }
+
+    #[test]
+    fn fingers_agree_with_ng() {
+        check_fingers("ng=2", 2).unwrap();
+        check_fingers("", 3).unwrap();
+    }
+
+    #[test]
+    fn fingers_contradicting_ng_fail() {
+        eprintln!("recipe: fingers against ng, above and below");
+        for (ng, fingers) in [("ng=2", 3), ("ng=2", 1), ("ng=1", 2)] {
+            let error = format!("{:#}", check_fingers(ng, fingers).unwrap_err());
+            eprintln!("  {ng}, fingers = {fingers}: {error}");
+            let expected = format!("[devices.MN] fingers = {fingers} contradicts {ng} of device MN on line 3");
+            assert!(error.contains(&expected) && error.contains("egret_inv_x1"), "{error}");
+        }
+    }
+
+    #[test]
+    fn loaded_recipe_names_its_files() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (recipe, schematic) = Recipe::load(&root.join("cells/egret_inv_x1.toml")).unwrap();
+        assert_eq!(recipe.schematic_path, schematic);
+        assert!(recipe.file().ends_with("cells/egret_inv_x1.toml"), "{}", recipe.file());
+        assert!(recipe.schematic_file().ends_with("cells/egret_inv_x1.spice"), "{}", recipe.schematic_file());
+    }
+
+    #[test]
+    fn file_names_cannot_come_from_the_recipe() {
+        assert!(toml::from_str::<Recipe>(&format!("path = \"x.toml\"\n{RECIPE}")).is_err());
     }
 }

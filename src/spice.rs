@@ -22,6 +22,10 @@ pub struct Device {
     pub width: i64,
     pub length: i64,
     pub fingers: u32,
+    /// set when the schematic gives ng
+    pub fingers_given: bool,
+    /// line of the schematic that starts the device
+    pub line: usize,
 }
 
 #[derive(Clone, Debug)]
@@ -87,7 +91,16 @@ pub fn parse(text: &str) -> Result<Circuit> {
                 if words.len() < 3 {
                     bail!("{}: a subcircuit needs a name and ports", context());
                 }
-                circuit = Some(Circuit { name: words[1].to_string(), ports: words[2..].iter().map(|w| w.to_string()).collect(), devices: vec![] });
+                let ports: Vec<String> = words[2..].iter().map(|word| word.to_string()).collect();
+                for (index, port) in ports.iter().enumerate() {
+                    if let Some(earlier) = ports[..index].iter().find(|earlier| earlier.eq_ignore_ascii_case(port)) {
+                        if earlier == port {
+                            bail!("{}: port {port} is repeated", context());
+                        }
+                        bail!("{}: ports {earlier} and {port} differ only in case, and SPICE reads them as one node", context());
+                    }
+                }
+                circuit = Some(Circuit { name: words[1].to_string(), ports, devices: vec![] });
             }
             ".ends" => {
                 if circuit.is_none() {
@@ -97,9 +110,18 @@ pub fn parse(text: &str) -> Result<Circuit> {
             }
             _ if keyword.starts_with('x') || keyword.starts_with('m') => {
                 let Some(current) = circuit.as_mut() else { bail!("{}: device outside the subcircuit", context()) };
-                let device = parse_device(&words).with_context(context)?;
-                if current.device(&device.name).is_some() {
-                    bail!("{}: device {} appears twice", context(), device.name);
+                let device = parse_device(&words, *number).with_context(context)?;
+                if let Some(earlier) = current.devices.iter().find(|earlier| earlier.name.eq_ignore_ascii_case(&device.name)) {
+                    if earlier.name == device.name {
+                        bail!("{}: device {} appears twice (first on line {})", context(), device.name, earlier.line);
+                    }
+                    bail!(
+                        "{}: device {} and device {} on line {} differ only in case, and SPICE and LVS read them as one device",
+                        context(),
+                        device.name,
+                        earlier.name,
+                        earlier.line
+                    );
                 }
                 current.devices.push(device);
             }
@@ -118,7 +140,7 @@ pub fn parse(text: &str) -> Result<Circuit> {
     }
 }
 
-fn parse_device(words: &[&str]) -> Result<Device> {
+fn parse_device(words: &[&str], line: usize) -> Result<Device> {
     if words.len() < 6 {
         bail!("a transistor needs drain, gate, source, bulk and model");
     }
@@ -129,14 +151,20 @@ fn parse_device(words: &[&str]) -> Result<Device> {
         bail!("model {model} is not an sg13_lv device");
     };
 
-    let (mut width, mut length, mut fingers, mut multiplier) = (None, None, 1u32, 1u32);
+    let (mut width, mut length, mut fingers, mut multiplier) = (None, None, None, 1u32);
+    let mut seen: Vec<String> = Vec::new();
     for parameter in &words[6..] {
         let Some((key, value)) = parameter.split_once('=') else { bail!("parameter '{parameter}' has no value") };
-        match key.to_ascii_lowercase().as_str() {
-            "w" => width = Some(length_nm(value)?),
-            "l" => length = Some(length_nm(value)?),
-            "ng" => fingers = value.parse().with_context(|| format!("ng={value}"))?,
-            "m" => multiplier = value.parse().with_context(|| format!("m={value}"))?,
+        let key = key.to_ascii_lowercase();
+        if seen.contains(&key) {
+            bail!("parameter {key} is given twice");
+        }
+        seen.push(key.clone());
+        match key.as_str() {
+            "w" => width = Some(length_nm(value).with_context(|| format!("w={value}"))?),
+            "l" => length = Some(length_nm(value).with_context(|| format!("l={value}"))?),
+            "ng" => fingers = Some(count(value).with_context(|| format!("ng={value}"))?),
+            "m" => multiplier = count(value).with_context(|| format!("m={value}"))?,
             "ad" | "as" | "pd" | "ps" => {}
             other => bail!("parameter {other} is not one the generator reads"),
         }
@@ -145,7 +173,7 @@ fn parse_device(words: &[&str]) -> Result<Device> {
         bail!("m={multiplier}: give the total width and ng instead");
     }
     let (Some(width), Some(length)) = (width, length) else { bail!("a transistor needs w and l") };
-    if fingers == 0 {
+    if fingers == Some(0) {
         bail!("ng must be at least 1");
     }
     Ok(Device {
@@ -158,8 +186,18 @@ fn parse_device(words: &[&str]) -> Result<Device> {
         bulk: words[4].to_string(),
         width,
         length,
-        fingers,
+        fingers: fingers.unwrap_or(1),
+        fingers_given: fingers.is_some(),
+        line,
     })
+}
+
+/// Reads a device count (ng, m), which takes no unit.
+fn count(text: &str) -> Result<u32> {
+    match text.parse() {
+        Ok(value) => Ok(value),
+        Err(_) => bail!("'{text}' is not a whole number, and a count takes no unit"),
+    }
 }
 
 /// Reads a SPICE length (0.74u, 740n, 7.4e-07) as nanometres.
@@ -172,10 +210,22 @@ pub fn length_nm(text: &str) -> Result<i64> {
     } else {
         (lower.as_str(), 1e9)
     };
-    let value: f64 = number.parse().with_context(|| format!("'{text}' is not a length"))?;
+    let value = match number.parse::<f64>() {
+        Ok(value) if value.is_finite() => value,
+        _ => bail!("'{text}' is not a length in u, in n or with an exponent (0.74u, 740n, 0.74e-6)"),
+    };
+
+    // refuse a bare number, which SPICE reads as metres
+    if number.len() == lower.len() && !number.contains('e') {
+        bail!("'{text}' has no unit, and SPICE reads a bare number as metres (for micrometres write {text}u or {text}e-6)");
+    }
+
     let nanometres = value * scale;
     if !(nanometres > 0.0) || (nanometres - nanometres.round()).abs() > 1e-3 {
         bail!("'{text}' is not a whole number of nanometres");
+    }
+    if nanometres >= i64::MAX as f64 {
+        bail!("'{text}' is too large to be a length");
     }
     Ok(nanometres.round() as i64)
 }
@@ -195,13 +245,119 @@ mod tests {
         assert_eq!(circuit.devices[0].polarity, Polarity::Nmos);
     }
 
+    /// Parses the inverter with one text replaced, and returns the error.
+    fn refusal(from: &str, to: &str) -> String {
+        let text = INVERTER.replace(from, to);
+        assert_ne!(text, INVERTER, "'{from}' is not in the inverter");
+        let error = format!("{:#}", parse(&text).expect_err(&text));
+        eprintln!("  {to}: {error}");
+        error
+    }
+
     #[test]
     fn lengths_convert() {
         assert_eq!(length_nm("0.74u").unwrap(), 740);
+        assert_eq!(length_nm("0.74U").unwrap(), 740);
         assert_eq!(length_nm("740.00n").unwrap(), 740);
         assert_eq!(length_nm("7.4e-07").unwrap(), 740);
+        assert_eq!(length_nm("0.85E-6").unwrap(), 850);
         assert!(length_nm("0.7405u").is_err());
         assert!(length_nm("wide").is_err());
+        assert!(length_nm("").is_err());
+        assert!(length_nm("u").is_err());
+        assert!(length_nm("-0.74u").is_err());
+    }
+
+    #[test]
+    fn bare_lengths_fail() {
+        eprintln!("spice: lengths without a unit");
+        for bare in ["0.85", "1", "850"] {
+            let error = format!("{:#}", length_nm(bare).unwrap_err());
+            assert!(error.contains("no unit") && error.contains(bare), "{error}");
+        }
+        let error = refusal("w=0.74u", "w=0.85");
+        assert!(error.contains("line 3") && error.contains("w=0.85") && error.contains("no unit"), "{error}");
+        let error = refusal("l=0.13u ng=1", "l=0.13 ng=1");
+        assert!(error.contains("line 3") && error.contains("l=0.13") && error.contains("no unit"), "{error}");
+        let error = refusal("w=1120n", "w=1120");
+        assert!(error.contains("line 4") && error.contains("w=1120") && error.contains("no unit"), "{error}");
+    }
+
+    #[test]
+    fn other_units_and_infinities_fail() {
+        eprintln!("spice: milli, micrometre spelt out and infinite lengths");
+        for text in ["0.85m", "0.85um", "0.85meg", "infu", "inf", "nanu", "1e400u", "1e400"] {
+            assert!(length_nm(text).is_err(), "{text}");
+        }
+    }
+
+    #[test]
+    fn exponent_lengths_pass() {
+        let circuit = parse(&INVERTER.replace("w=0.74u", "w=0.85e-6").replace("l=130n", "l=1.3e-7")).unwrap();
+        assert_eq!(circuit.devices[0].width, 850);
+        assert_eq!(circuit.devices[1].length, 130);
+    }
+
+    #[test]
+    fn counts_take_no_unit() {
+        eprintln!("spice: ng and m with units");
+        for (from, to) in [("ng=1", "ng=2u"), ("ng=1", "ng=1.0"), ("ng=1", "ng=1e0"), ("ng=1", "ng=-1"), ("ng=1", "ng=1 m=1u")] {
+            let error = refusal(from, to);
+            assert!(error.contains("line 3") && error.contains("takes no unit"), "{error}");
+        }
+        assert!(parse(&INVERTER.replace("ng=1", "ng=1 m=1")).is_ok());
+        let error = refusal("ng=1", "ng=1 m=2");
+        assert!(error.contains("m=2"), "{error}");
+    }
+
+    #[test]
+    fn given_fingers_are_marked() {
+        let circuit = parse(INVERTER).unwrap();
+        assert!(circuit.devices[0].fingers_given && circuit.devices[0].fingers == 1);
+        assert!(!circuit.devices[1].fingers_given && circuit.devices[1].fingers == 1);
+        assert_eq!((circuit.devices[0].line, circuit.devices[1].line), (3, 4));
+    }
+
+    #[test]
+    fn repeated_ports_fail() {
+        eprintln!("spice: repeated ports");
+        let error = refusal("A Y VDD VSS", "A Y VDD VSS A");
+        assert!(error.contains("line 2") && error.contains("port A is repeated"), "{error}");
+        let error = refusal("A Y VDD VSS", "A Y VDD VSS y");
+        assert!(error.contains("line 2") && error.contains("Y and y differ only in case"), "{error}");
+        let error = refusal("A Y VDD VSS", "A Y Y VDD VSS");
+        assert!(error.contains("port Y is repeated"), "{error}");
+    }
+
+    #[test]
+    fn repeated_parameters_fail() {
+        eprintln!("spice: repeated device parameters");
+        for (from, to, key) in [
+            ("w=0.74u", "w=0.74u w=0.2u", "w"),
+            ("w=0.74u", "w=0.74u W=0.74u", "w"),
+            ("l=0.13u", "l=0.13u l=0.13u", "l"),
+            ("ng=1", "ng=1 ng=2", "ng"),
+            ("ng=1", "ng=1 m=1 m=1", "m"),
+            ("ng=1", "as=0 AS=0", "as"),
+        ] {
+            let error = refusal(from, to);
+            assert!(error.contains("line 3") && error.contains(&format!("parameter {key} is given twice")), "{error}");
+        }
+        let error = refusal("w=1120n", "w=1120n w=1120n");
+        assert!(error.contains("line 4") && error.contains("parameter w is given twice"), "{error}");
+    }
+
+    #[test]
+    fn device_names_differing_in_case_fail() {
+        eprintln!("spice: device names equal but for case, in both orders");
+        let error = refusal("XMP Y A VDD", "XMn Y A VDD");
+        assert!(error.contains("line 4") && error.contains("Mn and device MN on line 3 differ only in case"), "{error}");
+        let text = INVERTER.replace("XMN Y A VSS", "XMp Y A VSS");
+        let error = format!("{:#}", parse(&text).unwrap_err());
+        assert!(error.contains("line 4") && error.contains("MP and device Mp on line 3 differ only in case"), "{error}");
+        let error = refusal("XMP Y A VDD", "XMN Y A VDD");
+        assert!(error.contains("line 4") && error.contains("MN appears twice (first on line 3)"), "{error}");
+        assert!(parse(&INVERTER.replace("XMP Y A VDD", "XMP2 Y A VDD")).is_ok());
     }
 
     #[test]
@@ -213,6 +369,9 @@ mod tests {
             INVERTER.replace("XMN Y A VSS VSS", "XMN Y A VSS"),
             INVERTER.replace(".subckt", ".subcircuit"),
             INVERTER.replace("ng=1", "ng=two"),
+            INVERTER.replace("ng=1", "ng=0"),
+            INVERTER.replace("ng=1", "ng="),
+            INVERTER.replace("w=0.74u", "w"),
         ] {
             assert!(parse(&broken).is_err(), "{broken}");
         }

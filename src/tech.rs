@@ -64,6 +64,8 @@ struct RowsFile {
 pub struct ModelSettings {
     pub seed: u32,
     pub rlimit: u64,
+    /// widest cell, in sites
+    pub max_sites: i64,
 }
 
 /// Template in nanometres.
@@ -175,6 +177,9 @@ impl Tech {
             poly_reach: um(r.poly_reach)?,
         };
         let layers = file.layers.iter().map(|(name, pair)| (name.clone(), Layer { layer: pair[0], datatype: pair[1] })).collect();
+        if file.model.max_sites < 1 {
+            bail!("[model] max_sites = {} must be at least 1", file.model.max_sites);
+        }
         let tech = Tech { kit: file.kit, grid, layers, rules, template, rows, model: file.model };
 
         // check that every rule the generator reads is present
@@ -235,6 +240,23 @@ mod tests {
     fn off_grid_value_fails() {
         let text = project_tech().replace("site = 0.48", "site = 0.4812");
         assert!(Tech::parse(&text).is_err());
+    }
+
+    #[test]
+    fn max_sites_is_read() {
+        assert_eq!(Tech::parse(&project_tech()).unwrap().model.max_sites, 40);
+        let text = project_tech().replace("max_sites = 40", "max_sites = 1");
+        assert_eq!(Tech::parse(&text).unwrap().model.max_sites, 1);
+    }
+
+    #[test]
+    fn bad_max_sites_fails() {
+        for (to, word) in [("max_sites = 0", "max_sites"), ("max_sites = -3", "max_sites"), ("", "max_sites"), ("max_sites = \"wide\"", "")] {
+            let text = project_tech().replace("max_sites = 40", to);
+            let error = format!("{:#}", Tech::parse(&text).err().unwrap());
+            eprintln!("  {to:?}: {error}");
+            assert!(error.contains(word), "{error}");
+        }
     }
 
     #[test]
