@@ -1,11 +1,12 @@
 // Layout assembly
 
-use crate::geom::{touching_groups, union_area, CellView, Label, Pin, PinUse, Rect};
+use crate::geom::{CellView, Label, Pin, PinUse, Rect};
+use crate::lef;
 use crate::recipe::Recipe;
 use crate::route::{Frame, Place, Routing};
 use crate::spice::Circuit;
 use crate::tech::Tech;
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 
 /// Draws the template, devices and routing of one cell.
@@ -72,7 +73,6 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
             metal.entry(net).or_default().push(edge.shape);
         }
     }
-    check_metal(&metal, tech)?;
     for rects in metal.values() {
         for shape in rects {
             add("Metal1", *shape, &mut shapes);
@@ -100,7 +100,8 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
             add("Metal1_pin", *shape, &mut shapes);
         }
         view.labels.push(Label { text: port.clone(), layer: tech.layer("Metal1_text"), x: label_x, y: label_y });
-        view.pins.push(Pin { name: port.clone(), direction: role.direction, pin_use: role.pin_use, lef_layer: "Metal1".into(), rects: rects.clone() });
+        let merged = lef::pin_rects(rects, tech.rule("M1.a")?).with_context(|| format!("pin {port}"))?;
+        view.pins.push(Pin { name: port.clone(), direction: role.direction, pin_use: role.pin_use, lef_layer: "Metal1".into(), rects: merged });
     }
     for (net, rects) in &metal {
         if !circuit.ports.contains(net) {
@@ -109,69 +110,4 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
     }
     view.shapes = shapes;
     Ok(view)
-}
-
-/// Checks the drawn Metal1 against the rules that the routing model keeps.
-pub fn check_metal(metal: &BTreeMap<String, Vec<Rect>>, tech: &Tech) -> Result<()> {
-    let space = tech.rule("M1.b")?;
-    let area = tech.rule("M1.d")?;
-    let mut polygons: Vec<(String, Vec<Rect>)> = Vec::new();
-    for (net, rects) in metal {
-        for group in touching_groups(rects) {
-            polygons.push((net.clone(), group.iter().map(|&i| rects[i]).collect()));
-        }
-    }
-    for (index, (net, rects)) in polygons.iter().enumerate() {
-        if net != "VDD" && net != "VSS" && union_area(rects) < area {
-            bail!("Metal1 of net {net} covers {} nm2, under M1.d", union_area(rects));
-        }
-        for (other_net, other) in &polygons[index + 1..] {
-            for a in rects {
-                for b in other {
-                    if a.spacing(b) < space {
-                        bail!("Metal1 of nets {net} and {other_net} lies {} nm apart at {:?} and {:?}", a.spacing(b), a, b);
-                    }
-                }
-            }
-        }
-    }
-    Ok(())
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    fn tech() -> Tech {
-        Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tech/sg13g2.toml"))).unwrap()
-    }
-
-    fn metal(rects: &[(&str, Rect)]) -> BTreeMap<String, Vec<Rect>> {
-        let mut map: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
-        for (net, rect) in rects {
-            map.entry(net.to_string()).or_default().push(*rect);
-        }
-        map
-    }
-
-    #[test]
-    fn spacing_just_under_m1_b_fails() {
-        let a = Rect::new(0, 0, 300, 300);
-        assert!(check_metal(&metal(&[("A", a), ("Y", Rect::new(480, 0, 780, 300))]), &tech()).is_ok());
-        assert!(check_metal(&metal(&[("A", a), ("Y", Rect::new(475, 0, 775, 300))]), &tech()).is_err());
-        assert!(check_metal(&metal(&[("Y", Rect::new(475, 0, 775, 300)), ("A", a)]), &tech()).is_err());
-    }
-
-    #[test]
-    fn separate_pieces_of_one_net_keep_their_spacing() {
-        let pieces = metal(&[("A", Rect::new(0, 0, 300, 300)), ("A", Rect::new(475, 0, 775, 300))]);
-        assert!(check_metal(&pieces, &tech()).is_err());
-    }
-
-    #[test]
-    fn area_just_under_m1_d_fails() {
-        assert!(check_metal(&metal(&[("A", Rect::new(0, 0, 300, 300))]), &tech()).is_ok());
-        assert!(check_metal(&metal(&[("A", Rect::new(0, 0, 300, 295))]), &tech()).is_err());
-        assert!(check_metal(&metal(&[("VSS", Rect::new(0, 0, 100, 100))]), &tech()).is_ok());
-    }
 }

@@ -3,7 +3,7 @@
 use crate::geom::Layer;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 #[derive(Deserialize)]
@@ -133,8 +133,8 @@ impl Tech {
         // convert rules, keeping areas in nm2
         let mut rules = BTreeMap::new();
         for (name, value) in &file.rules {
-            let converted = if name == "M1.d" { (value * 1e6).round() as i64 } else { um(*value).with_context(|| format!("rule {name}"))? };
-            rules.insert(name.clone(), converted);
+            let converted = if AREA_RULES.contains(&name.as_str()) { square_nm(*value) } else { um(*value) };
+            rules.insert(name.clone(), converted.with_context(|| format!("rule {name}"))?);
         }
 
         let t = &file.template;
@@ -176,12 +176,39 @@ impl Tech {
         };
         let layers = file.layers.iter().map(|(name, pair)| (name.clone(), Layer { layer: pair[0], datatype: pair[1] })).collect();
         let tech = Tech { kit: file.kit, grid, layers, rules, template, rows, model: file.model };
-
-        // check that every rule the generator reads is present
-        for name in REQUIRED_RULES {
-            tech.rule(name)?;
-        }
+        tech.check_layers(tech.layers.keys().map(String::as_str))?;
         Ok(tech)
+    }
+
+    /// Fails unless every width, space, enclosure and area rule of the given drawn layers is in the table.
+    pub fn check_layers<'a>(&self, layers: impl IntoIterator<Item = &'a str>) -> Result<()> {
+        let drawn: BTreeSet<&str> = layers.into_iter().collect();
+        let mut problems = Vec::new();
+        for layer in &drawn {
+            if MARKER_LAYERS.contains(layer) {
+                continue;
+            }
+            let Some(entry) = LAYER_RULES.iter().find(|entry| entry.layer == *layer) else {
+                problems.push(format!("{layer} has no rule list in egret"));
+                continue;
+            };
+
+            // own rules, then those that apply beside another drawn layer
+            let mut needed: Vec<&str> = entry.own.to_vec();
+            for (other, names) in entry.beside {
+                if drawn.contains(other) {
+                    needed.extend_from_slice(names);
+                }
+            }
+            let missing: Vec<&str> = needed.into_iter().filter(|name| !self.rules.contains_key(*name)).collect();
+            if !missing.is_empty() {
+                problems.push(format!("{layer} lacks {}", missing.join(", ")));
+            }
+        }
+        if !problems.is_empty() {
+            bail!("refusing to draw, the rule table is incomplete: {}", problems.join("; "));
+        }
+        Ok(())
     }
 
     pub fn rule(&self, name: &str) -> Result<i64> {
@@ -199,10 +226,51 @@ impl Tech {
     }
 }
 
-const REQUIRED_RULES: [&str; 20] = [
-    "Act.b", "Act.c", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "M1.a", "M1.b",
-    "M1.c1", "M1.d", "M1.e", "V1.a", "V1.c", "V1.c1",
+/// Width, space, enclosure and area rules of a drawn layer, alone and beside another drawn layer.
+struct LayerRules {
+    layer: &'static str,
+    own: &'static [&'static str],
+    beside: &'static [(&'static str, &'static [&'static str])],
+}
+
+// Rules for ThickGateOx, resistors, abutted ties, 45-degree shapes, lines over 10 um wide
+// and density are left out, because no egret cell draws them.
+const LAYER_RULES: [LayerRules; 9] = [
+    LayerRules { layer: "NWell", own: &["NW.a", "NW.b"], beside: &[("Activ", &["NW.c", "NW.d", "NW.e", "NW.f"])] },
+    LayerRules { layer: "Activ", own: &["Act.a", "Act.b", "Act.d", "Act.e"], beside: &[] },
+    LayerRules {
+        layer: "pSD",
+        own: &["pSD.a", "pSD.b", "pSD.k", "pSD.l"],
+        beside: &[("Activ", &["pSD.c", "pSD.c1", "pSD.d", "pSD.d1"]), ("GatPoly", &["pSD.i", "pSD.j"])],
+    },
+    // The rules document sets no value on drawn nSD, because n+ regions are derived from pSD.
+    LayerRules { layer: "nSD", own: &[], beside: &[] },
+    LayerRules { layer: "GatPoly", own: &["Gat.a", "Gat.b", "Gat.e"], beside: &[("Activ", &["Gat.c", "Gat.d", "Act.c"])] },
+    LayerRules {
+        layer: "Cont",
+        own: &["Cnt.a", "Cnt.b", "Cnt.b1"],
+        beside: &[("Activ", &["Cnt.c", "Cnt.e"]), ("GatPoly", &["Cnt.d", "Cnt.f"]), ("pSD", &["Cnt.g1", "Cnt.g2"])],
+    },
+    LayerRules { layer: "Metal1", own: &["M1.a", "M1.b", "M1.d", "M1.e"], beside: &[("Cont", &["M1.c", "M1.c1"]), ("Via1", &["V1.c", "V1.c1"])] },
+    LayerRules { layer: "Via1", own: &["V1.a", "V1.b", "V1.b1"], beside: &[] },
+    LayerRules { layer: "Metal2", own: &["M2.a", "M2.b", "M2.d", "M2.e"], beside: &[("Via1", &["M2.c", "M2.c1"])] },
 ];
+
+/// Pin, label and boundary layers, which carry no drawing rules.
+const MARKER_LAYERS: [&str; 5] = ["Metal1_pin", "Metal1_text", "Metal2_pin", "Metal2_text", "prBoundary"];
+
+/// Rules given in um2 and kept in nm2.
+const AREA_RULES: [&str; 7] = ["Act.d", "Act.e", "pSD.k", "pSD.l", "Gat.e", "M1.d", "M2.d"];
+
+/// Converts um2 to nm2 and fails on a fraction of a nm2.
+fn square_nm(value: f64) -> Result<i64> {
+    let scaled = value * 1e6;
+    let rounded = scaled.round() as i64;
+    if (scaled - rounded as f64).abs() > 1e-3 || rounded <= 0 {
+        bail!("{value} um2 is not a whole positive number of nm2");
+    }
+    Ok(rounded)
+}
 
 /// Converts um to nm and fails off the grid.
 fn nm(value: f64, grid: i64) -> Result<i64> {
@@ -242,5 +310,107 @@ mod tests {
         let text = project_tech().replace("\"Cnt.f\" = 0.11", "");
         let error = Tech::parse(&text).err().unwrap().to_string();
         assert!(error.contains("Cnt.f"), "{error}");
+    }
+
+    /// Drops the line that holds a rule or a layer.
+    fn without(text: &str, name: &str) -> String {
+        let starts = [format!("\"{name}\" ="), format!("{name} =")];
+        let kept: Vec<&str> = text.lines().filter(|line| !starts.iter().any(|start| line.starts_with(start.as_str()))).collect();
+        assert_eq!(kept.len() + 1, text.lines().count(), "{name} is not one line of the file");
+        kept.join("\n")
+    }
+
+    fn refusal(text: &str) -> String {
+        Tech::parse(text).err().expect("the file loads").to_string()
+    }
+
+    #[test]
+    fn every_rule_loads_in_their_units() {
+        let tech = Tech::parse(&project_tech()).unwrap();
+        assert_eq!(tech.rule("M2.d").unwrap(), 144_000);
+        assert_eq!(tech.rule("Act.d").unwrap(), 122_000);
+        assert_eq!(tech.rule("M2.c").unwrap(), 5);
+        assert_eq!(tech.rule("M1.c").unwrap(), 0);
+        assert_eq!(tech.rule("V1.b").unwrap(), 220);
+    }
+
+    #[test]
+    fn table_without_m2_d_refuses_metal2() {
+        let error = refusal(&without(&project_tech(), "M2.d"));
+        assert!(error.contains("Metal2 lacks M2.d"), "{error}");
+    }
+
+    #[test]
+    fn table_without_m2_d_loads_when_metal2_is_not_drawn() {
+        let text = without(&without(&project_tech(), "M2.d"), "Metal2");
+        assert!(Tech::parse(&text).is_ok());
+    }
+
+    #[test]
+    fn enclosure_is_needed_only_beside_its_via() {
+        let text = without(&project_tech(), "M2.c1");
+        assert!(refusal(&text).contains("Metal2 lacks M2.c1"));
+        assert!(Tech::parse(&without(&text, "Via1")).is_ok());
+    }
+
+    #[test]
+    fn refusal_names_every_layer_and_rule() {
+        let text = without(&without(&without(&project_tech(), "M2.d"), "M2.a"), "V1.b");
+        let error = refusal(&text);
+        assert!(error.contains("Metal2 lacks M2.a, M2.d"), "{error}");
+        assert!(error.contains("Via1 lacks V1.b"), "{error}");
+    }
+
+    #[test]
+    fn layers_of_one_cell_are_checked_alone() {
+        let tech = Tech::parse(&project_tech()).unwrap();
+        let mut partial = tech.clone();
+        partial.rules.remove("M2.d");
+        assert!(partial.check_layers(["Activ", "GatPoly", "Cont", "Metal1"]).is_ok());
+        assert!(partial.check_layers(["Metal1", "Metal2"]).unwrap_err().to_string().contains("M2.d"));
+        assert!(tech.check_layers(["Metal1", "Via1", "Metal2"]).is_ok());
+    }
+
+    #[test]
+    fn layer_without_rule_list_is_refused() {
+        let text = project_tech().replace("NWell = [31, 0]", "NWell = [31, 0]\nMetal3 = [30, 0]");
+        assert!(refusal(&text).contains("Metal3 has no rule list"));
+    }
+
+    #[test]
+    fn area_off_the_nm2_fails() {
+        let text = project_tech().replace("\"M2.d\" = 0.144 ", "\"M2.d\" = 0.1440005 ");
+        assert!(refusal(&text).contains("M2.d"));
+        let text = project_tech().replace("\"M2.d\" = 0.144 ", "\"M2.d\" = 0.144001 ");
+        assert_eq!(Tech::parse(&text).unwrap().rule("M2.d").unwrap(), 144_001);
+    }
+
+    #[test]
+    fn rules_equal_the_kit_table() {
+        let Some(pdk_root) = std::env::var_os("PDK_ROOT") else { panic!("PDK_ROOT is not set, so the kit's rule table cannot be found") };
+        let path = std::path::Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json");
+        let kit_text = std::fs::read_to_string(&path).unwrap();
+
+        // read the flat "name": value lines
+        let mut kit = BTreeMap::new();
+        for line in kit_text.lines() {
+            let Some((name, value)) = line.trim().trim_end_matches(',').split_once(':') else { continue };
+            if let Ok(value) = value.trim().parse::<f64>() {
+                kit.insert(name.trim().trim_matches('"').to_string(), value);
+            }
+        }
+        assert!(kit.len() > 100, "read only {} rules from {}", kit.len(), path.display());
+
+        // compare, with Metal2 under the kit's Metal(n) names
+        let file: TechFile = toml::from_str(&project_tech()).unwrap();
+        let mut absent = Vec::new();
+        for (name, value) in &file.rules {
+            let kit_name = name.replacen("M2.", "Mn.", 1).replace('.', "_");
+            match kit.get(&kit_name) {
+                Some(kit_value) => assert!((kit_value - value).abs() < 1e-9, "{name} is {value} here and {kit_value} in the kit"),
+                None => absent.push(name.as_str()),
+            }
+        }
+        assert_eq!(absent, ["M2.c1"]);
     }
 }
