@@ -1,7 +1,5 @@
 // Shapes and cell views
 
-use std::collections::BTreeMap;
-
 /// Rectangle in nanometres, lower left (x0, y0) to upper right (x1, y1).
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Rect {
@@ -68,6 +66,7 @@ impl Rect {
 }
 
 /// Area of the union of rectangles, by coordinate compression.
+#[cfg(test)]
 pub fn union_area(rects: &[Rect]) -> i64 {
     let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
     xs.sort();
@@ -90,39 +89,6 @@ pub fn union_area(rects: &[Rect]) -> i64 {
         area += covered * (right - left);
     }
     area
-}
-
-/// Groups of rectangles that touch or overlap, as lists of indices.
-pub fn touching_groups(rects: &[Rect]) -> Vec<Vec<usize>> {
-    let mut parent: Vec<usize> = (0..rects.len()).collect();
-    fn find(parent: &mut Vec<usize>, i: usize) -> usize {
-        let mut root = i;
-        while parent[root] != root {
-            root = parent[root];
-        }
-        parent[i] = root;
-        root
-    }
-    for i in 0..rects.len() {
-        for j in i + 1..rects.len() {
-            if rects[i].touches(&rects[j]) && (rects[i].overlaps(&rects[j]) || shares_edge(&rects[i], &rects[j])) {
-                let (a, b) = (find(&mut parent, i), find(&mut parent, j));
-                parent[a] = b;
-            }
-        }
-    }
-    let mut groups: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
-    for i in 0..rects.len() {
-        let root = find(&mut parent, i);
-        groups.entry(root).or_default().push(i);
-    }
-    groups.into_values().collect()
-}
-
-fn shares_edge(a: &Rect, b: &Rect) -> bool {
-    let x_run = a.x1.min(b.x1) - a.x0.max(b.x0);
-    let y_run = a.y1.min(b.y1) - a.y0.max(b.y0);
-    (x_run > 0 && y_run == 0) || (y_run > 0 && x_run == 0)
 }
 
 /// GDS layer and datatype.
@@ -192,11 +158,5 @@ mod tests {
         assert_eq!(Rect::new(0, 0, 10, 10).spacing(&Rect::new(10, 0, 20, 10)), 0);
         assert_eq!(Rect::new(0, 0, 10, 10).spacing(&Rect::new(0, 30, 10, 40)), 20);
         assert_eq!(Rect::new(0, 0, 10, 10).spacing(&Rect::new(13, 14, 20, 20)), 5);
-    }
-
-    #[test]
-    fn groups_join_abutting_rectangles() {
-        let rects = [Rect::new(0, 0, 10, 10), Rect::new(10, 0, 20, 10), Rect::new(30, 0, 40, 10)];
-        assert_eq!(touching_groups(&rects), vec![vec![0, 1], vec![2]]);
     }
 }
