@@ -225,9 +225,8 @@ impl Solver {
         &self.records
     }
 
-    // z3 4.15's default arithmetic solver (smt.arith.solver 6) gave three different models, and
-    // sometimes unknown, for one routing query of egret_clkbuf_x4 run again and again with the
-    // same seeds and rlimit. Solver 2 gave one model in every run.
+    // The older arithmetic solver (smt.arith.solver 2) routes egret_clkbuf_x4 at 7 sites within the
+    // rlimit; the default solver 6 does not once the timed tactics below are left out.
     fn header(&self) -> String {
         format!(
             "(set-option :smt.random_seed {seed})\n(set-option :sat.random_seed {seed})\n(set-option :smt.arith.solver 2)\n(set-option :rlimit {rlimit})\n",
@@ -260,7 +259,9 @@ impl Solver {
         if !text.ends_with('\n') {
             text.push('\n');
         }
-        text.push_str("(check-sat)\n");
+        // A plain check-sat runs z3's tactic for the logic, whose sub-tactics stop on wall-clock
+        // timers, so a loaded machine gets another model or unknown. The SMT core alone has no timer.
+        text.push_str("(check-sat-using smt)\n");
         fs::write(&script_path, text)
             .with_context(|| format!("cannot write {}", script_path.display()))?;
 
@@ -823,10 +824,12 @@ mod tests {
 
     #[test]
     fn routing_query_gives_one_model_under_load() {
-        eprintln!("smt: run the routing query of egret_clkbuf_x4 six times at once");
+        // three runs a core keep every core busy and each run waiting part of the time
+        let count = 3 * std::thread::available_parallelism().map(|cores| cores.get()).unwrap_or(2).max(2);
+        eprintln!("smt: run the routing query of egret_clkbuf_x4 {count} times at once");
         let script = fs::read_to_string(root().join("tests/cases/z3/clkbuf_route.smt2")).unwrap();
         let answers: Vec<String> = std::thread::scope(|scope| {
-            let runs: Vec<_> = (0..6)
+            let runs: Vec<_> = (0..count)
                 .map(|run| {
                     let script = &script;
                     scope.spawn(move || {
