@@ -449,10 +449,15 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
     let all_candidates: Vec<(usize, usize, Rect)> =
         frame.groups.iter().enumerate().flat_map(|(g, group)| group.candidates.iter().map(move |(id, shape)| (g, *id, *shape))).collect();
     let poly_space = tech.rule("Gat.b")?;
+    let contact = tech.rule("Cnt.a")?;
+    let contact_space = tech.rule("Cnt.b")?;
     for (i, (g, a, shape_a)) in all_candidates.iter().enumerate() {
         for (h, b, shape_b) in &all_candidates[i + 1..] {
             let gap = shape_a.spacing(shape_b);
-            if (g != h && gap < poly_space) || (g == h && gap > 0 && gap < poly_space) {
+            let cut_a = Rect::centred(nodes[*a].x, nodes[*a].y, contact, contact);
+            let cut_b = Rect::centred(nodes[*b].x, nodes[*b].y, contact, contact);
+            let too_close = cut_a.spacing(&cut_b) < contact_space;
+            if (g != h && gap < poly_space) || (g == h && gap > 0 && gap < poly_space) || too_close {
                 writeln!(script, "(assert (not (and c{g}_{a} c{h}_{b})))")?;
             }
         }
