@@ -1,13 +1,13 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit e2d35bdb9eb1, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
+Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit 0edffc0c0647, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
 | egret_buf_x2 | buffer, twice the drive of egret_inv_x1 | 5 | 2.40 | 9.0720 | 4 | 6 | 41 |
 | egret_clkbuf_x4 | clock buffer with balanced rise and fall delays | 7 | 3.36 | 12.7008 | 4 | 10 | 26 |
 | egret_inv_x1 | inverter | 3 | 1.44 | 5.4432 | 2 | 2 | 35 |
-| egret_inv_x4 | inverter, four times the drive of egret_inv_x1 | 6 | 2.88 | 10.8864 | 2 | 8 | 39 |
+| egret_inv_x4 | inverter, four times the drive of egret_inv_x1 | 6 | 2.88 | 10.8864 | 2 | 8 | 41 |
 
 ## Objectives
 
@@ -25,8 +25,8 @@ Each objective is minimised in turn by plain check-sat calls under a tightening 
 | egret_clkbuf_x4 | misaligned | 0 | proven minimal | 1 |
 | egret_clkbuf_x4 | wirelength | 714 | proven minimal | 10 |
 | egret_clkbuf_x4 | balance | 0 | proven minimal | 2 |
-| egret_clkbuf_x4 | missing | 8 | not proven minimal (unknown at 6) | 4 |
-| egret_clkbuf_x4 | wire | 4361 | not proven minimal (unknown at 2180) | 2 |
+| egret_clkbuf_x4 | missing | 9 | not proven minimal (unknown at 7) | 4 |
+| egret_clkbuf_x4 | wire | 4347 | not proven minimal (unknown at 2173) | 2 |
 | egret_inv_x1 | sites | 3 | proven minimal | 2 |
 | egret_inv_x1 | misaligned | 0 | proven minimal | 1 |
 | egret_inv_x1 | wirelength | 0 | proven minimal | 9 |
@@ -37,5 +37,5 @@ Each objective is minimised in turn by plain check-sat calls under a tightening 
 | egret_inv_x4 | misaligned | 0 | proven minimal | 2 |
 | egret_inv_x4 | wirelength | 612 | proven minimal | 9 |
 | egret_inv_x4 | balance | 0 | proven minimal | 7 |
-| egret_inv_x4 | missing | 2 | proven minimal | 4 |
-| egret_inv_x4 | wire | 3262 | proven minimal | 11 |
+| egret_inv_x4 | missing | 2 | proven minimal | 5 |
+| egret_inv_x4 | wire | 3262 | proven minimal | 12 |
