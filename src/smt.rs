@@ -745,15 +745,13 @@ mod tests {
         // Fail on the error line even with a clean exit code
         assert!(parse_answer(&stdout, &stderr, Some(0)).is_err());
 
-        eprintln!("smt: reject the same error through the pinned binary");
+        // The SMT core ignores (minimize), so an undeclared constant raises the error line here.
+        eprintln!("smt: reject an error line from the pinned binary");
         let (mut solver, dir) = start_solver("error-line", 10);
-        let script = format!("{SQUARE}(minimize x)\n");
-        let message = format!("{:#}", solver.check("minimize", &script).unwrap_err());
-        assert!(
-            message.contains("max. resource limit exceeded"),
-            "{message}"
-        );
-        assert!(fs::read_to_string(dir.0.join("minimize.out"))
+        let script = format!("{SQUARE}(assert (> undeclared 0))\n");
+        let message = format!("{:#}", solver.check("undeclared", &script).unwrap_err());
+        assert!(message.contains("unknown constant undeclared"), "{message}");
+        assert!(fs::read_to_string(dir.0.join("undeclared.out"))
             .unwrap()
             .starts_with("(error"));
         assert!(solver.records().is_empty());
