@@ -130,7 +130,7 @@ CI time
 
 CI runs ``.ci/run`` on every landing. It installs the apt packages, the venv and the Rust crates, checks that the tools of the machine image are on ``PATH``, and runs ``make test``. The whole run must end within 60 minutes on a 2-core machine, and ``.ci/run`` stops ``make test`` when that budget runs out, which fails the run. Each step prints the seconds elapsed since the start.
 
-The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit c82714d with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine that was running other work at the same time (2026-12-20). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``. That run failed only on the committed kit report, which was written with another job count in its command line. The command line is no longer in the report.
+The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit 0a66b86 with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine whose other six cores were busy with other work (2026-12-20). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``.
 
 .. list-table::
    :header-rows: 1
@@ -140,31 +140,34 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - measured, 2 cores
    * - install (apt, venv, crates)
      - 5 min
-     - 13 s
+     - 12 s
    * - cargo build and cargo test
      - 2 min
-     - 140 s
+     - 115 s
    * - generate the cells
      - 4 min
-     - 63 s (four cells)
-   * - QA decks on the built and copied cells
-     - included above
-     - 88 s
-   * - abutment deck on the PDK's 84 cells
-     - not in the plan
-     - 120 s
+     - 34 s (four cells)
    * - characterise at two corners
      - 10 min
-     - not in CI yet
+     - 40 s (four cells, 20 s a corner)
+   * - QA decks on the built and copied cells
+     - included above
+     - 89 s
+   * - abutment deck on the PDK's 84 cells
+     - not in the plan
+     - 105 s
+   * - PDK comparison (four PDK cells characterised at two corners)
+     - not in the plan
+     - 36 s
    * - routed block
      - 8 min
      - not in CI yet
    * - signoff run without Monte Carlo
      - 14 min
-     - 150 s (four cells, two faults, no block)
+     - 128 s (four cells, two faults, no block)
    * - Monte Carlo, 200 samples of each NDR cell
      - 15 min
      - not in CI yet
    * - total
      - 58 min
-     - 577 s
+     - 569 s
