@@ -1,5 +1,6 @@
 // Verilog models from Liberty
 
+use crate::char::figure;
 use crate::geom::{Direction, PinUse};
 use crate::liberty::{Cell, Library};
 use crate::logic::{Expr, Sense};
@@ -187,12 +188,6 @@ fn path_delays(library: &Library, cell: &Cell, output: &str, input: &str, expr: 
         bail!("{arc}: cell_rise and cell_fall have different index values at table point ({}, {})", point.slew_index, point.load_index);
     }
     Ok(Delays { rise_ns: rise, fall_ns: fall, slew_ns: rise_slew, load_pf: rise_load })
-}
-
-/// Prints an index value without float noise.
-fn figure(value: f64) -> String {
-    let rounded: f64 = format!("{value:.5e}").parse().unwrap_or(value);
-    format!("{rounded}")
 }
 
 /// Compares two functions over every state of their inputs.
