@@ -11,13 +11,22 @@ use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-/// Widths tried past the least one before the build gives up.
-const EXTRA_SITES: i64 = 3;
-
 pub struct Settings {
     pub z3: PathBuf,
     pub z3_version: String,
     pub out: PathBuf,
+}
+
+/// One placement whose routing failed.
+#[derive(Clone, Debug)]
+pub struct Try {
+    pub sites: i64,
+    pub outcome: String,
+}
+
+fn tried(tries: &[Try]) -> String {
+    let list: Vec<String> = tries.iter().map(|entry| format!("{} sites {}", entry.sites, entry.outcome)).collect();
+    if list.is_empty() { "no placement was routed".to_string() } else { format!("tried {}", list.join(", ")) }
 }
 
 pub struct CellReport {
@@ -30,6 +39,7 @@ pub struct CellReport {
     pub fingers: usize,
     pub objectives: Vec<Objective>,
     pub solver_calls: usize,
+    pub tries: Vec<Try>,
 }
 
 /// Builds one cell from its recipe and schematic.
@@ -55,24 +65,49 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     std::fs::create_dir_all(&work)?;
     let mut solver = Solver::new(&settings.z3, &settings.z3_version, tech.model.seed, tech.model.rlimit, &work)?;
 
-    // place, route, and widen by a site when no routing exists
+    // place and route; a placement that fails is excluded, and after a few the cell is widened
     eprintln!("egret gen: {name}: {} transistors in {} fingers", circuit.devices.len(), fingers.len());
+    let bias = recipe.bias_pins()?;
     let mut min_sites = 1;
     let mut least: Option<i64> = None;
+    let mut excluded: Vec<place::Placement> = Vec::new();
+    let mut tries: Vec<Try> = Vec::new();
     let (placement, frame, routing) = loop {
-        let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &format!("w{min_sites}"), min_sites)?;
-        let least_sites = *least.get_or_insert(placement.sites);
-        eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
-        let frame = route::frame(&fingers, &uncontacted, &placement, tech)?;
-        match route::route(&circuit, &signals, &frame, tech, &mut solver, &format!("w{}", placement.sites))? {
-            Some(routing) => break (placement, frame, routing),
-            None if placement.sites < least_sites + EXTRA_SITES => {
-                eprintln!("egret gen: {name}: no routing in {} sites, widening", placement.sites);
-                min_sites = placement.sites + 1;
-            }
-            None => bail!("no routing found up to {} sites", placement.sites),
+        if solver.records().len() >= tech.model.calls_per_cell {
+            bail!("the cell's budget of {} solver calls is spent; {}", tech.model.calls_per_cell, tried(&tries));
         }
+        let tag = format!("w{min_sites}p{}", excluded.len());
+        let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded)?;
+        let least_sites = *least.get_or_insert(placement.sites);
+        if placement.sites > least_sites + tech.model.extra_sites {
+            bail!("no routing found up to {} sites; {}", least_sites + tech.model.extra_sites, tried(&tries));
+        }
+        eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
+        let outcome = match route::frame(&fingers, &uncontacted, &placement, tech) {
+            Ok(frame) => match route::route(&circuit, &signals, &bias, &frame, tech, &mut solver, &format!("{tag}s{}", placement.sites))? {
+                route::Outcome::Routed(routing) => break (placement, frame, routing),
+                route::Outcome::Unroutable => "unroutable (unsat)".to_string(),
+                route::Outcome::Undecided => "undecided (unknown within the rlimit)".to_string(),
+            },
+            Err(error) => format!("no frame: {error}"),
+        };
+        eprintln!("egret gen: {name}: placement {} in {} sites is {outcome}", excluded.len() + 1, placement.sites);
+        tries.push(Try { sites: placement.sites, outcome });
+        let at_width = tries.iter().filter(|entry| entry.sites == placement.sites).count();
+        if at_width >= tech.model.placements_per_width {
+            min_sites = placement.sites + 1;
+        }
+        excluded.push(placement);
     };
+
+    // a width below a failed one is minimal only among the placements that were not excluded
+    let mut placement = placement;
+    if !tries.is_empty() {
+        if let Some(sites) = placement.objectives.iter_mut().find(|objective| objective.name == "sites") {
+            sites.proven = false;
+            sites.open_bound = None;
+        }
+    }
 
     // draw and write the views
     let view = layout::draw(&circuit, recipe, tech, &frame, &routing)?;
@@ -95,6 +130,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         fingers: fingers.len(),
         objectives,
         solver_calls: solver.records().len(),
+        tries,
     })
 }
 

@@ -3,7 +3,7 @@
 use crate::geom::{CellView, Label, Pin, PinUse, Rect};
 use crate::lef;
 use crate::recipe::Recipe;
-use crate::route::{Frame, Place, Routing};
+use crate::route::{EdgeKind, Frame, Place, Routing};
 use crate::spice::Circuit;
 use crate::tech::Tech;
 use anyhow::{bail, Context, Result};
@@ -12,7 +12,6 @@ use std::collections::BTreeMap;
 /// Draws the template, devices and routing of one cell.
 pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, routing: &Routing) -> Result<CellView> {
     let t = &tech.template;
-    let rows = &tech.rows;
     let width = frame.width;
     let contact = tech.rule("Cnt.a")?;
     let mut view = CellView { name: circuit.name.clone(), width, height: t.row_height, ..Default::default() };
@@ -44,11 +43,10 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
             add("GatPoly", *shape, &mut shapes);
         }
     }
-    let channel_y = (rows.channel_bottom + rows.channel_top) / 2;
     for (group_index, node) in &routing.gate_contacts {
         let (_, pad) = frame.groups[*group_index].candidates.iter().find(|(id, _)| id == node).unwrap();
         add("GatPoly", *pad, &mut shapes);
-        add("Cont", Rect::centred(frame.nodes[*node].x, channel_y, contact, contact), &mut shapes);
+        add("Cont", Rect::centred(frame.nodes[*node].x, frame.nodes[*node].y, contact, contact), &mut shapes);
     }
     for diffusion in &frame.diffusions {
         for id in &diffusion.nodes {
@@ -58,36 +56,47 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
         }
     }
 
-    // Metal1 by net
-    let mut metal: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
-    metal.entry("VSS".into()).or_default().push(frame.nodes[0].shape);
-    metal.entry("VDD".into()).or_default().push(frame.nodes[1].shape);
+    // Metal1 and Metal2 by net, and the Via1 cuts between them
+    let mut metal: [BTreeMap<String, Vec<Rect>>; 2] = [BTreeMap::new(), BTreeMap::new()];
+    metal[0].entry("VSS".into()).or_default().push(frame.nodes[0].shape);
+    metal[0].entry("VDD".into()).or_default().push(frame.nodes[1].shape);
     for (id, node) in frame.nodes.iter().enumerate() {
         if let (Some(net), false) = (&routing.node_nets[id], matches!(node.place, Place::Rail(_))) {
-            metal.entry(net.clone()).or_default().push(node.shape);
+            metal[node.place.metal() - 1].entry(net.clone()).or_default().push(node.shape);
         }
     }
+    let via = tech.rule("V1.a")?;
     for (id, edge) in frame.edges.iter().enumerate() {
-        if routing.used_edges[id] {
-            let net = routing.node_nets[edge.from].clone().unwrap();
-            metal.entry(net).or_default().push(edge.shape);
+        if !routing.used_edges[id] {
+            continue;
+        }
+        let net = routing.node_nets[edge.from].clone().unwrap();
+        match edge.kind {
+            EdgeKind::Metal1 => metal[0].entry(net).or_default().push(edge.shape),
+            EdgeKind::Metal2 => metal[1].entry(net).or_default().push(edge.shape),
+            EdgeKind::Via1 => add("Via1", Rect::centred(frame.nodes[edge.to].x, frame.nodes[edge.to].y, via, via), &mut shapes),
         }
     }
-    for rects in metal.values() {
-        for shape in rects {
-            add("Metal1", *shape, &mut shapes);
+    for (layer, by_net) in ["Metal1", "Metal2"].iter().zip(&metal) {
+        for rects in by_net.values() {
+            for shape in rects {
+                add(layer, *shape, &mut shapes);
+            }
         }
     }
 
-    // pins, labels and obstructions
+    // pins, labels and obstructions: a bias pin is its Metal2, any other signal its Metal1
     for port in &circuit.ports {
         let role = recipe.role(port)?;
-        let Some(rects) = metal.get(port) else { bail!("port {port} has no metal") };
+        let is_bias = recipe.is_bias(port);
+        let level = if is_bias { 1 } else { 0 };
+        let (layer, width_rule) = if is_bias { ("Metal2", "M2.a") } else { ("Metal1", "M1.a") };
+        let Some(rects) = metal[level].get(port) else { bail!("port {port} has no {layer}") };
         let (label_x, label_y) = match role.pin_use {
             PinUse::Ground => (width / 2, 0),
             PinUse::Power => (width / 2, t.row_height),
             _ => {
-                let access = frame.nodes.iter().enumerate().find(|(id, node)| node.track && routing.node_nets[*id].as_deref() == Some(port.as_str()));
+                let access = frame.nodes.iter().enumerate().find(|(id, node)| node.track && node.place.metal() == level + 1 && routing.node_nets[*id].as_deref() == Some(port.as_str()));
                 let Some((_, node)) = access else { bail!("port {port} has no access point on a Metal2 track") };
                 (node.x, node.y)
             }
@@ -97,15 +106,18 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
             _ => rects.clone(),
         };
         for shape in &pin_rects {
-            add("Metal1_pin", *shape, &mut shapes);
+            add(&format!("{layer}_pin"), *shape, &mut shapes);
         }
-        view.labels.push(Label { text: port.clone(), layer: tech.layer("Metal1_text"), x: label_x, y: label_y });
-        let merged = lef::pin_rects(rects, tech.rule("M1.a")?).with_context(|| format!("pin {port}"))?;
-        view.pins.push(Pin { name: port.clone(), direction: role.direction, pin_use: role.pin_use, lef_layer: "Metal1".into(), rects: merged });
+        view.labels.push(Label { text: port.clone(), layer: tech.layer(&format!("{layer}_text")), x: label_x, y: label_y });
+        let merged = lef::pin_rects(rects, tech.rule(width_rule)?).with_context(|| format!("pin {port}"))?;
+        view.pins.push(Pin { name: port.clone(), direction: role.direction, pin_use: role.pin_use, lef_layer: layer.to_string(), rects: merged });
     }
-    for (net, rects) in &metal {
-        if !circuit.ports.contains(net) {
-            view.obstructions.extend(rects.iter().map(|shape| ("Metal1".to_string(), *shape)));
+    for (layer, by_net) in ["Metal1", "Metal2"].iter().zip(&metal) {
+        for (net, rects) in by_net {
+            let is_pin = circuit.ports.contains(net) && (*layer == "Metal2") == recipe.is_bias(net);
+            if !is_pin {
+                view.obstructions.extend(rects.iter().map(|shape| (layer.to_string(), *shape)));
+            }
         }
     }
     view.shapes = shapes;

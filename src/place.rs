@@ -178,7 +178,7 @@ pub fn uncontacted_nets(circuit: &Circuit, fingers: &[Finger]) -> BTreeSet<Strin
 }
 
 /// Places the fingers of both rows at the least width from `min_sites` up.
-pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64) -> Result<Placement> {
+pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64, excluded: &[Placement]) -> Result<Placement> {
     let rows = &tech.rows;
     let site = tech.template.site;
     let nets: Vec<String> = circuit.nets().into_iter().collect();
@@ -280,6 +280,41 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     }
     writeln!(script, "(declare-const misaligned Int)\n(assert (= misaligned (+ 0 {})))", misaligned.join(" "))?;
 
+    // room for a gate contact: a pad centred on the gate needs every other line at least
+    // (pad + Gat.b + Gat.a) / 2 away on both sides, and a pad moved to one side needs the line on
+    // that side a pad plus Gat.b away. The cell edges count as lines placed for half of Gat.b.
+    let pad = rows.poly_pad;
+    let space = tech.rule("Gat.b")?;
+    let centred = (pad / 2 + space + gate / 2) / UNIT;
+    let aside = (pad + space + UNIT - 1) / UNIT;
+    let edge_left = -(gate + space - space / 2) / UNIT;
+    let edge_right = (space / 2) / UNIT;
+    let all: Vec<usize> = (0..fingers.len()).collect();
+    for &f in &all {
+        let others: Vec<usize> = all.iter().copied().filter(|&g| fingers[g].gate != fingers[f].gate).collect();
+        let free = |reach: i64, left: bool| -> String {
+            let mut terms: Vec<String> = others
+                .iter()
+                .map(|g| if left { format!("(not (< (- xf{f} {reach}) xf{g} xf{f}))") } else { format!("(not (< xf{f} xf{g} (+ xf{f} {reach})))") })
+                .collect();
+            terms.push(if left { format!("(>= (- xf{f} {reach}) {edge_left})") } else { format!("(<= (+ xf{f} {reach}) (+ (* sites {}) {edge_right}))", site / UNIT) });
+            format!("(and {})", terms.join(" "))
+        };
+        writeln!(script, "(assert (or (and {} {}) {} {}))", free(centred, true), free(centred, false), free(aside, true), free(aside, false))?;
+    }
+
+    // placements whose routing failed
+    for placement in excluded {
+        let mut terms = Vec::new();
+        for placed in &placement.rows {
+            for (slot, item) in placed.iter().enumerate() {
+                terms.push(format!("at{}_{slot}", item.finger));
+                terms.push(format!("(= flip{} {})", item.finger, item.flipped));
+            }
+        }
+        writeln!(script, "(assert (not (and {})))", terms.join(" "))?;
+    }
+
     // span of each signal net
     let mut spans = Vec::new();
     for (index, net) in nets.iter().enumerate() {
@@ -315,7 +350,10 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     let mut objectives = Vec::new();
     let mut model: Option<Model> = None;
     for (name, lower) in [("sites", min_sites), ("misaligned", 0), ("wirelength", 0), ("balance", 0)] {
-        let minimum = solver.minimise(&format!("{tag}-place-{name}"), &script, name, lower)?;
+        let minimum = match &model {
+            Some(previous) => solver.minimise_after(&format!("{tag}-place-{name}"), &script, name, lower, previous)?,
+            None => solver.minimise(&format!("{tag}-place-{name}"), &script, name, lower)?,
+        };
         writeln!(script, "(assert ({} {name} {}))", if minimum.proven { "=" } else { "<=" }, minimum.value)?;
         objectives.push(Objective::from(name, &minimum));
         model = Some(minimum.model);
@@ -372,7 +410,7 @@ mod tests {
         let work = std::env::temp_dir().join(format!("egret-place-{}-{upper}-{lower}", std::process::id()));
         let pin = crate::smt::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
         let mut solver = Solver::new(&root.join(".venv/bin/z3"), &pin, 1, tech.model.rlimit, &work).unwrap();
-        let placement = place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1).unwrap();
+        let placement = place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1, &[]).unwrap();
         std::fs::remove_dir_all(&work).unwrap();
         let row = &placement.rows[0];
         row[1].x - row[0].x

@@ -14,6 +14,11 @@ pub struct PinRecipe {
     #[serde(rename = "use")]
     pub pin_use: String,
     pub function: Option<String>,
+    /// a bias pin enters on Metal2 and never touches a rail
+    #[serde(default)]
+    pub bias: bool,
+    /// why a bias pin is USE SIGNAL and not ANALOG
+    pub reason: Option<String>,
 }
 
 #[derive(Deserialize, Debug, Clone)]
@@ -66,6 +71,35 @@ impl Recipe {
     /// Names the schematic file in messages.
     pub fn schematic_file(&self) -> String {
         if self.schematic_path.as_os_str().is_empty() { format!("the schematic of {}", self.cell) } else { self.schematic_path.display().to_string() }
+    }
+
+    pub fn is_bias(&self, pin: &str) -> bool {
+        self.pins.get(pin).is_some_and(|entry| entry.bias)
+    }
+
+    /// Lists the bias pins, each checked for its direction, use and written reason.
+    pub fn bias_pins(&self) -> Result<Vec<String>> {
+        let mut names = Vec::new();
+        for (name, entry) in &self.pins {
+            if !entry.bias {
+                if entry.reason.is_some() {
+                    bail!("pin {name} gives a reason but is no bias pin");
+                }
+                continue;
+            }
+            match (entry.pin_use.as_str(), &entry.reason) {
+                ("analog", None) => {}
+                ("analog", Some(_)) => bail!("bias pin {name} is USE ANALOG and needs no reason"),
+                ("signal", Some(reason)) if !reason.trim().is_empty() => {}
+                ("signal", _) => bail!("bias pin {name} is USE SIGNAL without a written reason"),
+                (other, _) => bail!("bias pin {name} has use '{other}', not analog or signal"),
+            }
+            if entry.direction != "input" {
+                bail!("bias pin {name} is an {}, not an input", entry.direction);
+            }
+            names.push(name.clone());
+        }
+        Ok(names)
     }
 
     pub fn role(&self, pin: &str) -> Result<PinRole> {

@@ -2,7 +2,7 @@
 
 use crate::geom::Rect;
 use crate::place::{Finger, Objective, Placement, UNIT};
-use crate::smt::{Model, Solver};
+use crate::smt::Solver;
 use crate::spice::Circuit;
 use crate::tech::Tech;
 use anyhow::{bail, Result};
@@ -15,7 +15,16 @@ pub enum Place {
     Rail(usize),
     /// diffusion band of a row (0 NMOS, 1 PMOS) at a contact level
     Band(usize, usize),
-    Channel,
+    /// Metal1 of the channel at a level, counted from the bottom
+    Channel(usize),
+    /// Metal2 on a track at a channel level
+    Metal2(usize),
+}
+
+impl Place {
+    pub fn metal(self) -> usize {
+        if matches!(self, Place::Metal2(_)) { 2 } else { 1 }
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -27,11 +36,19 @@ pub struct Node {
     pub track: bool,
 }
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum EdgeKind {
+    Metal1,
+    Metal2,
+    Via1,
+}
+
 #[derive(Clone, Debug)]
 pub struct Edge {
     pub from: usize,
     pub to: usize,
     pub shape: Rect,
+    pub kind: EdgeKind,
 }
 
 /// A diffusion region that holds contacts.
@@ -89,7 +106,8 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
     let metal_edge = tech.rule("M1.b")? / 2;
     let poly_space = tech.rule("Gat.b")?;
     let poly_edge = poly_space / 2;
-    let channel_y = (rows.channel_bottom + rows.channel_top) / 2;
+    let levels = &rows.channel_levels;
+    let pad_half = rows.poly_pad / 2;
 
     // contact levels of both bands
     let mut band_levels: [Vec<i64>; 2] = [vec![], vec![]];
@@ -182,12 +200,20 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         }
     }
 
-    // channel columns: every band column and every Metal2 track inside the edge clearance
+    // channel columns: every band column, every Metal2 track, and pad places beside each gate
+    // A pad centred this far from its gate clears a neighbour line at the uncontacted pitch by Gat.b.
+    let pad_offset = pad_half + poly_space + gate / 2 - rows.uncontacted_pitch;
     let channel_half = rows.channel_metal_width / 2;
+    let channel_node_half = rows.channel_node_height / 2;
     let mut channel_xs: BTreeMap<i64, bool> = BTreeMap::new();
     for row in 0..2 {
         for &(x, _, _) in &band_columns[row] {
             channel_xs.entry(x).or_insert(false);
+        }
+    }
+    for (x, _, _) in &lines {
+        for offset in [-pad_offset, pad_offset] {
+            channel_xs.entry(x + gate / 2 + offset).or_insert(false);
         }
     }
     let mut track = tech.template.metal2_offset;
@@ -195,50 +221,91 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         channel_xs.insert(track, true);
         track += tech.template.metal2_pitch;
     }
-    let mut channel_nodes: Vec<usize> = Vec::new();
-    for (&x, &is_track) in &channel_xs {
-        if x - channel_half < metal_edge || x + channel_half > width - metal_edge {
-            continue;
+    channel_xs.retain(|x, _| x - channel_half >= metal_edge && x + channel_half <= width - metal_edge);
+    let channel_columns: Vec<(i64, bool)> = channel_xs.into_iter().collect();
+    let mut channel_nodes: Vec<Vec<usize>> = vec![vec![]; levels.len()];
+    for (level, &y) in levels.iter().enumerate() {
+        for &(x, is_track) in &channel_columns {
+            channel_nodes[level].push(nodes.len());
+            nodes.push(Node { place: Place::Channel(level), x, y, shape: Rect::new(x - channel_half, y - channel_node_half, x + channel_half, y + channel_node_half), track: is_track });
         }
-        channel_nodes.push(nodes.len());
-        nodes.push(Node { place: Place::Channel, x, y: channel_y, shape: Rect::new(x - channel_half, rows.channel_bottom, x + channel_half, rows.channel_top), track: is_track });
     }
 
-    // edges: rails, band columns, band rows, channel
+    // Metal2 on the tracks that keep half of M2.b to the cell edge
+    let metal2_half = tech.rule("M2.a")? / 2;
+    let metal2_edge = tech.rule("M2.b")? / 2;
+    let metal2_node_half = rows.metal2_node_height / 2;
+    let mut metal2_nodes: Vec<(usize, usize)> = Vec::new();
+    for (column, &(x, is_track)) in channel_columns.iter().enumerate() {
+        if !is_track || x - metal2_half < metal2_edge || x + metal2_half > width - metal2_edge {
+            continue;
+        }
+        for (level, &y) in levels.iter().enumerate() {
+            metal2_nodes.push((channel_nodes[level][column], nodes.len()));
+            nodes.push(Node { place: Place::Metal2(level), x, y, shape: Rect::new(x - metal2_half, y - metal2_node_half, x + metal2_half, y + metal2_node_half), track: true });
+        }
+    }
+
+    // edges: rails, band columns, band rows
+    let metal1 = |from: usize, to: usize, shape: Rect| Edge { from, to, shape, kind: EdgeKind::Metal1 };
     let mut edges: Vec<Edge> = Vec::new();
     for row in 0..2 {
-        let levels = band_levels[row].len();
+        let band = band_levels[row].len();
         for (column_index, column) in band_nodes[row].iter().enumerate() {
             let (x, metal, diffusion) = band_columns[row][column_index];
             if diffusion.is_some() {
-                let (rail, level) = if row == 0 { (0, 0) } else { (1, levels - 1) };
+                let (rail, level) = if row == 0 { (0, 0) } else { (1, band - 1) };
                 let end = &nodes[column[level]];
                 let rail_y = nodes[rail].y;
-                edges.push(Edge { from: rail, to: column[level], shape: Rect::new(x - metal / 2, rail_y, x + metal / 2, end.y) });
+                edges.push(metal1(rail, column[level], Rect::new(x - metal / 2, rail_y, x + metal / 2, end.y)));
             }
-            for level in 0..levels.saturating_sub(1) {
+            for level in 0..band.saturating_sub(1) {
                 let (a, b) = (column[level], column[level + 1]);
-                edges.push(Edge { from: a, to: b, shape: Rect::new(x - metal / 2, nodes[a].y, x + metal / 2, nodes[b].y) });
+                edges.push(metal1(a, b, Rect::new(x - metal / 2, nodes[a].y, x + metal / 2, nodes[b].y)));
             }
-            let inner = if row == 0 { column[levels - 1] } else { column[0] };
-            if let Some(&channel) = channel_nodes.iter().find(|&&id| nodes[id].x == x) {
+
+            // from the band's inner level to the nearest channel level
+            let inner = if row == 0 { column[band - 1] } else { column[0] };
+            let level = if row == 0 { 0 } else { levels.len() - 1 };
+            if let Some(&channel) = channel_nodes[level].iter().find(|&&id| nodes[id].x == x) {
                 let reach = metal.min(rows.channel_metal_width);
-                edges.push(Edge { from: inner, to: channel, shape: Rect::new(x - reach / 2, nodes[inner].y, x + reach / 2, channel_y) });
+                edges.push(metal1(inner, channel, Rect::new(x - reach / 2, nodes[inner].y, x + reach / 2, nodes[channel].y)));
             }
         }
-        for level in 0..levels {
+        for level in 0..band {
             for pair in band_nodes[row].windows(2) {
                 let (a, b) = (pair[0][level], pair[1][level]);
-                edges.push(Edge { from: a, to: b, shape: Rect::new(nodes[a].x, nodes[a].y - wire / 2, nodes[b].x, nodes[b].y + wire / 2) });
+                edges.push(metal1(a, b, Rect::new(nodes[a].x, nodes[a].y - wire / 2, nodes[b].x, nodes[b].y + wire / 2)));
             }
         }
     }
-    for pair in channel_nodes.windows(2) {
-        let (a, b) = (pair[0], pair[1]);
-        edges.push(Edge { from: a, to: b, shape: Rect::new(nodes[a].x, rows.channel_bottom, nodes[b].x, rows.channel_top) });
+
+    // channel rows and columns
+    for (level, row_nodes) in channel_nodes.iter().enumerate() {
+        let y = levels[level];
+        for pair in row_nodes.windows(2) {
+            edges.push(metal1(pair[0], pair[1], Rect::new(nodes[pair[0]].x, y - channel_node_half, nodes[pair[1]].x, y + channel_node_half)));
+        }
+        if level + 1 < levels.len() {
+            for (&a, &b) in row_nodes.iter().zip(&channel_nodes[level + 1]) {
+                let x = nodes[a].x;
+                edges.push(metal1(a, b, Rect::new(x - channel_half, nodes[a].y, x + channel_half, nodes[b].y)));
+            }
+        }
     }
 
-    // gate lines, each reaching the channel or running through it
+    // Via1 under every Metal2 node, and Metal2 between the levels of a track
+    for (index, &(below, above)) in metal2_nodes.iter().enumerate() {
+        edges.push(Edge { from: below, to: above, shape: nodes[above].shape, kind: EdgeKind::Via1 });
+        if let Some(&(_, next)) = metal2_nodes.get(index + 1) {
+            if nodes[next].x == nodes[above].x {
+                let x = nodes[above].x;
+                edges.push(Edge { from: above, to: next, shape: Rect::new(x - metal2_half, nodes[above].y, x + metal2_half, nodes[next].y), kind: EdgeKind::Metal2 });
+            }
+        }
+    }
+
+    // gate lines: through the channel where both rows have the gate, else to the nearest level's pad
     let mut line_shapes: Vec<(i64, String, Rect)> = Vec::new();
     let endcap = tech.rule("Gat.c")?;
     let mut by_x: BTreeMap<i64, Vec<(usize, String)>> = BTreeMap::new();
@@ -251,67 +318,94 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         if present.iter().any(|(_, other)| *other != net) {
             bail!("gates of nets {} meet at x = {x} nm", present.iter().map(|(_, n)| n.as_str()).collect::<Vec<_>>().join(" and "));
         }
-        let bottom = if has(0) { rows.nmos_bottom - endcap } else { rows.channel_bottom };
-        let top = if has(1) { rows.pmos_top + endcap } else { rows.channel_top };
+        let bottom = if has(0) { rows.nmos_bottom - endcap } else { levels[levels.len() - 1] - pad_half };
+        let top = if has(1) { rows.pmos_top + endcap } else { levels[0] + pad_half };
         line_shapes.push((*x, net, Rect::new(*x, bottom, x + gate, top)));
     }
 
-    // poly groups: neighbouring lines of one net within a contacted pitch share a bar
+    // poly groups: neighbouring lines of one net within a contacted pitch share a bar clear of Activ
+    let active_space = tech.rule("Gat.d")?;
+    let clear_of_actives = |shape: &Rect, space: i64| actives.iter().all(|(_, active)| !active.overlaps(shape) && active.spacing(shape) >= space);
     let mut groups: Vec<PolyGroup> = Vec::new();
     for (index, (x, net, shape)) in line_shapes.iter().enumerate() {
-        let joins = index > 0 && line_shapes[index - 1].1 == *net && x - line_shapes[index - 1].0 <= rows.contacted_pitch;
-        if joins {
-            let group = groups.last_mut().unwrap();
-            let previous = line_shapes[index - 1].0;
-            group.shapes.push(Rect::new(previous, rows.channel_bottom, x + gate, rows.channel_top));
-            group.shapes.push(*shape);
-        } else {
-            groups.push(PolyGroup { net: net.clone(), shapes: vec![*shape], candidates: vec![] });
+        let mut bar = None;
+        if index > 0 && line_shapes[index - 1].1 == *net && x - line_shapes[index - 1].0 <= rows.contacted_pitch {
+            let (previous, _, previous_shape) = &line_shapes[index - 1];
+            for &y in levels {
+                let candidate = Rect::new(*previous, y - gate / 2, x + gate, y + gate / 2);
+                let reached = [previous_shape, shape].iter().all(|line| line.y0 <= candidate.y0 && line.y1 >= candidate.y1);
+                if reached && clear_of_actives(&candidate, active_space) {
+                    bar = Some(candidate);
+                    break;
+                }
+            }
+        }
+        match bar {
+            Some(bar) => {
+                let group = groups.last_mut().unwrap();
+                group.shapes.push(bar);
+                group.shapes.push(*shape);
+            }
+            None => groups.push(PolyGroup { net: net.clone(), shapes: vec![*shape], candidates: vec![] }),
         }
     }
 
-    // contact candidates: a pad on a channel node with a tab back to the group
-    let pad_half = rows.poly_pad / 2;
+    // contact candidates: a pad on a channel node with a tab back to the group, clear of Activ
+    let contact_active_space = tech.rule("Cnt.e")?;
     for index in 0..groups.len() {
         let (low, high) = groups[index].shapes.iter().fold((i64::MAX, i64::MIN), |(l, h), r| (l.min(r.x0), h.max(r.x1)));
-        for &id in &channel_nodes {
-            let x = nodes[id].x;
-            if x + pad_half < low - rows.poly_reach || x - pad_half > high + rows.poly_reach {
-                continue;
-            }
-            let drawn = if x < low {
-                Rect::new(x - pad_half, rows.channel_bottom, (x + pad_half).max(low + gate), rows.channel_top)
-            } else if x > high {
-                Rect::new((x - pad_half).min(high - gate), rows.channel_bottom, x + pad_half, rows.channel_top)
-            } else {
-                Rect::new(x - pad_half, rows.channel_bottom, x + pad_half, rows.channel_top)
-            };
-            if drawn.x0 < poly_edge || drawn.x1 > width - poly_edge {
-                continue;
-            }
-            let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&drawn) >= poly_space));
-            let touches_own = groups[index].shapes.iter().any(|shape| shape.touches(&drawn));
-            if clear && touches_own {
-                groups[index].candidates.push((id, drawn));
+        for level_nodes in &channel_nodes {
+            for &id in level_nodes {
+                let (x, y) = (nodes[id].x, nodes[id].y);
+                if x + pad_half < low - rows.poly_reach || x - pad_half > high + rows.poly_reach {
+                    continue;
+                }
+                let drawn = if x < low {
+                    Rect::new(x - pad_half, y - pad_half, (x + pad_half).max(low + gate), y + pad_half)
+                } else if x > high {
+                    Rect::new((x - pad_half).min(high - gate), y - pad_half, x + pad_half, y + pad_half)
+                } else {
+                    Rect::new(x - pad_half, y - pad_half, x + pad_half, y + pad_half)
+                };
+                if drawn.x0 < poly_edge || drawn.x1 > width - poly_edge {
+                    continue;
+                }
+                let cut = Rect::centred(x, y, contact, contact);
+                let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&drawn) >= poly_space));
+                let touches_own = groups[index].shapes.iter().any(|shape| shape.touches(&drawn));
+                if clear && touches_own && clear_of_actives(&drawn, active_space) && clear_of_actives(&cut, contact_active_space) {
+                    groups[index].candidates.push((id, drawn));
+                }
             }
         }
         if groups[index].candidates.is_empty() {
-            bail!("gate poly of net {} has no room for a contact", groups[index].net);
+            bail!("gate poly of net {} at x = {} nm has no room for a contact", groups[index].net, low);
         }
     }
 
     Ok(Frame { width, nodes, edges, diffusions, groups, actives })
 }
 
-/// Solves the routing of a frame. Returns None when no routing exists at this placement.
-pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, solver: &mut Solver, tag: &str) -> Result<Option<Routing>> {
+/// What the routing of one placement came to.
+pub enum Outcome {
+    Routed(Routing),
+    /// z3 proved that no routing exists
+    Unroutable,
+    /// z3 gave no answer within the rlimit
+    Undecided,
+}
+
+/// Solves the routing of a frame.
+pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Frame, tech: &Tech, solver: &mut Solver, tag: &str) -> Result<Outcome> {
     let nets: Vec<String> = circuit.nets().into_iter().collect();
     let net_id = |name: &str| nets.iter().position(|net| net == name).unwrap() + 1;
     let nodes = &frame.nodes;
     let edges = &frame.edges;
     let count = nodes.len();
-    let space = tech.rule("M1.b")?;
-    let wide_space = tech.rule("M1.e")?;
+    let space = [0, tech.rule("M1.b")?, tech.rule("M2.b")?];
+    let wide_space = [0, tech.rule("M1.e")?, tech.rule("M2.e")?];
+    // widths above which the wide-metal space applies, M1.e and M2.e
+    let wide_width = [0, 300, 390];
     let area_unit = UNIT * UNIT;
     let rail_net = [net_id("VSS"), net_id("VDD")];
 
@@ -325,12 +419,20 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
             _ => writeln!(script, "(assert (<= 0 n{id} {}))\n(assert (<= 0 d{id} {count}))", nets.len())?,
         }
     }
+    // Metal2 carries the bias nets only
+    let bias_ids: String = bias.iter().map(|name| format!(" (= n{{id}} {})", net_id(name))).collect();
+    for (id, node) in nodes.iter().enumerate() {
+        if node.place.metal() == 2 {
+            writeln!(script, "(assert (or (= n{id} 0){}))", bias_ids.replace("{id}", &id.to_string()))?;
+        }
+    }
     for (id, edge) in edges.iter().enumerate() {
         writeln!(script, "(declare-const e{id} Bool)\n(assert (=> e{id} (and (= n{} n{}) (not (= n{} 0)))))", edge.from, edge.to, edge.from)?;
     }
 
     // carriers: every node and edge, with its occupancy and net
     struct Carrier {
+        metal: usize,
         shape: Rect,
         occupied: String,
         net: String,
@@ -343,18 +445,23 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
     for (id, node) in nodes.iter().enumerate() {
         let occupied = if matches!(node.place, Place::Rail(_)) { "true".to_string() } else { format!("(not (= n{id} 0))") };
         let span = if matches!(node.place, Place::Rail(_)) { None } else { Some((id, id)) };
-        carriers.push(Carrier { shape: node.shape, occupied, net: format!("n{id}"), node: Some(id), edge: None, span });
+        carriers.push(Carrier { metal: node.place.metal(), shape: node.shape, occupied, net: format!("n{id}"), node: Some(id), edge: None, span });
     }
     for (id, edge) in edges.iter().enumerate() {
+        let metal = match edge.kind {
+            EdgeKind::Metal1 => 1,
+            EdgeKind::Metal2 => 2,
+            EdgeKind::Via1 => continue,
+        };
         let along = nodes[edge.from].y == nodes[edge.to].y;
         let span = if along { Some((edge.from, edge.to)) } else { None };
-        carriers.push(Carrier { shape: edge.shape, occupied: format!("e{id}"), net: format!("n{}", edge.from), node: None, edge: Some(id), span });
+        carriers.push(Carrier { metal, shape: edge.shape, occupied: format!("e{id}"), net: format!("n{}", edge.from), node: None, edge: Some(id), span });
     }
 
     // chains of row edges between two nodes of one row
     let mut row_edge: BTreeMap<(usize, usize), usize> = BTreeMap::new();
     for (id, edge) in edges.iter().enumerate() {
-        if nodes[edge.from].y == nodes[edge.to].y {
+        if edge.kind == EdgeKind::Metal1 && nodes[edge.from].y == nodes[edge.to].y {
             row_edge.insert((edge.from, edge.to), id);
         }
     }
@@ -371,18 +478,22 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
     };
 
     // spacing between carriers
-    let mut overlaps: Vec<(usize, usize, i64)> = Vec::new();
+    let mut overlaps: Vec<(usize, usize, i64, usize)> = Vec::new();
     for a in 0..carriers.len() {
         for b in a + 1..carriers.len() {
             let (first, second) = (&carriers[a], &carriers[b]);
+            if first.metal != second.metal {
+                continue;
+            }
+            let metal = first.metal;
             let gap = first.shape.spacing(&second.shape);
             let run = if first.shape.y1 <= second.shape.y0 || second.shape.y1 <= first.shape.y0 {
                 first.shape.x1.min(second.shape.x1) - first.shape.x0.max(second.shape.x0)
             } else {
                 first.shape.y1.min(second.shape.y1) - first.shape.y0.max(second.shape.y0)
             };
-            let wide = first.shape.width().min(first.shape.height()) > 300 || second.shape.width().min(second.shape.height()) > 300;
-            let limit = if wide && run > 1000 { wide_space } else { space };
+            let wide = first.shape.width().min(first.shape.height()) > wide_width[metal] || second.shape.width().min(second.shape.height()) > wide_width[metal];
+            let limit = if wide && run > 1000 { wide_space[metal] } else { space[metal] };
             if gap >= limit {
                 continue;
             }
@@ -395,7 +506,7 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
                 };
                 if let Some(overlap) = first.shape.intersection(&second.shape) {
                     if !own_end {
-                        overlaps.push((a, b, overlap.area()));
+                        overlaps.push((a, b, overlap.area(), metal));
                     }
                 }
                 continue;
@@ -412,7 +523,7 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
             let mut ways: Vec<String> = carriers
                 .iter()
                 .enumerate()
-                .filter(|(index, carrier)| *index != a && *index != b && carrier.shape.contains(&gap_box))
+                .filter(|(index, carrier)| *index != a && *index != b && carrier.metal == metal && carrier.shape.contains(&gap_box))
                 .map(|(_, carrier)| carrier.occupied.clone())
                 .collect();
             if let Some(path) = bridge.filter(|path| !path.is_empty()) {
@@ -505,15 +616,15 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
         writeln!(script, "(assert (=> (and (not (= n{id} 0)) (> d{id} 0)) (or false{parents})))")?;
     }
 
-    // pin access on a Metal2 track
+    // pin access: a Metal1 node on a Metal2 track for a signal, a Metal2 node for a bias net
     for signal in signals {
         let net = net_id(signal);
-        let tracks: String = nodes.iter().enumerate().filter(|(_, node)| node.track).map(|(id, _)| format!(" (= n{id} {net})")).collect();
-        writeln!(script, "(assert (or false{tracks}))")?;
+        let wanted = |node: &Node| if bias.contains(signal) { node.place.metal() == 2 } else { node.track && node.place.metal() == 1 };
+        let access: String = nodes.iter().enumerate().filter(|(_, node)| wanted(node)).map(|(id, _)| format!(" (= n{id} {net})")).collect();
+        writeln!(script, "(assert (or false{access}))")?;
     }
 
-    // least Metal1 area of each signal net, as a sum less overlaps
-    let minimum_area = tech.rule("M1.d")? / area_unit;
+    // least area of each signal net on each metal, as a sum less overlaps
     let extra_area = |id: usize| -> i64 {
         let edge = &edges[id];
         let mut area = edge.shape.area();
@@ -525,27 +636,38 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
         }
         area.max(0)
     };
-    for net in 1..=nets.len() {
-        if rail_net.contains(&net) {
+    for (metal, rule, kind) in [(1, "M1.d", EdgeKind::Metal1), (2, "M2.d", EdgeKind::Metal2)] {
+        let minimum_area = tech.rule(rule)? / area_unit;
+        let on_metal: Vec<usize> = (0..count).filter(|&id| nodes[id].place.metal() == metal && !matches!(nodes[id].place, Place::Rail(_))).collect();
+        if on_metal.is_empty() {
             continue;
         }
-        let mut terms = String::new();
-        for (id, node) in nodes.iter().enumerate() {
-            if !matches!(node.place, Place::Rail(_)) {
-                write!(terms, " (ite (= n{id} {net}) {} 0)", node.shape.area() / area_unit)?;
+        for net in 1..=nets.len() {
+            if rail_net.contains(&net) {
+                continue;
             }
+            let mut terms = String::new();
+            for &id in &on_metal {
+                write!(terms, " (ite (= n{id} {net}) {} 0)", nodes[id].shape.area() / area_unit)?;
+            }
+            for id in (0..edges.len()).filter(|&id| edges[id].kind == kind) {
+                write!(terms, " (ite (and e{id} (= n{} {net})) {} 0)", edges[id].from, extra_area(id) / area_unit)?;
+            }
+            for (a, b, area, overlap_metal) in &overlaps {
+                if *overlap_metal != metal {
+                    continue;
+                }
+                let (first, second) = (&carriers[*a], &carriers[*b]);
+                write!(terms, " (ite (and {} {} (= {} {net})) {} 0)", first.occupied, second.occupied, first.net, -(area / area_unit))?;
+            }
+            let used: String = on_metal.iter().map(|id| format!(" (= n{id} {net})")).collect();
+            writeln!(script, "(assert (=> (or false{used}) (>= (+ 0{terms}) {minimum_area})))")?;
         }
-        for id in 0..edges.len() {
-            write!(terms, " (ite (and e{id} (= n{} {net})) {} 0)", edges[id].from, extra_area(id) / area_unit)?;
-        }
-        for (a, b, area) in &overlaps {
-            let (first, second) = (&carriers[*a], &carriers[*b]);
-            write!(terms, " (ite (and {} {} (= {} {net})) {} 0)", first.occupied, second.occupied, first.net, -(area / area_unit))?;
-        }
-        writeln!(script, "(assert (=> (or false{}) (>= (+ 0{terms}) {minimum_area})))", (0..count).map(|id| format!(" (= n{id} {net})")).collect::<String>())?;
     }
 
     // objectives
+    let vias: String = edges.iter().enumerate().filter(|(_, edge)| edge.kind == EdgeKind::Via1).map(|(id, _)| format!(" (ite e{id} 1 0)")).collect();
+    writeln!(script, "(declare-const vias Int)\n(assert (= vias (+ 0{vias})))")?;
     writeln!(script, "(declare-const missing Int)\n(assert (= missing (+ 0 {})))", missing.join(" "))?;
     let lengths: String = edges.iter().enumerate().map(|(id, edge)| {
         let (a, b) = (&nodes[edge.from], &nodes[edge.to]);
@@ -555,20 +677,18 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
     writeln!(script, "(declare-const wire Int)\n(assert (= wire (+ 0{lengths})))")?;
 
     // check that any routing exists before minimising
-    match solver.check(&format!("{tag}-route-exists"), &script)? {
-        crate::smt::Answer::Unsat => return Ok(None),
-        crate::smt::Answer::Unknown => bail!("routing model of {tag} gave no answer within its rlimit"),
-        crate::smt::Answer::Sat(_) => {}
-    }
+    let mut model = match solver.check(&format!("{tag}-route-exists"), &script)? {
+        crate::smt::Answer::Unsat => return Ok(Outcome::Unroutable),
+        crate::smt::Answer::Unknown => return Ok(Outcome::Undecided),
+        crate::smt::Answer::Sat(model) => model,
+    };
     let mut objectives = Vec::new();
-    let mut model: Option<Model> = None;
-    for name in ["missing", "wire"] {
-        let minimum = solver.minimise(&format!("{tag}-route-{name}"), &script, name, 0)?;
+    for name in ["vias", "missing", "wire"] {
+        let minimum = solver.minimise_after(&format!("{tag}-route-{name}"), &script, name, 0, &model)?;
         writeln!(script, "(assert ({} {name} {}))", if minimum.proven { "=" } else { "<=" }, minimum.value)?;
         objectives.push(Objective { name: name.to_string(), value: minimum.value, proven: minimum.proven, open_bound: minimum.open_bound, calls: minimum.calls });
-        model = Some(minimum.model);
+        model = minimum.model;
     }
-    let model = model.unwrap();
 
     // read the routing back
     let mut node_nets = Vec::new();
@@ -591,7 +711,7 @@ pub fn route(circuit: &Circuit, signals: &[String], frame: &Frame, tech: &Tech, 
             }
         }
     }
-    Ok(Some(Routing { node_nets, used_edges, gate_contacts, objectives }))
+    Ok(Outcome::Routed(Routing { node_nets, used_edges, gate_contacts, objectives }))
 }
 
 /// The box between two shapes that do not touch.

@@ -216,7 +216,22 @@ impl Solver {
         objective: &str,
         lower: i64,
     ) -> Result<Minimum> {
-        search(tag, script, objective, lower, |step_tag, text, bound| {
+        search(tag, script, objective, lower, None, |step_tag, text, bound| {
+            self.call(step_tag, text, bound, Some(objective))
+        })
+    }
+
+    /// Minimises a later objective, keeping the model of the earlier ones when the first call
+    /// answers unknown. That model satisfies the script, so the objective keeps its value in it.
+    pub fn minimise_after(
+        &mut self,
+        tag: &str,
+        script: &str,
+        objective: &str,
+        lower: i64,
+        previous: &Model,
+    ) -> Result<Minimum> {
+        search(tag, script, objective, lower, Some(previous), |step_tag, text, bound| {
             self.call(step_tag, text, bound, Some(objective))
         })
     }
@@ -310,6 +325,7 @@ fn search(
     script: &str,
     objective: &str,
     lower: i64,
+    previous: Option<&Model>,
     mut run: impl FnMut(&str, &str, Option<i64>) -> Result<Answer>,
 ) -> Result<Minimum> {
     ensure!(
@@ -319,10 +335,14 @@ fn search(
     );
 
     // Find a first model
-    let mut model = match run(tag, script, None)? {
-        Answer::Sat(model) => model,
-        Answer::Unsat => bail!("{tag} has no solution (the first call answered unsat)"),
-        Answer::Unknown => {
+    let mut model = match (run(tag, script, None)?, previous) {
+        (Answer::Sat(model), _) => model,
+        (Answer::Unsat, _) => bail!("{tag} has no solution (the first call answered unsat)"),
+        (Answer::Unknown, Some(previous)) => {
+            let value = objective_value(previous, objective, lower, tag)?;
+            return Ok(Minimum { model: previous.clone(), value, proven: false, open_bound: None, calls: 1 });
+        }
+        (Answer::Unknown, None) => {
             bail!("{tag} has no model within the rlimit (the first call answered unknown)")
         }
     };

@@ -47,8 +47,9 @@ struct RowsFile {
     pmos_top: f64,
     pmos_max_width: f64,
     contact_pitch: f64,
-    channel_bottom: f64,
-    channel_top: f64,
+    channel_levels: Vec<f64>,
+    channel_node_height: f64,
+    metal2_node_height: f64,
     diffusion_metal_width: f64,
     wire_width: f64,
     channel_metal_width: f64,
@@ -66,6 +67,12 @@ pub struct ModelSettings {
     pub rlimit: u64,
     /// widest cell, in sites
     pub max_sites: i64,
+    /// widths tried past the least placed one before a build gives up
+    pub extra_sites: i64,
+    /// placements tried at one width before the next width
+    pub placements_per_width: usize,
+    /// solver calls of one cell, each up to rlimit
+    pub calls_per_cell: usize,
 }
 
 /// Template in nanometres.
@@ -97,8 +104,10 @@ pub struct Rows {
     pub pmos_top: i64,
     pub pmos_max_width: i64,
     pub contact_pitch: i64,
-    pub channel_bottom: i64,
-    pub channel_top: i64,
+    /// heights of the channel's Metal1 tracks and gate contacts, from the bottom
+    pub channel_levels: Vec<i64>,
+    pub channel_node_height: i64,
+    pub metal2_node_height: i64,
     pub diffusion_metal_width: i64,
     pub wire_width: i64,
     pub channel_metal_width: i64,
@@ -165,8 +174,9 @@ impl Tech {
             pmos_top: um(r.pmos_top)?,
             pmos_max_width: um(r.pmos_max_width)?,
             contact_pitch: um(r.contact_pitch)?,
-            channel_bottom: um(r.channel_bottom)?,
-            channel_top: um(r.channel_top)?,
+            channel_levels: r.channel_levels.iter().map(|level| um(*level)).collect::<Result<_>>()?,
+            channel_node_height: um(r.channel_node_height)?,
+            metal2_node_height: um(r.metal2_node_height)?,
             diffusion_metal_width: um(r.diffusion_metal_width)?,
             wire_width: um(r.wire_width)?,
             channel_metal_width: um(r.channel_metal_width)?,
@@ -177,6 +187,9 @@ impl Tech {
             poly_reach: um(r.poly_reach)?,
         };
         let layers = file.layers.iter().map(|(name, pair)| (name.clone(), Layer { layer: pair[0], datatype: pair[1] })).collect();
+        if rows.channel_levels.is_empty() || rows.channel_levels.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("[rows] channel_levels must be one or more rising heights");
+        }
         if file.model.max_sites < 1 {
             bail!("[model] max_sites = {} must be at least 1", file.model.max_sites);
         }
