@@ -289,27 +289,6 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     let aside = (pad + space + UNIT - 1) / UNIT;
     let edge_left = -(gate + space - space / 2) / UNIT;
     let edge_right = (space / 2) / UNIT;
-
-    // The pad's Metal1 keeps M1.b to the channel Metal1 of a net that crosses the channel
-    // (a port, or a net on both rows or on a gate), which runs at its diffusion contact.
-    // A pad beyond such a column, reached by a poly tab, needs a line-free stretch as long as
-    // the contact's offset, the Metal1 clearance and the pad with Gat.b.
-    let clearance = (rows.channel_metal_width + tech.rule("M1.b")? + UNIT - 1) / UNIT;
-    let to_contact = (tech.rule("Cnt.f")? + tech.rule("Cnt.a")? / 2) / UNIT;
-    let centre = gate / 2 / UNIT;
-    let shift = (pad / 2 + space + gate / 2 - rows.uncontacted_pitch) / UNIT;
-    let far = (gate + to_contact * UNIT + rows.channel_metal_width + tech.rule("M1.b")? + pad / 2 + space + UNIT - 1) / UNIT;
-    let mut crossing: BTreeSet<usize> = BTreeSet::new();
-    for net in &nets {
-        if net == "VDD" || net == "VSS" {
-            continue;
-        }
-        let rows_with: BTreeSet<usize> = fingers.iter().filter(|f| f.drain == *net || f.source == *net).map(|f| row_index(f.polarity)).collect();
-        let on_gate = fingers.iter().any(|f| f.gate == *net);
-        if circuit.ports.contains(net) || rows_with.len() == 2 || (on_gate && !rows_with.is_empty()) {
-            crossing.insert(net_id(net));
-        }
-    }
     let all: Vec<usize> = (0..fingers.len()).collect();
     for &f in &all {
         let others: Vec<usize> = all.iter().copied().filter(|&g| fingers[g].gate != fingers[f].gate).collect();
@@ -321,36 +300,7 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
             terms.push(if left { format!("(>= (- xf{f} {reach}) {edge_left})") } else { format!("(<= (+ xf{f} {reach}) (+ (* sites {}) {edge_right}))", site / UNIT) });
             format!("(and {})", terms.join(" "))
         };
-
-        // no crossing column near the pad's Metal1
-        let foreign: Vec<usize> = crossing.iter().copied().filter(|&net| net != net_id(&fingers[f].gate)).collect();
-        let clear = |offset: i64| -> String {
-            if foreign.is_empty() {
-                return "true".to_string();
-            }
-            let mut terms = Vec::new();
-            for g in 0..fingers.len() {
-                for (side, column) in [(&left_of[&g], format!("(- xf{g} {to_contact})")), (&right_of[&g], format!("(+ xf{g} {})", gate / UNIT + to_contact))] {
-                    let is_crossing: String = foreign.iter().map(|net| format!(" (= {side} {net})")).collect();
-                    let distance = format!("(- (+ xf{f} {}) {column})", centre + offset);
-                    terms.push(format!("(or (not (or{is_crossing})) (>= {distance} {clearance}) (<= {distance} (- {clearance})))"));
-                }
-            }
-            format!("(and {})", terms.join(" "))
-        };
-        writeln!(
-            script,
-            "(assert (or (and {} {} {}) (and {} {}) (and {} {}) {} {}))",
-            free(centred, true),
-            free(centred, false),
-            clear(0),
-            free(aside, true),
-            clear(-shift),
-            free(aside, false),
-            clear(shift),
-            free(far, true),
-            free(far, false),
-        )?;
+        writeln!(script, "(assert (or (and {} {}) {} {}))", free(centred, true), free(centred, false), free(aside, true), free(aside, false))?;
     }
 
     // placements whose routing failed

@@ -478,7 +478,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     };
 
     // spacing between carriers
-    writeln!(script, "; section spacing")?;
     let mut overlaps: Vec<(usize, usize, i64, usize)> = Vec::new();
     for a in 0..carriers.len() {
         for b in a + 1..carriers.len() {
@@ -535,7 +534,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // diffusion contacts
-    writeln!(script, "; section diffusion")?;
     let mut missing = Vec::new();
     for diffusion in &frame.diffusions {
         if diffusion.nodes.is_empty() {
@@ -550,7 +548,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // gate contacts
-    writeln!(script, "; section gates")?;
     for (group_index, group) in frame.groups.iter().enumerate() {
         let net = net_id(&group.net);
         let mut any = String::new();
@@ -578,7 +575,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // roots: one node of the first terminal of each signal net, the rail for supplies
-    writeln!(script, "; section roots")?;
     let mut roots: BTreeMap<usize, Vec<String>> = BTreeMap::new();
     let mut rooted: BTreeSet<usize> = BTreeSet::new();
     for diffusion in &frame.diffusions {
@@ -605,7 +601,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // every other occupied node hangs from a nearer one
-    writeln!(script, "; section tree")?;
     let mut incident: Vec<Vec<(usize, usize)>> = vec![vec![]; count];
     for (id, edge) in edges.iter().enumerate() {
         incident[edge.from].push((id, edge.to));
@@ -622,7 +617,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // pin access: a Metal1 node on a Metal2 track for a signal, a Metal2 node for a bias net
-    writeln!(script, "; section pins")?;
     for signal in signals {
         let net = net_id(signal);
         let wanted = |node: &Node| if bias.contains(signal) { node.place.metal() == 2 } else { node.track && node.place.metal() == 1 };
@@ -631,7 +625,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // least area of each signal net on each metal, as a sum less overlaps
-    writeln!(script, "; section area")?;
     let extra_area = |id: usize| -> i64 {
         let edge = &edges[id];
         let mut area = edge.shape.area();
@@ -673,7 +666,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
 
     // objectives
-    writeln!(script, "; section objectives")?;
     let vias: String = edges.iter().enumerate().filter(|(_, edge)| edge.kind == EdgeKind::Via1).map(|(id, _)| format!(" (ite e{id} 1 0)")).collect();
     writeln!(script, "(declare-const vias Int)\n(assert (= vias (+ 0{vias})))")?;
     writeln!(script, "(declare-const missing Int)\n(assert (= missing (+ 0 {})))", missing.join(" "))?;
