@@ -15,7 +15,7 @@ XMC2 x s2 VBIAS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XNMOS1 g x VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPMOS1 g x VINV VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 XNMOS2 x g VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XPMOS2 VSS g x VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+XPMOS2 VSS g x VDD sg13_lv_pmos w=1.2u l=0.13u ng=2
 XMB1N y x VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XMB1P y x VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
 XMB2N Q y VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
