@@ -83,7 +83,11 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
             bail!("no routing found up to {} sites; {}", least_sites + tech.model.extra_sites, tried(&tries));
         }
         eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
-        let outcome = match route::frame(&fingers, &uncontacted, &placement, tech) {
+        let framed = route::frame(&fingers, &uncontacted, &placement, tech);
+        if let Ok(frame) = &framed {
+            std::fs::write(work.join(format!("{tag}s{}-frame.txt", placement.sites)), route::describe(frame, &fingers, &placement))?;
+        }
+        let outcome = match framed {
             Ok(frame) => match route::route(&circuit, &signals, &bias, &frame, tech, &mut solver, &format!("{tag}s{}", placement.sites))? {
                 route::Outcome::Routed(routing) => break (placement, frame, routing),
                 route::Outcome::Unroutable => "unroutable (unsat)".to_string(),
@@ -155,6 +159,16 @@ pub fn report(cells: &[CellReport], tech: &Tech, settings: &Settings, command: &
             cell.solver_calls
         )
         .unwrap();
+    }
+    writeln!(out, "\n## Widths tried\n").unwrap();
+    writeln!(out, "A placement whose routing fails is excluded, and after {} such placements at one width the cell is widened by a site. unsat proves that placement unroutable, and unknown leaves it undecided.\n", tech.model.placements_per_width).unwrap();
+    writeln!(out, "| cell | sites | outcome |").unwrap();
+    writeln!(out, "|---|---|---|").unwrap();
+    for cell in cells {
+        for entry in &cell.tries {
+            writeln!(out, "| {} | {} | {} |", cell.name, entry.sites, entry.outcome).unwrap();
+        }
+        writeln!(out, "| {} | {} | routed |", cell.name, cell.sites).unwrap();
     }
     writeln!(out, "\n## Objectives\n").unwrap();
     writeln!(out, "Each objective is minimised in turn by plain check-sat calls under a tightening bound. An objective that is not proven minimal names the bound whose call ran out of its rlimit.\n").unwrap();

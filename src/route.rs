@@ -386,6 +386,26 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
     Ok(Frame { width, nodes, edges, diffusions, groups, actives })
 }
 
+/// Lists the placement, nodes and gate contact candidates of a frame, to read beside its queries.
+pub fn describe(frame: &Frame, fingers: &[Finger], placement: &Placement) -> String {
+    let mut out = String::new();
+    for (row, placed) in placement.rows.iter().enumerate() {
+        let items: Vec<String> = placed.iter().map(|item| format!("{}@{}{}", fingers[item.finger].device, item.x, if item.flipped { "F" } else { "" })).collect();
+        writeln!(out, "row {row}: {}", items.join(" ")).unwrap();
+    }
+    for (id, node) in frame.nodes.iter().enumerate() {
+        writeln!(out, "n{id} {:?} x {} y {}{}", node.place, node.x, node.y, if node.track { " track" } else { "" }).unwrap();
+    }
+    for (index, diffusion) in frame.diffusions.iter().enumerate() {
+        writeln!(out, "diffusion {index} {} row {} x {} nodes {:?}", diffusion.net, diffusion.row, diffusion.x, diffusion.nodes).unwrap();
+    }
+    for (index, group) in frame.groups.iter().enumerate() {
+        let ids: Vec<usize> = group.candidates.iter().map(|(id, _)| *id).collect();
+        writeln!(out, "group {index} {} candidates {:?}", group.net, ids).unwrap();
+    }
+    out
+}
+
 /// What the routing of one placement came to.
 pub enum Outcome {
     Routed(Routing),
