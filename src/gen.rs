@@ -77,7 +77,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
             bail!("the cell's budget of {} solver calls is spent; {}", tech.model.calls_per_cell, tried(&tries));
         }
         let tag = format!("w{min_sites}p{}", excluded.len());
-        let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded)?;
+        let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded, recipe.placement.as_ref())?;
         let least_sites = *least.get_or_insert(placement.sites);
         if placement.sites > least_sites + tech.model.extra_sites {
             bail!("no routing found up to {} sites; {}", least_sites + tech.model.extra_sites, tried(&tries));

@@ -178,7 +178,7 @@ pub fn uncontacted_nets(circuit: &Circuit, fingers: &[Finger]) -> BTreeSet<Strin
 }
 
 /// Places the fingers of both rows at the least width from `min_sites` up.
-pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64, excluded: &[Placement]) -> Result<Placement> {
+pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64, excluded: &[Placement], order: Option<&crate::recipe::PlacementHint>) -> Result<Placement> {
     let rows = &tech.rows;
     let site = tech.template.site;
     let nets: Vec<String> = circuit.nets().into_iter().collect();
@@ -303,6 +303,26 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
         writeln!(script, "(assert (or (and {} {}) {} {}))", free(centred, true), free(centred, false), free(aside, true), free(aside, false))?;
     }
 
+    // the recipe's order of devices, each device's fingers together
+    if let Some(hint) = order {
+        for (row, names) in [&hint.nmos, &hint.pmos].into_iter().enumerate() {
+            let mut slot = 0;
+            for name in names {
+                let own: Vec<usize> = members[row].iter().copied().filter(|&f| fingers[f].device == *name).collect();
+                if own.is_empty() {
+                    bail!("the recipe's placement names {name}, which has no finger in the {} row", if row == 0 { "NMOS" } else { "PMOS" });
+                }
+                for f in own {
+                    writeln!(script, "(assert at{f}_{slot})")?;
+                    slot += 1;
+                }
+            }
+            if slot != members[row].len() {
+                bail!("the recipe's placement orders {slot} of the {} fingers of the {} row", members[row].len(), if row == 0 { "NMOS" } else { "PMOS" });
+            }
+        }
+    }
+
     // placements whose routing failed
     for placement in excluded {
         let mut terms = Vec::new();
@@ -410,7 +430,7 @@ mod tests {
         let work = std::env::temp_dir().join(format!("egret-place-{}-{upper}-{lower}", std::process::id()));
         let pin = crate::smt::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
         let mut solver = Solver::new(&root.join(".venv/bin/z3"), &pin, 1, tech.model.rlimit, &work).unwrap();
-        let placement = place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1, &[]).unwrap();
+        let placement = place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1, &[], None).unwrap();
         std::fs::remove_dir_all(&work).unwrap();
         let row = &placement.rows[0];
         row[1].x - row[0].x

@@ -29,6 +29,13 @@ pub struct DeviceRecipe {
 
 #[derive(Deserialize, Debug, Clone)]
 #[serde(deny_unknown_fields)]
+pub struct PlacementHint {
+    pub nmos: Vec<String>,
+    pub pmos: Vec<String>,
+}
+
+#[derive(Deserialize, Debug, Clone)]
+#[serde(deny_unknown_fields)]
 pub struct Recipe {
     pub cell: String,
     pub kit: String,
@@ -39,6 +46,8 @@ pub struct Recipe {
     pub drive: Option<u32>,
     #[serde(default)]
     pub devices: BTreeMap<String, DeviceRecipe>,
+    /// device order of each row from left to right, a placement hint
+    pub placement: Option<PlacementHint>,
     /// files the recipe and its schematic were read from, empty when parsed from text
     #[serde(skip)]
     pub path: PathBuf,

@@ -227,7 +227,10 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
     for (level, &y) in levels.iter().enumerate() {
         for &(x, is_track) in &channel_columns {
             channel_nodes[level].push(nodes.len());
-            nodes.push(Node { place: Place::Channel(level), x, y, shape: Rect::new(x - channel_half, y - channel_node_half, x + channel_half, y + channel_node_half), track: is_track });
+            // Only a node on a track is wide enough for a Via1 with V1.c; a gate contact needs the
+            // wire width, with M1.c1 above and below.
+            let half = if is_track { channel_half } else { wire / 2 };
+            nodes.push(Node { place: Place::Channel(level), x, y, shape: Rect::new(x - half, y - channel_node_half, x + half, y + channel_node_half), track: is_track });
         }
     }
 
@@ -268,8 +271,7 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
             let inner = if row == 0 { column[band - 1] } else { column[0] };
             let level = if row == 0 { 0 } else { levels.len() - 1 };
             if let Some(&channel) = channel_nodes[level].iter().find(|&&id| nodes[id].x == x) {
-                let reach = metal.min(rows.channel_metal_width);
-                edges.push(metal1(inner, channel, Rect::new(x - reach / 2, nodes[inner].y, x + reach / 2, nodes[channel].y)));
+                edges.push(metal1(inner, channel, Rect::new(x - wire / 2, nodes[inner].y, x + wire / 2, nodes[channel].y)));
             }
         }
         for level in 0..band {
@@ -284,12 +286,12 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
     for (level, row_nodes) in channel_nodes.iter().enumerate() {
         let y = levels[level];
         for pair in row_nodes.windows(2) {
-            edges.push(metal1(pair[0], pair[1], Rect::new(nodes[pair[0]].x, y - channel_node_half, nodes[pair[1]].x, y + channel_node_half)));
+            edges.push(metal1(pair[0], pair[1], Rect::new(nodes[pair[0]].x, y - wire / 2, nodes[pair[1]].x, y + wire / 2)));
         }
         if level + 1 < levels.len() {
             for (&a, &b) in row_nodes.iter().zip(&channel_nodes[level + 1]) {
                 let x = nodes[a].x;
-                edges.push(metal1(a, b, Rect::new(x - channel_half, nodes[a].y, x + channel_half, nodes[b].y)));
+                edges.push(metal1(a, b, Rect::new(x - wire / 2, nodes[a].y, x + wire / 2, nodes[b].y)));
             }
         }
     }
