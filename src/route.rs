@@ -320,8 +320,24 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         if present.iter().any(|(_, other)| *other != net) {
             bail!("gates of nets {} meet at x = {x} nm", present.iter().map(|(_, n)| n.as_str()).collect::<Vec<_>>().join(" and "));
         }
-        let bottom = if has(0) { rows.nmos_bottom - endcap } else { levels[levels.len() - 1] - pad_half };
-        let top = if has(1) { rows.pmos_top + endcap } else { levels[0] + pad_half };
+        // a gate of one row reaches the far level too where it keeps Gat.d to the other row's Activ
+        let clear_of_row = |row: usize, shape: Rect| actives.iter().filter(|(r, _)| *r == row).all(|(_, active)| !active.overlaps(&shape) && active.spacing(&shape) >= tech.rule("Gat.d").unwrap_or(i64::MAX));
+        let far_top = levels[levels.len() - 1] + pad_half;
+        let far_bottom = levels[0] - pad_half;
+        let bottom = if has(0) {
+            rows.nmos_bottom - endcap
+        } else if clear_of_row(0, Rect::new(*x, far_bottom, x + gate, far_top)) {
+            far_bottom
+        } else {
+            levels[levels.len() - 1] - pad_half
+        };
+        let top = if has(1) {
+            rows.pmos_top + endcap
+        } else if clear_of_row(1, Rect::new(*x, far_bottom, x + gate, far_top)) {
+            far_top
+        } else {
+            levels[0] + pad_half
+        };
         line_shapes.push((*x, net, Rect::new(*x, bottom, x + gate, top)));
     }
 
