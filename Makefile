@@ -129,6 +129,8 @@ test: venv
 	$(MAKE) --no-print-directory qa qa-kit
 	@echo "== kit comparison"
 	$(MAKE) --no-print-directory compare
+	@echo "== egret_c2_x1 schematic bench and Verilog model"
+	time bash tests/cases/c2/run.sh
 	@echo "== signoff run signoff/egret.toml"
 	@status=0; time signoff run signoff/egret.toml || status=$$?; \
 	echo "== open items in signoff/pending"; \

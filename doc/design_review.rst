@@ -83,17 +83,17 @@ The first generator could not route a cell of more than four transistors, so the
      - With the diffusion edges at y = 0.59 and 3.195 um, the widest devices leave 0.62 um between the rows, and the PDK's 0.74/1.12 um widths leave 0.745 um. Two staggered poly pads need about 0.92 um, so the gates of a series stack at 0.31 um pitch cannot both hold a contact. The PDK's sg13g2_a22oi_1 draws its diffusions from 0.48 um and to 3.30 um, which leaves 0.96 um.
      - high
      - The diffusion edges may move to 0.48 and 3.30 um as in the PDK's cells. Where the widths leave less than 0.92 um, pads go past the ends of the stack or the inner gate sits at least 0.395 um from its neighbours.
-     - Not covered yet. The generator for the central cells brings tests on a NAND2 and an and-or-invert 2-2 at the PDK's sizes, and egret_c2_x1 through the sign-off.
+     - Partly. The template has the PDK's edges, gate contacts sit at 1.44 and 1.96 um, and the placement model leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_fit_within_a_quarter_more_sites`` in tests/generator.rs builds the NAND2 in 4 sites and the and-or-invert 2-2 in 6. egret_c2_x1 does not route yet and is a listed miss in tests/cases/gen/misses.toml.
    * - 12
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high
      - Gate-contact room and bias-track alignment are placement constraints, and a routing failure becomes a placement constraint before the cell is widened. unsat proves a width unroutable, unknown leaves it undecided and reported. Each cell has a total rlimit budget, and bounds are found by bisection.
-     - Not covered yet. The generator for the central cells brings the measured generation time of every cell on 2 cores and the status of every width in the cell report.
+     - Partly. A placement whose routing is unsat or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 solver calls. Bounds are bisected. An unsat routing adds no constraint beyond the excluded placement, which is not enough for egret_c2_x1.
    * - 13
      - A bias pin that ends at a rail band edge is 0 um from the Metal2 of a block's power-grid via stacks (M2.b is 0.21 um). A bias strap can hold a Via1 on a track only if a track lies within 0.095 um, which placement ignored.
      - medium
      - Bias pins lie between y = 0.43 and 3.35 um, and bias columns are held within 0.095 um of a track by the placement model.
-     - Not covered yet. The NDR layouts bring the generator test on the bias pins and the bias_rail deck with that band.
+     - Partly. Bias nets use Metal2 on a track, at the channel levels (1.295 to 2.105 um), and never a rail. ``listed_misses_still_miss`` in tests/generator.rs checks the bias pins of the 20-transistor trial case once it builds; today it is a listed miss. Bias columns are not yet held near a track.
    * - 14
      - A density target of 1.25 times the PDK's sites allowed egret_buf_x2 at 6 sites (10.89 um²), which fails its locked goal of 9.072 um², and 11 sites for egret_c2_x1 assumed a stagger that finding 11 ruled out.
      - medium

@@ -25,7 +25,7 @@ The LEF, Liberty and Verilog views in ``lef/``, ``lib/`` and ``verilog/`` and th
 Cells
 -----
 
-The first release contains seven row cells. The two inverters and the two buffers exist now, and the C-elements follow in later issues.
+The first release contains seven row cells. The two inverters and the two buffers exist now, and the C-elements follow in later issues. The schematic, recipe and Verilog model of egret_c2_x1 are in ``cells/next``, outside the build, until the generator can route it.
 
 .. list-table::
    :header-rows: 1
@@ -117,8 +117,14 @@ Every cell shares the row template of sg13g2_stdcell, so egret cells and PDK cel
      - x = 0.48·k
    * - gate pitch
      - 0.51 um contacted, 0.31 um uncontacted, placed in 5 nm steps
+   * - NMOS diffusion
+     - from y = 0.48, contact levels at 0.63 and 0.97
+   * - PMOS diffusion
+     - to y = 3.30, contact levels at 3.15, 2.81 and 2.47
+   * - channel
+     - Metal1 tracks and gate contacts at y = 1.44 and 1.96, Via1 and Metal2 on the tracks at those levels
 
-Signal pins are on Metal1, and each must offer a Via1 access point on a Metal2 track. The pSD band is part of the template and may cross the cell edge, as it does in the PDK's cells. Gates are not on the site grid, because the contacted gate pitch is wider than a site. The generator reads these values from ``tech/sg13g2.toml``, whose rule values are taken from IHP's SG13G2 layout rules.
+Signal pins are on Metal1, and each must offer a Via1 access point on a Metal2 track. Bias pins are on Metal2, on a track between the channel levels. A gate contact at 1.44 um keeps Gat.d and Cnt.e to an NMOS finger of up to 0.74 um, and one at 1.96 um to a PMOS finger of up to 1.12 um, as in the PDK's cells. The placement leaves every gate room for its poly pad, and a placement whose routing fails is excluded before the cell is widened. The pSD band is part of the template and may cross the cell edge, as it does in the PDK's cells. Gates are not on the site grid, because the contacted gate pitch is wider than a site. The generator reads these values from ``tech/sg13g2.toml``, whose rule values are taken from IHP's SG13G2 layout rules.
 
 QA decks
 --------

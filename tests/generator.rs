@@ -130,3 +130,80 @@ fn missing_recipe_and_schematic_fail() {
     fails_with(&generate(&out, &["tests/cases/gen/absent.toml"]), &["absent.toml"]);
     fails_with(&generate(&out, &["tests/cases/gen/no_schematic.toml"]), &["egret_inv_x9.spice"]);
 }
+
+#[test]
+fn kit_topologies_fit_within_a_quarter_more_sites() {
+    eprintln!("generating a NAND2 and an and-or-invert 2-2 at the kit's sizes");
+    let out = scratch("kit_topologies");
+    let output = generate(&out, &["tests/cases/gen/nand2.toml", "tests/cases/gen/aoi22.toml"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    // sg13g2_nand2_1 takes 4 sites and sg13g2_a22oi_1 6, so 5 and 7 at most
+    let nand2 = lef_width(&out.join("lef/nand2.lef"));
+    let aoi22 = lef_width(&out.join("lef/aoi22.lef"));
+    eprintln!("  nand2 {nand2} um, aoi22 {aoi22} um");
+    assert!(nand2 <= 5.0 * 0.48 + 1e-9, "nand2 is {nand2} um wide");
+    assert!(aoi22 <= 7.0 * 0.48 + 1e-9, "aoi22 is {aoi22} um wide");
+}
+
+#[derive(serde::Deserialize)]
+struct MissFile {
+    miss: Vec<Miss>,
+}
+
+#[derive(serde::Deserialize)]
+struct Miss {
+    recipe: String,
+    reason: String,
+}
+
+/// Checks that every bias pin of a LEF is Metal2 centred on a track inside the band that keeps M2.b to the rails.
+fn bias_pins_on_tracks(lef: &Path, pins: &[&str]) {
+    let text = std::fs::read_to_string(lef).unwrap();
+    for pin in pins {
+        let start = text.find(&format!("PIN {pin}\n")).unwrap_or_else(|| panic!("no pin {pin}"));
+        let body = &text[start..text[start..].find(&format!("END {pin}")).map(|end| start + end).unwrap()];
+        assert!(body.contains("LAYER Metal2"), "pin {pin} is not on Metal2");
+        for line in body.lines().filter(|line| line.trim_start().starts_with("RECT")) {
+            let values: Vec<f64> = line.split_whitespace().skip(1).take(4).map(|word| word.parse().unwrap()).collect();
+            let centre = (values[0] + values[2]) / 2.0;
+            let off_track = (centre / 0.48 - (centre / 0.48).round()).abs() * 0.48;
+            assert!(off_track < 1e-6, "pin {pin} is {off_track} um off a track");
+            assert!(values[1] >= 0.43 - 1e-9 && values[3] <= 3.35 + 1e-9, "pin {pin} leaves the band: {line}");
+        }
+    }
+}
+
+#[test]
+fn listed_misses_still_miss() {
+    let text = std::fs::read_to_string(root().join("tests/cases/gen/misses.toml")).unwrap();
+    let misses: MissFile = toml::from_str(&text).unwrap();
+    assert!(!misses.miss.is_empty());
+
+    // each case on its own thread, since each runs for minutes
+    let results: Vec<(String, Output, PathBuf)> = std::thread::scope(|scope| {
+        let runs: Vec<_> = misses
+            .miss
+            .iter()
+            .map(|miss| {
+                scope.spawn(move || {
+                    eprintln!("generating the listed miss {}", miss.recipe);
+                    let out = scratch(&format!("miss-{}", Path::new(&miss.recipe).file_stem().unwrap().to_string_lossy()));
+                    let output = generate(&out, &[miss.recipe.as_str()]);
+                    (miss.recipe.clone(), output, out)
+                })
+            })
+            .collect();
+        runs.into_iter().map(|run| run.join().unwrap()).collect()
+    });
+    for ((recipe, output, out), miss) in results.iter().zip(&misses.miss) {
+        if output.status.success() {
+            if recipe.ends_with("ndrc4_trial.toml") {
+                bias_pins_on_tracks(&out.join("lef/ndrc4_trial.lef"), &["VNMOS", "VINV", "VBIAS"]);
+            }
+            panic!("{recipe} now builds; remove it from tests/cases/gen/misses.toml ({})", miss.reason);
+        }
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        eprintln!("  {recipe} is still a miss: {}", stderr.lines().last().unwrap_or(""));
+    }
+}

@@ -26,9 +26,9 @@ judge() {
 bench() {
     local cell=$1 corner=$2 folder figure=pass
     folder=$(mktemp -d "$scratch/bench.XXXX")
-    mkdir "$folder/cells"
+    mkdir -p "$folder/cells/next"
     if [ -n "$cell" ]; then
-        cp "$cell" "$folder/cells/egret_c2_x1.spice"
+        cp "$cell" "$folder/cells/next/egret_c2_x1.spice"
         figure=$(sed -n 's/^\* figure \([a-z_]*\)$/\1/p' "$cell" | head -n 1)
         figure=${figure:-pass}
     fi
@@ -54,9 +54,9 @@ bench() {
 }
 
 # run the schematic at both corners
-echo "schematic bench on cells/egret_c2_x1.spice"
+echo "schematic bench on cells/next/egret_c2_x1.spice"
 for corner in tt ss; do
-    judge "egret_c2_x1 at $corner" pass "$(bench "$root/cells/egret_c2_x1.spice" $corner)"
+    judge "egret_c2_x1 at $corner" pass "$(bench "$root/cells/next/egret_c2_x1.spice" $corner)"
 done
 
 # run the bench cases
@@ -81,7 +81,7 @@ model() {
 
 # check the Verilog model and the wrong models
 echo "model testbench tests/cases/c2/c2_tb.v"
-judge "cells/egret_c2_x1.v" pass "$(model "$root/cells/egret_c2_x1.v")"
+judge "cells/next/egret_c2_x1.v" pass "$(model "$root/cells/next/egret_c2_x1.v")"
 for source in "$cases"/wrong_*.v "$cases"/garbled.v; do
     judge "$(basename "$source")" fail "$(model "$source")"
 done

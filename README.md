@@ -42,7 +42,7 @@ The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which instal
 | Cargo.toml, src/ | the egret tool: the cell generator (`egret gen`), the QA deck driver (`egret qa`), the characteriser (`egret char`), the Verilog writer (`egret verilog`) and the PDK comparison (`egret compare`) |
 | decks/ | KLayout QA decks |
 | tech/sg13g2.toml | template, layers and the rule values that the generator uses |
-| cells/ | schematic (NAME.spice) and recipe (NAME.toml) of each cell |
+| cells/ | schematic (NAME.spice) and recipe (NAME.toml) of each cell; cells/next holds cells that the generator cannot build yet |
 | lef/, lib/, verilog/ | committed LEF, Liberty (tt and ss) and Verilog views, copies of the built ones |
 | signoff/ | egret.toml, egret.limits.toml (the locked specification, never edited) and pending |
 | doc/ | user guide and design review |
