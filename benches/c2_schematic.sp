@@ -10,7 +10,7 @@
 .option num_threads=1
 
 * load the cell from the project's root
-.include cells/egret_c2_x1.spice
+.include cells/next/egret_c2_x1.spice
 VDD vdd 0 {vdd}
 VSS vss 0 0
 XDUT a b q vdd vss egret_c2_x1
