@@ -176,13 +176,13 @@ The input and output may be the same file, which is how the sign-off's fault ent
      - change
      - expect
    * - ``pin_grid/pin_off_track.py``
-     - pin A moved 0.05 um left, offset 0.050
+     - pin A moved 0.05 um right, offset 0.050
      - ``metal1_no_access``
    * - ``pin_grid/pin_past_access.py``
-     - pin A moved 0.02 um right, 5 nm past its last access point, offset 0.005
+     - pin A moved 0.135 um left, 5 nm past its last access point, offset 0.005
      - ``metal1_no_access``
    * - ``pin_grid/pin_at_access.py``
-     - pin A moved 0.015 um right, still holding an access point at its limit
+     - pin A moved 0.13 um left, still holding an access point at its limit
      - ``clean``
    * - ``pin_grid/pin_exact_fit.py``
      - pin A cut to one 0.21 by 0.29 um rectangle centred on a track

@@ -3,9 +3,14 @@
 # expect: metal1_no_access
 # offset: 0.005
 #
-# The legal Via1 centres of pin A span x 0.465 to 0.480 in the top part of the
-# pin, so a shift to the right keeps the track at x = 0.480 up to 0.015 um.
-# At 0.020 um the range is 0.485 to 0.500, and the deck reports offset 0.005.
+# Pin A (Metal1 pin layer, merged) is one rectangle x 0.375 to 0.715, y 1.29 to
+# 1.59: the track node at x = 0.48 and the gate contact beside it. An upright
+# Via1 needs 0.19 + 2 x 0.01 = 0.21 um of Metal1 across and 0.19 + 2 x 0.05 =
+# 0.29 um along, so its legal centres lie at x 0.375 + 0.105 = 0.480 to 0.715 -
+# 0.105 = 0.610. Turned, it needs 0.29 across, so its centres lie at x 0.520 to
+# 0.570. The track at x = 0.480 is the left end of the upright range.
+# Moved left by 0.135 um the upright range is 0.345 to 0.475, and the deck
+# reports offset 0.005.
 
 import os
 import sys
@@ -13,4 +18,4 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout_edit import move_pin
 
-move_pin(input, output, "A", 0.02)
+move_pin(input, output, "A", -0.135)
