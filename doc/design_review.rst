@@ -122,5 +122,5 @@ These faults were not found by a review of the plan. Each was found while buildi
    * - 16
      - z3 4.15.4 is not deterministic on the generator's queries under load. A plain ``(check-sat)`` runs z3's tactic for the logic, whose sub-tactics stop on wall-clock timers. The first routing query of egret_clkbuf_x4 at 7 sites, run 16 times at once with the same seeds and rlimit, gave sat with two different models in 4 runs and unknown ("canceled") in 12. A build of the characterisation work gave a LEF of egret_clkbuf_x4 that differed from the committed one, and one build stopped because the first call answered unknown. Another query gave sat after 6.75 million rlimit units when run alone and unknown at the 20 million limit when three copies shared one core. The plan's claim that a fixed seed and rlimit make the layout independent of the machine did not hold.
      - high
-     - Every query ends with ``(check-sat-using smt)``, the SMT core without the timed tactics, and selects the older arithmetic solver (``smt.arith.solver 2``), with which egret_clkbuf_x4 still routes at 7 sites within the rlimit. The four cells kept their widths, and egret_clkbuf_x4 has 9 empty contact spots (not proven minimal) where it had 14. One new layout of egret_inv_x4 had two gate contacts of one gate closer than Cnt.b, which signoff's DRC found, so the routing model now keeps Cnt.b between any two gate contacts.
+     - Every query ends with ``(check-sat-using smt)``, the SMT core without the timed tactics, and selects the older arithmetic solver (``smt.arith.solver 2``), with which egret_clkbuf_x4 still routes at 7 sites within the rlimit. The four cells kept their widths, and egret_clkbuf_x4 had 9 empty contact spots (not proven minimal) where it had 14. One new layout of egret_inv_x4 had two gate contacts of one gate closer than Cnt.b, which signoff's DRC found, so the routing model now keeps Cnt.b between any two gate contacts.
      - ``routing_query_gives_one_model_under_load`` in src/smt.rs runs a routing query of egret_clkbuf_x4 three times per core at once and requires equal answers. With a plain ``(check-sat)`` it failed on 2 cores. Four builds of egret_clkbuf_x4, three of them sharing one core, gave byte-equal LEF.

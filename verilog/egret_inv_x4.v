@@ -11,6 +11,6 @@ module egret_inv_x4 (A, Y);
   not (Y, A);
 
   specify
-    (A => Y) = (0.114, 0.102);
+    (A => Y) = (0.115, 0.102);
   endspecify
 endmodule
