@@ -863,6 +863,21 @@ mod tests {
     }
 
     #[test]
+    fn unknown_first_call_keeps_the_earlier_model() {
+        eprintln!("smt: a later objective whose first call is unknown keeps the earlier model");
+        let earlier = match width_answer(4) {
+            Answer::Sat(model) => model,
+            _ => unreachable!(),
+        };
+        let minimum = search("later", "(declare-const width Int)", "width", 0, Some(&earlier), |_, _, _| Ok(Answer::Unknown)).unwrap();
+        assert_eq!((minimum.value, minimum.proven, minimum.open_bound, minimum.calls), (4, false, None, 1));
+        let below = search("later", "(declare-const width Int)", "width", 5, Some(&earlier), |_, _, _| Ok(Answer::Unknown));
+        assert!(below.is_err(), "a kept model below the lower end must fail");
+        let without = search("first", "(declare-const width Int)", "width", 0, None, |_, _, _| Ok(Answer::Unknown));
+        assert!(without.unwrap_err().to_string().contains("first call answered unknown"));
+    }
+
+    #[test]
     fn versions_must_match_the_pin() {
         eprintln!("smt: compare versions with the pin");
         assert_eq!(
@@ -971,6 +986,7 @@ mod tests {
             "(declare-const width Int)",
             "width",
             -10,
+            None,
             |tag, text, bound| {
                 calls.push((
                     tag.to_string(),
