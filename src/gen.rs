@@ -46,7 +46,10 @@ pub struct CellReport {
 pub fn generate(recipe_path: &Path, tech: &Tech, settings: &Settings) -> Result<CellReport> {
     let (recipe, schematic_path) = Recipe::load(recipe_path)?;
     let name = recipe.cell.clone();
-    build(&recipe, &schematic_path, tech, settings).with_context(|| format!("cell {name}"))
+    let started = std::time::Instant::now();
+    let report = build(&recipe, &schematic_path, tech, settings).with_context(|| format!("cell {name}"))?;
+    eprintln!("egret gen: {name}: done in {:.1} s", started.elapsed().as_secs_f64());
+    Ok(report)
 }
 
 fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Settings) -> Result<CellReport> {
