@@ -136,7 +136,7 @@ CI time
 
 CI runs ``.ci/run`` on every landing. It installs the apt packages, the venv and the Rust crates, checks that the tools of the machine image are on ``PATH``, and runs ``make test``. The whole run must end within 60 minutes on a 2-core machine, and ``.ci/run`` stops ``make test`` when that budget runs out, which fails the run. Each step prints the seconds elapsed since the start.
 
-The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit 0a66b86 with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine whose other six cores were busy with other work (2026-12-20). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``.
+The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit 35dfef7 with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine whose other six cores were busy with other work (2026-12-20). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``.
 
 .. list-table::
    :header-rows: 1
@@ -149,31 +149,64 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - 12 s
    * - cargo build and cargo test
      - 2 min
-     - 115 s
+     - 494 s, of which the two listed generator misses take about 250 s
    * - generate the cells
      - 4 min
-     - 34 s (four cells)
+     - 52 s (four cells)
    * - characterise at two corners
      - 10 min
-     - 40 s (four cells, 20 s a corner)
+     - 46 s (four cells)
    * - QA decks on the built and copied cells
      - included above
-     - 89 s
+     - 98 s
    * - abutment deck on the PDK's 84 cells
      - not in the plan
-     - 105 s
+     - 120 s
    * - PDK comparison (four PDK cells characterised at two corners)
      - not in the plan
-     - 36 s
+     - 42 s
+   * - egret_c2_x1 schematic bench and Verilog model
+     - not in the plan
+     - 20 s
    * - routed block
      - 8 min
      - not in CI yet
    * - signoff run without Monte Carlo
      - 14 min
-     - 128 s (four cells, two faults, no block)
+     - 158 s (four cells, two faults, no block)
    * - Monte Carlo, 200 samples of each NDR cell
      - 15 min
      - not in CI yet
    * - total
      - 58 min
-     - 569 s
+     - 1053 s
+
+The generator runs one z3 process at a time, so a cell takes about as long on 2 cores as on 8. The times below come from ``egret gen`` on commit 2b3cc6a, held to two cores with ``taskset -c 2,3`` while the CI run above used cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites
+     - generation time, 2 cores
+   * - egret_inv_x1
+     - 3
+     - 2.5 s
+   * - egret_inv_x4
+     - 6
+     - 15.4 s
+   * - egret_buf_x2
+     - 5
+     - 16.3 s
+   * - egret_clkbuf_x4
+     - 7
+     - 20.0 s
+   * - nand2 (test cell)
+     - 4
+     - 8.1 s
+   * - aoi22 (test cell)
+     - 6
+     - 30.4 s
+   * - egret_c2_x1
+     - none, no routing up to 11 sites
+     - 89 s until it gives up
