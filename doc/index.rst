@@ -181,7 +181,7 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - 58 min
      - 1053 s
 
-The generator runs one z3 process at a time, so a cell takes about as long on 2 cores as on 8. The times below come from ``egret gen`` on commit 2b3cc6a, held to two cores with ``taskset -c 2,3`` while the CI run above used cores 0 and 1.
+The generator runs one z3 process at a time, so a cell takes about as long on 2 cores as on 8. Both columns come from ``egret gen`` on commit 2b3cc6a: the 2-core one held to cores 2 and 3 while the CI run above used cores 0 and 1, the 8-core one on the idle machine afterwards (2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -189,24 +189,32 @@ The generator runs one z3 process at a time, so a cell takes about as long on 2 
    * - cell
      - sites
      - generation time, 2 cores
+     - generation time, 8 cores
    * - egret_inv_x1
      - 3
+     - 2.5 s
      - 2.5 s
    * - egret_inv_x4
      - 6
      - 15.4 s
+     - 15.4 s
    * - egret_buf_x2
      - 5
      - 16.3 s
+     - 14.4 s
    * - egret_clkbuf_x4
      - 7
      - 20.0 s
+     - 21.6 s
    * - nand2 (test cell)
      - 4
      - 8.1 s
+     - 7.5 s
    * - aoi22 (test cell)
      - 6
      - 30.4 s
+     - 25.8 s
    * - egret_c2_x1
      - none, no routing up to 11 sites
      - 89 s until it gives up
+     - 79 s until it gives up
