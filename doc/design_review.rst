@@ -88,7 +88,7 @@ The first generator could not route a cell of more than four transistors, so the
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high
      - Gate-contact room and bias-track alignment are placement constraints, and a routing failure becomes a placement constraint before the cell is widened. unsat proves a width unroutable, unknown leaves it undecided and reported. Each cell has a total rlimit budget, and bounds are found by bisection.
-     - Partly. A placement whose routing is unsat or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 solver calls. Bounds are bisected. An unsat routing adds no constraint beyond the excluded placement, which is not enough for egret_c2_x1.
+     - Partly. A placement whose routing is unsat or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 solver calls. Bounds are bisected. An unsat routing adds no constraint beyond the excluded placement, which is not enough for egret_c2_x1. doc/index.rst gives the generation time of each cell on 2 and 8 cores.
    * - 13
      - A bias pin that ends at a rail band edge is 0 um from the Metal2 of a block's power-grid via stacks (M2.b is 0.21 um). A bias strap can hold a Via1 on a track only if a track lies within 0.095 um, which placement ignored.
      - medium
