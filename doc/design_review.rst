@@ -103,7 +103,7 @@ The first generator could not route a cell of more than four transistors, so the
      - With no DRC pass of the generator's own, every rule that the layout can break must be a model constraint, yet Act.c, V1.b, M2.c, M2.c1 and M2.d were missing from the rule table. A Metal2 stub at one Via1 (0.058 um²) breaks M2.d (0.144 um²).
      - medium
      - The missing rules are added, and the generator refuses to draw on a layer whose width, space, enclosure and area rules are not all in the table. New cells get the sign-off's drawn checks before they land.
-     - The rules are in tech/sg13g2.toml, each equal to the PDK's rule table (``rules_equal_the_kit_table`` in src/tech.rs). ``table_without_m2_d_refuses_metal2`` and ``refusal_names_every_layer_and_rule`` in src/tech.rs check the refusal. ``layout::check_metal`` is removed. Metal2 is not drawn yet, so the Metal2 rules are not yet constraints of the routing model.
+     - The rules are in tech/sg13g2.toml, each equal to the PDK's rule table (``rules_equal_the_kit_table`` in src/tech.rs). ``table_without_m2_d_refuses_metal2`` and ``refusal_names_every_layer_and_rule`` in src/tech.rs check the refusal. ``layout::check_metal`` is removed. The routing model keeps M2.b and M2.e between Metal2 carriers, M2.d on each net's Metal2 and V1.b between Via1 cuts (``vias_closer_than_v1_b_conflict`` in src/route.rs), and draws Metal2 over each Via1 with M2.c1 above and below. No built cell draws Metal2 yet, so signoff's DRC has not judged these constraints.
 
 Findings from the work
 ----------------------

@@ -307,6 +307,12 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         }
     }
 
+    // clearance of a poly or contact shape to the Activ of one row or of both
+    let active_space = tech.rule("Gat.d")?;
+    let clear_of_actives = |shape: &Rect, space: i64, row: Option<usize>| {
+        actives.iter().filter(|(r, _)| row.is_none_or(|wanted| *r == wanted)).all(|(_, active)| !active.overlaps(shape) && active.spacing(shape) >= space)
+    };
+
     // gate lines: through the channel where both rows have the gate, else to the nearest level's pad
     let mut line_shapes: Vec<(i64, String, Rect)> = Vec::new();
     let endcap = tech.rule("Gat.c")?;
@@ -321,7 +327,7 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
             bail!("gates of nets {} meet at x = {x} nm", present.iter().map(|(_, n)| n.as_str()).collect::<Vec<_>>().join(" and "));
         }
         // a gate of one row reaches the far level too where it keeps Gat.d to the other row's Activ
-        let clear_of_row = |row: usize, shape: Rect| actives.iter().filter(|(r, _)| *r == row).all(|(_, active)| !active.overlaps(&shape) && active.spacing(&shape) >= tech.rule("Gat.d").unwrap_or(i64::MAX));
+        let clear_of_row = |row: usize, shape: Rect| clear_of_actives(&shape, active_space, Some(row));
         let far_top = levels[levels.len() - 1] + pad_half;
         let far_bottom = levels[0] - pad_half;
         let bottom = if has(0) {
@@ -342,8 +348,6 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
     }
 
     // poly groups: neighbouring lines of one net within a contacted pitch share a bar clear of Activ
-    let active_space = tech.rule("Gat.d")?;
-    let clear_of_actives = |shape: &Rect, space: i64| actives.iter().all(|(_, active)| !active.overlaps(shape) && active.spacing(shape) >= space);
     let mut groups: Vec<PolyGroup> = Vec::new();
     for (index, (x, net, shape)) in line_shapes.iter().enumerate() {
         let mut bar = None;
@@ -352,7 +356,7 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
             for &y in levels {
                 let candidate = Rect::new(*previous, y - gate / 2, x + gate, y + gate / 2);
                 let reached = [previous_shape, shape].iter().all(|line| line.y0 <= candidate.y0 && line.y1 >= candidate.y1);
-                if reached && clear_of_actives(&candidate, active_space) {
+                if reached && clear_of_actives(&candidate, active_space, None) {
                     bar = Some(candidate);
                     break;
                 }
@@ -391,7 +395,7 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
                 let cut = Rect::centred(x, y, contact, contact);
                 let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&drawn) >= poly_space));
                 let touches_own = groups[index].shapes.iter().any(|shape| shape.touches(&drawn));
-                if clear && touches_own && clear_of_actives(&drawn, active_space) && clear_of_actives(&cut, contact_active_space) {
+                if clear && touches_own && clear_of_actives(&drawn, active_space, None) && clear_of_actives(&cut, contact_active_space, None) {
                     groups[index].candidates.push((id, drawn));
                 }
             }
@@ -457,15 +461,24 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
             _ => writeln!(script, "(assert (<= 0 n{id} {}))\n(assert (<= 0 d{id} {count}))", nets.len())?,
         }
     }
+
     // Metal2 carries the bias nets only
-    let bias_ids: String = bias.iter().map(|name| format!(" (= n{{id}} {})", net_id(name))).collect();
+    let bias_ids: Vec<usize> = bias.iter().map(|name| net_id(name)).collect();
     for (id, node) in nodes.iter().enumerate() {
         if node.place.metal() == 2 {
-            writeln!(script, "(assert (or (= n{id} 0){}))", bias_ids.replace("{id}", &id.to_string()))?;
+            let allowed: String = bias_ids.iter().map(|net| format!(" (= n{id} {net})")).collect();
+            writeln!(script, "(assert (or (= n{id} 0){allowed}))")?;
         }
     }
+
+    // an edge joins two nodes of one net
     for (id, edge) in edges.iter().enumerate() {
         writeln!(script, "(declare-const e{id} Bool)\n(assert (=> e{id} (and (= n{} n{}) (not (= n{} 0)))))", edge.from, edge.to, edge.from)?;
+    }
+
+    // Via1 cuts keep V1.b between them
+    for (a, b) in via_conflicts(nodes, edges, tech.rule("V1.a")?, tech.rule("V1.b")?) {
+        writeln!(script, "(assert (not (and e{a} e{b})))")?;
     }
 
     // carriers: every node and edge, with its occupancy and net
@@ -752,6 +765,20 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     Ok(Outcome::Routed(Routing { node_nets, used_edges, gate_contacts, objectives }))
 }
 
+/// Pairs of Via1 edges whose cuts would sit closer than the Via1 space.
+pub fn via_conflicts(nodes: &[Node], edges: &[Edge], via: i64, space: i64) -> Vec<(usize, usize)> {
+    let cuts: Vec<(usize, Rect)> = edges.iter().enumerate().filter(|(_, edge)| edge.kind == EdgeKind::Via1).map(|(id, edge)| (id, Rect::centred(nodes[edge.to].x, nodes[edge.to].y, via, via))).collect();
+    let mut pairs = Vec::new();
+    for (index, (a, cut_a)) in cuts.iter().enumerate() {
+        for (b, cut_b) in &cuts[index + 1..] {
+            if cut_a.spacing(cut_b) < space {
+                pairs.push((*a, *b));
+            }
+        }
+    }
+    pairs
+}
+
 /// The box between two shapes that do not touch.
 fn between(a: &Rect, b: &Rect) -> Rect {
     let (x0, x1) = if a.x1 <= b.x0 { (a.x1, b.x0) } else if b.x1 <= a.x0 { (b.x1, a.x0) } else { (a.x0.max(b.x0), a.x1.min(b.x1)) };
@@ -793,6 +820,22 @@ mod tests {
 
     fn nmos_actives(frame: &Frame) -> Vec<Rect> {
         frame.actives.iter().filter(|(row, _)| *row == 0).map(|(_, shape)| *shape).collect()
+    }
+
+    fn via_at(x: i64, y: i64) -> Node {
+        Node { place: Place::Metal2(0), x, y, shape: Rect::centred(x, y, 200, 290), track: true }
+    }
+
+    #[test]
+    fn vias_closer_than_v1_b_conflict() {
+        // cuts of 190 nm whose centres are 410 nm apart leave 220 nm, exactly V1.b
+        let nodes = vec![via_at(0, 0), via_at(410, 0), via_at(0, 409), via_at(5000, 0)];
+        let edges: Vec<Edge> = (0..nodes.len()).map(|id| Edge { from: id, to: id, shape: nodes[id].shape, kind: EdgeKind::Via1 }).collect();
+        assert_eq!(via_conflicts(&nodes, &edges, 190, 220), vec![(0, 2)]);
+        let reversed: Vec<Edge> = edges.iter().rev().cloned().collect();
+        assert_eq!(via_conflicts(&nodes, &reversed, 190, 220), vec![(1, 3)]);
+        let metal: Vec<Edge> = edges.iter().map(|edge| Edge { kind: EdgeKind::Metal2, ..edge.clone() }).collect();
+        assert!(via_conflicts(&nodes, &metal, 190, 220).is_empty());
     }
 
     #[test]
