@@ -32,7 +32,11 @@ KIT_EXTRACTED := $(KIT_NAMES:%=build/extracted/%.spice)
 KIT_LIBS := $(foreach corner,$(CORNERS),build/lib/kit/$(corner)/kit_$(corner).lib)
 COMPARE_REPORT := build/reports/kit_compare.md
 
-.PHONY: all venv tool cells extract char verilog compare qa qa-kit views test clean FORCE
+NDR_SCHEMATICS := cells/egret_ndrc2_x1.spice cells/egret_ndrc4_x1.spice
+LOADLINE_REPORT := build/reports/loadline.md
+LOADLINE_PLOT := build/reports/loadline.png
+
+.PHONY: all venv tool cells extract char verilog compare loadline qa qa-kit views test clean FORCE
 
 all: venv tool cells char verilog
 
@@ -93,6 +97,15 @@ $(KIT_EXTRACTED) &: signoff/egret.toml
 $(COMPARE_REPORT): $(EGRET) $(LIBS) $(KIT_LIBS) benches/kit_compare.toml
 	$(EGRET) compare --config benches/kit_compare.toml --out $@
 
+# sweep the load lines of the NDR schematics at every corner of the study, and plot tt and ss
+loadline: $(LOADLINE_REPORT) $(LOADLINE_PLOT)
+
+$(LOADLINE_REPORT) &: $(EGRET) benches/loadline.toml $(NDR_SCHEMATICS) signoff/egret.limits.toml
+	time $(EGRET) loadline --config benches/loadline.toml --out build/loadline --report $(LOADLINE_REPORT)
+
+$(LOADLINE_PLOT): $(LOADLINE_REPORT) benches/plot_loadline.py $(Z3)
+	$(VENV)/bin/python benches/plot_loadline.py --curves build/loadline --cells $(notdir $(NDR_SCHEMATICS:.spice=)) --out $@
+
 # run the QA decks on the built cells and the copied cells
 # The built layouts are not remade here, so a copy whose layout was edited on purpose keeps its edit.
 qa: tool
@@ -110,7 +123,7 @@ qa-kit: tool
 	time $(EGRET) qa --kit abutment --report $(KIT_REPORT)
 
 # copy the committed views
-views: cells char verilog compare qa-kit
+views: cells char verilog compare qa-kit loadline
 	mkdir -p lef lib verilog reports
 	cp $(BUILT_LEF) lef/
 	cp $(LIBS) lib/
@@ -118,6 +131,8 @@ views: cells char verilog compare qa-kit
 	cp $(CELL_REPORT) reports/cells.md
 	cp $(KIT_REPORT) reports/qa_kit.md
 	cp $(COMPARE_REPORT) reports/kit_compare.md
+	cp $(LOADLINE_REPORT) reports/loadline.md
+	cp $(LOADLINE_PLOT) reports/loadline.png
 
 # run the tests and sign-off
 test: venv
@@ -129,6 +144,8 @@ test: venv
 	$(MAKE) --no-print-directory qa qa-kit
 	@echo "== kit comparison"
 	$(MAKE) --no-print-directory compare
+	@echo "== load-line study of the NDR schematics"
+	$(MAKE) --no-print-directory loadline
 	@echo "== egret_c2_x1 schematic bench and Verilog model"
 	time bash tests/cases/c2/run.sh
 	@echo "== signoff run signoff/egret.toml"

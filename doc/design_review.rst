@@ -46,7 +46,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - hold_ratio and the H2 side of buffer_margin were taken in the mixed input state with the most pull-up current, which is their best case. In egret_ndrc4_x1 at ss the pull-up with one input high is 1/1.9 of that with three high (1/2.4 at sf), so a passing row can hide a cell that drops Q.
      - medium
      - The bench sweeps every mixed state. peak_ratio and L2 use the largest single-PMOS current, hold_ratio and H2 the least, and the bench prints the state it used.
-     - Not covered yet. The load-line study brings the bench and the state picker's tests.
+     - ``egret loadline`` sweeps every input state, and ``takes_the_largest_and_the_least_mixed_state_in_either_order`` and ``least_state_fails_hold_where_the_largest_passes`` in src/loadline.rs test the picker. signoff's load-line benches hold both schematics to the rows at tt and ss, and reports/loadline.md gives the figures at tt, ss, ff, sf and fs with the state of each. In egret_ndrc4_x1 the largest state is three inputs high and the least is one input high at every corner.
    * - 8
      - Cell Metal2 tracks at x = 0.24 + 0.48·k are half a pitch off the block's tracks. A 0.2 um bias pin between two block tracks blocks both, with 0.04 um left against M2.b (0.21 um).
      - low
@@ -124,3 +124,8 @@ These faults were not found by a review of the plan. Each was found while buildi
      - high
      - Every query ends with ``(check-sat-using smt)``, the SMT core without the timed tactics, and selects the older arithmetic solver (``smt.arith.solver 2``), with which egret_clkbuf_x4 still routes at 7 sites within the rlimit. The four cells kept their widths, and egret_clkbuf_x4 had 9 empty contact spots (not proven minimal) where it had 14. One new layout of egret_inv_x4 had two gate contacts of one gate closer than Cnt.b, which signoff's DRC found, so the routing model now keeps Cnt.b between any two gate contacts.
      - ``routing_query_gives_one_model_under_load`` in src/smt.rs runs a routing query of egret_clkbuf_x4 three times per core at once and requires equal answers. With a plain ``(check-sat)`` it failed on 2 cores. Four builds of egret_clkbuf_x4, three of them sharing one core, gave byte-equal LEF.
+   * - 17
+     - The load-line sweep of x in 5 mV steps gave the NDR valley of egret_ndrc2_x1 at tt as 0.74 uA at 0.730 V. The valley is a sharp corner where g switches (1.26 uA at 0.725 V, 3.43 uA at 0.735 V), and the NDR alone, driven by a slow current ramp, left its high branch at 0.61 uA, 17% lower. hold_ratio divides by the valley current, so it read 17% high.
+     - medium
+     - ``egret loadline`` sweeps x again around the peak and the valley, 10 mV either side in 10 uV steps, every input low, and takes both points from the finer curve. The sweep now gives 0.615 uA and the ramp 0.615 uA.
+     - ``ramp_agrees_with_the_sweep`` in tests/loadline.rs (the current ramp on the NDR alone, within 2% of both points) and ``finer_points_move_the_valley`` in src/loadline.rs.

@@ -129,6 +129,8 @@ Signal pins are on Metal1, and each must offer a Via1 access point on a Metal2 t
 QA decks
 --------
 
+The two MOS-NDR C-elements are sized on their schematics, and ``doc/loadline.rst`` describes the load-line study and its bench. Both schematics meet every load-line row of the specification at tt, ss, ff, sf and fs (``reports/loadline.md``, with a plot in ``reports/loadline.png``), and signoff holds them to the rows at tt and ss. They have no layout yet.
+
 The library's own KLayout decks check what the PDK's decks do not. The pin_grid and abutment decks exist now and run on every built cell in ``make qa``, which fails on any marker. The bias_rail and ratio decks follow with the MOS-NDR cells. The decks, their copied cells and the run on the PDK's cells are described in ``doc/qa.rst``.
 
 CI time

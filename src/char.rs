@@ -375,6 +375,11 @@ pub fn run_ngspice(settings: &Settings, folder: &Path, deck: &str) -> Result<Str
         std::fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
     }
     std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    run_ngspice_in(settings, folder, deck)
+}
+
+/// Runs ngspice on a deck in a folder that already holds the files the deck reads.
+pub fn run_ngspice_in(settings: &Settings, folder: &Path, deck: &str) -> Result<String> {
     std::fs::write(folder.join(".spiceinit"), spiceinit(&settings.pdk_root))?;
     std::fs::write(folder.join("run.sp"), deck)?;
     let output = Command::new(&settings.ngspice)

@@ -9,6 +9,7 @@ mod kit;
 mod layout;
 mod lef;
 mod liberty;
+mod loadline;
 mod logic;
 mod lyrdb;
 mod place;
@@ -39,8 +40,9 @@ fn run() -> Result<()> {
         Some("char") => characterise(&args[1..]),
         Some("verilog") => models(&args[1..]),
         Some("compare") => compare_kit(&args[1..]),
+        Some("loadline") => load_lines(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]"),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] | --cell NAME (in a signoff bench) | --cross-check NAME"),
     }
 }
 
@@ -223,6 +225,87 @@ fn compare_kit(args: &[String]) -> Result<()> {
     }
     let command = format!("egret compare {}", args.join(" "));
     compare::run(&config, &out, command.trim_end(), &commit())
+}
+
+fn load_lines(args: &[String]) -> Result<()> {
+    let mut config_path = PathBuf::from("benches/loadline.toml");
+    let mut spec = PathBuf::from("signoff/egret.limits.toml");
+    let mut out = PathBuf::from("build/loadline");
+    let mut report = PathBuf::from("build/reports/loadline.md");
+    let mut pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let mut ngspice = PathBuf::from("ngspice");
+    let mut bench_cell = None;
+    let mut cross_check = None;
+    let mut words = args.iter();
+    while let Some(word) = words.next() {
+        let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--config" => config_path = value()?.into(),
+            "--spec" => spec = value()?.into(),
+            "--out" => out = value()?.into(),
+            "--report" => report = value()?.into(),
+            "--pdk-root" => pdk_root = Some(value()?.into()),
+            "--ngspice" => ngspice = value()?.into(),
+            "--cell" => bench_cell = Some(value()?),
+            "--cross-check" => cross_check = Some(value()?),
+            other => bail!("unknown argument {other}"),
+        }
+    }
+    let config = loadline::Config::load(&config_path)?;
+    let Some(pdk_root) = pdk_root else { bail!("PDK_ROOT is not set and no --pdk-root is given") };
+
+    // one cell at one corner, inside a signoff bench
+    if let Some(name) = bench_cell {
+        let cell = config.cell(&name)?;
+        let variable = |key: &str| std::env::var(key).with_context(|| format!("{key} is not set; --cell runs inside a signoff bench"));
+        let netlist = std::fs::read_to_string(variable("SIGNOFF_NETLIST")?).context("cannot read SIGNOFF_NETLIST")?;
+        let vdd: f64 = variable("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD is not a number")?;
+        let header = format!(".include {}\n", variable("SIGNOFF_HEADER")?);
+        let folder = PathBuf::from(variable("SIGNOFF_DIR")?);
+        let corner = char::Corner { name: variable("SIGNOFF_CORNER")?, process: variable("SIGNOFF_PROCESS")?, vdd, temp: variable("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP is not a number")? };
+        let setup = loadline::Setup { header, vdd, bias: config.bias, step_v: config.step_v };
+        let run = char::Settings { corner, pdk_root, ngspice, work: folder.clone(), jobs: 1 };
+        let sweeps = loadline::run_sweeps(&setup, &run, &netlist, cell, &folder)?;
+        let figures = loadline::figures(&sweeps)?;
+        print!("{}", loadline::bench_lines(cell, &sweeps, &figures));
+        return Ok(());
+    }
+
+    // peak and valley of one cell at tt, from the sweep and from a current ramp
+    if let Some(name) = cross_check {
+        let cell = config.cell(&name)?;
+        let corner = loadline::corner(&spec, &config_path, "tt")?;
+        let netlist = std::fs::read_to_string(&cell.schematic).with_context(|| format!("cannot read {}", cell.schematic.display()))?;
+        let setup = loadline::own_setup(&config, &corner, &pdk_root);
+        let folder = out.join("cross-check").join(&name);
+        let run = char::Settings { corner, pdk_root, ngspice, work: folder.clone(), jobs: 1 };
+        let sweeps = loadline::run_sweeps(&setup, &run, &netlist, cell, &folder)?;
+        let figures = loadline::figures(&sweeps)?;
+        let (peak, valley) = loadline::run_ramp(&setup, &run, &netlist, cell, &folder, &figures)?;
+        let (op_low, op_high) = loadline::run_op(&setup, &run, &netlist, cell, &folder)?;
+        let ends = loadline::run_transient(&setup, &run, &netlist, cell, &folder)?;
+        let at_end = |level: bool| ends.iter().find(|end| end.state.iter().all(|input| *input == level)).map(|end| end.supply_current).context("the sequence has no such state");
+        println!("sweep peak {:e} valley {:e}", figures.i_peak, figures.i_valley);
+        println!("ramp peak {peak:e} valley {valley:e}");
+        println!("op low {op_low:e} high {op_high:e}");
+        println!("sequence low {:e} high {:e}", at_end(false)?, at_end(true)?);
+        return Ok(());
+    }
+
+    // every cell at every corner of the study
+    let study = loadline::Study { config, spec, pdk_root, ngspice, work: out.clone(), transient_corners: vec!["tt".into(), "ss".into()] };
+    let points = loadline::run_study(&study)?;
+    for point in &points {
+        std::fs::write(out.join(format!("{}-{}.csv", point.cell.name, point.corner.name)), loadline::curves_csv(point))?;
+    }
+    let command = format!("egret loadline {}", args.join(" "));
+    let text = loadline::report(&study, &points, command.trim_end(), &commit())?;
+    if let Some(folder) = report.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(&report, text)?;
+    println!("wrote {}", report.display());
+    Ok(())
 }
 
 /// Names the source commit, marking uncommitted changes.

@@ -1,0 +1,93 @@
+Load-line study
+===============
+
+The two MOS-NDR C-elements, egret_ndrc2_x1 and egret_ndrc4_x1, are sized on their schematics before any layout. Each cell holds its state on the load lines of its core node x: the NDR (NMOS1, PMOS1, NMOS2 and PMOS2) pulls x down, and the two core PMOS (MC1 and MC2) pull it up from VBIAS. The circuit follows section III and IV of "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), whose sizes are for a 130 nm process at 0.8 V and served only as a starting point for the 1.2 V sg13_lv devices.
+
+The schematics are ``cells/egret_ndrc2_x1.spice`` and ``cells/egret_ndrc4_x1.spice``. They have no recipe yet, so ``make`` does not generate them.
+
+Running the study
+-----------------
+
+You run the study with::
+
+    make loadline   # build/reports/loadline.md and build/reports/loadline.png
+
+``egret loadline`` reads ``benches/loadline.toml``, which holds the three bias fractions, the sweep step, the corners and the cells. It writes one ngspice deck a cell and corner, forces x with a voltage source, sweeps it from 0 V to VDD in 5 mV steps in every input state, and works out the figures from the currents. It also runs an input sequence at tt and ss, an operating point and a current ramp at tt, and writes the report. ``benches/plot_loadline.py`` draws the load lines of tt and ss from the curves that the sweep leaves in ``build/loadline/``. ``make views`` copies the report and the plot into ``reports/``.
+
+The same code runs inside the sign-off. Each cell has a ``[[bench]]`` in ``signoff/egret.toml`` whose command is ``egret loadline --cell NAME``. signoff runs it at tt and ss on the netlist that it supplies and judges the printed figures against the specification rows. Until a cell has a layout, that netlist is the schematic, and signoff reports the rows as ``ROW/schematic``.
+
+Currents and figures
+--------------------
+
+In each input state the pull-up current is the current that the VBIAS source delivers, because only MC1 and MC2 connect to it. The NDR current is the pull-up current plus the current that the source on x delivers. The NDR curve, its peak and its valley are taken from the state with every input low, where both core PMOS are off. The peak is the first local maximum and the valley the least current after it. A curve with no peak, or one that still falls at VDD, stops the run with an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - taken as
+     - input state
+     - limit
+   * - peak_ratio
+     - I_peak over the largest pull-up current between 0 V and V_peak
+     - the mixed state with the largest such current
+     - at least 1.25
+   * - hold_ratio
+     - pull-up current at V_valley over I_valley
+     - the mixed state with the least such current
+     - at least 1.25
+   * - set_ratio
+     - least ratio of the pull-up current to the NDR current from 0 V to V_valley
+     - every input high
+     - at least 1.25
+   * - reset_ratio
+     - least ratio of the NDR current to the pull-up current from 0.1 V to H1
+     - every input low
+     - at least 100
+   * - buffer_margin
+     - the lesser of V_M − L2 and H2 − V_M
+     - L2 in the state of peak_ratio, H2 in the state of hold_ratio
+     - at least 0.1 V
+
+H1 is the highest point at which the pull-up current of the all-high state meets the NDR current. L2 is the lowest stable crossing below the peak, H2 the highest above the valley, and V_M the switching threshold of the first buffer inverter (MB1N and MB1P), where its output equals x. The bench prints the input state that it used for each figure. Taking hold_ratio and H2 in the state with the least pull-up matters: in egret_ndrc4_x1 the pull-up with one input high is much weaker than with three high, and a bench that took the strongest state would pass a cell that loses its high state (finding 7 of ``doc/design_review.rst``).
+
+Corners and bias
+----------------
+
+The specification binds tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C). The study adds ff (1.32 V, −40 °C), sf and fs (1.2 V, 25 °C), which are defined in ``benches/loadline.toml``. Each bias is one fraction of VDD, the same at every corner and for both cells, so that one bias generator can serve the family. VINV and VBIAS never exceed VDD, because every PMOS sits in the VDD-tied NWell.
+
+Results
+-------
+
+The bias fractions are VNMOS 0.65, VINV 1.0 and VBIAS 1.0 of VDD, so VINV and VBIAS are at VDD at every corner and VNMOS is 0.78 V at tt. The sizes were found by a search over widths and the three fractions at all five corners, run with scratch scripts that are not part of the project, which aimed at about 10% over each ratio limit and 0.03 V over the buffer margin, so that extraction keeps the rows met. Both cells share the core, the NDR and the buffer: MC1 2.99 um, MC2 1.455 um, NMOS1 0.17 um, PMOS1 3.4 um, NMOS2 1.39 um, PMOS2 3.845 um, and a first buffer inverter of 2.35 and 3.34 um, whose threshold must sit between L2 and H2. The preprocessing differs: egret_ndrc2_x1 has 0.76 um input PMOS and 0.545 um input NMOS, egret_ndrc4_x1 0.3 and 0.15 um. ``reports/loadline.md`` lists every device.
+
+Every figure meets its row at all five corners on the schematics. The table gives the least value over the five corners and the corner where it occurs, from the run named in ``reports/loadline.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - egret_ndrc2_x1
+     - egret_ndrc4_x1
+   * - peak_ratio
+     - 1.564 (sf)
+     - 1.371 (sf)
+   * - hold_ratio
+     - 105.8 (ff)
+     - 70.4 (ff)
+   * - set_ratio
+     - 1.398 (fs)
+     - 1.404 (fs)
+   * - reset_ratio
+     - 552 (ss)
+     - 522 (ss)
+   * - buffer_margin
+     - 0.197 V (sf)
+     - 0.163 V (sf)
+
+The valley current is below 3 uA at every corner, because PMOS2 conducts only once x is well above its threshold, so hold_ratio is large. The input sequence switches and holds correctly at tt and ss in both cells. The static supply current at tt is 24 uA with every input low and 213 to 469 uA otherwise (0.26 to 0.56 mW), several times the 0.1 mW that a first simulation of the plan gave for a mixed state. This is the cost of a peak current of 458 uA, which the core PMOS must overcome to set the cell.
+
+Checks of the bench
+-------------------
+
+``cargo test`` runs the figure picker on synthetic curves whose figures are worked out by hand: the largest and least mixed states given in both orders, each figure just inside and just past its limit, a state whose least pull-up fails hold_ratio while the largest passes, curves with no peak and no valley, and garbled or truncated sweep files. ``tests/loadline.rs`` runs the bench as signoff would, on the schematic, on a netlist without the node x and on one with a device of no model, and with no ``SIGNOFF_`` variables. It also drives x of egret_ndrc2_x1 at tt with a current ramp, with every input low, and holds the currents at which x jumps to the peak and valley of the sweep within 2%, and the static currents at the end of the all-low and all-high vectors to an operating point within 1%.

@@ -1,0 +1,115 @@
+// Load-line bench tests
+
+use std::path::PathBuf;
+use std::process::{Command, Output};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn work(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("egret-loadline-test-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Runs the bench command as a signoff bench would, with its netlist and a tt header.
+fn run_bench(name: &str, netlist: &str) -> Output {
+    eprintln!("running egret loadline as a bench: {name}");
+    let folder = work(name);
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
+    let models = format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/models");
+    let header = format!(".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n.temp 25\n");
+    std::fs::write(folder.join("header.spice"), header).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_egret"))
+        .current_dir(root())
+        .args(["loadline", "--cell", "egret_ndrc2_x1"])
+        .env("SIGNOFF_NETLIST", root().join(netlist))
+        .env("SIGNOFF_HEADER", folder.join("header.spice"))
+        .env("SIGNOFF_DIR", &folder)
+        .env("SIGNOFF_VDD", "1.2")
+        .env("SIGNOFF_TEMP", "25")
+        .env("SIGNOFF_CORNER", "tt")
+        .env("SIGNOFF_PROCESS", "tt")
+        .output()
+        .unwrap();
+    let _ = std::fs::remove_dir_all(&folder);
+    output
+}
+
+fn said(output: &Output) -> String {
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    eprintln!("  egret said: {}", text.trim());
+    text
+}
+
+#[test]
+fn bench_prints_every_figure_and_its_states() {
+    let output = run_bench("schematic", "cells/egret_ndrc2_x1.spice");
+    let text = said(&output);
+    assert!(output.status.success());
+    for name in ["peak_ratio", "hold_ratio", "set_ratio", "reset_ratio", "buffer_margin"] {
+        let line = text.lines().find(|line| line.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("no {name}"));
+        let value: f64 = line.split(" = ").nth(1).unwrap().parse().unwrap();
+        assert!(value.is_finite() && value > 0.0, "{line}");
+    }
+    assert!(text.contains("input state of peak_ratio and L2: "));
+    assert!(text.contains("input state of hold_ratio and H2: "));
+}
+
+#[test]
+fn bench_fails_without_the_core_node() {
+    let output = run_bench("no-x", "tests/cases/loadline/no_x.spice");
+    assert!(!output.status.success());
+    assert!(said(&output).contains("has no net x"));
+}
+
+#[test]
+fn bench_fails_when_ngspice_errors() {
+    let output = run_bench("bad-model", "tests/cases/loadline/bad_model.spice");
+    assert!(!output.status.success());
+    assert!(said(&output).contains("ngspice"));
+}
+
+#[test]
+fn bench_fails_outside_signoff() {
+    eprintln!("running egret loadline as a bench with no SIGNOFF_ variables");
+    let mut command = Command::new(env!("CARGO_BIN_EXE_egret"));
+    command.current_dir(root()).args(["loadline", "--cell", "egret_ndrc2_x1"]);
+    for (key, _) in std::env::vars() {
+        if key.starts_with("SIGNOFF_") {
+            command.env_remove(key);
+        }
+    }
+    let output = command.output().unwrap();
+    assert!(!output.status.success());
+    assert!(said(&output).contains("SIGNOFF_NETLIST is not set"));
+}
+
+#[test]
+fn ramp_agrees_with_the_sweep() {
+    eprintln!("running egret loadline --cross-check egret_ndrc2_x1");
+    let folder = work("cross-check");
+    let output = Command::new(env!("CARGO_BIN_EXE_egret")).current_dir(root()).args(["loadline", "--cross-check", "egret_ndrc2_x1", "--out"]).arg(&folder).output().unwrap();
+    let text = said(&output);
+    let _ = std::fs::remove_dir_all(&folder);
+    assert!(output.status.success());
+    let figures = |prefix: &str| -> (f64, f64) {
+        let line = text.lines().find(|line| line.starts_with(prefix)).unwrap();
+        let words: Vec<&str> = line.split_whitespace().collect();
+        (words[2].parse().unwrap(), words[4].parse().unwrap())
+    };
+    let (sweep_peak, sweep_valley) = figures("sweep peak");
+    let (ramp_peak, ramp_valley) = figures("ramp peak");
+    let (op_low, op_high) = figures("op low");
+    let (sequence_low, sequence_high) = figures("sequence low");
+    for (op, sequence) in [(op_low, sequence_low), (op_high, sequence_high)] {
+        eprintln!("  static current: operating point {:.3} uA, end of a vector {:.3} uA", op * 1e6, sequence * 1e6);
+        assert!((sequence / op - 1.0).abs() <= 0.01);
+    }
+    let peak_off = (ramp_peak / sweep_peak - 1.0).abs();
+    let valley_off = (ramp_valley / sweep_valley - 1.0).abs();
+    eprintln!("  peak {:.2} % off, valley {:.2} % off", peak_off * 100.0, valley_off * 100.0);
+    assert!(peak_off <= 0.02 && valley_off <= 0.02);
+}
