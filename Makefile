@@ -36,7 +36,12 @@ NDR_SCHEMATICS := cells/egret_ndrc2_x1.spice cells/egret_ndrc4_x1.spice
 LOADLINE_REPORT := build/reports/loadline.md
 LOADLINE_PLOT := build/reports/loadline.png
 
-.PHONY: all venv tool cells extract char verilog compare loadline qa qa-kit views test clean FORCE
+BLOCK_WORK := build/block
+BLOCK_PLATFORM := $(BLOCK_WORK)/platform
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/egret_block/base
+BLOCK_TRACKS := make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
+
+.PHONY: all venv tool cells extract char verilog compare loadline qa qa-kit block views test clean FORCE
 
 all: venv tool cells char verilog
 
@@ -121,6 +126,31 @@ qa: tool
 qa-kit: tool
 	@echo "== abutment deck on the PDK's cells"
 	time $(EGRET) qa --kit abutment --report $(KIT_REPORT)
+
+# place and route the block with the OpenROAD flow on a platform copy
+# The built layouts are not remade here, as in make qa.
+block:
+	@for layout in $(BUILT_GDS); do \
+	  if [ ! -f "$$layout" ]; then echo "error: $$layout is missing: run make first" >&2; exit 1; fi; \
+	done
+	@if [ ! -f "$(FLOW_HOME)/Makefile" ]; then echo "error: no OpenROAD flow in FLOW_HOME ($(FLOW_HOME))" >&2; exit 1; fi
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	cp -r $(FLOW_HOME)/platforms/ihp-sg13g2 $(BLOCK_PLATFORM)
+	chmod -R u+w $(BLOCK_PLATFORM)
+	@echo "== Metal2 tracks of the platform copy"
+	sed -i '/^make_tracks Metal2 /c\$(BLOCK_TRACKS)' $(BLOCK_PLATFORM)/make_tracks.tcl
+	sed -i '1i # Copied from the flow'"'"'s ihp-sg13g2 platform by make block, with the Metal2 tracks changed.' $(BLOCK_PLATFORM)/make_tracks.tcl
+	@if ! grep -qx '$(BLOCK_TRACKS)' $(BLOCK_PLATFORM)/make_tracks.tcl; then \
+	  echo "error: the Metal2 tracks of $(BLOCK_PLATFORM)/make_tracks.tcl were not set" >&2; exit 1; \
+	fi
+	@echo "== OpenROAD flow on $(JOBS) cores"
+	cd $(BLOCK_WORK) && time $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS) finish
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/
+	@echo "== picture of the routed block"
+	klayout -zz -r block/draw_block.py -rd gds=$(BLOCK_WORK)/6_final.gds \
+	  -rd layers=$(BLOCK_PLATFORM)/sg13g2.lyp -rd png=$(BLOCK_WORK)/block.png
 
 # copy the committed views
 views: cells char verilog compare qa-kit loadline
