@@ -2,7 +2,7 @@
 # Block netlist cases
 
 set -uo pipefail
-cd "$(dirname "$0")/../../.."
+cd "$(dirname "$0")/../../../.."
 mkdir -p build/block-cases
 status=0
 
@@ -12,7 +12,7 @@ refused() {
   local log=build/block-cases/$name.log
   echo "== $name: make block must stop with: $says"
   if make --no-print-directory block BLOCK_WORK=build/block-cases/$name \
-      SYNTH_NETLIST_FILES="$PWD/tests/cases/block/$name.v" > "$log" 2>&1; then
+      SYNTH_NETLIST_FILES="$PWD/tests/cases/block/flow/$name.v" > "$log" 2>&1; then
     echo "miss: make block passed (see $log)"
     status=1
   elif ! grep -qF "$says" "$log"; then
@@ -27,5 +27,5 @@ refused() {
 refused kit_cell "req_extra is a sg13g2_buf_1, and the block holds egret cells only"
 refused no_instance "the block netlist has no instance"
 refused garbled "1_2_yosys.v line 18, syntax error"
-refused missing "No rule to make target '$PWD/tests/cases/block/missing.v'"
+refused missing "No rule to make target '$PWD/tests/cases/block/flow/missing.v'"
 exit $status
