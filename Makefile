@@ -41,7 +41,7 @@ BLOCK_PLATFORM := $(BLOCK_WORK)/platform
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/egret_block/base
 BLOCK_TRACKS := make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
 
-.PHONY: all venv tool cells extract char verilog compare loadline qa qa-kit block views test clean FORCE
+.PHONY: all venv tool cells extract char verilog compare loadline qa qa-kit block block-flow block-check views test clean FORCE
 
 all: venv tool cells char verilog
 
@@ -127,9 +127,14 @@ qa-kit: tool
 	@echo "== abutment deck on the PDK's cells"
 	time $(EGRET) qa --kit abutment --report $(KIT_REPORT)
 
+# place and route the block and check its netlist and pin access
+block:
+	$(MAKE) --no-print-directory block-flow
+	$(MAKE) --no-print-directory block-check
+
 # place and route the block with the OpenROAD flow on a platform copy
 # The built layouts are not remade here, as in make qa.
-block:
+block-flow:
 	@for layout in $(BUILT_GDS); do \
 	  if [ ! -f "$$layout" ]; then echo "error: $$layout is missing: run make first" >&2; exit 1; fi; \
 	done
@@ -147,10 +152,17 @@ block:
 	@echo "== OpenROAD flow on $(JOBS) cores"
 	cd $(BLOCK_WORK) && time $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS) finish
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.def $(BLOCK_WORK)/
 	@echo "== picture of the routed block"
 	klayout -zz -r block/draw_block.py -rd gds=$(BLOCK_WORK)/6_final.gds \
 	  -rd layers=$(BLOCK_PLATFORM)/sg13g2.lyp -rd png=$(BLOCK_WORK)/block.png
+
+# compare the final netlist with the intended one, and the pin access points with the tracks
+block-check: tool
+	@echo "== final netlist against the intended one"
+	$(EGRET) block netlist --intended block/egret_block.v --final $(BLOCK_WORK)/6_final.v --allow sg13g2_fill_1,sg13g2_fill_2
+	@echo "== pin access points of the egret cells on the block's Metal2 tracks"
+	$(EGRET) block access --def $(BLOCK_WORK)/6_final.def --lef $(NAMES:%=lef/%.lef) --misses block/access_misses.toml
 
 # copy the committed views
 views: cells char verilog compare qa-kit loadline
@@ -176,6 +188,10 @@ test: venv
 	$(MAKE) --no-print-directory compare
 	@echo "== load-line study of the NDR schematics"
 	$(MAKE) --no-print-directory loadline
+	@echo "== routed block"
+	$(MAKE) --no-print-directory block
+	@echo "== netlists that must stop make block"
+	time bash tests/cases/block/flow/run.sh
 	@echo "== egret_c2_x1 schematic bench and Verilog model"
 	time bash tests/cases/c2/run.sh
 	@echo "== signoff run signoff/egret.toml"

@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The stock OpenROAD flow deletes buffers that are not dont_touch (egret_buf_x2 and egret_clkbuf_x4 vanish), may resize inverters and buffers input ports, which would drive the bias nets rail to rail. The routed LVS compares against the flow's own netlist and would not notice.
      - high
      - dont_touch on every egret instance and on the three bias nets, DONT_BUFFER_PORTS = 1, and a comparison of the final netlist with the intended one in ``make block``.
-     - Not covered yet. The routed block brings the netlist check and its tests.
+     - ``make block-check`` runs ``egret block netlist`` on every routed block, with its tests in tests/block.rs (a removed buffer, a swapped inverter size, an added port buffer, a missing and a garbled file). The fault ``block_buffers_not_kept`` takes dont_touch off the buffers and turns timing-driven placement back on in a copy, and the check fails when remove_buffers removes both egret_clkbuf_x4. signoff's routed check passes on the block's items. See doc/block.rst.
    * - 4
      - When z3's optimiser runs out of rlimit before proving the optimum it answers unknown, even with a usable model, and when it runs out earlier it prints an error line, exits 1 and reports objective 0. The first plan failed on unknown and would have read the error as width 0.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Cell Metal2 tracks at x = 0.24 + 0.48·k are half a pitch off the block's tracks. A 0.2 um bias pin between two block tracks blocks both, with 0.04 um left against M2.b (0.21 um).
      - low
      - Cell Metal2 tracks at x = 0.48·k, block tracks at offset 0 and the core origin on the 0.48 um grid.
-     - Not covered yet. The routed block brings the check that every egret pin access point is on a block track.
+     - Partly. ``egret block access`` in ``make block-check`` counts the Via1 access points that the router used on egret signal pins, with tests in tests/block.rs (a point 5 nm off a track fails, one on a track passes). In the block 45 of 48 are on a track. Three on pin A of egret_inv_x1 are 0.09 to 0.13 um off, listed in block/access_misses.toml and kept open in signoff/pending. Bias pins are not in the block yet.
    * - 9
      - The Monte Carlo cost depended on an unstated vector time and step. One sequence of egret_ndrc4_x1 took 1.26 s at a 100 ps step and 102 s at 1 ps, and a sweep of all its hold states needs 37 vectors. With 200 samples of two cells this alone could exceed 60 minutes on 2 cores.
      - medium
@@ -129,3 +129,8 @@ These faults were not found by a review of the plan. Each was found while buildi
      - medium
      - ``egret loadline`` sweeps x again around the peak and the valley, 10 mV either side in 10 uV steps, every input low, and takes both points from the finer curve. The sweep now gives 0.615 uA and the ramp 0.615 uA.
      - ``ramp_agrees_with_the_sweep`` in tests/loadline.rs (the current ramp on the NDR alone, within 2% of both points) and ``finer_points_move_the_valley`` in src/loadline.rs.
+   * - 18
+     - The five load-line figures do not measure the reset. With the first trial sizes of the NDR cells every figure was nearly met at tt, but after every input fell x stayed at the valley for more than 2 ns, because NMOS2 and PMOS2 both conduct below threshold there and g pushes charge back into x as it rises, and Q rose again in the next mixed vector.
+     - medium
+     - The sizes were chosen with the input sequence at all five corners as well as the figures: VINV at VDD, NMOS1 near its least width, PMOS1 about 15 times wider, wide NMOS2 and PMOS2, and the first buffer inverter's capacitance on x.
+     - The sequence of ``egret loadline`` at tt and ss in reports/loadline.md. No specification figure covers it, which the pending row ``ndr_reset_time`` keeps open.

@@ -131,6 +131,8 @@ QA decks
 
 The two MOS-NDR C-elements are sized on their schematics, and ``doc/loadline.rst`` describes the load-line study and its bench. Both schematics meet every load-line row of the specification at tt, ss, ff, sf and fs (``reports/loadline.md``, with a plot in ``reports/loadline.png``), and signoff holds them to the rows at tt and ss. They have no layout yet.
 
+The four plain cells are placed and routed in a block beside the PDK's fill cells with the OpenROAD flow, and signoff's routed check passes on it. ``doc/block.rst`` describes the block, how the flow is kept from changing its netlist, and the checks of its netlist and pin access.
+
 The library's own KLayout decks check what the PDK's decks do not. The pin_grid and abutment decks exist now and run on every built cell in ``make qa``, which fails on any marker. The bias_rail and ratio decks follow with the MOS-NDR cells. The decks, their copied cells and the run on the PDK's cells are described in ``doc/qa.rst``.
 
 CI time
@@ -170,9 +172,12 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
    * - egret_c2_x1 schematic bench and Verilog model
      - not in the plan
      - 20 s
+   * - load-line study of the NDR schematics
+     - not in the plan
+     - not in that run; 28 s alone on one core at commit 3be39e1
    * - routed block
      - 8 min
-     - not in CI yet
+     - not in that run; ``make block`` alone took 54 s with ``JOBS=2`` under ``taskset -c 0,1`` at commit 280ce41
    * - signoff run without Monte Carlo
      - 14 min
      - 158 s (four cells, two faults, no block)

@@ -59,7 +59,9 @@ The specification binds tt (1.2 V, 25 °C) and ss (1.08 V, 125 °C). The study a
 Results
 -------
 
-The bias fractions are VNMOS 0.65, VINV 1.0 and VBIAS 1.0 of VDD, so VINV and VBIAS are at VDD at every corner and VNMOS is 0.78 V at tt. The sizes were found by a search over widths and the three fractions at all five corners, run with scratch scripts that are not part of the project, which aimed at about 10% over each ratio limit and 0.03 V over the buffer margin, so that extraction keeps the rows met. Both cells share the core, the NDR and the buffer: MC1 2.99 um, MC2 1.455 um, NMOS1 0.17 um, PMOS1 3.4 um, NMOS2 1.39 um, PMOS2 3.845 um, and a first buffer inverter of 2.35 and 3.34 um, whose threshold must sit between L2 and H2. The preprocessing differs: egret_ndrc2_x1 has 0.76 um input PMOS and 0.545 um input NMOS, egret_ndrc4_x1 0.3 and 0.15 um. ``reports/loadline.md`` lists every device.
+The bias fractions are VNMOS 0.65, VINV 1.0 and VBIAS 1.0 of VDD, so VINV and VBIAS are at VDD at every corner and VNMOS is 0.78 V at tt. The sizes were found by a search over widths and the three fractions at all five corners, run with scratch scripts that are not part of the project. The search aimed at about 10% over each ratio limit and 0.03 V over the buffer margin, so that extraction keeps the rows met, and it also required the input sequence to switch and hold at all five corners. Both cells share the core, the NDR and the buffer: MC1 3.0 um, MC2 1.46 um, NMOS1 0.17 um, PMOS1 2.58 um, NMOS2 1.39 um, PMOS2 2.91 um, and a first buffer inverter of 1.7 and 2.52 um. The preprocessing differs: egret_ndrc2_x1 has 0.38 um input PMOS and 0.415 um input NMOS, egret_ndrc4_x1 0.225 and 0.15 um. ``reports/loadline.md`` lists every device. The widths add up to about 19.6 um in each cell.
+
+The reset, not a load-line figure, set most of these sizes. When every input falls, x must pass the valley, where NMOS2 and PMOS2 both conduct below threshold (the valley current is 0.2 to 2 uA), and g pushes charge back into x as it rises. With the first trial sizes every DC figure was nearly met, but at tt x stayed at the valley for more than 2 ns, and Q rose again in the next mixed vector. The reset is fastest with VINV at VDD, NMOS1 near its least width and PMOS1 about 15 times wider, wide NMOS2 and PMOS2, and the first buffer inverter's capacitance on x. None of the five figures of the specification measures this, so the sequence at tt and ss is the only check of it here.
 
 Every figure meets its row at all five corners on the schematics. The table gives the least value over the five corners and the corner where it occurs, from the run named in ``reports/loadline.md``.
 
@@ -70,22 +72,24 @@ Every figure meets its row at all five corners on the schematics. The table give
      - egret_ndrc2_x1
      - egret_ndrc4_x1
    * - peak_ratio
-     - 1.564 (sf)
-     - 1.371 (sf)
+     - 1.664 (sf)
+     - 1.385 (sf)
    * - hold_ratio
-     - 105.8 (ff)
-     - 70.4 (ff)
+     - 152.9 (ff)
+     - 88.1 (sf)
    * - set_ratio
-     - 1.398 (fs)
-     - 1.404 (fs)
+     - 1.420 (fs)
+     - 1.429 (fs)
    * - reset_ratio
-     - 552 (ss)
-     - 522 (ss)
+     - 274 (ss)
+     - 313 (ss)
    * - buffer_margin
-     - 0.197 V (sf)
-     - 0.163 V (sf)
+     - 0.213 V (sf)
+     - 0.148 V (sf)
 
-The valley current is below 3 uA at every corner, because PMOS2 conducts only once x is well above its threshold, so hold_ratio is large. The input sequence switches and holds correctly at tt and ss in both cells. The static supply current at tt is 24 uA with every input low and 213 to 469 uA otherwise (0.26 to 0.56 mW), several times the 0.1 mW that a first simulation of the plan gave for a mixed state. This is the cost of a peak current of 458 uA, which the core PMOS must overcome to set the cell.
+The input sequence switches and holds correctly at tt and ss in both cells. The static supply current at tt is 24 uA with every input low and 198 to 410 uA otherwise (0.24 to 0.49 mW), several times the 0.1 mW that a first simulation of the plan gave for a mixed state. This is the cost of a peak current of 455 uA, which the core PMOS must overcome to set the cell.
+
+The scratch scripts of the search computed the same five figures independently of ``egret loadline``. They agree within 2%, except hold_ratio, which the scripts took from the 5 mV grid and ``egret loadline`` from the finer sweep around the valley.
 
 Checks of the bench
 -------------------

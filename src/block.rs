@@ -4,7 +4,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 
-const USAGE: &str = "usage: egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM]";
+const USAGE: &str = "usage: egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]";
 
 pub fn run(args: &[String]) -> Result<()> {
     match args.first().map(String::as_str) {
@@ -615,6 +615,7 @@ fn access_command(args: &[String]) -> Result<()> {
     let mut tech_lef = None;
     let mut pitch = "0.48".to_string();
     let mut offset = "0".to_string();
+    let mut misses = None;
     let mut at = 0;
     while at < args.len() {
         let word = args[at].as_str();
@@ -625,6 +626,7 @@ fn access_command(args: &[String]) -> Result<()> {
             "--tech-lef" => tech_lef = Some(PathBuf::from(value?)),
             "--track-pitch" => pitch = value?,
             "--track-offset" => offset = value?,
+            "--misses" => misses = Some(PathBuf::from(value?)),
             "--lef" => {
                 // take every file up to the next option
                 at -= 1;
@@ -645,7 +647,55 @@ fn access_command(args: &[String]) -> Result<()> {
         bail!("egret block access needs --lef with the egret cell LEF files");
     }
     let tracks = TrackOption { pitch, offset };
-    finish("access", check_access_files(&def, &lefs, tech_lef.as_deref(), &tracks))
+    let outcome = check_access_files(&def, &lefs, tech_lef.as_deref(), &tracks).and_then(|outcome| match &misses {
+        Some(path) => Ok(apply_misses(outcome, &read_misses(path)?, path)),
+        None => Ok(outcome),
+    });
+    finish("access", outcome)
+}
+
+/// An off-track access point that is known and listed, with its reason.
+#[derive(Debug, Clone)]
+struct Miss {
+    instance: String,
+    pin: String,
+    reason: String,
+}
+
+fn read_misses(path: &Path) -> Result<Vec<Miss>> {
+    let text = read_input(path)?;
+    let table: toml::Table = toml::from_str(&text).with_context(|| format!("cannot parse {}", path.display()))?;
+    let entries = table.get("miss").and_then(|value| value.as_array()).with_context(|| format!("{} has no [[miss]]", path.display()))?;
+    entries
+        .iter()
+        .map(|entry| {
+            let field = |key: &str| entry.get(key).and_then(|value| value.as_str()).map(str::to_string).with_context(|| format!("{}: a [[miss]] has no {key}", path.display()));
+            Ok(Miss { instance: field("instance")?, pin: field("pin")?, reason: field("reason")? })
+        })
+        .collect()
+}
+
+/// Turns each listed off-track point into a listed miss, and fails a listed miss that no longer misses.
+fn apply_misses(outcome: Outcome, misses: &[Miss], path: &Path) -> Outcome {
+    let Outcome { mut lines, problems } = outcome;
+    let mut left = Vec::new();
+    let mut used = vec![false; misses.len()];
+    for problem in problems {
+        let listed = misses.iter().position(|miss| problem.starts_with(&format!("off track: {} (", miss.instance)) && problem.contains(&format!(" pin {} has its Via1", miss.pin)));
+        match listed {
+            Some(index) => {
+                used[index] = true;
+                lines.push(format!("listed miss: {problem} ({})", misses[index].reason));
+            }
+            None => left.push(problem),
+        }
+    }
+    for (miss, used) in misses.iter().zip(used) {
+        if !used {
+            left.push(format!("listed miss {} pin {} is no longer off track: remove it from {}", miss.instance, miss.pin, path.display()));
+        }
+    }
+    Outcome { lines, problems: left }
 }
 
 /// The block's Metal2 tracks as the options give them, in um.
@@ -1694,6 +1744,24 @@ mod tests {
     }
 
     const CHAIN: &str = "module chain (a, y);\n input a;\n output y;\n wire n1;\n egret_inv_x1 u1 (.A(a), .Y(n1));\n egret_inv_x1 u2 (.A(n1), .Y(y));\nendmodule\n";
+
+    #[test]
+    fn listed_misses_pass_and_others_fail() {
+        eprintln!("access: listed off-track points, an unlisted one and a stale entry");
+        let miss = |instance: &str, pin: &str| Miss { instance: instance.into(), pin: pin.into(), reason: "router choice".into() };
+        let off = |instance: &str, pin: &str| format!("off track: {instance} (egret_inv_x1, N) pin {pin} has its Via1 at (1, 2) um, 0.13 um from the nearest Metal2 track");
+        let outcome = || Outcome { lines: vec![], problems: vec![off("u1", "A"), off("u2", "A")] };
+        let path = Path::new("misses.toml");
+        let both = apply_misses(outcome(), &[miss("u1", "A"), miss("u2", "A")], path);
+        assert!(both.problems.is_empty() && both.lines.len() == 2, "{:?}", both.problems);
+        let one = apply_misses(outcome(), &[miss("u2", "A")], path);
+        assert_eq!(one.problems, vec![off("u1", "A")]);
+        let stale = apply_misses(outcome(), &[miss("u1", "A"), miss("u2", "A"), miss("u3", "Y")], path);
+        assert_eq!(stale.problems.len(), 1);
+        assert!(stale.problems[0].contains("u3 pin Y is no longer off track"));
+        let other_pin = apply_misses(outcome(), &[miss("u1", "Y"), miss("u2", "A")], path);
+        assert_eq!(other_pin.problems.len(), 2, "{:?}", other_pin.problems);
+    }
 
     #[test]
     fn net_names_do_not_matter() {
