@@ -1,6 +1,6 @@
 # Load lines of the MOS-NDR C-elements
 
-Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit 3be39e11f982. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
+Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit 2002a7ae7138. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
 
 ## Bias
 
@@ -18,20 +18,20 @@ egret_ndrc2_x1:
 
 | device | model | drain | gate | source | width (um) | fingers |
 |---|---|---|---|---|---|---|
-| MPA | sg13_lv_pmos | s1 | A | VDD | 0.760 | 1 |
-| MPB | sg13_lv_pmos | s1 | B | VDD | 0.760 | 1 |
+| MPA | sg13_lv_pmos | s1 | A | VDD | 0.380 | 1 |
+| MPB | sg13_lv_pmos | s1 | B | VDD | 0.380 | 1 |
 | MNL | sg13_lv_nmos | s1 | VNMOS | VSS | 0.150 | 1 |
-| MNA | sg13_lv_nmos | s2 | A | VSS | 0.545 | 1 |
-| MNB | sg13_lv_nmos | s2 | B | VSS | 0.545 | 1 |
-| MPL | sg13_lv_pmos | s2 | VSS | VDD | 0.300 | 1 |
-| MC1 | sg13_lv_pmos | x | s1 | VBIAS | 2.990 | 3 |
-| MC2 | sg13_lv_pmos | x | s2 | VBIAS | 1.455 | 2 |
+| MNA | sg13_lv_nmos | s2 | A | VSS | 0.415 | 1 |
+| MNB | sg13_lv_nmos | s2 | B | VSS | 0.415 | 1 |
+| MPL | sg13_lv_pmos | s2 | VSS | VDD | 0.260 | 1 |
+| MC1 | sg13_lv_pmos | x | s1 | VBIAS | 3.000 | 3 |
+| MC2 | sg13_lv_pmos | x | s2 | VBIAS | 1.460 | 2 |
 | NMOS1 | sg13_lv_nmos | g | x | VSS | 0.170 | 1 |
-| PMOS1 | sg13_lv_pmos | g | x | VINV | 3.400 | 3 |
+| PMOS1 | sg13_lv_pmos | g | x | VINV | 2.580 | 3 |
 | NMOS2 | sg13_lv_nmos | x | g | VSS | 1.390 | 2 |
-| PMOS2 | sg13_lv_pmos | VSS | g | x | 3.845 | 4 |
-| MB1N | sg13_lv_nmos | y | x | VSS | 2.350 | 3 |
-| MB1P | sg13_lv_pmos | y | x | VDD | 3.340 | 3 |
+| PMOS2 | sg13_lv_pmos | VSS | g | x | 2.910 | 3 |
+| MB1N | sg13_lv_nmos | y | x | VSS | 1.700 | 2 |
+| MB1P | sg13_lv_pmos | y | x | VDD | 2.520 | 3 |
 | MB2N | sg13_lv_nmos | Q | y | VSS | 0.740 | 1 |
 | MB2P | sg13_lv_pmos | Q | y | VDD | 1.120 | 1 |
 
@@ -39,24 +39,24 @@ egret_ndrc4_x1:
 
 | device | model | drain | gate | source | width (um) | fingers |
 |---|---|---|---|---|---|---|
-| MPA | sg13_lv_pmos | s1 | A | VDD | 0.300 | 1 |
-| MPB | sg13_lv_pmos | s1 | B | VDD | 0.300 | 1 |
-| MPC | sg13_lv_pmos | s1 | C | VDD | 0.300 | 1 |
-| MPD | sg13_lv_pmos | s1 | D | VDD | 0.300 | 1 |
+| MPA | sg13_lv_pmos | s1 | A | VDD | 0.225 | 1 |
+| MPB | sg13_lv_pmos | s1 | B | VDD | 0.225 | 1 |
+| MPC | sg13_lv_pmos | s1 | C | VDD | 0.225 | 1 |
+| MPD | sg13_lv_pmos | s1 | D | VDD | 0.225 | 1 |
 | MNL | sg13_lv_nmos | s1 | VNMOS | VSS | 0.150 | 1 |
 | MNA | sg13_lv_nmos | s2 | A | VSS | 0.150 | 1 |
 | MNB | sg13_lv_nmos | s2 | B | VSS | 0.150 | 1 |
 | MNC | sg13_lv_nmos | s2 | C | VSS | 0.150 | 1 |
 | MND | sg13_lv_nmos | s2 | D | VSS | 0.150 | 1 |
-| MPL | sg13_lv_pmos | s2 | VSS | VDD | 0.225 | 1 |
-| MC1 | sg13_lv_pmos | x | s1 | VBIAS | 2.990 | 3 |
-| MC2 | sg13_lv_pmos | x | s2 | VBIAS | 1.455 | 2 |
+| MPL | sg13_lv_pmos | s2 | VSS | VDD | 0.260 | 1 |
+| MC1 | sg13_lv_pmos | x | s1 | VBIAS | 3.000 | 3 |
+| MC2 | sg13_lv_pmos | x | s2 | VBIAS | 1.460 | 2 |
 | NMOS1 | sg13_lv_nmos | g | x | VSS | 0.170 | 1 |
-| PMOS1 | sg13_lv_pmos | g | x | VINV | 3.400 | 3 |
+| PMOS1 | sg13_lv_pmos | g | x | VINV | 2.580 | 3 |
 | NMOS2 | sg13_lv_nmos | x | g | VSS | 1.390 | 2 |
-| PMOS2 | sg13_lv_pmos | VSS | g | x | 3.845 | 4 |
-| MB1N | sg13_lv_nmos | y | x | VSS | 2.350 | 3 |
-| MB1P | sg13_lv_pmos | y | x | VDD | 3.340 | 3 |
+| PMOS2 | sg13_lv_pmos | VSS | g | x | 2.910 | 3 |
+| MB1N | sg13_lv_nmos | y | x | VSS | 1.700 | 2 |
+| MB1P | sg13_lv_pmos | y | x | VDD | 2.520 | 3 |
 | MB2N | sg13_lv_nmos | Q | y | VSS | 0.740 | 1 |
 | MB2P | sg13_lv_pmos | Q | y | VDD | 1.120 | 1 |
 
@@ -66,37 +66,37 @@ egret_ndrc2_x1 (peak_ratio at least 1.25, hold_ratio at least 1.25, set_ratio at
 
 | corner | peak_ratio | hold_ratio | set_ratio | reset_ratio | buffer_margin (V) | unmet |
 |---|---|---|---|---|---|---|
-| tt | 1.855 | 307.087 | 1.634 | 4411.140 | 0.227 | none |
-| ss | 1.784 | 211.241 | 1.732 | 551.982 | 0.220 | none |
-| ff | 1.781 | 105.753 | 1.730 | 38215.885 | 0.239 | none |
-| sf | 1.564 | 187.517 | 1.973 | 2943.327 | 0.197 | none |
-| fs | 2.167 | 571.169 | 1.398 | 6155.247 | 0.267 | none |
+| tt | 1.928 | 422.953 | 1.658 | 1413.760 | 0.253 | none |
+| ss | 1.862 | 274.811 | 1.752 | 273.802 | 0.243 | none |
+| ff | 1.863 | 152.902 | 1.766 | 7433.423 | 0.257 | none |
+| sf | 1.664 | 252.752 | 2.000 | 1243.153 | 0.213 | none |
+| fs | 2.225 | 794.935 | 1.420 | 1682.273 | 0.298 | none |
 
 | corner | state of peak_ratio and L2 | state of hold_ratio and H2 | V_peak | I_peak (uA) | V_valley | I_valley (uA) | L2 | H2 | H1 | buffer threshold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | A0 B1 | A0 B1 | 0.578 | 458.00 | 0.728 | 0.62 | 0.150 | 0.829 | 0.989 | 0.602 |
-| ss | A0 B1 | A1 B0 | 0.527 | 248.76 | 0.661 | 0.51 | 0.134 | 0.762 | 0.902 | 0.542 |
-| ff | A0 B1 | A1 B0 | 0.646 | 738.48 | 0.818 | 2.95 | 0.193 | 0.902 | 1.075 | 0.664 |
-| sf | A0 B1 | A1 B0 | 0.604 | 417.26 | 0.762 | 1.06 | 0.179 | 0.830 | 0.985 | 0.633 |
-| fs | A0 B1 | A1 B0 | 0.552 | 493.55 | 0.694 | 0.31 | 0.129 | 0.838 | 0.996 | 0.570 |
+| tt | A0 B1 | A1 B0 | 0.564 | 454.90 | 0.715 | 0.43 | 0.141 | 0.855 | 1.024 | 0.602 |
+| ss | A0 B1 | A1 B0 | 0.515 | 247.35 | 0.650 | 0.38 | 0.126 | 0.785 | 0.931 | 0.542 |
+| ff | A0 B1 | A1 B0 | 0.627 | 730.93 | 0.801 | 1.97 | 0.181 | 0.922 | 1.115 | 0.665 |
+| sf | A0 B1 | A0 B1 | 0.590 | 415.05 | 0.749 | 0.75 | 0.163 | 0.847 | 1.020 | 0.633 |
+| fs | A0 B1 | A1 B0 | 0.538 | 489.36 | 0.681 | 0.22 | 0.124 | 0.868 | 1.030 | 0.570 |
 
 egret_ndrc4_x1 (peak_ratio at least 1.25, hold_ratio at least 1.25, set_ratio at least 1.25, reset_ratio at least 100, buffer_margin at least 0.1):
 
 | corner | peak_ratio | hold_ratio | set_ratio | reset_ratio | buffer_margin (V) | unmet |
 |---|---|---|---|---|---|---|
-| tt | 1.666 | 231.749 | 1.642 | 3996.801 | 0.203 | none |
-| ss | 1.588 | 156.873 | 1.741 | 521.924 | 0.196 | none |
-| ff | 1.581 | 70.387 | 1.737 | 32859.728 | 0.211 | none |
-| sf | 1.371 | 97.863 | 1.983 | 2769.224 | 0.163 | none |
-| fs | 1.975 | 467.997 | 1.404 | 5279.540 | 0.247 | none |
+| tt | 1.674 | 289.460 | 1.670 | 1969.318 | 0.212 | none |
+| ss | 1.604 | 177.761 | 1.765 | 313.411 | 0.202 | none |
+| ff | 1.585 | 88.668 | 1.778 | 13274.914 | 0.208 | none |
+| sf | 1.385 | 88.103 | 2.015 | 1523.742 | 0.148 | none |
+| fs | 1.978 | 620.359 | 1.429 | 2756.551 | 0.269 | none |
 
 | corner | state of peak_ratio and L2 | state of hold_ratio and H2 | V_peak | I_peak (uA) | V_valley | I_valley (uA) | L2 | H2 | H1 | buffer threshold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | A0 B1 C1 D1 | A1 B0 C0 D0 | 0.578 | 458.00 | 0.728 | 0.62 | 0.172 | 0.805 | 0.990 | 0.602 |
-| ss | A0 B1 C1 D1 | A0 B1 C0 D0 | 0.527 | 248.76 | 0.661 | 0.51 | 0.157 | 0.738 | 0.903 | 0.542 |
-| ff | A0 B1 C1 D1 | A0 B1 C0 D0 | 0.646 | 738.48 | 0.818 | 2.95 | 0.225 | 0.875 | 1.075 | 0.664 |
-| sf | A0 B1 C1 D1 | A1 B0 C0 D0 | 0.604 | 417.26 | 0.762 | 1.06 | 0.217 | 0.796 | 0.985 | 0.633 |
-| fs | A0 B1 C1 D1 | A1 B0 C0 D0 | 0.552 | 493.55 | 0.694 | 0.31 | 0.145 | 0.817 | 0.997 | 0.570 |
+| tt | A0 B1 C1 D1 | A1 B0 C0 D0 | 0.564 | 454.90 | 0.715 | 0.43 | 0.169 | 0.815 | 1.024 | 0.602 |
+| ss | A0 B1 C1 D1 | A0 B0 C0 D1 | 0.515 | 247.35 | 0.650 | 0.38 | 0.154 | 0.744 | 0.932 | 0.542 |
+| ff | A0 B1 C1 D1 | A0 B1 C0 D0 | 0.627 | 730.93 | 0.801 | 1.97 | 0.221 | 0.873 | 1.115 | 0.665 |
+| sf | A0 B1 C1 D1 | A1 B0 C0 D0 | 0.590 | 415.05 | 0.749 | 0.75 | 0.212 | 0.781 | 1.020 | 0.633 |
+| fs | A0 B1 C1 D1 | A1 B0 C0 D0 | 0.538 | 489.36 | 0.681 | 0.22 | 0.143 | 0.840 | 1.030 | 0.570 |
 
 ## Input sequence
 
@@ -117,31 +117,31 @@ egret_ndrc2_x1:
 
 | state | Q | current (uA) | power (uW) |
 |---|---|---|---|
-| A0 B0 | 0 | 24.02 | 28.8 |
-| A1 B0 | 0 | 326.97 | 392.4 |
-| A1 B1 | 1 | 468.86 | 562.6 |
-| A0 B1 | 1 | 259.30 | 311.2 |
-| A0 B1 | 0 | 326.97 | 392.4 |
-| A1 B0 | 1 | 259.30 | 311.2 |
+| A0 B0 | 0 | 23.85 | 28.6 |
+| A1 B0 | 0 | 308.57 | 370.3 |
+| A1 B1 | 1 | 406.87 | 488.2 |
+| A0 B1 | 1 | 237.25 | 284.7 |
+| A0 B1 | 0 | 308.57 | 370.3 |
+| A1 B0 | 1 | 237.25 | 284.7 |
 
 egret_ndrc4_x1:
 
 | state | Q | current (uA) | power (uW) |
 |---|---|---|---|
-| A0 B0 C0 D0 | 0 | 23.99 | 28.8 |
-| A1 B0 C0 D0 | 0 | 250.76 | 300.9 |
-| A1 B1 C0 D0 | 0 | 322.04 | 386.4 |
-| A1 B1 C1 D0 | 0 | 338.94 | 406.7 |
-| A1 B1 C1 D1 | 1 | 456.10 | 547.3 |
-| A0 B1 C1 D1 | 1 | 258.64 | 310.4 |
-| A0 B0 C1 D1 | 1 | 250.94 | 301.1 |
-| A0 B0 C0 D1 | 1 | 213.00 | 255.6 |
-| A0 B0 C0 D1 | 0 | 250.76 | 300.9 |
-| A0 B0 C1 D1 | 0 | 322.04 | 386.4 |
-| A0 B1 C1 D1 | 0 | 338.94 | 406.7 |
-| A1 B1 C1 D0 | 1 | 258.64 | 310.4 |
-| A1 B1 C0 D0 | 1 | 250.94 | 301.1 |
-| A1 B0 C0 D0 | 1 | 213.00 | 255.6 |
+| A0 B0 C0 D0 | 0 | 23.94 | 28.7 |
+| A1 B0 C0 D0 | 0 | 232.64 | 279.2 |
+| A1 B1 C0 D0 | 0 | 321.97 | 386.4 |
+| A1 B1 C1 D0 | 0 | 341.47 | 409.8 |
+| A1 B1 C1 D1 | 1 | 409.59 | 491.5 |
+| A0 B1 C1 D1 | 1 | 251.43 | 301.7 |
+| A0 B0 C1 D1 | 1 | 243.62 | 292.3 |
+| A0 B0 C0 D1 | 1 | 197.81 | 237.4 |
+| A0 B0 C0 D1 | 0 | 232.64 | 279.2 |
+| A0 B0 C1 D1 | 0 | 321.97 | 386.4 |
+| A0 B1 C1 D1 | 0 | 341.47 | 409.8 |
+| A1 B1 C1 D0 | 1 | 251.43 | 301.7 |
+| A1 B1 C0 D0 | 1 | 243.62 | 292.3 |
+| A1 B0 C0 D0 | 1 | 197.81 | 237.4 |
 
 ## Cross-check at tt
 
@@ -149,14 +149,14 @@ A current source drives x of the NDR alone (NMOS1, PMOS1, NMOS2 and PMOS2 cut ou
 
 | cell | I_peak DC (uA) | I_peak ramp (uA) | I_valley DC (uA) | I_valley ramp (uA) |
 |---|---|---|---|---|
-| egret_ndrc2_x1 | 458.00 | 458.05 | 0.62 | 0.61 |
-| egret_ndrc4_x1 | 458.00 | 458.03 | 0.62 | 0.61 |
+| egret_ndrc2_x1 | 454.90 | 454.92 | 0.43 | 0.43 |
+| egret_ndrc4_x1 | 454.90 | 454.93 | 0.43 | 0.43 |
 
 The static currents of the all-low and all-high states, where the cell has one operating point, are set beside an operating-point run.
 
 | cell | state | sequence (uA) | operating point (uA) |
 |---|---|---|---|
-| egret_ndrc2_x1 | all low | 24.02 | 24.02 |
-| egret_ndrc2_x1 | all high | 468.86 | 469.62 |
-| egret_ndrc4_x1 | all low | 23.99 | 23.99 |
-| egret_ndrc4_x1 | all high | 456.10 | 456.82 |
+| egret_ndrc2_x1 | all low | 23.85 | 23.85 |
+| egret_ndrc2_x1 | all high | 406.87 | 407.64 |
+| egret_ndrc4_x1 | all low | 23.94 | 23.94 |
+| egret_ndrc4_x1 | all high | 409.59 | 408.49 |
