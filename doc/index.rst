@@ -188,6 +188,8 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - 58 min
      - 1053 s
 
+A later run of ``.ci/run`` on a clean clone of commit db557dd with an empty HOME, on all eight cores of a machine that other jobs shared, took 1098 s. There cargo test took 449 s, the load-line study 35 s, the routed block 51 s, the netlist cases of ``make block`` 25 s, and the signoff run 145 s, of which the three faults, the block fault included, took 130 s. That run was not held to two cores.
+
 The generator runs one z3 process at a time, so a cell takes about as long on 2 cores as on 8. Both columns come from ``egret gen`` on commit 2b3cc6a: the 2-core one held to cores 2 and 3 while the CI run above used cores 0 and 1, the 8-core one on the idle machine afterwards (2026-12-20).
 
 .. list-table::
