@@ -94,4 +94,4 @@ The scratch scripts of the search computed the same five figures independently o
 Checks of the bench
 -------------------
 
-``cargo test`` runs the figure picker on synthetic curves whose figures are worked out by hand: the largest and least mixed states given in both orders, each figure just inside and just past its limit, a state whose least pull-up fails hold_ratio while the largest passes, curves with no peak and no valley, and garbled or truncated sweep files. ``tests/loadline.rs`` runs the bench as signoff would, on the schematic, on a netlist without the node x and on one with a device of no model, and with no ``SIGNOFF_`` variables. It also drives x of egret_ndrc2_x1 at tt with a current ramp, with every input low, and holds the currents at which x jumps to the peak and valley of the sweep within 2%, and the static currents at the end of the all-low and all-high vectors to an operating point within 1%.
+``cargo test`` runs the figure picker on synthetic piecewise-linear curves whose figures are known in closed form: the largest and least mixed states given in both orders, each figure just inside and just past its limit, a state whose least pull-up fails hold_ratio while the largest passes, curves with no peak and no valley, and garbled or truncated sweep files. ``tests/loadline.rs`` runs the bench as signoff would, on the schematic, on a netlist without the node x and on one with a device of no model, and with no ``SIGNOFF_`` variables. It also drives x of egret_ndrc2_x1 at tt with a current ramp, with every input low, and holds the currents at which x jumps to the peak and valley of the sweep within 2%, and the static currents at the end of the all-low and all-high vectors to an operating point within 1%.

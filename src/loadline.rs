@@ -964,8 +964,8 @@ mod tests {
     }
 
     #[test]
-    fn checks_the_figures_by_hand() {
-        eprintln!("loadline: figures of the synthetic curves against hand values");
+    fn figures_match_the_closed_form() {
+        eprintln!("loadline: figures of the synthetic curves against their closed-form values");
         let found = figures(&sweeps(60e-6, 40e-6)).unwrap();
         assert!((found.v_peak - 0.4).abs() < 1e-9 && (found.v_valley - 0.8).abs() < 1e-9);
         // set: 300 uA against the peak of 100 uA at 0.4 V, and 180 uA against 20 uA at 0.8 V
