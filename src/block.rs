@@ -4,6 +4,8 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::{Path, PathBuf};
 
+use crate::geom::Rect;
+
 const USAGE: &str = "usage: egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]";
 
 pub fn run(args: &[String]) -> Result<()> {
@@ -874,23 +876,9 @@ fn orient(word: &str, line: usize) -> Result<Orient> {
     }
 }
 
-#[derive(Clone, Copy, Debug, PartialEq)]
-struct Rect {
-    x0: i64,
-    y0: i64,
-    x1: i64,
-    y1: i64,
-}
-
-impl Rect {
-    fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-
-    /// Holds a point given in doubled units, edges included.
-    fn holds(&self, (x, y): (i64, i64)) -> bool {
-        2 * self.x0 <= x && x <= 2 * self.x1 && 2 * self.y0 <= y && y <= 2 * self.y1
-    }
+/// Holds a point given in doubled units, edges included.
+fn holds(shape: &Rect, (x, y): (i64, i64)) -> bool {
+    2 * shape.x0 <= x && x <= 2 * shape.x1 && 2 * shape.y0 <= y && y <= 2 * shape.y1
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -1697,7 +1685,7 @@ fn check_access(def: &Def, macros: &BTreeMap<String, Macro>, lef_vias: &HashMap<
                 continue;
             };
             let shapes: Vec<Rect> = pin.metal1.iter().map(|shape| placed(cell, place, shape)).collect();
-            let mut points: Vec<(i64, i64)> = net_cuts[net].iter().copied().filter(|&point| shapes.iter().any(|shape| shape.holds(point))).collect();
+            let mut points: Vec<(i64, i64)> = net_cuts[net].iter().copied().filter(|&point| shapes.iter().any(|shape| holds(shape, point))).collect();
             points.sort();
             points.dedup();
             if points.is_empty() {

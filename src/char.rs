@@ -371,11 +371,16 @@ pub fn input_states(cell: &Cell) -> Vec<BTreeMap<String, bool>> {
 
 /// Runs ngspice on a deck in its own folder and returns its log.
 pub fn run_ngspice(settings: &Settings, folder: &Path, deck: &str) -> Result<String> {
+    empty_folder(folder)?;
+    run_ngspice_in(settings, folder, deck)
+}
+
+/// Makes a run folder, emptied of any earlier run.
+pub fn empty_folder(folder: &Path) -> Result<()> {
     if folder.exists() {
         std::fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
     }
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
-    run_ngspice_in(settings, folder, deck)
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))
 }
 
 /// Runs ngspice on a deck in a folder that already holds the files the deck reads.

@@ -340,7 +340,6 @@ fn bench_top(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], 
     writeln!(out, "vvnmos vnmos 0 {}\nvvinv vinv 0 {}\nvvbias vbias 0 {}", setup.bias.vnmos * vdd, setup.bias.vinv * vdd, setup.bias.vbias * vdd).unwrap();
     let nodes: Vec<String> = ports.iter().map(|port| port.to_lowercase()).collect();
     writeln!(out, "xdut {} x y {}", nodes.join(" "), cell.name).unwrap();
-    let _ = writeln!(out, "* inputs {}", cell.inputs.join(" "));
     out
 }
 
@@ -410,7 +409,7 @@ pub fn run_sweeps(setup: &Setup, run: &char::Settings, netlist_text: &str, cell:
     let deck = sweep_deck(setup, Path::new("cell.spice"), cell, &ports);
     let sweep_folder = folder.join("sweep");
     let mut sweeps = Vec::new();
-    prepare(&sweep_folder)?;
+    char::empty_folder(&sweep_folder)?;
     std::fs::write(sweep_folder.join("cell.spice"), &exposed)?;
     char::run_ngspice_in(run, &sweep_folder, &deck)?;
     for state in 0..(1u32 << cell.inputs.len()) {
@@ -425,10 +424,10 @@ pub fn run_sweeps(setup: &Setup, run: &char::Settings, netlist_text: &str, cell:
     let span = 2.0 * setup.step_v;
     let windows = [(coarse.v_peak - span, coarse.v_peak + span), (coarse.v_valley - span, coarse.v_valley + span)];
     let fine_folder = folder.join("fine");
-    prepare(&fine_folder)?;
+    char::empty_folder(&fine_folder)?;
     std::fs::write(fine_folder.join("cell.spice"), &exposed)?;
     char::run_ngspice_in(run, &fine_folder, &fine_deck(setup, Path::new("cell.spice"), cell, &ports, &windows))?;
-    let all_low = 0;
+    let all_low = sweeps.iter().position(|sweep| sweep.state.iter().all(|high| !high)).context("no sweep with every input low")?;
     for index in 0..windows.len() {
         let path = fine_folder.join(format!("fine{index}.txt"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
@@ -438,12 +437,6 @@ pub fn run_sweeps(setup: &Setup, run: &char::Settings, netlist_text: &str, cell:
     Ok(sweeps)
 }
 
-fn prepare(folder: &Path) -> Result<()> {
-    if folder.exists() {
-        std::fs::remove_dir_all(folder).with_context(|| format!("cannot empty {}", folder.display()))?;
-    }
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))
-}
 
 /// Input vectors of the transient: every input rising in turn and falling in turn, in both orders.
 pub fn vectors(inputs: usize) -> Vec<Vec<bool>> {
@@ -530,7 +523,7 @@ pub fn run_transient(setup: &Setup, run: &char::Settings, netlist_text: &str, ce
     let sequence = vectors(cell.inputs.len());
     let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence);
     let tran_folder = folder.join("sequence");
-    prepare(&tran_folder)?;
+    char::empty_folder(&tran_folder)?;
     std::fs::write(tran_folder.join("cell.spice"), &exposed)?;
     char::run_ngspice_in(run, &tran_folder, &deck)?;
     let path = tran_folder.join("sequence.txt");
@@ -617,7 +610,7 @@ pub fn run_ramp(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &
     let ramp = Ramp::new(figures.i_peak, figures.i_valley);
     let deck = ramp_deck(setup, Path::new("ndr.spice"), cell, &ramp);
     let ramp_folder = folder.join("ramp");
-    prepare(&ramp_folder)?;
+    char::empty_folder(&ramp_folder)?;
     std::fs::write(ramp_folder.join("ndr.spice"), &alone)?;
     char::run_ngspice_in(run, &ramp_folder, &deck)?;
     let text = std::fs::read_to_string(ramp_folder.join("ramp.txt")).context("ngspice wrote no ramp.txt")?;
@@ -657,7 +650,7 @@ pub fn run_op(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &Ce
     let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
     let deck = op_deck(setup, Path::new("cell.spice"), cell, &ports);
     let op_folder = folder.join("op");
-    prepare(&op_folder)?;
+    char::empty_folder(&op_folder)?;
     std::fs::write(op_folder.join("cell.spice"), &exposed)?;
     let log = char::run_ngspice_in(run, &op_folder, &deck)?;
     parse_op(&log)
