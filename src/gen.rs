@@ -6,7 +6,7 @@ use crate::route;
 use crate::smt::Solver;
 use crate::spice;
 use crate::tech::Tech;
-use crate::{gds, layout, lef};
+use crate::{cpsat, gds, layout, lef};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -14,6 +14,9 @@ use std::path::{Path, PathBuf};
 pub struct Settings {
     pub z3: PathBuf,
     pub z3_version: String,
+    pub python: PathBuf,
+    pub script: PathBuf,
+    pub ortools_version: String,
     pub out: PathBuf,
 }
 
@@ -21,6 +24,7 @@ pub struct Settings {
 #[derive(Clone, Debug)]
 pub struct Try {
     pub sites: i64,
+    pub topology: String,
     pub outcome: String,
 }
 
@@ -40,6 +44,7 @@ pub struct CellReport {
     pub objectives: Vec<Objective>,
     pub solver_calls: usize,
     pub tries: Vec<Try>,
+    pub topology: String,
 }
 
 /// Builds one cell from its recipe and schematic.
@@ -67,6 +72,8 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     }
     std::fs::create_dir_all(&work)?;
     let mut solver = Solver::new(&settings.z3, &settings.z3_version, tech.model.seed, tech.model.rlimit, &work)?;
+    let parameters = cpsat::Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
+    let mut router = cpsat::Solver::new(&settings.python, &settings.script, &settings.ortools_version, parameters, &work)?;
 
     // place and route; a placement that fails is excluded, and after a few the cell is widened
     eprintln!("egret gen: {name}: {} transistors in {} fingers", circuit.devices.len(), fingers.len());
@@ -76,7 +83,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     let mut excluded: Vec<place::Placement> = Vec::new();
     let mut tries: Vec<Try> = Vec::new();
     let (placement, frame, routing) = loop {
-        if solver.records().len() >= tech.model.calls_per_cell {
+        if solver.records().len() + router.records().len() >= tech.model.calls_per_cell {
             bail!("the cell's budget of {} solver calls is spent; {}", tech.model.calls_per_cell, tried(&tries));
         }
         let tag = format!("w{min_sites}p{}", excluded.len());
@@ -87,19 +94,21 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         }
         eprintln!("egret gen: {name}: placed in {} sites", placement.sites);
         let framed = route::frame(&fingers, &uncontacted, &placement, tech);
-        if let Ok(frame) = &framed {
-            std::fs::write(work.join(format!("{tag}s{}-frame.txt", placement.sites)), route::describe(frame, &fingers, &placement))?;
-        }
+        let description = match &framed {
+            Ok(frame) => route::describe(frame, &fingers, &placement),
+            Err(error) => format!("{}no frame: {error:#}\n", route::describe_rows(&fingers, &placement)),
+        };
+        std::fs::write(work.join(format!("{tag}s{}-frame.txt", placement.sites)), description)?;
         let outcome = match framed {
-            Ok(frame) => match route::route(&circuit, &signals, &bias, &frame, tech, &mut solver, &format!("{tag}s{}", placement.sites))? {
+            Ok(frame) => match route::route(&circuit, &signals, &bias, &frame, tech, &mut router, &format!("{tag}s{}", placement.sites))? {
                 route::Outcome::Routed(routing) => break (placement, frame, routing),
-                route::Outcome::Unroutable => "unroutable (unsat)".to_string(),
-                route::Outcome::Undecided => "undecided (unknown within the rlimit)".to_string(),
+                route::Outcome::Unroutable => "unroutable (infeasible)".to_string(),
+                route::Outcome::Undecided => "undecided (unknown within the deterministic limit)".to_string(),
             },
             Err(error) => format!("no frame: {error}"),
         };
         eprintln!("egret gen: {name}: placement {} in {} sites is {outcome}", excluded.len() + 1, placement.sites);
-        tries.push(Try { sites: placement.sites, outcome });
+        tries.push(Try { sites: placement.sites, topology: placement.topology(&fingers), outcome });
         let at_width = tries.iter().filter(|entry| entry.sites == placement.sites).count();
         if at_width >= tech.model.placements_per_width {
             min_sites = placement.sites + 1;
@@ -136,8 +145,9 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         transistors: circuit.devices.len(),
         fingers: fingers.len(),
         objectives,
-        solver_calls: solver.records().len(),
+        solver_calls: solver.records().len() + router.records().len(),
         tries,
+        topology: placement.topology(&fingers),
     })
 }
 
@@ -145,7 +155,12 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
 pub fn report(cells: &[CellReport], tech: &Tech, settings: &Settings, command: &str, commit: &str) -> String {
     let mut out = String::new();
     writeln!(out, "# Generated cells\n").unwrap();
-    writeln!(out, "Written by `{command}` at commit {commit}, with z3 {} (seed {}, rlimit {} a call).\n", settings.z3_version, tech.model.seed, tech.model.rlimit).unwrap();
+    writeln!(
+        out,
+        "Written by `{command}` at commit {commit}. Placement ran on z3 {} (seed {}, rlimit {} a call), routing on OR-Tools CP-SAT {} (seed {}, {} workers, {} deterministic seconds a call).\n",
+        settings.z3_version, tech.model.seed, tech.model.rlimit, settings.ortools_version, tech.model.cpsat_seed, tech.model.cpsat_workers, tech.model.cpsat_deterministic_limit
+    )
+    .unwrap();
     writeln!(out, "| cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |").unwrap();
     writeln!(out, "|---|---|---|---|---|---|---|---|").unwrap();
     for cell in cells {
@@ -164,17 +179,17 @@ pub fn report(cells: &[CellReport], tech: &Tech, settings: &Settings, command: &
         .unwrap();
     }
     writeln!(out, "\n## Widths tried\n").unwrap();
-    writeln!(out, "A placement whose routing fails is excluded, and after {} such placements at one width the cell is widened by a site. unsat proves that placement unroutable, and unknown leaves it undecided.\n", tech.model.placements_per_width).unwrap();
-    writeln!(out, "| cell | sites | outcome |").unwrap();
-    writeln!(out, "|---|---|---|").unwrap();
+    writeln!(out, "A placement is named by its topology: the order and orientation of the fingers of each row (a prime marks a finger with its drain on the left), with = where neighbours share diffusion. A topology whose routing fails is excluded, and after {} such topologies at one width the cell is widened by a site. infeasible proves that topology unroutable, and unknown leaves it undecided.\n", tech.model.placements_per_width).unwrap();
+    writeln!(out, "| cell | sites | topology | outcome |").unwrap();
+    writeln!(out, "|---|---|---|---|").unwrap();
     for cell in cells {
         for entry in &cell.tries {
-            writeln!(out, "| {} | {} | {} |", cell.name, entry.sites, entry.outcome).unwrap();
+            writeln!(out, "| {} | {} | `{}` | {} |", cell.name, entry.sites, entry.topology, entry.outcome).unwrap();
         }
-        writeln!(out, "| {} | {} | routed |", cell.name, cell.sites).unwrap();
+        writeln!(out, "| {} | {} | `{}` | routed |", cell.name, cell.sites, cell.topology).unwrap();
     }
     writeln!(out, "\n## Objectives\n").unwrap();
-    writeln!(out, "Each objective is minimised in turn by plain check-sat calls under a tightening bound. An objective that is not proven minimal names the bound whose call ran out of its rlimit.\n").unwrap();
+    writeln!(out, "Each objective is minimised in turn, the placement's by z3 check-sat calls under a tightening bound and the routing's by one CP-SAT call each. An objective that is not proven minimal names the bound that was reached.\n").unwrap();
     writeln!(out, "| cell | objective | value | status | calls |").unwrap();
     writeln!(out, "|---|---|---|---|---|").unwrap();
     for cell in cells {

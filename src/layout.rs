@@ -43,21 +43,25 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
             add("GatPoly", *shape, &mut shapes);
         }
     }
-    for (group_index, node) in &routing.gate_contacts {
-        let (_, pad) = frame.groups[*group_index].candidates.iter().find(|(id, _)| id == node).unwrap();
-        add("GatPoly", *pad, &mut shapes);
-        add("Cont", Rect::centred(frame.nodes[*node].x, frame.nodes[*node].y, contact, contact), &mut shapes);
+    let mut metal: [BTreeMap<String, Vec<Rect>>; 2] = [BTreeMap::new(), BTreeMap::new()];
+    for &(group_index, candidate_index) in &routing.gate_contacts {
+        let group = &frame.groups[group_index];
+        let candidate = &group.candidates[candidate_index];
+        add("GatPoly", candidate.pad, &mut shapes);
+        add("Cont", candidate.cut, &mut shapes);
+        metal[0].entry(group.net.clone()).or_default().push(candidate.metal);
     }
-    for diffusion in &frame.diffusions {
-        for id in &diffusion.nodes {
-            if routing.node_nets[*id].as_deref() == Some(diffusion.net.as_str()) {
-                add("Cont", Rect::centred(frame.nodes[*id].x, frame.nodes[*id].y, contact, contact), &mut shapes);
-            }
-        }
+    for &(diffusion_index, contact_index) in &routing.contacts {
+        let diffusion = &frame.diffusions[diffusion_index];
+        let contact = &diffusion.contacts[contact_index];
+        add("Cont", contact.cut, &mut shapes);
+        metal[0].entry(diffusion.net.clone()).or_default().push(contact.metal);
+    }
+    for (port, index) in &routing.accesses {
+        metal[0].entry(port.clone()).or_default().push(frame.accesses[*index].landing);
     }
 
     // Metal1 and Metal2 by net, and the Via1 cuts between them
-    let mut metal: [BTreeMap<String, Vec<Rect>>; 2] = [BTreeMap::new(), BTreeMap::new()];
     metal[0].entry("VSS".into()).or_default().push(frame.nodes[0].shape);
     metal[0].entry("VDD".into()).or_default().push(frame.nodes[1].shape);
     for (id, node) in frame.nodes.iter().enumerate() {
@@ -74,7 +78,10 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
         match edge.kind {
             EdgeKind::Metal1 => metal[0].entry(net).or_default().push(edge.shape),
             EdgeKind::Metal2 => metal[1].entry(net).or_default().push(edge.shape),
-            EdgeKind::Via1 => add("Via1", Rect::centred(frame.nodes[edge.to].x, frame.nodes[edge.to].y, via, via), &mut shapes),
+            EdgeKind::Via1 => {
+                add("Via1", Rect::centred(frame.nodes[edge.to].x, frame.nodes[edge.to].y, via, via), &mut shapes);
+                metal[0].entry(net).or_default().push(edge.landing.context("a Via1 has no landing")?);
+            }
         }
     }
     for (layer, by_net) in ["Metal1", "Metal2"].iter().zip(&metal) {
@@ -95,9 +102,14 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
         let (label_x, label_y) = match role.pin_use {
             PinUse::Ground => (width / 2, 0),
             PinUse::Power => (width / 2, t.row_height),
+            _ if is_bias => {
+                let access = frame.nodes.iter().enumerate().find(|(id, node)| node.place.metal() == 2 && routing.node_nets[*id].as_deref() == Some(port.as_str()));
+                let Some((_, node)) = access else { bail!("bias port {port} has no Metal2") };
+                (node.x, node.y)
+            }
             _ => {
-                let access = frame.nodes.iter().enumerate().find(|(id, node)| node.track && node.place.metal() == level + 1 && routing.node_nets[*id].as_deref() == Some(port.as_str()));
-                let Some((_, node)) = access else { bail!("port {port} has no access point on a Metal2 track") };
+                let Some((_, index)) = routing.accesses.iter().find(|(name, _)| name == port) else { bail!("port {port} has no access point on a Metal2 track") };
+                let node = &frame.nodes[frame.accesses[*index].node];
                 (node.x, node.y)
             }
         };

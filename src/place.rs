@@ -65,6 +65,28 @@ pub struct Placement {
     pub objectives: Vec<Objective>,
 }
 
+impl Placement {
+    /// The row, order and orientation of every finger, and which neighbours share diffusion,
+    /// with the coordinates left out, so that two placements that differ by a shift are one.
+    /// Neighbours whose facing terminals are on one net always share diffusion here.
+    pub fn topology(&self, fingers: &[Finger]) -> String {
+        let mut out = String::new();
+        for (row, placed) in self.rows.iter().enumerate() {
+            write!(out, "{}:", if row == 0 { "N" } else { "P" }).unwrap();
+            for (slot, item) in placed.iter().enumerate() {
+                if slot > 0 {
+                    let previous = &placed[slot - 1];
+                    let shared = previous.right_net(fingers) == item.left_net(fingers);
+                    out.push_str(if shared { "=" } else { " | " });
+                }
+                write!(out, "{}{}", fingers[item.finger].device, if item.flipped { "'" } else { "" }).unwrap();
+            }
+            out.push(';');
+        }
+        out
+    }
+}
+
 pub fn row_index(polarity: Polarity) -> usize {
     match polarity {
         Polarity::Nmos => 0,
@@ -434,6 +456,26 @@ mod tests {
         std::fs::remove_dir_all(&work).unwrap();
         let row = &placement.rows[0];
         row[1].x - row[0].x
+    }
+
+    #[test]
+    fn second_placement_has_another_topology() {
+        eprintln!("place: a NAND2 placed, excluded and placed again at the same width");
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(root.join("tests/cases/gen/nand2.spice")).unwrap();
+        let circuit = spice::parse(&text).unwrap();
+        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root.join("tests/cases/gen/nand2.toml")).unwrap()).unwrap();
+        let fingers = fold(&circuit, &recipe, &tech).unwrap();
+        let plain = uncontacted_nets(&circuit, &fingers);
+        let work = std::env::temp_dir().join(format!("egret-place-{}-topology", std::process::id()));
+        let pin = crate::smt::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
+        let mut solver = Solver::new(&root.join(".venv/bin/z3"), &pin, 1, tech.model.rlimit, &work).unwrap();
+        let first = place(&circuit, &fingers, &plain, &tech, &mut solver, "first", 1, &[], None).unwrap();
+        let second = place(&circuit, &fingers, &plain, &tech, &mut solver, "second", first.sites, &[first.clone()], None).unwrap();
+        std::fs::remove_dir_all(&work).unwrap();
+        eprintln!("  first  {} sites {}\n  second {} sites {}", first.sites, first.topology(&fingers), second.sites, second.topology(&fingers));
+        assert_ne!(first.topology(&fingers), second.topology(&fingers));
     }
 
     #[test]

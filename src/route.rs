@@ -1,11 +1,11 @@
 // Routing model
 
+use crate::cpsat::{Lit, Model, Solver, Status, Var};
 use crate::geom::Rect;
 use crate::place::{Finger, Objective, Placement, UNIT};
-use crate::smt::Solver;
 use crate::spice::Circuit;
 use crate::tech::Tech;
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
@@ -13,11 +13,9 @@ use std::fmt::Write;
 pub enum Place {
     /// supply rail, 0 for VSS and 1 for VDD
     Rail(usize),
-    /// diffusion band of a row (0 NMOS, 1 PMOS) at a contact level
-    Band(usize, usize),
-    /// Metal1 of the channel at a level, counted from the bottom
-    Channel(usize),
-    /// Metal2 on a track at a channel level
+    /// Metal1 where a column crosses a track
+    Metal1(usize),
+    /// Metal2 over a Metal1 track, on a Metal2 track
     Metal2(usize),
 }
 
@@ -33,6 +31,7 @@ pub struct Node {
     pub x: i64,
     pub y: i64,
     pub shape: Rect,
+    /// the column lies on a Metal2 track
     pub track: bool,
 }
 
@@ -47,11 +46,23 @@ pub enum EdgeKind {
 pub struct Edge {
     pub from: usize,
     pub to: usize,
+    /// the wire, or for a Via1 the cut
     pub shape: Rect,
     pub kind: EdgeKind,
+    /// Metal1 landing of a Via1
+    pub landing: Option<Rect>,
 }
 
-/// A diffusion region that holds contacts.
+/// One diffusion contact with the Metal1 strip over it.
+#[derive(Clone, Debug)]
+pub struct Contact {
+    pub cut: Rect,
+    pub metal: Rect,
+    /// nodes of the column that the strip overlaps, from the bottom
+    pub nodes: Vec<usize>,
+}
+
+/// A diffusion region that holds a column of contacts.
 #[derive(Clone, Debug)]
 pub struct Diffusion {
     pub row: usize,
@@ -59,17 +70,33 @@ pub struct Diffusion {
     pub net: String,
     pub bottom: i64,
     pub top: i64,
-    /// band nodes that can hold a contact to it
-    pub nodes: Vec<usize>,
+    /// contacts from the bottom
+    pub contacts: Vec<Contact>,
 }
 
-/// One piece of gate poly: lines joined by bars in the channel.
+/// A place where a gate contact can land.
+#[derive(Clone, Debug)]
+pub struct GateContact {
+    pub node: usize,
+    /// poly pad with its tab back to the gate
+    pub pad: Rect,
+    pub cut: Rect,
+    pub metal: Rect,
+}
+
+/// One piece of gate poly: lines joined by bars.
 #[derive(Clone, Debug)]
 pub struct PolyGroup {
     pub net: String,
     pub shapes: Vec<Rect>,
-    /// channel nodes where a contact can land, with the pad and tab drawn for it
-    pub candidates: Vec<(usize, Rect)>,
+    pub candidates: Vec<GateContact>,
+}
+
+/// A Metal1 node on a Metal2 track that can hold a pin's Via1 landing.
+#[derive(Clone, Debug)]
+pub struct Access {
+    pub node: usize,
+    pub landing: Rect,
 }
 
 /// Fixed geometry of a placed cell, before routing.
@@ -81,6 +108,45 @@ pub struct Frame {
     pub diffusions: Vec<Diffusion>,
     pub groups: Vec<PolyGroup>,
     pub actives: Vec<(usize, Rect)>,
+    pub accesses: Vec<Access>,
+}
+
+impl Frame {
+    /// The same frame with no Metal2 and no Via1.
+    pub fn without_metal2(&self) -> Frame {
+        let keep: Vec<bool> = self.nodes.iter().map(|node| node.place.metal() == 1).collect();
+        let mut renumber = vec![usize::MAX; self.nodes.len()];
+        let mut nodes = Vec::new();
+        for (id, node) in self.nodes.iter().enumerate() {
+            if keep[id] {
+                renumber[id] = nodes.len();
+                nodes.push(node.clone());
+            }
+        }
+        let edges = self
+            .edges
+            .iter()
+            .filter(|edge| keep[edge.from] && keep[edge.to])
+            .map(|edge| Edge { from: renumber[edge.from], to: renumber[edge.to], ..edge.clone() })
+            .collect();
+        let mut frame = self.clone();
+        frame.nodes = nodes;
+        frame.edges = edges;
+        for diffusion in &mut frame.diffusions {
+            for contact in &mut diffusion.contacts {
+                contact.nodes = contact.nodes.iter().map(|id| renumber[*id]).collect();
+            }
+        }
+        for group in &mut frame.groups {
+            for candidate in &mut group.candidates {
+                candidate.node = renumber[candidate.node];
+            }
+        }
+        for access in &mut frame.accesses {
+            access.node = renumber[access.node];
+        }
+        frame
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -88,8 +154,12 @@ pub struct Routing {
     /// net of every node, None where empty
     pub node_nets: Vec<Option<String>>,
     pub used_edges: Vec<bool>,
-    /// (group, node) of every gate contact
+    /// (diffusion, contact) of every diffusion contact drawn
+    pub contacts: Vec<(usize, usize)>,
+    /// (group, candidate) of every gate contact
     pub gate_contacts: Vec<(usize, usize)>,
+    /// (port, access) of every pin access point
+    pub accesses: Vec<(String, usize)>,
     pub objectives: Vec<Objective>,
 }
 
@@ -99,29 +169,18 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
     let gate = tech.rule("Gat.a")?;
     let extension = tech.rule("Act.c")?;
     let contact = tech.rule("Cnt.a")?;
+    let contact_enclosure = tech.rule("Cnt.c")?;
     let to_contact = tech.rule("Cnt.f")? + contact / 2;
-    let enclosure = tech.rule("Cnt.c")? + contact / 2;
+    let endcap = tech.rule("M1.c1")?;
     let width = placement.sites * tech.template.site;
     let wire = rows.wire_width;
     let metal_edge = tech.rule("M1.b")? / 2;
     let poly_space = tech.rule("Gat.b")?;
     let poly_edge = poly_space / 2;
-    let levels = &rows.channel_levels;
+    let tracks = &rows.tracks;
     let pad_half = rows.poly_pad / 2;
-
-    // contact levels of both bands
-    let mut band_levels: [Vec<i64>; 2] = [vec![], vec![]];
-    let mut level = rows.nmos_bottom + enclosure;
-    while level + enclosure <= rows.nmos_bottom + rows.nmos_max_width {
-        band_levels[0].push(level);
-        level += rows.contact_pitch;
-    }
-    let mut level = rows.pmos_top - enclosure;
-    while level - enclosure >= rows.pmos_top - rows.pmos_max_width {
-        band_levels[1].push(level);
-        level -= rows.contact_pitch;
-    }
-    band_levels[1].reverse();
+    let via = tech.rule("V1.a")?;
+    let landing = (via + 2 * tech.rule("V1.c1")?, via + 2 * tech.rule("V1.c")?);
 
     // diffusions, actives and gate lines of each row
     let mut diffusions: Vec<Diffusion> = Vec::new();
@@ -147,7 +206,7 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
 
             // left end and every contacted boundary to the right
             if !shared_left {
-                diffusions.push(Diffusion { row, x: item.x - to_contact, net: item.left_net(fingers).to_string(), bottom, top, nodes: vec![] });
+                diffusions.push(Diffusion { row, x: item.x - to_contact, net: item.left_net(fingers).to_string(), bottom, top, contacts: vec![] });
             }
             if shared_right {
                 let next = &placed[slot + 1];
@@ -159,151 +218,139 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
                         net: item.right_net(fingers).to_string(),
                         bottom: bottom.max(next_bottom),
                         top: top.min(next_top),
-                        nodes: vec![],
+                        contacts: vec![],
                     });
                 }
             } else {
-                diffusions.push(Diffusion { row, x: item.x + gate + to_contact, net: item.right_net(fingers).to_string(), bottom, top, nodes: vec![] });
+                diffusions.push(Diffusion { row, x: item.x + gate + to_contact, net: item.right_net(fingers).to_string(), bottom, top, contacts: vec![] });
             }
         }
     }
 
-    // band columns: diffusions and gate centres of the row
+    // columns: diffusion contacts, gate centres and Metal2 tracks
+    let mut columns: BTreeMap<i64, bool> = BTreeMap::new();
+    for diffusion in &diffusions {
+        columns.entry(diffusion.x).or_insert(false);
+    }
+    for (x, _, _) in &lines {
+        columns.entry(x + gate / 2).or_insert(false);
+    }
+    let mut track = tech.template.metal2_offset;
+    while track <= width {
+        columns.insert(track, true);
+        track += tech.template.metal2_pitch;
+    }
+    columns.retain(|x, _| x - wire / 2 >= metal_edge && x + wire / 2 <= width - metal_edge);
+    let columns: Vec<(i64, bool)> = columns.into_iter().collect();
+
+    // rails, then Metal1 nodes column by column
     let mut nodes: Vec<Node> = vec![
         Node { place: Place::Rail(0), x: width / 2, y: 0, shape: Rect::new(0, tech.template.vss_rail.0, width, tech.template.vss_rail.1), track: false },
         Node { place: Place::Rail(1), x: width / 2, y: tech.template.row_height, shape: Rect::new(0, tech.template.vdd_rail.0, width, tech.template.vdd_rail.1), track: false },
     ];
-    let mut band_columns: [Vec<(i64, i64, Option<usize>)>; 2] = [vec![], vec![]];
-    for (index, diffusion) in diffusions.iter().enumerate() {
-        band_columns[diffusion.row].push((diffusion.x, rows.diffusion_metal_width, Some(index)));
-    }
-    for (x, row, _) in &lines {
-        band_columns[*row].push((x + gate / 2, wire, None));
-    }
-    let mut band_nodes: [Vec<Vec<usize>>; 2] = [vec![], vec![]];
-    for row in 0..2 {
-        band_columns[row].sort();
-        for &(x, metal, diffusion) in &band_columns[row] {
-            let mut column = Vec::new();
-            for (level_index, &y) in band_levels[row].iter().enumerate() {
-                let id = nodes.len();
-                nodes.push(Node { place: Place::Band(row, level_index), x, y, shape: Rect::centred(x, y, metal, wire), track: false });
-                if let Some(index) = diffusion {
-                    let held = &diffusions[index];
-                    if y - enclosure >= held.bottom && y + enclosure <= held.top {
-                        diffusions[index].nodes.push(id);
-                    }
-                }
-                column.push(id);
-            }
-            band_nodes[row].push(column);
+    let mut grid: Vec<Vec<usize>> = Vec::new();
+    for &(x, is_track) in &columns {
+        let mut column = Vec::new();
+        for (index, &y) in tracks.iter().enumerate() {
+            column.push(nodes.len());
+            nodes.push(Node { place: Place::Metal1(index), x, y, shape: Rect::centred(x, y, wire, wire), track: is_track });
         }
+        grid.push(column);
     }
 
-    // channel columns: every band column, every Metal2 track, and pad places beside each gate
-    // A pad centred this far from its gate clears a neighbour line at the uncontacted pitch by Gat.b.
-    let pad_offset = pad_half + poly_space + gate / 2 - rows.uncontacted_pitch;
-    let channel_half = rows.channel_metal_width / 2;
-    let channel_node_half = rows.channel_node_height / 2;
-    let mut channel_xs: BTreeMap<i64, bool> = BTreeMap::new();
-    for row in 0..2 {
-        for &(x, _, _) in &band_columns[row] {
-            channel_xs.entry(x).or_insert(false);
-        }
-    }
-    for (x, _, _) in &lines {
-        for offset in [-pad_offset, pad_offset] {
-            channel_xs.entry(x + gate / 2 + offset).or_insert(false);
-        }
-    }
-    let mut track = tech.template.metal2_offset;
-    while track <= width {
-        channel_xs.insert(track, true);
-        track += tech.template.metal2_pitch;
-    }
-    channel_xs.retain(|x, _| x - channel_half >= metal_edge && x + channel_half <= width - metal_edge);
-    let channel_columns: Vec<(i64, bool)> = channel_xs.into_iter().collect();
-    let mut channel_nodes: Vec<Vec<usize>> = vec![vec![]; levels.len()];
-    for (level, &y) in levels.iter().enumerate() {
-        for &(x, is_track) in &channel_columns {
-            channel_nodes[level].push(nodes.len());
-            // Only a node on a track is wide enough for a Via1 with V1.c; a gate contact needs the
-            // wire width, with M1.c1 above and below.
-            let half = if is_track { channel_half } else { wire / 2 };
-            nodes.push(Node { place: Place::Channel(level), x, y, shape: Rect::new(x - half, y - channel_node_half, x + half, y + channel_node_half), track: is_track });
-        }
-    }
-
-    // Metal2 on the tracks that keep half of M2.b to the cell edge
+    // Metal2 nodes on the tracks that keep half of M2.b to the cell edge
     let metal2_half = tech.rule("M2.a")? / 2;
     let metal2_edge = tech.rule("M2.b")? / 2;
-    let metal2_node_half = rows.metal2_node_height / 2;
-    let mut metal2_nodes: Vec<(usize, usize)> = Vec::new();
-    for (column, &(x, is_track)) in channel_columns.iter().enumerate() {
+    let mut metal2: Vec<Vec<(usize, usize)>> = Vec::new();
+    for (column_index, &(x, is_track)) in columns.iter().enumerate() {
         if !is_track || x - metal2_half < metal2_edge || x + metal2_half > width - metal2_edge {
             continue;
         }
-        for (level, &y) in levels.iter().enumerate() {
-            metal2_nodes.push((channel_nodes[level][column], nodes.len()));
-            nodes.push(Node { place: Place::Metal2(level), x, y, shape: Rect::new(x - metal2_half, y - metal2_node_half, x + metal2_half, y + metal2_node_half), track: true });
+        let mut stack = Vec::new();
+        for index in rows.via_tracks.0..=rows.via_tracks.1 {
+            let y = tracks[index];
+            stack.push((grid[column_index][index], nodes.len()));
+            nodes.push(Node { place: Place::Metal2(index), x, y, shape: Rect::centred(x, y, 2 * metal2_half, rows.metal2_node_height), track: true });
         }
+        metal2.push(stack);
     }
 
-    // edges: rails, band columns, band rows
-    let metal1 = |from: usize, to: usize, shape: Rect| Edge { from, to, shape, kind: EdgeKind::Metal1 };
+    // pad places beside each gate on the gate contact tracks, where a pad clears a neighbour
+    // line at the uncontacted pitch by Gat.b
+    let pad_offset = pad_half + poly_space + gate / 2 - rows.uncontacted_pitch;
+    let mut rows_of_nodes: Vec<Vec<usize>> = (0..tracks.len()).map(|index| grid.iter().map(|column| column[index]).collect()).collect();
+    for &index in &rows.gate_contact_tracks {
+        let taken: BTreeSet<i64> = columns.iter().map(|(x, _)| *x).collect();
+        let mut beside = BTreeSet::new();
+        for (x, _, _) in &lines {
+            for offset in [-pad_offset, pad_offset] {
+                let place = x + gate / 2 + offset;
+                if !taken.contains(&place) && place - wire / 2 >= metal_edge && place + wire / 2 <= width - metal_edge {
+                    beside.insert(place);
+                }
+            }
+        }
+        let y = tracks[index];
+        for x in beside {
+            rows_of_nodes[index].push(nodes.len());
+            nodes.push(Node { place: Place::Metal1(index), x, y, shape: Rect::centred(x, y, wire, wire), track: false });
+        }
+        rows_of_nodes[index].sort_by_key(|&id| nodes[id].x);
+    }
+
+    // Metal1 along the tracks, along the columns and down to the rails
+    let metal1 = |from: usize, to: usize, shape: Rect| Edge { from, to, shape, kind: EdgeKind::Metal1, landing: None };
     let mut edges: Vec<Edge> = Vec::new();
-    for row in 0..2 {
-        let band = band_levels[row].len();
-        for (column_index, column) in band_nodes[row].iter().enumerate() {
-            let (x, metal, diffusion) = band_columns[row][column_index];
-            if diffusion.is_some() {
-                let (rail, level) = if row == 0 { (0, 0) } else { (1, band - 1) };
-                let end = &nodes[column[level]];
-                let rail_y = nodes[rail].y;
-                edges.push(metal1(rail, column[level], Rect::new(x - metal / 2, rail_y, x + metal / 2, end.y)));
-            }
-            for level in 0..band.saturating_sub(1) {
-                let (a, b) = (column[level], column[level + 1]);
-                edges.push(metal1(a, b, Rect::new(x - metal / 2, nodes[a].y, x + metal / 2, nodes[b].y)));
-            }
-
-            // from the band's inner level to the nearest channel level
-            let inner = if row == 0 { column[band - 1] } else { column[0] };
-            let level = if row == 0 { 0 } else { levels.len() - 1 };
-            if let Some(&channel) = channel_nodes[level].iter().find(|&&id| nodes[id].x == x) {
-                edges.push(metal1(inner, channel, Rect::new(x - wire / 2, nodes[inner].y, x + wire / 2, nodes[channel].y)));
-            }
-        }
-        for level in 0..band {
-            for pair in band_nodes[row].windows(2) {
-                let (a, b) = (pair[0][level], pair[1][level]);
-                edges.push(metal1(a, b, Rect::new(nodes[a].x, nodes[a].y - wire / 2, nodes[b].x, nodes[b].y + wire / 2)));
-            }
-        }
-    }
-
-    // channel rows and columns
-    for (level, row_nodes) in channel_nodes.iter().enumerate() {
-        let y = levels[level];
+    for row_nodes in &rows_of_nodes {
         for pair in row_nodes.windows(2) {
-            edges.push(metal1(pair[0], pair[1], Rect::new(nodes[pair[0]].x, y - wire / 2, nodes[pair[1]].x, y + wire / 2)));
+            let (a, b) = (pair[0], pair[1]);
+            edges.push(metal1(a, b, Rect::new(nodes[a].x, nodes[a].y - wire / 2, nodes[b].x, nodes[b].y + wire / 2)));
         }
-        if level + 1 < levels.len() {
-            for (&a, &b) in row_nodes.iter().zip(&channel_nodes[level + 1]) {
-                let x = nodes[a].x;
-                edges.push(metal1(a, b, Rect::new(x - wire / 2, nodes[a].y, x + wire / 2, nodes[b].y)));
+    }
+    for column in &grid {
+        for pair in column.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            edges.push(metal1(a, b, Rect::new(nodes[a].x - wire / 2, nodes[a].y, nodes[a].x + wire / 2, nodes[b].y)));
+        }
+        let (bottom, top) = (column[0], column[column.len() - 1]);
+        let x = nodes[bottom].x;
+        edges.push(metal1(0, bottom, Rect::new(x - wire / 2, nodes[0].shape.y1 - wire, x + wire / 2, nodes[bottom].y)));
+        edges.push(metal1(1, top, Rect::new(x - wire / 2, nodes[top].y, x + wire / 2, nodes[1].shape.y0 + wire)));
+    }
+
+    // Via1 under every Metal2 node, and Metal2 between the nodes of a track
+    for stack in &metal2 {
+        for (index, &(below, above)) in stack.iter().enumerate() {
+            let (x, y) = (nodes[above].x, nodes[above].y);
+            edges.push(Edge { from: below, to: above, shape: Rect::centred(x, y, via, via), kind: EdgeKind::Via1, landing: Some(Rect::centred(x, y, landing.0, landing.1)) });
+            if let Some(&(_, next)) = stack.get(index + 1) {
+                edges.push(Edge { from: above, to: next, shape: Rect::new(x - metal2_half, y, x + metal2_half, nodes[next].y), kind: EdgeKind::Metal2, landing: None });
             }
         }
     }
 
-    // Via1 under every Metal2 node, and Metal2 between the levels of a track
-    for (index, &(below, above)) in metal2_nodes.iter().enumerate() {
-        edges.push(Edge { from: below, to: above, shape: nodes[above].shape, kind: EdgeKind::Via1 });
-        if let Some(&(_, next)) = metal2_nodes.get(index + 1) {
-            if nodes[next].x == nodes[above].x {
-                let x = nodes[above].x;
-                edges.push(Edge { from: above, to: next, shape: Rect::new(x - metal2_half, nodes[above].y, x + metal2_half, nodes[next].y), kind: EdgeKind::Metal2 });
+    // contacts of each diffusion, from the rail-side edge at the contact pitch
+    for diffusion in &mut diffusions {
+        let room = diffusion.top - diffusion.bottom;
+        let inset = rows.contact_inset.min(room - contact - contact_enclosure);
+        if inset < contact_enclosure {
+            bail!("the diffusion of net {} at x = {} nm is {room} nm high and holds no contact", diffusion.net, diffusion.x);
+        }
+        let mut centres = Vec::new();
+        let mut offset = inset + contact / 2;
+        while offset + contact / 2 + contact_enclosure <= room {
+            centres.push(if diffusion.row == 0 { diffusion.bottom + offset } else { diffusion.top - offset });
+            offset += rows.contact_pitch;
+        }
+        centres.sort();
+        let column = columns.iter().position(|(x, _)| *x == diffusion.x).with_context(|| format!("the contact column at x = {} nm is too near the cell edge", diffusion.x))?;
+        for y in centres {
+            let metal = Rect::centred(diffusion.x, y, wire, contact + 2 * endcap);
+            let covered: Vec<usize> = grid[column].iter().copied().filter(|&id| nodes[id].shape.overlaps(&metal)).collect();
+            if covered.is_empty() {
+                bail!("the contact at ({}, {y}) nm overlaps no Metal1 track", diffusion.x);
             }
+            diffusion.contacts.push(Contact { cut: Rect::centred(diffusion.x, y, contact, contact), metal, nodes: covered });
         }
     }
 
@@ -313,9 +360,12 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         actives.iter().filter(|(r, _)| row.is_none_or(|wanted| *r == wanted)).all(|(_, active)| !active.overlaps(shape) && active.spacing(shape) >= space)
     };
 
-    // gate lines: through the channel where both rows have the gate, else to the nearest level's pad
+    // gate lines: through the channel, past the far contact track where only one row has the gate
+    let contact_levels: Vec<i64> = rows.gate_contact_tracks.iter().map(|&index| tracks[index]).collect();
+    let lowest = contact_levels.iter().min().unwrap() - pad_half;
+    let highest = contact_levels.iter().max().unwrap() + pad_half;
+    let gate_endcap = tech.rule("Gat.c")?;
     let mut line_shapes: Vec<(i64, String, Rect)> = Vec::new();
-    let endcap = tech.rule("Gat.c")?;
     let mut by_x: BTreeMap<i64, Vec<(usize, String)>> = BTreeMap::new();
     for (x, row, net) in &lines {
         by_x.entry(*x).or_default().push((*row, net.clone()));
@@ -326,25 +376,15 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         if present.iter().any(|(_, other)| *other != net) {
             bail!("gates of nets {} meet at x = {x} nm", present.iter().map(|(_, n)| n.as_str()).collect::<Vec<_>>().join(" and "));
         }
-        // a gate of one row reaches the far level too where it keeps Gat.d to the other row's Activ
-        let clear_of_row = |row: usize, shape: Rect| clear_of_actives(&shape, active_space, Some(row));
-        let far_top = levels[levels.len() - 1] + pad_half;
-        let far_bottom = levels[0] - pad_half;
-        let bottom = if has(0) {
-            rows.nmos_bottom - endcap
-        } else if clear_of_row(0, Rect::new(*x, far_bottom, x + gate, far_top)) {
-            far_bottom
-        } else {
-            levels[levels.len() - 1] - pad_half
-        };
-        let top = if has(1) {
-            rows.pmos_top + endcap
-        } else if clear_of_row(1, Rect::new(*x, far_bottom, x + gate, far_top)) {
-            far_top
-        } else {
-            levels[0] + pad_half
-        };
-        line_shapes.push((*x, net, Rect::new(*x, bottom, x + gate, top)));
+        let bottom = if has(0) { rows.nmos_bottom - gate_endcap } else { lowest };
+        let top = if has(1) { rows.pmos_top + gate_endcap } else { highest };
+        let line = Rect::new(*x, bottom, x + gate, top);
+        for row in 0..2 {
+            if !has(row) && !clear_of_actives(&line, active_space, Some(row)) {
+                bail!("the gate line of net {net} at x = {x} nm reaches the Activ of the other row");
+            }
+        }
+        line_shapes.push((*x, net, line));
     }
 
     // poly groups: neighbouring lines of one net within a contacted pitch share a bar clear of Activ
@@ -353,7 +393,7 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         let mut bar = None;
         if index > 0 && line_shapes[index - 1].1 == *net && x - line_shapes[index - 1].0 <= rows.contacted_pitch {
             let (previous, _, previous_shape) = &line_shapes[index - 1];
-            for &y in levels {
+            for &y in &contact_levels {
                 let candidate = Rect::new(*previous, y - gate / 2, x + gate, y + gate / 2);
                 let reached = [previous_shape, shape].iter().all(|line| line.y0 <= candidate.y0 && line.y1 >= candidate.y1);
                 if reached && clear_of_actives(&candidate, active_space, None) {
@@ -372,31 +412,35 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         }
     }
 
-    // contact candidates: a pad on a channel node with a tab back to the group, clear of Activ
+    // gate contact candidates: a pad on a contact track with a tab back to the group, clear of Activ
     let contact_active_space = tech.rule("Cnt.e")?;
     for index in 0..groups.len() {
         let (low, high) = groups[index].shapes.iter().fold((i64::MAX, i64::MIN), |(l, h), r| (l.min(r.x0), h.max(r.x1)));
-        for level_nodes in &channel_nodes {
-            for &id in level_nodes {
+        for &track_index in &rows.gate_contact_tracks {
+            for &id in &rows_of_nodes[track_index] {
                 let (x, y) = (nodes[id].x, nodes[id].y);
                 if x + pad_half < low - rows.poly_reach || x - pad_half > high + rows.poly_reach {
                     continue;
                 }
-                let drawn = if x < low {
+                let pad = if x < low {
                     Rect::new(x - pad_half, y - pad_half, (x + pad_half).max(low + gate), y + pad_half)
                 } else if x > high {
                     Rect::new((x - pad_half).min(high - gate), y - pad_half, x + pad_half, y + pad_half)
                 } else {
                     Rect::new(x - pad_half, y - pad_half, x + pad_half, y + pad_half)
                 };
-                if drawn.x0 < poly_edge || drawn.x1 > width - poly_edge {
+                if pad.x0 < poly_edge || pad.x1 > width - poly_edge {
                     continue;
                 }
                 let cut = Rect::centred(x, y, contact, contact);
-                let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&drawn) >= poly_space));
-                let touches_own = groups[index].shapes.iter().any(|shape| shape.touches(&drawn));
-                if clear && touches_own && clear_of_actives(&drawn, active_space, None) && clear_of_actives(&cut, contact_active_space, None) {
-                    groups[index].candidates.push((id, drawn));
+                let clear = groups.iter().enumerate().filter(|(other, _)| *other != index).all(|(_, other)| other.shapes.iter().all(|shape| shape.spacing(&pad) >= poly_space));
+                let touches_own = groups[index].shapes.iter().any(|shape| shape.touches(&pad));
+
+                // A pad near a shape of its own group that it does not touch leaves a notch.
+                let no_notch = groups[index].shapes.iter().all(|shape| shape.touches(&pad) || shape.spacing(&pad) >= poly_space);
+                if clear && touches_own && no_notch && clear_of_actives(&pad, active_space, None) && clear_of_actives(&cut, contact_active_space, None) {
+                    let metal = Rect::centred(x, y, contact + 2 * endcap, wire);
+                    groups[index].candidates.push(GateContact { node: id, pad, cut, metal });
                 }
             }
         }
@@ -405,24 +449,46 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         }
     }
 
-    Ok(Frame { width, nodes, edges, diffusions, groups, actives })
+    // pin access points: a Via1 landing on a Metal2 track
+    let mut accesses = Vec::new();
+    for (column_index, &(_, is_track)) in columns.iter().enumerate() {
+        if !is_track {
+            continue;
+        }
+        for index in rows.via_tracks.0..=rows.via_tracks.1 {
+            let id = grid[column_index][index];
+            let shape = Rect::centred(nodes[id].x, nodes[id].y, landing.0, landing.1);
+            if shape.x0 >= metal_edge && shape.x1 <= width - metal_edge {
+                accesses.push(Access { node: id, landing: shape });
+            }
+        }
+    }
+
+    Ok(Frame { width, nodes, edges, diffusions, groups, actives, accesses })
 }
 
-/// Lists the placement, nodes and gate contact candidates of a frame, to read beside its queries.
-pub fn describe(frame: &Frame, fingers: &[Finger], placement: &Placement) -> String {
+/// Lists the fingers of each row with their gate positions.
+pub fn describe_rows(fingers: &[Finger], placement: &Placement) -> String {
     let mut out = String::new();
     for (row, placed) in placement.rows.iter().enumerate() {
         let items: Vec<String> = placed.iter().map(|item| format!("{}@{}{}", fingers[item.finger].device, item.x, if item.flipped { "F" } else { "" })).collect();
         writeln!(out, "row {row}: {}", items.join(" ")).unwrap();
     }
+    out
+}
+
+/// Lists the placement, nodes and candidates of a frame, to read beside its models.
+pub fn describe(frame: &Frame, fingers: &[Finger], placement: &Placement) -> String {
+    let mut out = describe_rows(fingers, placement);
     for (id, node) in frame.nodes.iter().enumerate() {
         writeln!(out, "n{id} {:?} x {} y {}{}", node.place, node.x, node.y, if node.track { " track" } else { "" }).unwrap();
     }
     for (index, diffusion) in frame.diffusions.iter().enumerate() {
-        writeln!(out, "diffusion {index} {} row {} x {} nodes {:?}", diffusion.net, diffusion.row, diffusion.x, diffusion.nodes).unwrap();
+        let contacts: Vec<String> = diffusion.contacts.iter().map(|contact| format!("{:?}", contact.nodes)).collect();
+        writeln!(out, "diffusion {index} {} row {} x {} contacts {}", diffusion.net, diffusion.row, diffusion.x, contacts.join(" ")).unwrap();
     }
     for (index, group) in frame.groups.iter().enumerate() {
-        let ids: Vec<usize> = group.candidates.iter().map(|(id, _)| *id).collect();
+        let ids: Vec<usize> = group.candidates.iter().map(|candidate| candidate.node).collect();
         writeln!(out, "group {index} {} candidates {:?}", group.net, ids).unwrap();
     }
     out
@@ -431,352 +497,484 @@ pub fn describe(frame: &Frame, fingers: &[Finger], placement: &Placement) -> Str
 /// What the routing of one placement came to.
 pub enum Outcome {
     Routed(Routing),
-    /// z3 proved that no routing exists
+    /// CP-SAT proved that no routing exists
     Unroutable,
-    /// z3 gave no answer within the rlimit
+    /// CP-SAT gave no answer within its limit
     Undecided,
 }
 
-/// Solves the routing of a frame.
-pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Frame, tech: &Tech, solver: &mut Solver, tag: &str) -> Result<Outcome> {
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+enum Layer {
+    Metal1,
+    Metal2,
+    Via1,
+    Cont,
+    Poly,
+}
+
+/// A shape that the routing may draw, with the literal of each net that can own it.
+struct Carrier {
+    layer: Layer,
+    shape: Rect,
+    nets: Vec<(usize, Var)>,
+    /// the node that this carrier is, if it is one
+    node: Option<usize>,
+    /// nodes that this carrier joins or covers, whose nets it already shares
+    ends: Vec<usize>,
+}
+
+/// Variables of the routing model.
+struct Variables {
+    nodes: Vec<Vec<(usize, Var)>>,
+    edges: Vec<Vec<(usize, Var)>>,
+    contacts: Vec<Vec<Var>>,
+    gates: Vec<Vec<Var>>,
+    accesses: Vec<(String, usize, Var)>,
+}
+
+/// The routing model of a frame, with its objectives in order.
+pub struct RoutingModel {
+    model: Model,
+    nets: Vec<String>,
+    variables: Variables,
+    pub objectives: Vec<(String, Vec<(Var, i64)>)>,
+}
+
+impl RoutingModel {
+    pub fn model(&self) -> &Model {
+        &self.model
+    }
+}
+
+fn literal(var: Var) -> Lit {
+    Lit::new(var)
+}
+
+/// Writes the routing model of a frame.
+pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Frame, tech: &Tech) -> Result<RoutingModel> {
     let nets: Vec<String> = circuit.nets().into_iter().collect();
-    let net_id = |name: &str| nets.iter().position(|net| net == name).unwrap() + 1;
+    let net_index = |name: &str| -> Result<usize> { nets.iter().position(|net| net == name).with_context(|| format!("net {name} is not in the schematic")) };
+    let supplies = [net_index("VSS")?, net_index("VDD")?];
     let nodes = &frame.nodes;
     let edges = &frame.edges;
     let count = nodes.len();
-    let space = [0, tech.rule("M1.b")?, tech.rule("M2.b")?];
-    let wide_space = [0, tech.rule("M1.e")?, tech.rule("M2.e")?];
-    // widths above which the wide-metal space applies, M1.e and M2.e
-    let wide_width = [0, 300, 390];
-    let area_unit = UNIT * UNIT;
-    let rail_net = [net_id("VSS"), net_id("VDD")];
+    let mut model = Model::new();
+    let always = model.constant(1);
 
-    let mut script = String::new();
-
-    // node nets and depths
+    // net literals of every node
+    let mut node_vars: Vec<Vec<(usize, Var)>> = Vec::new();
     for (id, node) in nodes.iter().enumerate() {
-        writeln!(script, "(declare-const n{id} Int)\n(declare-const d{id} Int)")?;
-        match node.place {
-            Place::Rail(which) => writeln!(script, "(assert (= n{id} {}))\n(assert (= d{id} 0))", rail_net[which])?,
-            _ => writeln!(script, "(assert (<= 0 n{id} {}))\n(assert (<= 0 d{id} {count}))", nets.len())?,
+        let list = match node.place {
+            Place::Rail(which) => vec![(supplies[which], always)],
+            Place::Metal1(_) => (0..nets.len()).map(|net| (net, model.new_bool(&format!("n{id}_{}", nets[net])))).collect(),
+            Place::Metal2(_) => (0..nets.len()).filter(|net| !supplies.contains(net)).map(|net| (net, model.new_bool(&format!("n{id}_{}", nets[net])))).collect(),
+        };
+        if !matches!(node.place, Place::Rail(_)) {
+            model.at_most_one(&list.iter().map(|(_, var)| literal(*var)).collect::<Vec<_>>());
         }
+        node_vars.push(list);
     }
+    let node_var = |id: usize, net: usize| -> Option<Var> { node_vars[id].iter().find(|(n, _)| *n == net).map(|(_, var)| *var) };
 
-    // Metal2 carries the bias nets only
-    let bias_ids: Vec<usize> = bias.iter().map(|name| net_id(name)).collect();
-    for (id, node) in nodes.iter().enumerate() {
-        if node.place.metal() == 2 {
-            let allowed: String = bias_ids.iter().map(|net| format!(" (= n{id} {net})")).collect();
-            writeln!(script, "(assert (or (= n{id} 0){allowed}))")?;
-        }
-    }
-
-    // an edge joins two nodes of one net
+    // an edge carries a net that both its ends hold
+    let mut edge_vars: Vec<Vec<(usize, Var)>> = Vec::new();
     for (id, edge) in edges.iter().enumerate() {
-        writeln!(script, "(declare-const e{id} Bool)\n(assert (=> e{id} (and (= n{} n{}) (not (= n{} 0)))))", edge.from, edge.to, edge.from)?;
+        let mut list = Vec::new();
+        for &(net, from) in &node_vars[edge.from] {
+            let Some(to) = node_var(edge.to, net) else { continue };
+            let var = model.new_bool(&format!("e{id}_{}", nets[net]));
+            model.implies(literal(var), literal(from));
+            model.implies(literal(var), literal(to));
+            list.push((net, var));
+        }
+        edge_vars.push(list);
     }
 
-    // Via1 cuts keep V1.b between them
-    for (a, b) in via_conflicts(nodes, edges, tech.rule("V1.a")?, tech.rule("V1.b")?) {
-        writeln!(script, "(assert (not (and e{a} e{b})))")?;
+    // every held node hangs from a parent nearer its net's root
+    let mut depth: Vec<Option<Var>> = vec![None; count];
+    for (id, node) in nodes.iter().enumerate() {
+        if !matches!(node.place, Place::Rail(_)) {
+            depth[id] = Some(model.new_int(0, count as i64, &format!("d{id}")));
+        }
+    }
+    let mut parents: Vec<Vec<Lit>> = vec![vec![]; count];
+    for (id, edge) in edges.iter().enumerate() {
+        if edge_vars[id].is_empty() {
+            continue;
+        }
+        let used: Vec<Lit> = edge_vars[id].iter().map(|(_, var)| literal(*var)).collect();
+        for (parent, child) in [(edge.from, edge.to), (edge.to, edge.from)] {
+            let Some(child_depth) = depth[child] else { continue };
+            let link = model.new_bool(&format!("p{id}_{child}"));
+            model.bool_or_if(&[literal(link)], &used);
+            if let Some(parent_depth) = depth[parent] {
+                model.linear_if(&[literal(link)], &[(parent_depth, 1), (child_depth, -1)], i64::from(i32::MIN), -1);
+            }
+            parents[child].push(literal(link));
+        }
     }
 
-    // carriers: every node and edge, with its occupancy and net
-    struct Carrier {
-        metal: usize,
-        shape: Rect,
-        occupied: String,
-        net: String,
-        node: Option<usize>,
-        edge: Option<usize>,
-        /// leftmost and rightmost node of a carrier that lies along one row
-        span: Option<(usize, usize)>,
+    // diffusion contacts: at least one a diffusion, in one unbroken column
+    let mut contact_vars: Vec<Vec<Var>> = Vec::new();
+    let mut terminals: BTreeMap<usize, Vec<BTreeSet<usize>>> = BTreeMap::new();
+    let column_edge = |a: usize, b: usize| edges.iter().position(|edge| edge.kind == EdgeKind::Metal1 && ((edge.from == a && edge.to == b) || (edge.from == b && edge.to == a)));
+    for (index, diffusion) in frame.diffusions.iter().enumerate() {
+        let net = net_index(&diffusion.net)?;
+        if diffusion.contacts.is_empty() {
+            bail!("the diffusion of net {} at x = {} nm holds no contact", diffusion.net, diffusion.x);
+        }
+        let vars: Vec<Var> = (0..diffusion.contacts.len()).map(|k| model.new_bool(&format!("c{index}_{k}"))).collect();
+        model.bool_or(&vars.iter().map(|var| literal(*var)).collect::<Vec<_>>());
+        for (k, contact) in diffusion.contacts.iter().enumerate() {
+            for &id in &contact.nodes {
+                let held = node_var(id, net).with_context(|| format!("node {id} cannot hold net {}", diffusion.net))?;
+                model.implies(literal(vars[k]), literal(held));
+            }
+            for pair in contact.nodes.windows(2) {
+                let edge = column_edge(pair[0], pair[1]).context("contact nodes are not joined by a column edge")?;
+                let carried = edge_vars[edge].iter().find(|(n, _)| *n == net).map(|(_, var)| *var).context("a contact's column edge cannot carry its net")?;
+                model.implies(literal(vars[k]), literal(carried));
+            }
+        }
+        for first in 0..vars.len() {
+            for last in first + 2..vars.len() {
+                for middle in first + 1..last {
+                    model.bool_or_if(&[literal(vars[first]), literal(vars[last])], &[literal(vars[middle])]);
+                }
+            }
+        }
+        for k in 0..vars.len().saturating_sub(1) {
+            let (below, above) = (*diffusion.contacts[k].nodes.last().unwrap(), diffusion.contacts[k + 1].nodes[0]);
+            if below != above {
+                let edge = column_edge(below, above).context("neighbouring contacts are not joined by a column edge")?;
+                let carried = edge_vars[edge].iter().find(|(n, _)| *n == net).map(|(_, var)| *var).context("a contact's column edge cannot carry its net")?;
+                model.bool_or_if(&[literal(vars[k]), literal(vars[k + 1])], &[literal(carried)]);
+            }
+        }
+        terminals.entry(net).or_default().push(diffusion.contacts.iter().flat_map(|contact| contact.nodes.iter().copied()).collect());
+        contact_vars.push(vars);
     }
+
+    // gate contacts: at least one a poly group
+    let mut gate_vars: Vec<Vec<Var>> = Vec::new();
+    for (index, group) in frame.groups.iter().enumerate() {
+        let net = net_index(&group.net)?;
+        let mut vars = Vec::new();
+        for (k, candidate) in group.candidates.iter().enumerate() {
+            let var = model.new_bool(&format!("g{index}_{k}"));
+            let held = node_var(candidate.node, net).with_context(|| format!("node {} cannot hold net {}", candidate.node, group.net))?;
+            model.implies(literal(var), literal(held));
+            vars.push(var);
+        }
+        model.bool_or(&vars.iter().map(|var| literal(*var)).collect::<Vec<_>>());
+        terminals.entry(net).or_default().push(group.candidates.iter().map(|candidate| candidate.node).collect());
+        gate_vars.push(vars);
+    }
+
+    // pins: a Via1 landing on a Metal2 track for a signal, Metal2 for a bias net
+    let mut access_vars = Vec::new();
+    for port in signals {
+        let net = net_index(port)?;
+        if bias.contains(port) {
+            let held: Vec<Lit> = nodes.iter().enumerate().filter(|(_, node)| node.place.metal() == 2).filter_map(|(id, _)| node_var(id, net)).map(literal).collect();
+            model.bool_or(&held);
+            continue;
+        }
+        let mut any = Vec::new();
+        for (index, access) in frame.accesses.iter().enumerate() {
+            let Some(held) = node_var(access.node, net) else { continue };
+            let var = model.new_bool(&format!("a{index}_{port}"));
+            model.implies(literal(var), literal(held));
+            access_vars.push((port.clone(), index, var));
+            any.push(literal(var));
+        }
+        model.bool_or(&any);
+    }
+
+    // one root a net, on its first terminal; the supplies hang from their rails
+    let mut roots: Vec<Vec<Lit>> = vec![vec![]; count];
+    for (&net, list) in &terminals {
+        if supplies.contains(&net) {
+            continue;
+        }
+        let mut choices = Vec::new();
+        for &id in &list[0] {
+            let held = node_var(id, net).context("a terminal node cannot hold its net")?;
+            let root = model.new_bool(&format!("r{id}_{}", nets[net]));
+            model.implies(literal(root), literal(held));
+            roots[id].push(literal(root));
+            choices.push(literal(root));
+        }
+        model.exactly_one(&choices);
+    }
+    for id in 0..count {
+        if depth[id].is_none() {
+            continue;
+        }
+        for &(_, var) in &node_vars[id] {
+            let mut reasons = roots[id].clone();
+            reasons.extend(parents[id].iter().copied());
+            model.bool_or_if(&[literal(var)], &reasons);
+        }
+    }
+
+    // drawn shapes that each net can own
     let mut carriers: Vec<Carrier> = Vec::new();
     for (id, node) in nodes.iter().enumerate() {
-        let occupied = if matches!(node.place, Place::Rail(_)) { "true".to_string() } else { format!("(not (= n{id} 0))") };
-        let span = if matches!(node.place, Place::Rail(_)) { None } else { Some((id, id)) };
-        carriers.push(Carrier { metal: node.place.metal(), shape: node.shape, occupied, net: format!("n{id}"), node: Some(id), edge: None, span });
+        let layer = if node.place.metal() == 2 { Layer::Metal2 } else { Layer::Metal1 };
+        carriers.push(Carrier { layer, shape: node.shape, nets: node_vars[id].clone(), node: Some(id), ends: vec![id] });
     }
     for (id, edge) in edges.iter().enumerate() {
-        let metal = match edge.kind {
-            EdgeKind::Metal1 => 1,
-            EdgeKind::Metal2 => 2,
-            EdgeKind::Via1 => continue,
-        };
-        let along = nodes[edge.from].y == nodes[edge.to].y;
-        let span = if along { Some((edge.from, edge.to)) } else { None };
-        carriers.push(Carrier { metal, shape: edge.shape, occupied: format!("e{id}"), net: format!("n{}", edge.from), node: None, edge: Some(id), span });
-    }
-
-    // chains of row edges between two nodes of one row
-    let mut row_edge: BTreeMap<(usize, usize), usize> = BTreeMap::new();
-    for (id, edge) in edges.iter().enumerate() {
-        if edge.kind == EdgeKind::Metal1 && nodes[edge.from].y == nodes[edge.to].y {
-            row_edge.insert((edge.from, edge.to), id);
+        match edge.kind {
+            EdgeKind::Metal1 => carriers.push(Carrier { layer: Layer::Metal1, shape: edge.shape, nets: edge_vars[id].clone(), node: None, ends: vec![edge.from, edge.to] }),
+            EdgeKind::Metal2 => carriers.push(Carrier { layer: Layer::Metal2, shape: edge.shape, nets: edge_vars[id].clone(), node: None, ends: vec![edge.from, edge.to] }),
+            EdgeKind::Via1 => {
+                carriers.push(Carrier { layer: Layer::Via1, shape: edge.shape, nets: edge_vars[id].clone(), node: None, ends: vec![] });
+                carriers.push(Carrier { layer: Layer::Metal1, shape: edge.landing.context("a Via1 has no landing")?, nets: edge_vars[id].clone(), node: None, ends: vec![edge.from] });
+            }
         }
     }
-    let chain = |a: usize, b: usize| -> Option<Vec<usize>> {
-        let (first, second) = if nodes[a].x <= nodes[b].x { (a, b) } else { (b, a) };
-        let mut path = Vec::new();
-        let mut at = first;
-        while at != second {
-            let (&(_, next), &id) = row_edge.range((at, 0)..(at + 1, 0)).next()?;
-            path.push(id);
-            at = next;
+    for (index, diffusion) in frame.diffusions.iter().enumerate() {
+        let net = net_index(&diffusion.net)?;
+        for (k, contact) in diffusion.contacts.iter().enumerate() {
+            carriers.push(Carrier { layer: Layer::Metal1, shape: contact.metal, nets: vec![(net, contact_vars[index][k])], node: None, ends: contact.nodes.clone() });
+            carriers.push(Carrier { layer: Layer::Cont, shape: contact.cut, nets: vec![(net, contact_vars[index][k])], node: None, ends: vec![] });
         }
-        Some(path)
-    };
+    }
+    let mut pads: Vec<(usize, usize)> = Vec::new();
+    for (index, group) in frame.groups.iter().enumerate() {
+        let net = net_index(&group.net)?;
+        for (k, candidate) in group.candidates.iter().enumerate() {
+            carriers.push(Carrier { layer: Layer::Metal1, shape: candidate.metal, nets: vec![(net, gate_vars[index][k])], node: None, ends: vec![candidate.node] });
+            carriers.push(Carrier { layer: Layer::Cont, shape: candidate.cut, nets: vec![(net, gate_vars[index][k])], node: None, ends: vec![] });
+            pads.push((carriers.len(), index));
+            carriers.push(Carrier { layer: Layer::Poly, shape: candidate.pad, nets: vec![(net, gate_vars[index][k])], node: None, ends: vec![] });
+        }
+    }
+    for (port, index, var) in &access_vars {
+        carriers.push(Carrier { layer: Layer::Metal1, shape: frame.accesses[*index].landing, nets: vec![(net_index(port)?, *var)], node: None, ends: vec![frame.accesses[*index].node] });
+    }
+    let group_of: BTreeMap<usize, usize> = pads.into_iter().collect();
 
     // spacing between carriers
-    let mut overlaps: Vec<(usize, usize, i64, usize)> = Vec::new();
-    for a in 0..carriers.len() {
-        for b in a + 1..carriers.len() {
+    let space = |layer: Layer, wide: bool| -> Result<i64> {
+        Ok(match (layer, wide) {
+            (Layer::Metal1, false) => tech.rule("M1.b")?,
+            (Layer::Metal1, true) => tech.rule("M1.e")?,
+            (Layer::Metal2, false) => tech.rule("M2.b")?,
+            (Layer::Metal2, true) => tech.rule("M2.e")?,
+            (Layer::Via1, _) => tech.rule("V1.b")?,
+            (Layer::Cont, _) => tech.rule("Cnt.b")?,
+            (Layer::Poly, _) => tech.rule("Gat.b")?,
+        })
+    };
+    // widths above which the wide-metal space applies, M1.e and M2.e, over a run of 1 um
+    let wide_width = |layer: Layer| if layer == Layer::Metal2 { 390 } else { 300 };
+    let reach = [Layer::Metal1, Layer::Metal2, Layer::Via1, Layer::Cont, Layer::Poly].iter().map(|&layer| space(layer, true)).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap();
+    let mut order: Vec<usize> = (0..carriers.len()).collect();
+    order.sort_by_key(|&index| (carriers[index].layer, carriers[index].shape.x0, index));
+    let mut fills_cache: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
+    for (position, &a) in order.iter().enumerate() {
+        for &b in &order[position + 1..] {
             let (first, second) = (&carriers[a], &carriers[b]);
-            if first.metal != second.metal {
+            if second.layer != first.layer || second.shape.x0 >= first.shape.x1 + reach {
+                break;
+            }
+            if first.ends.iter().any(|id| second.ends.contains(id)) && (first.node.is_some() || second.node.is_some()) {
                 continue;
             }
-            let metal = first.metal;
+            if first.nets.is_empty() || second.nets.is_empty() {
+                continue;
+            }
+            let layer = first.layer;
             let gap = first.shape.spacing(&second.shape);
             let run = if first.shape.y1 <= second.shape.y0 || second.shape.y1 <= first.shape.y0 {
                 first.shape.x1.min(second.shape.x1) - first.shape.x0.max(second.shape.x0)
             } else {
                 first.shape.y1.min(second.shape.y1) - first.shape.y0.max(second.shape.y0)
             };
-            let wide = first.shape.width().min(first.shape.height()) > wide_width[metal] || second.shape.width().min(second.shape.height()) > wide_width[metal];
-            let limit = if wide && run > 1000 { wide_space[metal] } else { space[metal] };
-            if gap >= limit {
+            let wide = matches!(layer, Layer::Metal1 | Layer::Metal2)
+                && (first.shape.width().min(first.shape.height()) > wide_width(layer) || second.shape.width().min(second.shape.height()) > wide_width(layer))
+                && run > 1000;
+            if gap >= space(layer, wide)? {
                 continue;
             }
-            let both = format!("(and {} {})", first.occupied, second.occupied);
-            if gap == 0 {
-                writeln!(script, "(assert (=> {both} (= {} {})))", first.net, second.net)?;
-                let own_end = match (first.edge, second.node, second.edge, first.node) {
-                    (Some(edge), Some(node), _, _) | (_, _, Some(edge), Some(node)) => edges[edge].from == node || edges[edge].to == node,
-                    _ => false,
-                };
-                if let Some(overlap) = first.shape.intersection(&second.shape) {
-                    if !own_end {
-                        overlaps.push((a, b, overlap.area(), metal));
+            match layer {
+                Layer::Via1 | Layer::Cont => {
+                    // cuts closer than their space never sit together, whatever their nets
+                    let terms: Vec<(Var, i64)> = first.nets.iter().chain(&second.nets).map(|(_, var)| (*var, 1)).collect();
+                    model.linear(&terms, 0, 1);
+                }
+                Layer::Poly => {
+                    let same_group = group_of.get(&a) == group_of.get(&b);
+                    if !(same_group && gap == 0) {
+                        let terms: Vec<(Var, i64)> = first.nets.iter().chain(&second.nets).map(|(_, var)| (*var, 1)).collect();
+                        model.linear(&terms, 0, 1);
                     }
                 }
-                continue;
-            }
-            // carriers along one row merge into a straight bar when the row edges between them are used
-            let bridge = match (first.span, second.span) {
-                (Some(one), Some(two)) if nodes[one.0].y == nodes[two.0].y => {
-                    if nodes[one.1].x <= nodes[two.0].x { chain(one.1, two.0) } else { chain(two.1, one.0) }
+                Layer::Metal1 | Layer::Metal2 => {
+                    // different nets never touch or come closer than the space
+                    for &(net, var) in &first.nets {
+                        let mut terms = vec![(var, 1)];
+                        terms.extend(second.nets.iter().filter(|(n, _)| *n != net).map(|(_, v)| (*v, 1)));
+                        if terms.len() > 1 {
+                            model.linear(&terms, 0, 1);
+                        }
+                    }
+                    if gap == 0 {
+                        continue;
+                    }
+
+                    // one net closer than the space leaves a notch unless one of its shapes fills the gap
+                    let gap_box = between(&first.shape, &second.shape);
+                    let fills = fills_cache.entry((a, b)).or_insert_with(|| {
+                        (0..carriers.len()).filter(|&index| index != a && index != b && carriers[index].layer == layer && carriers[index].shape.contains(&gap_box)).collect()
+                    });
+                    for &(net, var) in &first.nets {
+                        let Some(&(_, other)) = second.nets.iter().find(|(n, _)| *n == net) else { continue };
+                        let filling: Vec<Lit> = fills.iter().filter_map(|&index| carriers[index].nets.iter().find(|(n, _)| *n == net)).map(|(_, v)| literal(*v)).collect();
+                        if filling.is_empty() {
+                            model.linear(&[(var, 1), (other, 1)], 0, 1);
+                        } else {
+                            model.bool_or_if(&[literal(var), literal(other)], &filling);
+                        }
+                    }
                 }
-                _ => None,
-            };
-            // or else one carrier of their net fills the gap between them
-            let gap_box = between(&first.shape, &second.shape);
-            let mut ways: Vec<String> = carriers
-                .iter()
-                .enumerate()
-                .filter(|(index, carrier)| *index != a && *index != b && carrier.metal == metal && carrier.shape.contains(&gap_box))
-                .map(|(_, carrier)| carrier.occupied.clone())
-                .collect();
-            if let Some(path) = bridge.filter(|path| !path.is_empty()) {
-                ways.push(format!("(and{})", path.iter().map(|id| format!(" e{id}")).collect::<String>()));
-            }
-            writeln!(script, "(assert (=> {both} (or false {})))", ways.join(" "))?;
-        }
-    }
-
-    // diffusion contacts
-    let mut missing = Vec::new();
-    for diffusion in &frame.diffusions {
-        if diffusion.nodes.is_empty() {
-            bail!("the diffusion of net {} at x = {} nm holds no contact level", diffusion.net, diffusion.x);
-        }
-        let net = net_id(&diffusion.net);
-        let any: String = diffusion.nodes.iter().map(|id| format!(" (= n{id} {net})")).collect();
-        writeln!(script, "(assert (or{any}))")?;
-        for id in &diffusion.nodes {
-            missing.push(format!("(ite (= n{id} {net}) 0 1)"));
-        }
-    }
-
-    // gate contacts
-    for (group_index, group) in frame.groups.iter().enumerate() {
-        let net = net_id(&group.net);
-        let mut any = String::new();
-        for (id, _) in &group.candidates {
-            writeln!(script, "(declare-const c{group_index}_{id} Bool)\n(assert (=> c{group_index}_{id} (= n{id} {net})))")?;
-            write!(any, " c{group_index}_{id}")?;
-        }
-        writeln!(script, "(assert (or{any}))")?;
-    }
-    let all_candidates: Vec<(usize, usize, Rect)> =
-        frame.groups.iter().enumerate().flat_map(|(g, group)| group.candidates.iter().map(move |(id, shape)| (g, *id, *shape))).collect();
-    let poly_space = tech.rule("Gat.b")?;
-    let contact = tech.rule("Cnt.a")?;
-    let contact_space = tech.rule("Cnt.b")?;
-    for (i, (g, a, shape_a)) in all_candidates.iter().enumerate() {
-        for (h, b, shape_b) in &all_candidates[i + 1..] {
-            let gap = shape_a.spacing(shape_b);
-            let cut_a = Rect::centred(nodes[*a].x, nodes[*a].y, contact, contact);
-            let cut_b = Rect::centred(nodes[*b].x, nodes[*b].y, contact, contact);
-            let too_close = cut_a.spacing(&cut_b) < contact_space;
-            if (g != h && gap < poly_space) || (g == h && gap > 0 && gap < poly_space) || too_close {
-                writeln!(script, "(assert (not (and c{g}_{a} c{h}_{b})))")?;
             }
         }
     }
 
-    // roots: one node of the first terminal of each signal net, the rail for supplies
-    let mut roots: BTreeMap<usize, Vec<String>> = BTreeMap::new();
-    let mut rooted: BTreeSet<usize> = BTreeSet::new();
-    for diffusion in &frame.diffusions {
-        let net = net_id(&diffusion.net);
-        if rail_net.contains(&net) || !rooted.insert(net) {
-            continue;
-        }
-        for id in &diffusion.nodes {
-            roots.entry(*id).or_default().push(format!("(= n{id} {net})"));
-        }
-    }
-    for (group_index, group) in frame.groups.iter().enumerate() {
-        let net = net_id(&group.net);
-        if !rooted.insert(net) {
-            continue;
-        }
-        for (id, _) in &group.candidates {
-            roots.entry(*id).or_default().push(format!("(and (= n{id} {net}) c{group_index}_{id})"));
-        }
-    }
-    for net in &rooted {
-        let terms: String = (0..count).filter(|id| roots.contains_key(id)).map(|id| format!(" (ite (and (= n{id} {net}) (= d{id} 0)) 1 0)")).collect();
-        writeln!(script, "(assert (= (+ 0{terms}) 1))")?;
-    }
-
-    // every other occupied node hangs from a nearer one
-    let mut incident: Vec<Vec<(usize, usize)>> = vec![vec![]; count];
-    for (id, edge) in edges.iter().enumerate() {
-        incident[edge.from].push((id, edge.to));
-        incident[edge.to].push((id, edge.from));
-    }
-    for (id, node) in nodes.iter().enumerate() {
-        if matches!(node.place, Place::Rail(_)) {
-            continue;
-        }
-        let root = roots.get(&id).map(|terms| terms.join(" ")).unwrap_or_default();
-        writeln!(script, "(assert (=> (and (not (= n{id} 0)) (= d{id} 0)) (or false {root})))")?;
-        let parents: String = incident[id].iter().map(|(edge, other)| format!(" (and e{edge} (< d{other} d{id}))")).collect();
-        writeln!(script, "(assert (=> (and (not (= n{id} 0)) (> d{id} 0)) (or false{parents})))")?;
-    }
-
-    // pin access: a Metal1 node on a Metal2 track for a signal, a Metal2 node for a bias net
-    for signal in signals {
-        let net = net_id(signal);
-        let wanted = |node: &Node| if bias.contains(signal) { node.place.metal() == 2 } else { node.track && node.place.metal() == 1 };
-        let access: String = nodes.iter().enumerate().filter(|(_, node)| wanted(node)).map(|(id, _)| format!(" (= n{id} {net})")).collect();
-        writeln!(script, "(assert (or false{access}))")?;
-    }
-
-    // least area of each signal net on each metal, as a sum less overlaps
+    // least area of each net on each metal, counting no overlap twice
+    let area_unit = UNIT * UNIT;
     let extra_area = |id: usize| -> i64 {
         let edge = &edges[id];
         let mut area = edge.shape.area();
         for end in [edge.from, edge.to] {
             area -= edge.shape.intersection(&nodes[end].shape).map(|r| r.area()).unwrap_or(0);
         }
-        if let (Some(a), Some(b)) = (edge.shape.intersection(&nodes[edge.from].shape), nodes[edge.to].shape.intersection(&edge.shape)) {
-            area += a.intersection(&b).map(|r| r.area()).unwrap_or(0);
-        }
         area.max(0)
     };
-    for (metal, rule, kind) in [(1, "M1.d", EdgeKind::Metal1), (2, "M2.d", EdgeKind::Metal2)] {
-        let minimum_area = tech.rule(rule)? / area_unit;
-        let on_metal: Vec<usize> = (0..count).filter(|&id| nodes[id].place.metal() == metal && !matches!(nodes[id].place, Place::Rail(_))).collect();
-        if on_metal.is_empty() {
-            continue;
-        }
-        for net in 1..=nets.len() {
-            if rail_net.contains(&net) {
+    for (metal, rule) in [(1, "M1.d"), (2, "M2.d")] {
+        let minimum = tech.rule(rule)? / area_unit;
+        for net in 0..nets.len() {
+            if supplies.contains(&net) {
                 continue;
             }
-            let mut terms = String::new();
-            for &id in &on_metal {
-                write!(terms, " (ite (= n{id} {net}) {} 0)", nodes[id].shape.area() / area_unit)?;
-            }
-            for id in (0..edges.len()).filter(|&id| edges[id].kind == kind) {
-                write!(terms, " (ite (and e{id} (= n{} {net})) {} 0)", edges[id].from, extra_area(id) / area_unit)?;
-            }
-            for (a, b, area, overlap_metal) in &overlaps {
-                if *overlap_metal != metal {
+            let mut terms: Vec<(Var, i64)> = Vec::new();
+            let mut held = Vec::new();
+            for (id, node) in nodes.iter().enumerate() {
+                if node.place.metal() != metal || matches!(node.place, Place::Rail(_)) {
                     continue;
                 }
-                let (first, second) = (&carriers[*a], &carriers[*b]);
-                write!(terms, " (ite (and {} {} (= {} {net})) {} 0)", first.occupied, second.occupied, first.net, -(area / area_unit))?;
+                if let Some(var) = node_var(id, net) {
+                    terms.push((var, node.shape.area() / area_unit));
+                    held.push(var);
+                }
             }
-            let used: String = on_metal.iter().map(|id| format!(" (= n{id} {net})")).collect();
-            writeln!(script, "(assert (=> (or false{used}) (>= (+ 0{terms}) {minimum_area})))")?;
+            if held.is_empty() {
+                continue;
+            }
+            for (id, edge) in edges.iter().enumerate() {
+                let counted = match edge.kind {
+                    EdgeKind::Metal1 => metal == 1,
+                    EdgeKind::Metal2 => metal == 2,
+                    EdgeKind::Via1 => false,
+                };
+                if let (true, Some((_, var))) = (counted, edge_vars[id].iter().find(|(n, _)| *n == net)) {
+                    terms.push((*var, extra_area(id) / area_unit));
+                }
+                if let (EdgeKind::Via1, true, Some((_, var))) = (edge.kind, metal == 1, edge_vars[id].iter().find(|(n, _)| *n == net)) {
+                    let landing = edge.landing.unwrap();
+                    terms.push((*var, (landing.area() - nodes[edge.from].shape.area()) / area_unit));
+                }
+            }
+            if metal == 1 {
+                for (port, index, var) in &access_vars {
+                    if net_index(port)? == net {
+                        let access = &frame.accesses[*index];
+                        terms.push((*var, (access.landing.area() - nodes[access.node].shape.area()) / area_unit));
+                    }
+                }
+            }
+            let used = model.new_bool(&format!("m{metal}_{}", nets[net]));
+            for var in held {
+                model.implies(literal(var), literal(used));
+            }
+            model.linear_if(&[literal(used)], &terms, minimum, i64::MAX / 4);
         }
     }
 
-    // objectives
-    let vias: String = edges.iter().enumerate().filter(|(_, edge)| edge.kind == EdgeKind::Via1).map(|(id, _)| format!(" (ite e{id} 1 0)")).collect();
-    writeln!(script, "(declare-const vias Int)\n(assert (= vias (+ 0{vias})))")?;
-    writeln!(script, "(declare-const missing Int)\n(assert (= missing (+ 0 {})))", missing.join(" "))?;
-    let lengths: String = edges.iter().enumerate().map(|(id, edge)| {
-        let (a, b) = (&nodes[edge.from], &nodes[edge.to]);
-        let length = (a.x - b.x).abs() + (a.y - b.y).abs();
-        format!(" (ite e{id} {} 0)", length / UNIT)
-    }).collect();
-    writeln!(script, "(declare-const wire Int)\n(assert (= wire (+ 0{lengths})))")?;
-
-    // check that any routing exists before minimising
-    let mut model = match solver.check(&format!("{tag}-route-exists"), &script)? {
-        crate::smt::Answer::Unsat => return Ok(Outcome::Unroutable),
-        crate::smt::Answer::Unknown => return Ok(Outcome::Undecided),
-        crate::smt::Answer::Sat(model) => model,
-    };
-    let mut objectives = Vec::new();
-    for name in ["vias", "missing", "wire"] {
-        let minimum = solver.minimise_after(&format!("{tag}-route-{name}"), &script, name, 0, &model)?;
-        writeln!(script, "(assert ({} {name} {}))", if minimum.proven { "=" } else { "<=" }, minimum.value)?;
-        objectives.push(Objective { name: name.to_string(), value: minimum.value, proven: minimum.proven, open_bound: minimum.open_bound, calls: minimum.calls });
-        model = minimum.model;
+    // objectives: fewest Via1 and Metal2, most diffusion contacts, least wire
+    let mut metal2_terms = Vec::new();
+    for (id, edge) in edges.iter().enumerate() {
+        if edge.kind != EdgeKind::Metal1 {
+            metal2_terms.extend(edge_vars[id].iter().map(|(_, var)| (*var, 1)));
+        }
     }
+    let total: i64 = contact_vars.iter().map(|vars| vars.len() as i64).sum();
+    let missing = model.new_int(0, total, "missing_contacts");
+    let mut missing_terms = vec![(missing, 1)];
+    missing_terms.extend(contact_vars.iter().flatten().map(|var| (*var, 1)));
+    model.linear(&missing_terms, total, total);
+    let mut wire_terms = Vec::new();
+    for (id, edge) in edges.iter().enumerate() {
+        let (a, b) = (&nodes[edge.from], &nodes[edge.to]);
+        let length = ((a.x - b.x).abs() + (a.y - b.y).abs()) / UNIT;
+        wire_terms.extend(edge_vars[id].iter().map(|(_, var)| (*var, length.max(1))));
+    }
+    let objectives = vec![
+        ("metal2".to_string(), metal2_terms),
+        ("missing_contacts".to_string(), vec![(missing, 1)]),
+        ("wire".to_string(), wire_terms),
+    ];
+    let variables = Variables { nodes: node_vars, edges: edge_vars, contacts: contact_vars, gates: gate_vars, accesses: access_vars };
+    Ok(RoutingModel { model, nets, variables, objectives })
+}
+
+/// Solves the routing of a frame.
+pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Frame, tech: &Tech, solver: &mut Solver, tag: &str) -> Result<Outcome> {
+    let routing = model(circuit, signals, bias, frame, tech)?;
+    let (response, minima) = solver.minimise_in_turn(&format!("{tag}-route"), &routing.model, &routing.objectives)?;
+    match response.status {
+        Status::Infeasible => return Ok(Outcome::Unroutable),
+        Status::Unknown => return Ok(Outcome::Undecided),
+        Status::Optimal | Status::Feasible => {}
+    }
+    let variables = &routing.variables;
+    let nets = &routing.nets;
 
     // read the routing back
     let mut node_nets = Vec::new();
-    for id in 0..count {
-        let net = model.int(&format!("n{id}"))?;
-        if net < 0 || net as usize > nets.len() {
-            bail!("routing model gave node {id} the net number {net}");
+    for list in &variables.nodes {
+        let held: Vec<usize> = list.iter().filter(|(_, var)| response.value(*var) == 1).map(|(net, _)| *net).collect();
+        if held.len() > 1 {
+            bail!("routing model gave one node {} nets", held.len());
         }
-        node_nets.push(if net == 0 { None } else { Some(nets[net as usize - 1].clone()) });
+        node_nets.push(held.first().map(|net| nets[*net].clone()));
     }
-    let mut used_edges = Vec::new();
-    for id in 0..edges.len() {
-        used_edges.push(model.bool(&format!("e{id}"))?);
+    let used_edges = variables.edges.iter().map(|list| list.iter().any(|(_, var)| response.value(*var) == 1)).collect();
+    let mut contacts = Vec::new();
+    for (index, vars) in variables.contacts.iter().enumerate() {
+        for (k, var) in vars.iter().enumerate() {
+            if response.value(*var) == 1 {
+                contacts.push((index, k));
+            }
+        }
     }
     let mut gate_contacts = Vec::new();
-    for (group_index, group) in frame.groups.iter().enumerate() {
-        for (id, _) in &group.candidates {
-            if model.bool(&format!("c{group_index}_{id}"))? {
-                gate_contacts.push((group_index, *id));
+    for (index, vars) in variables.gates.iter().enumerate() {
+        for (k, var) in vars.iter().enumerate() {
+            if response.value(*var) == 1 {
+                gate_contacts.push((index, k));
             }
         }
     }
-    Ok(Outcome::Routed(Routing { node_nets, used_edges, gate_contacts, objectives }))
-}
-
-/// Pairs of Via1 edges whose cuts would sit closer than the Via1 space.
-pub fn via_conflicts(nodes: &[Node], edges: &[Edge], via: i64, space: i64) -> Vec<(usize, usize)> {
-    let cuts: Vec<(usize, Rect)> = edges.iter().enumerate().filter(|(_, edge)| edge.kind == EdgeKind::Via1).map(|(id, edge)| (id, Rect::centred(nodes[edge.to].x, nodes[edge.to].y, via, via))).collect();
-    let mut pairs = Vec::new();
-    for (index, (a, cut_a)) in cuts.iter().enumerate() {
-        for (b, cut_b) in &cuts[index + 1..] {
-            if cut_a.spacing(cut_b) < space {
-                pairs.push((*a, *b));
-            }
-        }
-    }
-    pairs
+    let accesses = variables.accesses.iter().filter(|(_, _, var)| response.value(*var) == 1).map(|(port, index, _)| (port.clone(), *index)).collect();
+    let objectives = minima
+        .iter()
+        .map(|minimum| Objective { name: minimum.name.clone(), value: minimum.value, proven: minimum.proven, open_bound: if minimum.proven { None } else { Some(minimum.bound) }, calls: 1 })
+        .collect();
+    Ok(Outcome::Routed(Routing { node_nets, used_edges, contacts, gate_contacts, accesses, objectives }))
 }
 
 /// The box between two shapes that do not touch.
@@ -789,6 +987,7 @@ fn between(a: &Rect, b: &Rect) -> Rect {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cpsat::Parameters;
     use crate::place::Placed;
     use crate::spice::Polarity;
 
@@ -822,22 +1021,6 @@ mod tests {
         frame.actives.iter().filter(|(row, _)| *row == 0).map(|(_, shape)| *shape).collect()
     }
 
-    fn via_at(x: i64, y: i64) -> Node {
-        Node { place: Place::Metal2(0), x, y, shape: Rect::centred(x, y, 200, 290), track: true }
-    }
-
-    #[test]
-    fn vias_closer_than_v1_b_conflict() {
-        // cuts of 190 nm whose centres are 410 nm apart leave 220 nm, exactly V1.b
-        let nodes = vec![via_at(0, 0), via_at(410, 0), via_at(0, 409), via_at(5000, 0)];
-        let edges: Vec<Edge> = (0..nodes.len()).map(|id| Edge { from: id, to: id, shape: nodes[id].shape, kind: EdgeKind::Via1 }).collect();
-        assert_eq!(via_conflicts(&nodes, &edges, 190, 220), vec![(0, 2)]);
-        let reversed: Vec<Edge> = edges.iter().rev().cloned().collect();
-        assert_eq!(via_conflicts(&nodes, &reversed, 190, 220), vec![(1, 3)]);
-        let metal: Vec<Edge> = edges.iter().map(|edge| Edge { kind: EdgeKind::Metal2, ..edge.clone() }).collect();
-        assert!(via_conflicts(&nodes, &metal, 190, 220).is_empty());
-    }
-
     #[test]
     fn wider_finger_on_the_left_keeps_act_c() {
         eprintln!("route: 0.85 um finger left of a 0.74 um finger");
@@ -862,5 +1045,130 @@ mod tests {
         let (frame, first) = shared_pair(740, 740);
         let actives = nmos_actives(&frame);
         assert_eq!((actives[0].x1, actives[1].x0), (first + 320, first + 320), "{actives:?}");
+    }
+
+    #[test]
+    fn contacts_start_inside_the_rail_side_edge() {
+        eprintln!("route: contact columns of a 0.85 um NMOS and a 1.12 um PMOS finger");
+        let (frame, _) = shared_pair(850, 850);
+        let nmos = frame.diffusions.iter().find(|diffusion| diffusion.row == 0).unwrap();
+        let centres: Vec<i64> = nmos.contacts.iter().map(|contact| (contact.cut.y0 + contact.cut.y1) / 2).collect();
+        assert_eq!(centres, vec![710, 1050]);
+        let pmos = frame.diffusions.iter().find(|diffusion| diffusion.row == 1).unwrap();
+        let centres: Vec<i64> = pmos.contacts.iter().map(|contact| (contact.cut.y0 + contact.cut.y1) / 2).collect();
+        assert_eq!(centres, vec![2390, 2730, 3070]);
+    }
+
+    #[test]
+    fn metal2_stays_between_the_rail_bands() {
+        eprintln!("route: every Metal2 node and edge of a frame between 0.43 and 3.35 um");
+        let (frame, _) = shared_pair(850, 740);
+        let metal2: Vec<Rect> = frame
+            .nodes
+            .iter()
+            .filter(|node| node.place.metal() == 2)
+            .map(|node| node.shape)
+            .chain(frame.edges.iter().filter(|edge| edge.kind == EdgeKind::Metal2).map(|edge| edge.shape))
+            .collect();
+        assert!(!metal2.is_empty());
+        assert!(metal2.iter().all(|shape| shape.y0 >= 430 && shape.y1 <= 3350), "{metal2:?}");
+    }
+
+    /// A grid of Metal1 nodes at the given columns and heights, with Metal2 over the listed columns.
+    fn grid_frame(xs: &[i64], ys: &[i64], metal2_columns: &[usize]) -> (Frame, Vec<Vec<usize>>) {
+        grid_of(xs, ys, metal2_columns, 160)
+    }
+
+    /// The same with nodes of the given height, so that one node can meet M1.d alone.
+    fn grid_of(xs: &[i64], ys: &[i64], metal2_columns: &[usize], height: i64) -> (Frame, Vec<Vec<usize>>) {
+        let width = xs.last().unwrap() + 1000;
+        let wire = 160;
+        let mut nodes = vec![
+            Node { place: Place::Rail(0), x: width / 2, y: -2000, shape: Rect::new(0, -2220, width, -1780), track: false },
+            Node { place: Place::Rail(1), x: width / 2, y: 9000, shape: Rect::new(0, 8780, width, 9220), track: false },
+        ];
+        let mut grid = Vec::new();
+        for &x in xs {
+            let mut column = Vec::new();
+            for (track, &y) in ys.iter().enumerate() {
+                column.push(nodes.len());
+                nodes.push(Node { place: Place::Metal1(track), x, y, shape: Rect::centred(x, y, wire, height), track: true });
+            }
+            grid.push(column);
+        }
+        let mut edges = Vec::new();
+        for pair in grid.windows(2) {
+            for (&a, &b) in pair[0].iter().zip(&pair[1]) {
+                edges.push(Edge { from: a, to: b, shape: Rect::new(nodes[a].x, nodes[a].y - 80, nodes[b].x, nodes[b].y + 80), kind: EdgeKind::Metal1, landing: None });
+            }
+        }
+        for column in &grid {
+            for pair in column.windows(2) {
+                let (a, b) = (pair[0], pair[1]);
+                edges.push(Edge { from: a, to: b, shape: Rect::new(nodes[a].x - 80, nodes[a].y, nodes[a].x + 80, nodes[b].y), kind: EdgeKind::Metal1, landing: None });
+            }
+        }
+        for &column in metal2_columns {
+            let mut previous: Option<usize> = None;
+            for &below in &grid[column] {
+                let (x, y) = (nodes[below].x, nodes[below].y);
+                let above = nodes.len();
+                nodes.push(Node { place: Place::Metal2(0), x, y, shape: Rect::centred(x, y, 200, 290), track: true });
+                edges.push(Edge { from: below, to: above, shape: Rect::centred(x, y, 190, 190), kind: EdgeKind::Via1, landing: Some(Rect::centred(x, y, 290, 210)) });
+                if let Some(lower) = previous {
+                    edges.push(Edge { from: lower, to: above, shape: Rect::new(x - 100, nodes[lower].y, x + 100, y), kind: EdgeKind::Metal2, landing: None });
+                }
+                previous = Some(above);
+            }
+        }
+        let frame = Frame { width, nodes, edges, diffusions: vec![], groups: vec![], actives: vec![], accesses: vec![] };
+        (frame, grid)
+    }
+
+    /// Makes a node a one-contact terminal of a net.
+    fn terminal(frame: &mut Frame, node: usize, net: &str) {
+        let (x, y) = (frame.nodes[node].x, frame.nodes[node].y);
+        let contact = Contact { cut: Rect::centred(x, y, 160, 160), metal: frame.nodes[node].shape, nodes: vec![node] };
+        frame.diffusions.push(Diffusion { row: 0, x, net: net.into(), bottom: y - 200, top: y + 200, contacts: vec![contact] });
+    }
+
+    fn two_nets() -> Circuit {
+        Circuit { name: "pair".into(), ports: vec!["P".into(), "Q".into(), "VDD".into(), "VSS".into()], devices: vec![] }
+    }
+
+    fn solve(frame: &Frame, tag: &str) -> Status {
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pin = crate::cpsat::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
+        let work = std::env::temp_dir().join(format!("egret-route-{}-{tag}", std::process::id()));
+        let parameters = Parameters { seed: 1, workers: 1, deterministic_limit: 10.0 };
+        let mut solver = Solver::new(&root.join(".venv/bin/python"), &root.join("tools/cpsat_solve.py"), &pin, parameters, &work).unwrap();
+        let routing = model(&two_nets(), &[], &[], frame, &tech()).unwrap();
+        let (response, _) = solver.minimise_in_turn(tag, routing.model(), &routing.objectives).unwrap();
+        std::fs::remove_dir_all(&work).unwrap();
+        eprintln!("  {tag}: {:?}", response.status);
+        response.status
+    }
+
+    #[test]
+    fn crossing_nets_need_metal2() {
+        eprintln!("route: P across the middle column, Q along it, with and without Metal2");
+        let (mut frame, grid) = grid_frame(&[600, 1200, 1800], &[1000, 1600, 2200], &[1]);
+        terminal(&mut frame, grid[0][1], "P");
+        terminal(&mut frame, grid[2][1], "P");
+        terminal(&mut frame, grid[1][0], "Q");
+        terminal(&mut frame, grid[1][2], "Q");
+        assert_eq!(solve(&frame.without_metal2(), "crossing-metal1"), Status::Infeasible);
+        assert_eq!(solve(&frame, "crossing-metal2"), Status::Optimal);
+    }
+
+    #[test]
+    fn different_nets_keep_m1_b() {
+        eprintln!("route: two 0.16 by 0.6 um nodes of different nets 180 nm and 175 nm apart");
+        for (distance, expected) in [(340, Status::Optimal), (335, Status::Infeasible)] {
+            let (mut frame, grid) = grid_of(&[600, 600 + distance], &[1000], &[], 600);
+            terminal(&mut frame, grid[0][0], "P");
+            terminal(&mut frame, grid[1][0], "Q");
+            assert_eq!(solve(&frame, &format!("space-{distance}")), expected, "{} nm apart", distance - 160);
+        }
     }
 }

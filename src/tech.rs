@@ -47,12 +47,14 @@ struct RowsFile {
     pmos_top: f64,
     pmos_max_width: f64,
     contact_pitch: f64,
-    channel_levels: Vec<f64>,
-    channel_node_height: f64,
+    contact_inset: f64,
+    track_first: f64,
+    track_pitch: f64,
+    track_count: usize,
+    gate_contact_tracks: Vec<usize>,
+    via_tracks: [usize; 2],
     metal2_node_height: f64,
-    diffusion_metal_width: f64,
     wire_width: f64,
-    channel_metal_width: f64,
     contacted_pitch: f64,
     uncontacted_pitch: f64,
     contact_extension: f64,
@@ -104,13 +106,13 @@ pub struct Rows {
     pub pmos_top: i64,
     pub pmos_max_width: i64,
     pub contact_pitch: i64,
-    /// heights of the channel's Metal1 tracks and gate contacts, from the bottom
-    pub channel_levels: Vec<i64>,
-    pub channel_node_height: i64,
+    pub contact_inset: i64,
+    /// heights of the Metal1 tracks, from the bottom
+    pub tracks: Vec<i64>,
+    pub gate_contact_tracks: Vec<usize>,
+    pub via_tracks: (usize, usize),
     pub metal2_node_height: i64,
-    pub diffusion_metal_width: i64,
     pub wire_width: i64,
-    pub channel_metal_width: i64,
     pub contacted_pitch: i64,
     pub uncontacted_pitch: i64,
     pub contact_extension: i64,
@@ -174,12 +176,12 @@ impl Tech {
             pmos_top: um(r.pmos_top)?,
             pmos_max_width: um(r.pmos_max_width)?,
             contact_pitch: um(r.contact_pitch)?,
-            channel_levels: r.channel_levels.iter().map(|level| um(*level)).collect::<Result<_>>()?,
-            channel_node_height: um(r.channel_node_height)?,
+            contact_inset: um(r.contact_inset)?,
+            tracks: (0..r.track_count).map(|k| um(r.track_first + r.track_pitch * k as f64)).collect::<Result<_>>()?,
+            gate_contact_tracks: r.gate_contact_tracks.clone(),
+            via_tracks: (r.via_tracks[0], r.via_tracks[1]),
             metal2_node_height: um(r.metal2_node_height)?,
-            diffusion_metal_width: um(r.diffusion_metal_width)?,
             wire_width: um(r.wire_width)?,
-            channel_metal_width: um(r.channel_metal_width)?,
             contacted_pitch: um(r.contacted_pitch)?,
             uncontacted_pitch: um(r.uncontacted_pitch)?,
             contact_extension: um(r.contact_extension)?,
@@ -187,8 +189,14 @@ impl Tech {
             poly_reach: um(r.poly_reach)?,
         };
         let layers = file.layers.iter().map(|(name, pair)| (name.clone(), Layer { layer: pair[0], datatype: pair[1] })).collect();
-        if rows.channel_levels.is_empty() || rows.channel_levels.windows(2).any(|pair| pair[1] <= pair[0]) {
-            bail!("[rows] channel_levels must be one or more rising heights");
+        if rows.tracks.len() < 2 {
+            bail!("[rows] track_count must be at least 2");
+        }
+        if rows.gate_contact_tracks.is_empty() || rows.gate_contact_tracks.iter().any(|&track| track >= rows.tracks.len()) {
+            bail!("[rows] gate_contact_tracks must name one or more of the {} tracks", rows.tracks.len());
+        }
+        if rows.via_tracks.0 > rows.via_tracks.1 || rows.via_tracks.1 >= rows.tracks.len() {
+            bail!("[rows] via_tracks must be a rising pair of the {} tracks", rows.tracks.len());
         }
         if file.model.max_sites < 1 {
             bail!("[model] max_sites = {} must be at least 1", file.model.max_sites);
