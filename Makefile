@@ -8,6 +8,7 @@ SHELL := bash
 export TIMEFORMAT := time: %0R s
 
 VENV := .venv
+VENV_STAMP := $(VENV)/installed
 Z3 := $(VENV)/bin/z3
 EGRET := target/release/egret
 
@@ -45,10 +46,11 @@ BLOCK_TRACKS := make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_
 
 all: venv tool cells char verilog
 
-# install the pinned z3
-venv: $(Z3)
+# install the pinned z3 and OR-Tools
+# The stamp is written after pip has installed every package, so a changed requirements.txt installs again.
+venv: $(VENV_STAMP)
 
-$(Z3): requirements.txt
+$(VENV_STAMP): requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -63,7 +65,7 @@ $(EGRET): FORCE
 # generate every cell
 cells: $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT)
 
-$(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(Z3) tech/sg13g2.toml $(RECIPES) $(SCHEMATICS)
+$(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(VENV_STAMP) tech/sg13g2.toml $(RECIPES) $(SCHEMATICS)
 	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
 	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
 
@@ -108,7 +110,7 @@ loadline: $(LOADLINE_REPORT) $(LOADLINE_PLOT)
 $(LOADLINE_REPORT) &: $(EGRET) benches/loadline.toml $(NDR_SCHEMATICS) signoff/egret.limits.toml
 	time $(EGRET) loadline --config benches/loadline.toml --out build/loadline --report $(LOADLINE_REPORT)
 
-$(LOADLINE_PLOT): $(LOADLINE_REPORT) benches/plot_loadline.py $(Z3)
+$(LOADLINE_PLOT): $(LOADLINE_REPORT) benches/plot_loadline.py $(VENV_STAMP)
 	$(VENV)/bin/python benches/plot_loadline.py --curves build/loadline --cells $(notdir $(NDR_SCHEMATICS:.spice=)) --out $@
 
 # run the QA decks on the built cells and the copied cells

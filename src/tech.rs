@@ -73,6 +73,12 @@ pub struct ModelSettings {
     pub placements_per_width: usize,
     /// solver calls of one cell, each up to rlimit
     pub calls_per_cell: usize,
+    /// CP-SAT random_seed of the router
+    pub cpsat_seed: i64,
+    /// CP-SAT num_workers of the router
+    pub cpsat_workers: i64,
+    /// CP-SAT max_deterministic_time of one call, in deterministic seconds
+    pub cpsat_deterministic_limit: f64,
 }
 
 /// Template in nanometres.
@@ -192,6 +198,16 @@ impl Tech {
         }
         if file.model.max_sites < 1 {
             bail!("[model] max_sites = {} must be at least 1", file.model.max_sites);
+        }
+        if i32::try_from(file.model.cpsat_seed).is_err() {
+            bail!("[model] cpsat_seed = {} does not fit in 32 bits", file.model.cpsat_seed);
+        }
+        if file.model.cpsat_workers < 1 {
+            bail!("[model] cpsat_workers = {} must be at least 1", file.model.cpsat_workers);
+        }
+        let limit = file.model.cpsat_deterministic_limit;
+        if !(limit.is_finite() && limit > 0.0) {
+            bail!("[model] cpsat_deterministic_limit = {limit} must be positive and finite");
         }
         let tech = Tech { kit: file.kit, grid, layers, rules, template, rows, model: file.model };
         tech.check_layers(tech.layers.keys().map(String::as_str))?;
@@ -334,6 +350,33 @@ mod tests {
     fn bad_max_sites_fails() {
         for (to, word) in [("max_sites = 0", "max_sites"), ("max_sites = -3", "max_sites"), ("", "max_sites"), ("max_sites = \"wide\"", "")] {
             let text = project_tech().replace("max_sites = 40", to);
+            let error = format!("{:#}", Tech::parse(&text).err().unwrap());
+            eprintln!("  {to:?}: {error}");
+            assert!(error.contains(word), "{error}");
+        }
+    }
+
+    #[test]
+    fn cpsat_settings_are_read() {
+        eprintln!("tech: read the CP-SAT settings");
+        let model = Tech::parse(&project_tech()).unwrap().model;
+        assert_eq!((model.cpsat_seed, model.cpsat_workers, model.cpsat_deterministic_limit), (1, 2, 30.0));
+        let text = project_tech().replace("cpsat_workers = 2", "cpsat_workers = 1");
+        assert_eq!(Tech::parse(&text).unwrap().model.cpsat_workers, 1);
+    }
+
+    #[test]
+    fn bad_cpsat_settings_fail() {
+        for (from, to, word) in [
+            ("cpsat_workers = 2", "cpsat_workers = 0", "cpsat_workers"),
+            ("cpsat_workers = 2", "", "cpsat_workers"),
+            ("cpsat_seed = 1", "cpsat_seed = 4294967296", "cpsat_seed"),
+            ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = 0.0", "cpsat_deterministic_limit"),
+            ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = -1.0", "cpsat_deterministic_limit"),
+            ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = inf", "cpsat_deterministic_limit"),
+        ] {
+            let text = project_tech().replace(from, to);
+            assert_ne!(text, project_tech(), "{from} is not in the project file");
             let error = format!("{:#}", Tech::parse(&text).err().unwrap());
             eprintln!("  {to:?}: {error}");
             assert!(error.contains(word), "{error}");

@@ -1,0 +1,3 @@
+// egret library
+
+pub mod cpsat;

@@ -30,9 +30,10 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | Rust and cargo | the egret tool |
 | Python 3 with venv | the venv in .venv/ |
 | z3 | from the z3-solver package on PyPI, pinned in requirements.txt and installed into .venv/ |
+| OR-Tools CP-SAT | from the ortools package on PyPI, pinned in requirements.txt and installed into .venv/, for the router's models (doc/cpsat.rst) |
 | matplotlib | from PyPI, pinned in requirements.txt and installed into .venv/, for the load-line plot |
 
-The generator calls .venv/bin/z3 by its path and refuses any other version. The system z3 is a different release and is never used, because rlimit accounting and search order change between releases, and a different z3 can give a different layout from the same source.
+The generator calls .venv/bin/z3 by its path and refuses any other version. The system z3 is a different release and is never used, because rlimit accounting and search order change between releases, and a different z3 can give a different layout from the same source. For the same reason, CP-SAT runs under .venv/bin/python through tools/cpsat_solve.py, and the generator and the script refuse any ortools release other than the pinned one.
 
 The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which installs the packages, the venv and the Rust crates before it runs `make test`.
 
@@ -41,6 +42,7 @@ The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which instal
 | path | contents |
 |---|---|
 | Cargo.toml, src/ | the egret tool: the cell generator (`egret gen`), the QA deck driver (`egret qa`), the characteriser (`egret char`), the Verilog writer (`egret verilog`) and the PDK comparison (`egret compare`) |
+| tools/ | cpsat_solve.py, the CP-SAT process that the generator runs (doc/cpsat.rst) |
 | decks/ | KLayout QA decks |
 | tech/sg13g2.toml | template, layers and the rule values that the generator uses |
 | cells/ | schematic (NAME.spice) and recipe (NAME.toml) of each cell; cells/next holds cells that the generator cannot build yet |
