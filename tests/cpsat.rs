@@ -533,6 +533,15 @@ fn one_model_gives_one_answer_under_load() {
     assert!(answers.iter().all(|answer| *answer == answers[0]), "the runs gave different answers");
 }
 
+/// FNV-1a digest of a solution, to tell solutions apart in the measurement.
+fn digest(values: &[i64]) -> String {
+    let mut hash: u64 = 0xcbf29ce484222325;
+    for byte in values.iter().flat_map(|value| value.to_le_bytes()) {
+        hash = (hash ^ byte as u64).wrapping_mul(0x100000001b3);
+    }
+    format!("{hash:016x}")
+}
+
 /// Solves the measured colouring three times at each worker count, for the table in the CP-SAT
 /// guide. Run it with the cores of the table's rows, for example under `taskset -c 0,1`.
 #[test]
@@ -541,22 +550,23 @@ fn measure_workers() {
     let cores = std::thread::available_parallelism().map(|cores| cores.get()).unwrap_or(1);
     let model = measured_colouring();
     eprintln!("cpsat: colouring of {} variables on {cores} cores", model.variable_count());
-    eprintln!("cores workers run status objective bound deterministic_s wall_s");
+    eprintln!("cores workers run status objective bound deterministic_s wall_s solution");
+    let mut solutions = std::collections::BTreeSet::new();
     for workers in [1, 2, 4, 8] {
-        let mut answers = Vec::new();
         for run in 1..=3 {
             let (mut solver, _folder) = start(&format!("measure-{workers}-{run}"), parameters(workers, 30.0));
             let response = solver.solve("colouring", &model).unwrap();
+            let solution = digest(&response.values);
             eprintln!(
-                "{cores} {workers} {run} {} {:?} {:?} {:.3} {:.2}",
+                "{cores} {workers} {run} {} {:?} {:?} {:.3} {:.2} {solution}",
                 response.status.word(),
                 response.objective,
                 response.bound,
                 response.deterministic_time,
                 response.wall_time
             );
-            answers.push(response.values);
+            solutions.insert(solution);
         }
-        eprintln!("{cores} {workers} same solution in the three runs: {}", answers.iter().all(|values| *values == answers[0]));
     }
+    eprintln!("cpsat: {} different solutions in the 12 runs", solutions.len());
 }
