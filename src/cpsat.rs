@@ -278,7 +278,7 @@ impl Parameters {
 
     /// SatParameters in text form. Interleaved search keeps the answer of several workers
     /// independent of thread timing.
-    fn to_text(&self) -> String {
+    fn to_text(self) -> String {
         format!(
             "random_seed: {}\nnum_workers: {}\ninterleave_search: true\nmax_deterministic_time: {:?}\nlog_search_progress: false\n",
             self.seed, self.workers, self.deterministic_limit
@@ -585,6 +585,7 @@ pub struct Minimum {
     pub name: String,
     pub value: i64,
     pub proven: bool,
+    /// best_objective_bound of the call, or i64::MIN when a later call answered UNKNOWN without one
     pub bound: i64,
     pub deterministic_time: f64,
 }

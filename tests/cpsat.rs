@@ -28,6 +28,10 @@ fn pin() -> String {
     pinned_version(&text).expect("requirements.txt has no usable ortools pin")
 }
 
+fn run_script(model: &Path, response: &Path, pin: &str) -> std::process::Output {
+    Command::new(python()).arg(script()).arg(model).arg(response).args(["--pin", pin]).output().unwrap()
+}
+
 fn read(path: &Path) -> String {
     fs::read_to_string(path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()))
 }
@@ -145,8 +149,8 @@ fn colouring_model(nodes: usize, colours: usize, edge_percent: u64, seed: u64) -
     for first in 0..nodes {
         for second in first + 1..nodes {
             if random.next() % 100 < edge_percent {
-                for colour in 0..colours {
-                    model.at_most_one(&[Lit::new(colour_of[first][colour]), Lit::new(colour_of[second][colour])]);
+                for (&one, &other) in colour_of[first].iter().zip(&colour_of[second]) {
+                    model.at_most_one(&[Lit::new(one), Lit::new(other)]);
                 }
             }
         }
@@ -212,13 +216,7 @@ fn fixtures_match_pinned_ortools() {
             fs::copy(root().join(CASES).join(format!("{name}.{extension}")), folder.0.join(format!("{name}.{extension}"))).unwrap();
         }
         let response = folder.0.join(format!("{name}.response.txt"));
-        let output = Command::new(python())
-            .arg(script())
-            .arg(folder.0.join(format!("{name}.pb.txt")))
-            .arg(&response)
-            .args(["--pin", &pin()])
-            .output()
-            .unwrap();
+        let output = run_script(&folder.0.join(format!("{name}.pb.txt")), &response, &pin());
         assert!(output.status.success() && output.stderr.is_empty(), "{name}: {}", String::from_utf8_lossy(&output.stderr));
 
         // Compare every line but the two clock times
@@ -309,13 +307,7 @@ fn wrong_pin_stops_the_script_and_the_solver() {
     let folder = scratch("wrong-pin");
     fs::create_dir_all(&folder.0).unwrap();
     let response = folder.0.join("knapsack.response.txt");
-    let output = Command::new(python())
-        .arg(script())
-        .arg(root().join(CASES).join("knapsack.pb.txt"))
-        .arg(&response)
-        .args(["--pin", "0.0.0"])
-        .output()
-        .unwrap();
+    let output = run_script(&root().join(CASES).join("knapsack.pb.txt"), &response, "0.0.0");
     assert_eq!(output.status.code(), Some(2));
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains(&format!("ortools {} is installed, but the project pins 0.0.0", pin())), "{stderr}");
@@ -335,6 +327,32 @@ fn wrong_pin_stops_the_script_and_the_solver() {
     eprintln!("cpsat: start the solver without its script or with bad parameters");
     assert!(Solver::new(&python(), &folder.0.join("missing.py"), &pin(), parameters(1, 1.0), &folder.0).is_err());
     assert!(Solver::new(&python(), &script(), &pin(), parameters(0, 1.0), &folder.0).is_err());
+}
+
+#[test]
+fn script_refuses_missing_or_garbled_inputs() {
+    let folder = scratch("script-inputs");
+    fs::create_dir_all(&folder.0).unwrap();
+    let knapsack = read(&root().join(CASES).join("knapsack.pb.txt"));
+    let parameters = read(&root().join(CASES).join("knapsack.parameters.txt"));
+    let cases = [
+        ("no_parameters", knapsack.as_str(), None, "no_parameters.parameters.txt"),
+        ("unknown_field", "variables { name: \"a\" width: 3 }\n", Some(parameters.as_str()), "width"),
+        ("garbled_parameters", knapsack.as_str(), Some("num_workers: two\n"), "num_workers"),
+    ];
+    for (name, model, parameters, expected) in cases {
+        eprintln!("cpsat: run the script on {name}");
+        fs::write(folder.0.join(format!("{name}.pb.txt")), model).unwrap();
+        if let Some(parameters) = parameters {
+            fs::write(folder.0.join(format!("{name}.parameters.txt")), parameters).unwrap();
+        }
+        let response = folder.0.join(format!("{name}.response.txt"));
+        let output = run_script(&folder.0.join(format!("{name}.pb.txt")), &response, &pin());
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        assert_eq!(output.status.code(), Some(1), "{name}: {stderr}");
+        assert!(stderr.contains("cannot read") && stderr.contains(expected), "{name}: {stderr}");
+        assert!(!response.exists(), "{name} left a response");
+    }
 }
 
 fn stub(name: &str) -> PathBuf {
