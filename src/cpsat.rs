@@ -597,6 +597,8 @@ pub struct Solver {
     parameters: Parameters,
     work: PathBuf,
     records: Vec<Record>,
+    /// deterministic limits of named objectives of minimise_in_turn, below the call limit
+    stage_limits: BTreeMap<String, f64>,
 }
 
 impl Solver {
@@ -627,7 +629,15 @@ impl Solver {
             parameters,
             work: work.to_path_buf(),
             records: Vec::new(),
+            stage_limits: BTreeMap::new(),
         })
+    }
+
+    /// Gives one named objective of minimise_in_turn its own deterministic limit.
+    pub fn set_stage_limit(&mut self, name: &str, limit: f64) -> Result<()> {
+        Parameters { deterministic_limit: limit, ..self.parameters }.check()?;
+        self.stage_limits.insert(name.to_string(), limit);
+        Ok(())
     }
 
     /// Writes work/TAG.pb.txt and work/TAG.parameters.txt, runs the script and reads work/TAG.response.txt.
@@ -752,7 +762,13 @@ impl Solver {
         for (name, terms) in objectives {
             current.minimise(terms);
             let step_tag = format!("{tag}-{name}");
-            let response = self.solve(&step_tag, &current)?;
+            let call_limit = self.parameters.deterministic_limit;
+            if let Some(limit) = self.stage_limits.get(name) {
+                self.parameters.deterministic_limit = *limit;
+            }
+            let response = self.solve(&step_tag, &current);
+            self.parameters.deterministic_limit = call_limit;
+            let response = response?;
 
             // Take this objective's value, from the earlier solution when this call found none
             let minimum = match (response.status, &best) {

@@ -74,6 +74,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     let mut solver = Solver::new(&settings.z3, &settings.z3_version, tech.model.seed, tech.model.rlimit, &work)?;
     let parameters = cpsat::Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
     let mut router = cpsat::Solver::new(&settings.python, &settings.script, &settings.ortools_version, parameters, &work)?;
+    router.set_stage_limit("wire", tech.model.cpsat_wire_limit)?;
 
     // place and route; a placement that fails is excluded, and after a few the cell is widened
     eprintln!("egret gen: {name}: {} transistors in {} fingers", circuit.devices.len(), fingers.len());

@@ -3,6 +3,7 @@
 mod block;
 mod char;
 mod compare;
+use egret::cpsat;
 mod gds;
 mod gen;
 mod geom;

@@ -113,6 +113,7 @@ pub struct Frame {
 
 impl Frame {
     /// The same frame with no Metal2 and no Via1.
+    #[cfg(test)]
     pub fn without_metal2(&self) -> Frame {
         let keep: Vec<bool> = self.nodes.iter().map(|node| node.place.metal() == 1).collect();
         let mut renumber = vec![usize::MAX; self.nodes.len()];
@@ -376,8 +377,19 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         if present.iter().any(|(_, other)| *other != net) {
             bail!("gates of nets {} meet at x = {x} nm", present.iter().map(|(_, n)| n.as_str()).collect::<Vec<_>>().join(" and "));
         }
-        let bottom = if has(0) { rows.nmos_bottom - gate_endcap } else { lowest };
-        let top = if has(1) { rows.pmos_top + gate_endcap } else { highest };
+        // A gate of one row reaches the farthest contact track that keeps Gat.d to the other row.
+        let bottom = if has(0) {
+            rows.nmos_bottom - gate_endcap
+        } else {
+            let reach = |y: i64| clear_of_actives(&Rect::new(*x, y - pad_half, x + gate, rows.pmos_top), active_space, Some(0));
+            contact_levels.iter().copied().filter(|&y| reach(y)).min().map_or(lowest, |y| y - pad_half)
+        };
+        let top = if has(1) {
+            rows.pmos_top + gate_endcap
+        } else {
+            let reach = |y: i64| clear_of_actives(&Rect::new(*x, rows.nmos_bottom, x + gate, y + pad_half), active_space, Some(1));
+            contact_levels.iter().copied().filter(|&y| reach(y)).max().map_or(highest, |y| y + pad_half)
+        };
         let line = Rect::new(*x, bottom, x + gate, top);
         for row in 0..2 {
             if !has(row) && !clear_of_actives(&line, active_space, Some(row)) {
@@ -517,8 +529,6 @@ struct Carrier {
     layer: Layer,
     shape: Rect,
     nets: Vec<(usize, Var)>,
-    /// the node that this carrier is, if it is one
-    node: Option<usize>,
     /// nodes that this carrier joins or covers, whose nets it already shares
     ends: Vec<usize>,
 }
@@ -541,6 +551,7 @@ pub struct RoutingModel {
 }
 
 impl RoutingModel {
+    #[cfg(test)]
     pub fn model(&self) -> &Model {
         &self.model
     }
@@ -561,13 +572,20 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     let mut model = Model::new();
     let always = model.constant(1);
 
+    // nets that need wire: those of a diffusion contact, a gate or a pin (an inner node of a
+    // stack has none of these and is left out)
+    let mut wired: BTreeSet<usize> = supplies.iter().copied().collect();
+    for name in frame.diffusions.iter().map(|diffusion| &diffusion.net).chain(frame.groups.iter().map(|group| &group.net)).chain(signals) {
+        wired.insert(net_index(name)?);
+    }
+
     // net literals of every node
     let mut node_vars: Vec<Vec<(usize, Var)>> = Vec::new();
     for (id, node) in nodes.iter().enumerate() {
         let list = match node.place {
             Place::Rail(which) => vec![(supplies[which], always)],
-            Place::Metal1(_) => (0..nets.len()).map(|net| (net, model.new_bool(&format!("n{id}_{}", nets[net])))).collect(),
-            Place::Metal2(_) => (0..nets.len()).filter(|net| !supplies.contains(net)).map(|net| (net, model.new_bool(&format!("n{id}_{}", nets[net])))).collect(),
+            Place::Metal1(_) => wired.iter().map(|&net| (net, model.new_bool(&format!("n{id}_{}", nets[net])))).collect(),
+            Place::Metal2(_) => wired.iter().filter(|net| !supplies.contains(net)).map(|&net| (net, model.new_bool(&format!("n{id}_{}", nets[net])))).collect(),
         };
         if !matches!(node.place, Place::Rail(_)) {
             model.at_most_one(&list.iter().map(|(_, var)| literal(*var)).collect::<Vec<_>>());
@@ -608,7 +626,7 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
             let link = model.new_bool(&format!("p{id}_{child}"));
             model.bool_or_if(&[literal(link)], &used);
             if let Some(parent_depth) = depth[parent] {
-                model.linear_if(&[literal(link)], &[(parent_depth, 1), (child_depth, -1)], i64::from(i32::MIN), -1);
+                model.linear_if(&[literal(link)], &[(parent_depth, 1), (child_depth, -1)], -(count as i64), -1);
             }
             parents[child].push(literal(link));
         }
@@ -722,37 +740,37 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     let mut carriers: Vec<Carrier> = Vec::new();
     for (id, node) in nodes.iter().enumerate() {
         let layer = if node.place.metal() == 2 { Layer::Metal2 } else { Layer::Metal1 };
-        carriers.push(Carrier { layer, shape: node.shape, nets: node_vars[id].clone(), node: Some(id), ends: vec![id] });
+        carriers.push(Carrier { layer, shape: node.shape, nets: node_vars[id].clone(), ends: vec![id] });
     }
     for (id, edge) in edges.iter().enumerate() {
         match edge.kind {
-            EdgeKind::Metal1 => carriers.push(Carrier { layer: Layer::Metal1, shape: edge.shape, nets: edge_vars[id].clone(), node: None, ends: vec![edge.from, edge.to] }),
-            EdgeKind::Metal2 => carriers.push(Carrier { layer: Layer::Metal2, shape: edge.shape, nets: edge_vars[id].clone(), node: None, ends: vec![edge.from, edge.to] }),
+            EdgeKind::Metal1 => carriers.push(Carrier { layer: Layer::Metal1, shape: edge.shape, nets: edge_vars[id].clone(), ends: vec![edge.from, edge.to] }),
+            EdgeKind::Metal2 => carriers.push(Carrier { layer: Layer::Metal2, shape: edge.shape, nets: edge_vars[id].clone(), ends: vec![edge.from, edge.to] }),
             EdgeKind::Via1 => {
-                carriers.push(Carrier { layer: Layer::Via1, shape: edge.shape, nets: edge_vars[id].clone(), node: None, ends: vec![] });
-                carriers.push(Carrier { layer: Layer::Metal1, shape: edge.landing.context("a Via1 has no landing")?, nets: edge_vars[id].clone(), node: None, ends: vec![edge.from] });
+                carriers.push(Carrier { layer: Layer::Via1, shape: edge.shape, nets: edge_vars[id].clone(), ends: vec![] });
+                carriers.push(Carrier { layer: Layer::Metal1, shape: edge.landing.context("a Via1 has no landing")?, nets: edge_vars[id].clone(), ends: vec![edge.from] });
             }
         }
     }
     for (index, diffusion) in frame.diffusions.iter().enumerate() {
         let net = net_index(&diffusion.net)?;
         for (k, contact) in diffusion.contacts.iter().enumerate() {
-            carriers.push(Carrier { layer: Layer::Metal1, shape: contact.metal, nets: vec![(net, contact_vars[index][k])], node: None, ends: contact.nodes.clone() });
-            carriers.push(Carrier { layer: Layer::Cont, shape: contact.cut, nets: vec![(net, contact_vars[index][k])], node: None, ends: vec![] });
+            carriers.push(Carrier { layer: Layer::Metal1, shape: contact.metal, nets: vec![(net, contact_vars[index][k])], ends: contact.nodes.clone() });
+            carriers.push(Carrier { layer: Layer::Cont, shape: contact.cut, nets: vec![(net, contact_vars[index][k])], ends: vec![] });
         }
     }
     let mut pads: Vec<(usize, usize)> = Vec::new();
     for (index, group) in frame.groups.iter().enumerate() {
         let net = net_index(&group.net)?;
         for (k, candidate) in group.candidates.iter().enumerate() {
-            carriers.push(Carrier { layer: Layer::Metal1, shape: candidate.metal, nets: vec![(net, gate_vars[index][k])], node: None, ends: vec![candidate.node] });
-            carriers.push(Carrier { layer: Layer::Cont, shape: candidate.cut, nets: vec![(net, gate_vars[index][k])], node: None, ends: vec![] });
+            carriers.push(Carrier { layer: Layer::Metal1, shape: candidate.metal, nets: vec![(net, gate_vars[index][k])], ends: vec![candidate.node] });
+            carriers.push(Carrier { layer: Layer::Cont, shape: candidate.cut, nets: vec![(net, gate_vars[index][k])], ends: vec![] });
             pads.push((carriers.len(), index));
-            carriers.push(Carrier { layer: Layer::Poly, shape: candidate.pad, nets: vec![(net, gate_vars[index][k])], node: None, ends: vec![] });
+            carriers.push(Carrier { layer: Layer::Poly, shape: candidate.pad, nets: vec![(net, gate_vars[index][k])], ends: vec![] });
         }
     }
     for (port, index, var) in &access_vars {
-        carriers.push(Carrier { layer: Layer::Metal1, shape: frame.accesses[*index].landing, nets: vec![(net_index(port)?, *var)], node: None, ends: vec![frame.accesses[*index].node] });
+        carriers.push(Carrier { layer: Layer::Metal1, shape: frame.accesses[*index].landing, nets: vec![(net_index(port)?, *var)], ends: vec![frame.accesses[*index].node] });
     }
     let group_of: BTreeMap<usize, usize> = pads.into_iter().collect();
 
@@ -780,7 +798,8 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
             if second.layer != first.layer || second.shape.x0 >= first.shape.x1 + reach {
                 break;
             }
-            if first.ends.iter().any(|id| second.ends.contains(id)) && (first.node.is_some() || second.node.is_some()) {
+            // Two shapes that join or cover one node already share its net and touch.
+            if first.ends.iter().any(|id| second.ends.contains(id)) {
                 continue;
             }
             if first.nets.is_empty() || second.nets.is_empty() {
@@ -844,16 +863,36 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
         }
     }
 
-    // least area of each net on each metal, counting no overlap twice
+    // least area of each net on each metal, counted on disjoint pieces: node squares less their
+    // overlaps with other nodes, the part of each wire between its end nodes, and the part of a
+    // Via1 landing that neither covers; diffusion and gate contact Metal1 counts nothing, so the
+    // sum can only fall short of the drawn area
     let area_unit = UNIT * UNIT;
-    let extra_area = |id: usize| -> i64 {
-        let edge = &edges[id];
-        let mut area = edge.shape.area();
-        for end in [edge.from, edge.to] {
-            area -= edge.shape.intersection(&nodes[end].shape).map(|r| r.area()).unwrap_or(0);
+    let gap_part = |edge: &Edge| -> Option<Rect> {
+        let (a, b) = (&nodes[edge.from], &nodes[edge.to]);
+        let (low, high) = if (a.x, a.y) <= (b.x, b.y) { (a, b) } else { (b, a) };
+        if low.y == high.y {
+            (low.shape.x1 < high.shape.x0).then(|| Rect::new(low.shape.x1, edge.shape.y0, high.shape.x0, edge.shape.y1))
+        } else {
+            (low.shape.y1 < high.shape.y0).then(|| Rect::new(edge.shape.x0, low.shape.y1, edge.shape.x1, high.shape.y0))
         }
-        area.max(0)
     };
+    let mut pieces: [Vec<Rect>; 2] = [vec![], vec![]];
+    for node in nodes {
+        if !matches!(node.place, Place::Rail(_)) {
+            pieces[node.place.metal() - 1].push(node.shape);
+        }
+    }
+    for edge in edges {
+        if let (EdgeKind::Metal1 | EdgeKind::Metal2, Some(part)) = (edge.kind, gap_part(edge)) {
+            pieces[if edge.kind == EdgeKind::Metal2 { 1 } else { 0 }].push(part);
+        }
+    }
+    let covered = |shape: &Rect, metal: usize, own: Option<&Rect>| -> i64 {
+        pieces[metal - 1].iter().filter(|piece| Some(*piece) != own).map(|piece| shape.intersection(piece).map(|r| r.area()).unwrap_or(0)).sum()
+    };
+    let node_area = |node: &Node| -> i64 { (node.shape.area() - covered(&node.shape, node.place.metal(), Some(&node.shape))).max(0) / area_unit };
+    let landing_area = |landing: &Rect| -> i64 { (landing.area() - covered(landing, 1, None)).max(0) / area_unit };
     for (metal, rule) in [(1, "M1.d"), (2, "M2.d")] {
         let minimum = tech.rule(rule)? / area_unit;
         for net in 0..nets.len() {
@@ -867,7 +906,7 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
                     continue;
                 }
                 if let Some(var) = node_var(id, net) {
-                    terms.push((var, node.shape.area() / area_unit));
+                    terms.push((var, node_area(node)));
                     held.push(var);
                 }
             }
@@ -875,24 +914,17 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
                 continue;
             }
             for (id, edge) in edges.iter().enumerate() {
-                let counted = match edge.kind {
-                    EdgeKind::Metal1 => metal == 1,
-                    EdgeKind::Metal2 => metal == 2,
-                    EdgeKind::Via1 => false,
-                };
-                if let (true, Some((_, var))) = (counted, edge_vars[id].iter().find(|(n, _)| *n == net)) {
-                    terms.push((*var, extra_area(id) / area_unit));
-                }
-                if let (EdgeKind::Via1, true, Some((_, var))) = (edge.kind, metal == 1, edge_vars[id].iter().find(|(n, _)| *n == net)) {
-                    let landing = edge.landing.unwrap();
-                    terms.push((*var, (landing.area() - nodes[edge.from].shape.area()) / area_unit));
+                let Some((_, var)) = edge_vars[id].iter().find(|(n, _)| *n == net) else { continue };
+                match (edge.kind, metal) {
+                    (EdgeKind::Metal1, 1) | (EdgeKind::Metal2, 2) => terms.push((*var, gap_part(edge).map_or(0, |part| part.area() / area_unit))),
+                    (EdgeKind::Via1, 1) => terms.push((*var, landing_area(&edge.landing.unwrap()))),
+                    _ => {}
                 }
             }
             if metal == 1 {
                 for (port, index, var) in &access_vars {
                     if net_index(port)? == net {
-                        let access = &frame.accesses[*index];
-                        terms.push((*var, (access.landing.area() - nodes[access.node].shape.area()) / area_unit));
+                        terms.push((*var, landing_area(&frame.accesses[*index].landing)));
                     }
                 }
             }
@@ -900,7 +932,9 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
             for var in held {
                 model.implies(literal(var), literal(used));
             }
-            model.linear_if(&[literal(used)], &terms, minimum, i64::MAX / 4);
+            // Bound the sum by its largest value, because a loose bound weakens CP-SAT's propagation.
+            let largest: i64 = terms.iter().map(|(_, area)| area.max(&0)).sum();
+            model.linear_if(&[literal(used)], &terms, minimum, largest.max(minimum));
         }
     }
 
@@ -1147,6 +1181,36 @@ mod tests {
         std::fs::remove_dir_all(&work).unwrap();
         eprintln!("  {tag}: {:?}", response.status);
         response.status
+    }
+
+    #[test]
+    fn routing_query_gives_one_answer_under_load() {
+        let cores = std::thread::available_parallelism().map_or(2, |count| count.get());
+        eprintln!("route: one routing model of a four-finger frame, {} solves at once", 3 * cores);
+        let (frame, _) = shared_pair(740, 740);
+        let circuit = Circuit { name: "pair".into(), ports: vec!["A".into(), "X".into(), "VDD".into(), "VSS".into()], devices: vec![] };
+        let signals = vec!["A".to_string(), "X".to_string()];
+        let routing = std::sync::Arc::new(model(&circuit, &signals, &[], &frame, &tech()).unwrap());
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pin = crate::cpsat::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
+        let tech = tech();
+        let parameters = Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
+        let runs: Vec<_> = (0..3 * cores)
+            .map(|index| {
+                let (routing, pin) = (routing.clone(), pin.clone());
+                std::thread::spawn(move || {
+                    let work = std::env::temp_dir().join(format!("egret-route-{}-load{index}", std::process::id()));
+                    let mut solver = Solver::new(&root.join(".venv/bin/python"), &root.join("tools/cpsat_solve.py"), &pin, parameters, &work).unwrap();
+                    let (response, minima) = solver.minimise_in_turn("load", routing.model(), &routing.objectives).unwrap();
+                    std::fs::remove_dir_all(&work).unwrap();
+                    (response.values, minima.iter().map(|minimum| (minimum.value, minimum.proven)).collect::<Vec<_>>())
+                })
+            })
+            .collect();
+        let answers: Vec<_> = runs.into_iter().map(|run| run.join().unwrap()).collect();
+        eprintln!("  objectives {:?}", answers[0].1);
+        assert!(!answers[0].0.is_empty());
+        assert!(answers.iter().all(|answer| *answer == answers[0]), "the solves gave different answers");
     }
 
     #[test]

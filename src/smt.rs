@@ -205,6 +205,7 @@ impl Solver {
         })
     }
 
+    #[cfg(test)]
     pub fn check(&mut self, tag: &str, script: &str) -> Result<Answer> {
         self.call(tag, script, None, None)
     }

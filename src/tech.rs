@@ -81,6 +81,8 @@ pub struct ModelSettings {
     pub cpsat_workers: i64,
     /// CP-SAT max_deterministic_time of one call, in deterministic seconds
     pub cpsat_deterministic_limit: f64,
+    /// CP-SAT max_deterministic_time of the router's wire length objective
+    pub cpsat_wire_limit: f64,
 }
 
 /// Template in nanometres.
@@ -213,9 +215,10 @@ impl Tech {
         if file.model.cpsat_workers < 1 {
             bail!("[model] cpsat_workers = {} must be at least 1", file.model.cpsat_workers);
         }
-        let limit = file.model.cpsat_deterministic_limit;
-        if !(limit.is_finite() && limit > 0.0) {
-            bail!("[model] cpsat_deterministic_limit = {limit} must be positive and finite");
+        for (name, limit) in [("cpsat_deterministic_limit", file.model.cpsat_deterministic_limit), ("cpsat_wire_limit", file.model.cpsat_wire_limit)] {
+            if !(limit.is_finite() && limit > 0.0) {
+                bail!("[model] {name} = {limit} must be positive and finite");
+            }
         }
         let tech = Tech { kit: file.kit, grid, layers, rules, template, rows, model: file.model };
         tech.check_layers(tech.layers.keys().map(String::as_str))?;
@@ -382,6 +385,8 @@ mod tests {
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = 0.0", "cpsat_deterministic_limit"),
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = -1.0", "cpsat_deterministic_limit"),
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = inf", "cpsat_deterministic_limit"),
+            ("cpsat_wire_limit = 5.0", "cpsat_wire_limit = 0.0", "cpsat_wire_limit"),
+            ("cpsat_wire_limit = 5.0", "", "cpsat_wire_limit"),
         ] {
             let text = project_tech().replace(from, to);
             assert_ne!(text, project_tech(), "{from} is not in the project file");

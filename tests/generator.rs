@@ -30,6 +30,10 @@ fn generate_with(z3: &Path, out: &Path, recipes: &[&str]) -> Output {
         .arg(root().join("requirements.txt"))
         .arg("--z3")
         .arg(z3)
+        .arg("--python")
+        .arg(root().join(".venv/bin/python"))
+        .arg("--cpsat-script")
+        .arg(root().join("tools/cpsat_solve.py"))
         .arg("--out")
         .arg(out)
         .args(recipes.iter().map(|recipe| root().join(recipe)))
@@ -86,6 +90,25 @@ fn two_builds_give_equal_views() {
     }
     for view in ["lef/egret_inv_x4.lef", "gds/egret_inv_x4.gds"] {
         assert_eq!(std::fs::read(first.join(view)).unwrap(), std::fs::read(second.join(view)).unwrap(), "{view} differs");
+    }
+
+    // every model file that the two builds wrote
+    let models = |out: &Path| -> Vec<(String, Vec<u8>)> {
+        let mut list: Vec<(String, Vec<u8>)> = std::fs::read_dir(out.join("gen/egret_inv_x4"))
+            .unwrap()
+            .map(|entry| entry.unwrap().path())
+            .filter(|path| path.to_string_lossy().ends_with(".pb.txt") || path.extension().is_some_and(|ext| ext == "smt2"))
+            .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read(&path).unwrap()))
+            .collect();
+        list.sort();
+        list
+    };
+    let (one, two) = (models(&first), models(&second));
+    eprintln!("  {} model files in each build", one.len());
+    assert!(one.iter().any(|(name, _)| name.ends_with(".pb.txt")), "no CP-SAT model file");
+    assert_eq!(one.iter().map(|(name, _)| name).collect::<Vec<_>>(), two.iter().map(|(name, _)| name).collect::<Vec<_>>());
+    for ((name, a), (_, b)) in one.iter().zip(&two) {
+        assert!(a == b, "{name} differs between the builds");
     }
     std::fs::remove_dir_all(first).unwrap();
     std::fs::remove_dir_all(second).unwrap();
