@@ -12,7 +12,7 @@ You run the study with::
 
     make loadline   # build/reports/loadline.md and build/reports/loadline.png
 
-``egret loadline`` reads ``benches/loadline.toml``, which holds the three bias fractions, the sweep step, the corners and the cells. It writes one ngspice deck a cell and corner, forces x with a voltage source, sweeps it from 0 V to VDD in 5 mV steps in every input state, and works out the figures from the currents. It also runs an input sequence at tt and ss, an operating point and a current ramp at tt, and writes the report. ``benches/plot_loadline.py`` draws the load lines of tt and ss from the curves that the sweep leaves in ``build/loadline/``. ``make views`` copies the report and the plot into ``reports/``.
+``egret loadline`` reads ``benches/loadline.toml``, which holds the three bias fractions, the sweep step, the corners and the cells. It writes one ngspice deck a cell and corner, forces x with a voltage source, sweeps it from 0 V to VDD in 5 mV steps in every input state, and works out the figures from the currents. It also runs an input sequence at tt and ss, the cross-checks of the sweep at tt (described under Checks of the bench), and writes the report. ``benches/plot_loadline.py`` draws the load lines of tt and ss from the curves that the sweep leaves in ``build/loadline/``. ``make views`` copies the report and the plot into ``reports/``.
 
 The same code runs inside the sign-off. Each cell has a ``[[bench]]`` in ``signoff/egret.toml`` whose command is ``egret loadline --cell NAME``. signoff runs it at tt and ss on the netlist that it supplies and judges the printed figures against the specification rows. Until a cell has a layout, that netlist is the schematic, and signoff reports the rows as ``ROW/schematic``.
 
@@ -89,9 +89,30 @@ Every figure meets its row at all five corners on the schematics. The table give
 
 The input sequence switches and holds correctly at tt and ss in both cells. The static supply current at tt is 24 uA with every input low and 198 to 410 uA otherwise (0.24 to 0.49 mW), several times the 0.1 mW that a first simulation of the plan gave for a mixed state. This is the cost of a peak current of 455 uA, which the core PMOS must overcome to set the cell.
 
-The scratch scripts of the search computed the same five figures independently of ``egret loadline``. They agree within 2%, except hold_ratio, which the scripts took from the 5 mV grid and ``egret loadline`` from the finer sweep around the valley.
-
 Checks of the bench
 -------------------
 
-``cargo test`` runs the figure picker on synthetic piecewise-linear curves whose figures are known in closed form: the largest and least mixed states given in both orders, each figure just inside and just past its limit, a state whose least pull-up fails hold_ratio while the largest passes, curves with no peak and no valley, and garbled or truncated sweep files. ``tests/loadline.rs`` runs the bench as signoff would, on the schematic, on a netlist without the node x and on one with a device of no model, and with no ``SIGNOFF_`` variables. It also drives x of egret_ndrc2_x1 at tt with a current ramp, with every input low, and holds the currents at which x jumps to the peak and valley of the sweep within 2%, and the static currents at the end of the all-low and all-high vectors to an operating point within 1%.
+``cargo test`` runs the figure picker on synthetic piecewise-linear curves, on which the five figures, L2, H2 and H1 are known in closed form. The curves give the largest and least mixed states in both orders and place the buffer threshold once nearer L2 and once nearer H2, so that each side of buffer_margin is the smaller in one case. Other curves land each figure 1% inside and 1% past its row, with the rows read from the specification, and a further one has a least pull-up that fails hold_ratio while the largest passes. Curves with no peak or no valley and garbled or truncated sweep files must stop the run.
+
+``tests/loadline.rs`` runs the bench as signoff would, on the schematic, on a netlist without the node x and on one with a device of no model, and with no ``SIGNOFF_`` variables. It also runs ``egret loadline --cross-check egret_ndrc2_x1``, which sweeps the schematic at tt and sets the sweep beside second ngspice runs, each in its own folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity from the sweep
+     - second simulation
+     - agreement
+   * - I_peak and I_valley
+     - a current ramp into x of the NDR alone (NMOS1, PMOS1, NMOS2 and PMOS2 cut out of the schematic), where x jumps
+     - 2%
+   * - static current with every input low and every input high
+     - operating point of the whole cell
+     - 1%
+   * - pull-up current at V_peak and at V_valley, in the state of peak_ratio
+     - operating point of the whole cell with x held by a voltage source, read through zero-volt sources in series with the drains of MC1 and MC2
+     - 2%
+   * - switching threshold V_M of the first buffer inverter
+     - operating point of MB1N and MB1P alone, cut out of the schematic, with the input tied to the output
+     - 2%
+
+The study runs the same checks on both cells at tt and lists them in ``reports/loadline.md``. Note that the pull-up is simulated a second time only in the state of peak_ratio. The all-high and all-low pull-up currents that set_ratio and reset_ratio use are read from the same VBIAS source in the same sweep and have no second simulation of their own.

@@ -286,9 +286,8 @@ pub fn judge(figures: &Figures, limits: &[(String, f64)]) -> Vec<(String, f64, f
     }).collect()
 }
 
-/// Adds the internal nets to a subcircuit's ports, so that a bench can reach them.
-pub fn expose(text: &str, cell: &str, nets: &[&str]) -> Result<(String, Vec<String>)> {
-    // join continuation lines first
+/// Joins the continuation lines of a netlist and finds the first and last line of one subcircuit.
+fn subckt_lines(text: &str, cell: &str) -> Result<(Vec<String>, usize, usize)> {
     let mut lines: Vec<String> = Vec::new();
     for line in text.lines() {
         match line.strip_prefix('+') {
@@ -308,6 +307,17 @@ pub fn expose(text: &str, cell: &str, nets: &[&str]) -> Result<(String, Vec<Stri
         })
         .with_context(|| format!("no .subckt {cell} in the netlist"))?;
     let end = (start + 1..lines.len()).find(|&k| lines[k].split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends"))).with_context(|| format!("the .subckt {cell} has no .ends"))?;
+    Ok((lines, start, end))
+}
+
+/// Finds the line of one device inside a subcircuit.
+fn device_line(lines: &[String], start: usize, end: usize, cell: &str, name: &str) -> Result<usize> {
+    (start + 1..end).find(|&k| lines[k].split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(name))).with_context(|| format!("the netlist of {cell} has no device {name}"))
+}
+
+/// Adds the internal nets to a subcircuit's ports, so that a bench can reach them.
+pub fn expose(text: &str, cell: &str, nets: &[&str]) -> Result<(String, Vec<String>)> {
+    let (mut lines, start, end) = subckt_lines(text, cell)?;
     let ports: Vec<String> = lines[start].split_whitespace().skip(2).filter(|word| !word.contains('=')).map(str::to_string).collect();
     for net in nets {
         if ports.iter().any(|port| port.eq_ignore_ascii_case(net)) {
@@ -332,12 +342,18 @@ pub struct Setup {
     pub step_v: f64,
 }
 
-fn bench_top(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], title: &str) -> String {
+/// Title, models, the netlist and the supply and bias sources of a deck.
+fn bench_head(setup: &Setup, netlist: &Path, title: &str) -> String {
     let vdd = setup.vdd;
     let mut out = format!("* {title}\n{}", setup.header);
     writeln!(out, ".include {}", netlist.display()).unwrap();
     writeln!(out, "vvdd vdd 0 {vdd}\nvvss vss 0 0").unwrap();
     writeln!(out, "vvnmos vnmos 0 {}\nvvinv vinv 0 {}\nvvbias vbias 0 {}", setup.bias.vnmos * vdd, setup.bias.vinv * vdd, setup.bias.vbias * vdd).unwrap();
+    out
+}
+
+fn bench_top(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], title: &str) -> String {
+    let mut out = bench_head(setup, netlist, title);
     let nodes: Vec<String> = ports.iter().map(|port| port.to_lowercase()).collect();
     writeln!(out, "xdut {} x y {}", nodes.join(" "), cell.name).unwrap();
     out
@@ -567,18 +583,53 @@ impl Ramp {
 /// Devices of the MOS-NDR, by their schematic names.
 pub const NDR_DEVICES: [&str; 4] = ["XNMOS1", "XPMOS1", "XNMOS2", "XPMOS2"];
 
+/// Devices of the first buffer inverter, by their schematic names.
+pub const BUFFER_DEVICES: [&str; 2] = ["XMB1N", "XMB1P"];
+
+/// Core PMOS that pull x up from VBIAS, by their schematic names.
+pub const PULL_UP_DEVICES: [&str; 2] = ["XMC1", "XMC2"];
+
+/// Cuts some devices out of a cell's schematic into a subcircuit of their own, with the given ports.
+pub fn cut_out(text: &str, cell: &str, devices: &[&str], name: &str, ports: &str) -> Result<String> {
+    let (lines, start, end) = subckt_lines(text, cell)?;
+    let mut out = format!(".subckt {name} {ports}\n");
+    for device in devices {
+        writeln!(out, "{}", lines[device_line(&lines, start, end, cell, device)?]).unwrap();
+    }
+    writeln!(out, ".ends {name}").unwrap();
+    Ok(out)
+}
+
 /// Cuts the four NDR devices out of a cell's schematic into a subcircuit of their own.
 pub fn ndr_alone(text: &str, cell: &str) -> Result<String> {
-    let (joined, _) = expose(text, cell, &[])?;
-    let lines: Vec<&str> = joined.lines().collect();
-    let start = lines.iter().position(|line| line.split_whitespace().nth(1).is_some_and(|word| word.eq_ignore_ascii_case(cell)) && line.trim_start().to_lowercase().starts_with(".subckt")).unwrap();
-    let mut out = String::from(".subckt ndr_alone x VINV VDD VSS\n");
-    for name in NDR_DEVICES {
-        let line = lines[start..].iter().take_while(|line| !line.trim_start().to_lowercase().starts_with(".ends")).find(|line| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(name))).with_context(|| format!("the netlist of {cell} has no device {name}"))?;
-        writeln!(out, "{line}").unwrap();
+    cut_out(text, cell, &NDR_DEVICES, "ndr_alone", "x VINV VDD VSS")
+}
+
+/// Cuts the first buffer inverter out of a cell's schematic, with x as its input and y as its output.
+pub fn inverter_alone(text: &str, cell: &str) -> Result<String> {
+    cut_out(text, cell, &BUFFER_DEVICES, "inverter_alone", "x y VDD VSS")
+}
+
+/// Moves the drains of the core PMOS off x onto ports of their own, after x and y, so that a
+/// zero-volt source in series can read each drain current. Returns the netlist, the cell's own
+/// ports and the new drain ports.
+pub fn meter_pull_up(text: &str, cell: &str) -> Result<(String, Vec<String>, Vec<String>)> {
+    let (exposed, ports) = expose(text, cell, &["x", "y"])?;
+    let (mut lines, start, end) = subckt_lines(&exposed, cell)?;
+    let mut drains = Vec::new();
+    for name in PULL_UP_DEVICES {
+        let index = device_line(&lines, start, end, cell, name)?;
+        let mut words: Vec<String> = lines[index].split_whitespace().map(str::to_string).collect();
+        if !words.get(1).is_some_and(|drain| drain.eq_ignore_ascii_case("x")) {
+            bail!("the drain of {name} in {cell} is not x");
+        }
+        let drain = format!("drain_{}", name.to_lowercase());
+        words[1] = drain.clone();
+        lines[index] = words.join(" ");
+        drains.push(drain);
     }
-    out += ".ends ndr_alone\n";
-    Ok(out)
+    lines[start] = format!("{} {}", lines[start].trim_end(), drains.join(" "));
+    Ok((lines.join("\n") + "\n", ports, drains))
 }
 
 /// Drives x of the NDR alone with the ramp.
@@ -636,14 +687,20 @@ pub fn op_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String]
     out
 }
 
+/// Reads a number that a deck echoes on a line of its own, after its name.
+pub fn echoed(log: &str, name: &str) -> Result<f64> {
+    let prefix = format!("{name} ");
+    let line = log.lines().find(|line| line.starts_with(&prefix)).with_context(|| format!("the ngspice log has no line '{prefix}'"))?;
+    let value: f64 = line[prefix.len()..].trim().parse().with_context(|| format!("'{line}' holds no number"))?;
+    if !value.is_finite() {
+        bail!("'{line}' holds no finite number");
+    }
+    Ok(value)
+}
+
 /// Reads the two supply currents that the operating-point deck echoes.
 pub fn parse_op(log: &str) -> Result<(f64, f64)> {
-    let value = |name: &str| -> Result<f64> {
-        let prefix = format!("supply {name} ");
-        let line = log.lines().find(|line| line.starts_with(&prefix)).with_context(|| format!("the operating-point log has no line '{prefix}'"))?;
-        line[prefix.len()..].trim().parse::<f64>().with_context(|| format!("'{line}' holds no number"))
-    };
-    Ok((value("low")?, value("high")?))
+    Ok((echoed(log, "supply low")?, echoed(log, "supply high")?))
 }
 
 pub fn run_op(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<(f64, f64)> {
@@ -654,6 +711,89 @@ pub fn run_op(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &Ce
     std::fs::write(op_folder.join("cell.spice"), &exposed)?;
     let log = char::run_ngspice_in(run, &op_folder, &deck)?;
     parse_op(&log)
+}
+
+/// Holds x at each given voltage in one input state and echoes the current of the core PMOS drains.
+pub fn pull_up_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], drains: &[String], state: &[bool], points: &[(&str, f64)]) -> String {
+    let mut out = bench_head(setup, netlist, &format!("{} pull-up current with x held", cell.name));
+    let nodes: Vec<String> = ports.iter().map(|port| port.to_lowercase()).collect();
+    writeln!(out, "xdut {} x y {} {}", nodes.join(" "), drains.join(" "), cell.name).unwrap();
+    for drain in drains {
+        writeln!(out, "v{drain} {drain} x 0").unwrap();
+    }
+    for (input, high) in cell.inputs.iter().zip(state) {
+        writeln!(out, "vin_{} {} 0 {}", input.to_lowercase(), input.to_lowercase(), if *high { setup.vdd } else { 0.0 }).unwrap();
+    }
+    out += "vx x 0 0\n.control\noption numdgt=12\n";
+    let meters: Vec<String> = drains.iter().map(|drain| format!("i(v{drain})")).collect();
+    for (name, volts) in points {
+        writeln!(out, "alter vx dc {volts}\nop\nlet pull_up = {}", meters.join(" + ")).unwrap();
+        writeln!(out, "echo \"pull_up {name} $&pull_up\"\ndestroy all").unwrap();
+    }
+    out += "quit\n.endc\n.end\n";
+    out
+}
+
+/// The first buffer inverter alone with its input tied to its output, which settles at its switching threshold.
+pub fn threshold_deck(setup: &Setup, netlist: &Path, cell: &CellEntry) -> String {
+    let mut out = format!("* {} first buffer inverter alone\n{}", cell.name, setup.header);
+    writeln!(out, ".include {}", netlist.display()).unwrap();
+    writeln!(out, "vvdd vdd 0 {}\nvvss vss 0 0", setup.vdd).unwrap();
+    out += "xinverter m m vdd vss inverter_alone\n.control\noption numdgt=12\nop\nlet threshold = v(m)\necho \"threshold $&threshold\"\nquit\n.endc\n.end\n";
+    out
+}
+
+/// Pull-up current that the sweep of one state gives at one voltage.
+pub fn pull_up_at(sweep: &Sweep, volts: f64) -> f64 {
+    interpolate(&sweep.volts, &sweep.pull_up, volts)
+}
+
+/// Operating points set beside the sweep, each as (sweep, operating point).
+#[derive(Debug, Clone)]
+pub struct DeviceCheck {
+    /// sweep of the state held, the state of peak_ratio
+    pub state: usize,
+    pub peak: (f64, f64),
+    pub valley: (f64, f64),
+    pub threshold: (f64, f64),
+}
+
+impl DeviceCheck {
+    /// The pairs by name, for printing and judging.
+    pub fn pairs(&self) -> [(&'static str, (f64, f64)); 3] {
+        [("peak_pull_up", self.peak), ("valley_pull_up", self.valley), ("threshold", self.threshold)]
+    }
+}
+
+/// Runs the operating point of the pull-up in the state of peak_ratio at V_peak and V_valley, and
+/// that of the first buffer inverter alone, each in its own folder.
+pub fn run_device_check(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, sweeps: &[Sweep], figures: &Figures) -> Result<DeviceCheck> {
+    let state = figures.largest;
+
+    // pull-up current with x held
+    let (metered, ports, drains) = meter_pull_up(netlist_text, &cell.name)?;
+    let points = [("peak", figures.v_peak), ("valley", figures.v_valley)];
+    let deck = pull_up_deck(setup, Path::new("cell.spice"), cell, &ports, &drains, &sweeps[state].state, &points);
+    let pull_up_folder = folder.join("pull-up");
+    char::empty_folder(&pull_up_folder)?;
+    std::fs::write(pull_up_folder.join("cell.spice"), &metered)?;
+    let log = char::run_ngspice_in(run, &pull_up_folder, &deck)?;
+    let peak = echoed(&log, "pull_up peak")?;
+    let valley = echoed(&log, "pull_up valley")?;
+
+    // threshold of the inverter alone
+    let threshold_folder = folder.join("threshold");
+    char::empty_folder(&threshold_folder)?;
+    std::fs::write(threshold_folder.join("inverter.spice"), inverter_alone(netlist_text, &cell.name)?)?;
+    let log = char::run_ngspice_in(run, &threshold_folder, &threshold_deck(setup, Path::new("inverter.spice"), cell))?;
+    let threshold = echoed(&log, "threshold")?;
+
+    Ok(DeviceCheck {
+        state,
+        peak: (pull_up_at(&sweeps[state], figures.v_peak), peak),
+        valley: (pull_up_at(&sweeps[state], figures.v_valley), valley),
+        threshold: (figures.threshold, threshold),
+    })
 }
 
 /// The lines that a signoff bench prints for one cell.
@@ -679,6 +819,7 @@ pub struct Point {
     pub transient: Option<Vec<VectorEnd>>,
     pub ramp: Option<(f64, f64)>,
     pub op: Option<(f64, f64)>,
+    pub devices: Option<DeviceCheck>,
 }
 
 pub struct Study {
@@ -700,7 +841,7 @@ pub fn own_setup(config: &Config, corner: &Corner, pdk_root: &Path) -> Setup {
     Setup { header: format!("{}.temp {}\n", corner.models(pdk_root), corner.temp), vdd: corner.vdd, bias: config.bias, step_v: config.step_v }
 }
 
-/// Runs the sweeps of every cell at every corner, with the transients and the ramp cross-check.
+/// Runs the sweeps of every cell at every corner, with the transients and the cross-checks at tt.
 pub fn run_study(study: &Study) -> Result<Vec<Point>> {
     let mut points = Vec::new();
     for cell in &study.config.cells {
@@ -718,7 +859,8 @@ pub fn run_study(study: &Study) -> Result<Vec<Point>> {
             let transient = if study.transient_corners.contains(name) { Some(run_transient(&setup, &run, &netlist, cell, &folder)?) } else { None };
             let ramp = if corner.name == "tt" { Some(run_ramp(&setup, &run, &netlist, cell, &folder, &figures)?) } else { None };
             let op = if corner.name == "tt" { Some(run_op(&setup, &run, &netlist, cell, &folder)?) } else { None };
-            points.push(Point { cell: cell.clone(), corner, sweeps, figures, judged, transient, ramp, op });
+            let devices = if corner.name == "tt" { Some(run_device_check(&setup, &run, &netlist, cell, &folder, &sweeps, &figures)?) } else { None };
+            points.push(Point { cell: cell.clone(), corner, sweeps, figures, judged, transient, ramp, op, devices });
         }
     }
     Ok(points)
@@ -873,6 +1015,25 @@ pub fn report(study: &Study, points: &[Point], command: &str, commit: &str) -> R
             writeln!(out, "| {} | {name} | {:.2} | {:.2} |", point.cell.name, end.supply_current * 1e6, op * 1e6).unwrap();
         }
     }
+    writeln!(out, "\nThe pull-up current that peak_ratio and hold_ratio divide by is read again from two operating points of the whole cell in the state of peak_ratio, with x held at V_peak and at V_valley, through zero-volt sources in series with the drains of MC1 and MC2. The threshold of the first buffer inverter is the operating point of MB1N and MB1P alone (cut out of the schematic) with the input tied to the output.\n").unwrap();
+    writeln!(out, "| cell | state | pull-up at V_peak, sweep (uA) | operating point (uA) | pull-up at V_valley, sweep (uA) | operating point (uA) | threshold, sweep (V) | operating point (V) |").unwrap();
+    writeln!(out, "|---|---|---|---|---|---|---|---|").unwrap();
+    for point in points {
+        let Some(check) = &point.devices else { continue };
+        writeln!(
+            out,
+            "| {} | {} | {:.2} | {:.2} | {:.2} | {:.2} | {:.4} | {:.4} |",
+            point.cell.name,
+            state_name(&point.cell.inputs, &point.sweeps[check.state].state),
+            check.peak.0 * 1e6,
+            check.peak.1 * 1e6,
+            check.valley.0 * 1e6,
+            check.valley.1 * 1e6,
+            check.threshold.0,
+            check.threshold.1
+        )
+        .unwrap();
+    }
     Ok(out)
 }
 
@@ -880,43 +1041,92 @@ pub fn report(study: &Study, points: &[Point], command: &str, commit: &str) -> R
 mod tests {
     use super::*;
 
-    /// A Lambda-shaped NDR current: rising to a peak at 0.4 V, falling to a valley at 0.8 V, rising again.
-    fn ndr_at(v: f64, peak: f64, valley: f64) -> f64 {
-        if v <= 0.4 {
-            peak * v / 0.4
-        } else if v <= 0.8 {
-            peak + (valley - peak) * (v - 0.4) / 0.4
-        } else {
-            valley + 400e-6 * (v - 0.8)
+    /// Synthetic curves of a two-input cell, in amperes and volts. The NDR rises to `peak` at 0.4 V,
+    /// falls to `valley` at 0.8 V and then rises at 400 uA/V. Every pull-up is flat up to 0.6 V and
+    /// falls to zero at 1.1 V. The buffer inverter has a gain of 4 about `threshold`.
+    #[derive(Debug, Clone, Copy)]
+    struct Shape {
+        peak: f64,
+        valley: f64,
+        /// pull-up with every input low
+        leak: f64,
+        first: f64,
+        second: f64,
+        /// pull-up with every input high
+        high: f64,
+        threshold: f64,
+    }
+
+    /// Curves on which every figure meets its row with room to spare.
+    const BASE: Shape = Shape { peak: 100e-6, valley: 20e-6, leak: 1e-9, first: 60e-6, second: 50e-6, high: 300e-6, threshold: 0.5 };
+
+    impl Shape {
+        fn ndr_at(&self, v: f64) -> f64 {
+            if v <= 0.4 {
+                self.peak * v / 0.4
+            } else if v <= 0.8 {
+                self.peak + (self.valley - self.peak) * (v - 0.4) / 0.4
+            } else {
+                self.valley + 400e-6 * (v - 0.8)
+            }
+        }
+
+        fn sweep(&self, state: &[bool], current: f64) -> Sweep {
+            let volts: Vec<f64> = (0..=240).map(|k| k as f64 * 0.005).collect();
+            Sweep {
+                state: state.to_vec(),
+                pull_up: volts.iter().map(|&v| if v <= 0.6 { current } else { current * (1.1 - v).max(0.0) / 0.5 }).collect(),
+                ndr: volts.iter().map(|&v| self.ndr_at(v)).collect(),
+                buffer: volts.iter().map(|&v| (self.threshold - 4.0 * (v - self.threshold)).clamp(0.0, 1.2)).collect(),
+                volts,
+                fine: vec![],
+            }
+        }
+
+        fn sweeps(&self) -> Vec<Sweep> {
+            vec![
+                self.sweep(&[false, false], self.leak),
+                self.sweep(&[true, false], self.first),
+                self.sweep(&[false, true], self.second),
+                self.sweep(&[true, true], self.high),
+            ]
+        }
+
+        /// Where a pull-up of this flat current meets the NDR above the valley:
+        /// 2 I (1.1 - v) = I_valley + 400e-6 (v - 0.8).
+        fn meets_above_valley(&self, current: f64) -> f64 {
+            (2.2 * current + 320e-6 - self.valley) / (2.0 * current + 400e-6)
+        }
+
+        fn l2(&self) -> f64 {
+            0.4 * self.first.max(self.second) / self.peak
+        }
+
+        fn h2(&self) -> f64 {
+            self.meets_above_valley(self.first.min(self.second))
+        }
+
+        /// Curves on which one figure lands on a target: one shape, or two for buffer_margin,
+        /// with the L2 side and then the H2 side the smaller.
+        fn landing(&self, name: &str, target: f64) -> Vec<Shape> {
+            match name {
+                "peak_ratio" => vec![Shape { first: self.peak / target, ..*self }],
+                "hold_ratio" => vec![Shape { second: target * self.valley / 0.6, ..*self }],
+                "set_ratio" => vec![Shape { high: target * self.peak, ..*self }],
+                "reset_ratio" => vec![Shape { leak: 0.25 * self.peak / target, ..*self }],
+                "buffer_margin" => vec![Shape { threshold: self.l2() + target, ..*self }, Shape { threshold: self.h2() - target, ..*self }],
+                _ => panic!("no shape for {name}"),
+            }
         }
     }
 
-    /// A PMOS-like pull-up: flat at `current` up to 0.6 V, falling to zero at 1.1 V.
-    fn pull_up_at(v: f64, current: f64) -> f64 {
-        if v <= 0.6 { current } else { current * (1.1 - v).max(0.0) / 0.5 }
+    /// Two-input sweeps of the base shape with the mixed states as given.
+    fn sweeps(first: f64, second: f64) -> Vec<Sweep> {
+        Shape { first, second, ..BASE }.sweeps()
     }
 
-    fn sweep(state: &[bool], pull_up: f64, peak: f64, valley: f64) -> Sweep {
-        let volts: Vec<f64> = (0..=240).map(|k| k as f64 * 0.005).collect();
-        Sweep {
-            state: state.to_vec(),
-            pull_up: volts.iter().map(|&v| pull_up_at(v, pull_up)).collect(),
-            ndr: volts.iter().map(|&v| ndr_at(v, peak, valley)).collect(),
-            buffer: volts.iter().map(|&v| if v < 0.6 { 1.2 } else { 1.2 - 2.4 * (v - 0.6) }.max(0.0)).collect(),
-            volts,
-            fine: vec![],
-        }
-    }
-
-    /// Two-input sweeps: all low leaks 1 nA, all high pulls 300 uA, the mixed states as given.
-    fn sweeps(first_mixed: f64, second_mixed: f64) -> Vec<Sweep> {
-        let (peak, valley) = (100e-6, 20e-6);
-        vec![
-            sweep(&[false, false], 1e-9, peak, valley),
-            sweep(&[true, false], first_mixed, peak, valley),
-            sweep(&[false, true], second_mixed, peak, valley),
-            sweep(&[true, true], 300e-6, peak, valley),
-        ]
+    fn near(found: f64, wanted: f64) -> bool {
+        (found - wanted).abs() <= 1e-9 * wanted.abs().max(1.0)
     }
 
     #[test]
@@ -935,40 +1145,68 @@ mod tests {
     fn least_state_fails_hold_where_the_largest_passes() {
         eprintln!("loadline: hold_ratio of the least state fails while the largest passes");
         // at the valley: 60 uA gives 36 uA (ratio 1.8), 35 uA gives 21 uA (ratio 1.05)
-        let found = figures(&sweeps(60e-6, 35e-6)).unwrap();
+        let list = sweeps(60e-6, 35e-6);
+        let found = figures(&list).unwrap();
         let limits = vec![("hold_ratio".to_string(), 1.25)];
-        let judged = judge(&found, &limits);
-        assert!(!judged[0].3, "{judged:?}");
-        assert!((found.hold_ratio - 1.05).abs() < 1e-9);
-        let best = 36.0 / 20.0;
-        assert!(best >= 1.25);
+        assert!(!judge(&found, &limits)[0].3, "{found:?}");
+        assert!(near(found.hold_ratio, 1.05), "{}", found.hold_ratio);
+        let largest = Figures { hold_ratio: pull_up_at(&list[found.largest], found.v_valley) / found.i_valley, ..found.clone() };
+        assert!(near(largest.hold_ratio, 1.8), "{}", largest.hold_ratio);
+        assert!(judge(&largest, &limits)[0].3);
     }
 
     #[test]
-    fn judges_each_figure_on_both_sides_of_its_limit() {
-        eprintln!("loadline: figures just inside and just past each limit");
-        let found = figures(&sweeps(60e-6, 40e-6)).unwrap();
-        for name in FIGURES {
-            let value = found.value(name);
-            let inside = judge(&found, &[(name.to_string(), value * 0.999)]);
-            let past = judge(&found, &[(name.to_string(), value * 1.001)]);
-            assert!(inside[0].3 && !past[0].3, "{name}: {value}");
+    fn judges_each_figure_just_inside_and_just_past_its_row() {
+        let spec = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/egret.limits.toml");
+        for bench in ["loadline_ndrc2", "loadline_ndrc4"] {
+            let rows = limits(&spec, bench).unwrap();
+            eprintln!("loadline: {bench} rows {rows:?}, each figure 1 % inside and 1 % past");
+            assert_eq!(rows.len(), FIGURES.len());
+            assert!(judge(&figures(&BASE.sweeps()).unwrap(), &rows).iter().all(|row| row.3));
+            for (name, min) in &rows {
+                for (factor, met) in [(1.01, true), (0.99, false)] {
+                    let target = min * factor;
+                    for shape in BASE.landing(name, target) {
+                        let found = figures(&shape.sweeps()).unwrap();
+                        assert!(near(found.value(name), target), "{name}: {} for {target}", found.value(name));
+                        let judged = judge(&found, &rows);
+                        let unmet: Vec<&str> = judged.iter().filter(|row| !row.3).map(|row| row.0.as_str()).collect();
+                        assert_eq!(unmet, if met { vec![] } else { vec![name.as_str()] }, "{name} at {target}: {judged:?}");
+                    }
+                }
+            }
         }
     }
 
     #[test]
     fn figures_match_the_closed_form() {
-        eprintln!("loadline: figures of the synthetic curves against their closed-form values");
-        let found = figures(&sweeps(60e-6, 40e-6)).unwrap();
-        assert!((found.v_peak - 0.4).abs() < 1e-9 && (found.v_valley - 0.8).abs() < 1e-9);
-        // set: 300 uA against the peak of 100 uA at 0.4 V, and 180 uA against 20 uA at 0.8 V
-        assert!((found.set_ratio - 3.0).abs() < 1e-9, "{}", found.set_ratio);
-        // L2 of the 60 uA state: 60 uA on the rising part at 0.24 V
-        assert!((found.l2 - 0.24).abs() < 1e-6, "{}", found.l2);
-        // buffer threshold: 1.2 - 2.4 (v - 0.6) = v at v = 0.7529 V
-        assert!((found.threshold - 2.64 / 3.4).abs() < 2e-3, "{}", found.threshold);
-        // H1: 300e-6 * (1.1 - v) / 0.5 = 20e-6 + 400e-6 (v - 0.8) at v = 0.96
-        assert!((found.h1 - 0.96).abs() < 1e-6, "{}", found.h1);
+        eprintln!("loadline: every figure of the synthetic curves against its closed-form value");
+        // threshold 0.5 V sits nearer L2; threshold 0.7 V sits nearer H2, with the mixed states swapped
+        let near_l2 = figures(&BASE.sweeps()).unwrap();
+        let near_h2 = figures(&Shape { first: 50e-6, second: 60e-6, threshold: 0.7, ..BASE }.sweeps()).unwrap();
+        assert_eq!((near_l2.largest, near_l2.least), (1, 2));
+        assert_eq!((near_h2.largest, near_h2.least), (2, 1));
+        for found in [&near_l2, &near_h2] {
+            assert!(near(found.v_peak, 0.4) && near(found.i_peak, 100e-6) && near(found.v_valley, 0.8) && near(found.i_valley, 20e-6), "{found:?}");
+            // peak: 100 uA over the flat 60 uA
+            assert!(near(found.peak_ratio, 100.0 / 60.0), "{}", found.peak_ratio);
+            // hold: 50 uA falls to 50 * 0.3 / 0.5 = 30 uA at 0.8 V, over 20 uA
+            assert!(near(found.hold_ratio, 1.5), "{}", found.hold_ratio);
+            // set: 300 uA against the peak of 100 uA at 0.4 V, and 180 uA against 20 uA at 0.8 V
+            assert!(near(found.set_ratio, 3.0), "{}", found.set_ratio);
+            // reset: 25 uA of NDR against the 1 nA leak at 0.1 V, the low end of the window
+            assert!(near(found.reset_ratio, 25e3), "{}", found.reset_ratio);
+            // L2: 60 uA on the rising part at 0.4 * 60 / 100 V
+            assert!(near(found.l2, 0.24), "{}", found.l2);
+            // H2: 100e-6 (1.1 - v) = 20e-6 + 400e-6 (v - 0.8) at v = 0.82
+            assert!(near(found.h2, 0.82), "{}", found.h2);
+            // H1: 600e-6 (1.1 - v) = 20e-6 + 400e-6 (v - 0.8) at v = 0.96
+            assert!(near(found.h1, 0.96), "{}", found.h1);
+        }
+        assert!(near(near_l2.threshold, 0.5) && near(near_h2.threshold, 0.7));
+        // buffer_margin: 0.5 - 0.24 = 0.26 under 0.82 - 0.5, and 0.82 - 0.7 = 0.12 under 0.7 - 0.24
+        assert!(near(near_l2.buffer_margin, 0.26), "{}", near_l2.buffer_margin);
+        assert!(near(near_h2.buffer_margin, 0.12), "{}", near_h2.buffer_margin);
     }
 
     #[test]
@@ -1030,11 +1268,52 @@ mod tests {
     }
 
     #[test]
+    fn cuts_out_the_first_buffer_inverter() {
+        eprintln!("loadline: MB1N and MB1P cut out of a schematic");
+        let text = "* c\n.subckt cell A Q VDD VSS\nXNMOS2 x g VSS VSS n w=1u\nXMB1N y x VSS VSS n w=1u\nXMB1P y x VDD VDD p\n+ w=2u\nXMB2N Q y VSS VSS n w=1u\n.ends\n";
+        let alone = inverter_alone(text, "cell").unwrap();
+        assert_eq!(alone, ".subckt inverter_alone x y VDD VSS\nXMB1N y x VSS VSS n w=1u\nXMB1P y x VDD VDD p w=2u\n.ends inverter_alone\n");
+        assert!(inverter_alone(&text.replace("XMB1P", "XMB3P"), "cell").unwrap_err().to_string().contains("no device XMB1P"));
+        assert!(inverter_alone(text, "other").is_err());
+    }
+
+    #[test]
+    fn meters_the_drains_of_the_core_pmos() {
+        eprintln!("loadline: drains of MC1 and MC2 moved onto ports of their own");
+        let text = "* c\n.subckt cell A Q VBIAS VDD VSS\nXMC1 x s1 VBIAS VDD p w=3u\nXMC2 x s2 VBIAS VDD p w=1u\nXNMOS2 x g VSS VSS n w=1u\nXMB1N y x VSS VSS n w=1u\n.ends\n";
+        let (metered, ports, drains) = meter_pull_up(text, "cell").unwrap();
+        assert_eq!(ports, ["A", "Q", "VBIAS", "VDD", "VSS"]);
+        assert_eq!(drains, ["drain_xmc1", "drain_xmc2"]);
+        assert!(metered.contains(".subckt cell A Q VBIAS VDD VSS x y drain_xmc1 drain_xmc2\n"), "{metered}");
+        assert!(metered.contains("XMC1 drain_xmc1 s1 VBIAS VDD p w=3u\nXMC2 drain_xmc2 s2 VBIAS VDD p w=1u\nXNMOS2 x g"), "{metered}");
+        let error = meter_pull_up(&text.replace("XMC2 x", "XMC2 z"), "cell").unwrap_err().to_string();
+        assert!(error.contains("drain of XMC2"), "{error}");
+        assert!(meter_pull_up(&text.replace("XMC1", "XMC3"), "cell").unwrap_err().to_string().contains("no device XMC1"));
+    }
+
+    #[test]
+    fn pull_up_deck_holds_x_in_the_given_state() {
+        eprintln!("loadline: pull-up deck of one mixed state at two voltages");
+        let cell = CellEntry { name: "cell".into(), inputs: vec!["A".into(), "B".into()], bench: "bench".into(), schematic: "cell.spice".into() };
+        let setup = Setup { header: String::new(), vdd: 1.2, bias: Bias { vnmos: 0.65, vinv: 1.0, vbias: 1.0 }, step_v: 0.005 };
+        let ports = vec!["A".to_string(), "B".to_string(), "VBIAS".to_string()];
+        let drains = vec!["drain_xmc1".to_string(), "drain_xmc2".to_string()];
+        let deck = pull_up_deck(&setup, Path::new("cell.spice"), &cell, &ports, &drains, &[false, true], &[("peak", 0.56), ("valley", 0.71)]);
+        for line in ["xdut a b vbias x y drain_xmc1 drain_xmc2 cell", "vdrain_xmc1 drain_xmc1 x 0", "vin_a a 0 0\n", "vin_b b 0 1.2\n", "alter vx dc 0.56\nop", "alter vx dc 0.71\nop", "let pull_up = i(vdrain_xmc1) + i(vdrain_xmc2)", "echo \"pull_up valley $&pull_up\""] {
+            assert!(deck.contains(line), "no '{line}' in\n{deck}");
+        }
+    }
+
+    #[test]
     fn reads_the_operating_points() {
         eprintln!("loadline: supply currents echoed by the operating-point deck");
         assert_eq!(parse_op("x\nsupply low 1.5e-05\nsupply high 2e-04\n").unwrap(), (1.5e-5, 2e-4));
         assert!(parse_op("supply low 1.5e-05\n").is_err());
         assert!(parse_op("supply low 1.5e-05\nsupply high nan?\n").is_err());
+        assert!(parse_op("supply low 1.5e-05\nsupply high nan\n").is_err());
+        assert_eq!(echoed("threshold 0.602298\n", "threshold").unwrap(), 0.602298);
+        assert!(echoed("thresholds 0.6\n", "threshold").is_err());
+        assert!(echoed("threshold\n", "threshold").is_err());
     }
 
     #[test]

@@ -273,7 +273,7 @@ fn load_lines(args: &[String]) -> Result<()> {
         return Ok(());
     }
 
-    // peak and valley of one cell at tt, from the sweep and from a current ramp
+    // one cell at tt, the sweep beside a current ramp and operating points
     if let Some(name) = cross_check {
         let cell = config.cell(&name)?;
         let corner = loadline::corner(&spec, &config_path, "tt")?;
@@ -285,12 +285,17 @@ fn load_lines(args: &[String]) -> Result<()> {
         let figures = loadline::figures(&sweeps)?;
         let (peak, valley) = loadline::run_ramp(&setup, &run, &netlist, cell, &folder, &figures)?;
         let (op_low, op_high) = loadline::run_op(&setup, &run, &netlist, cell, &folder)?;
+        let devices = loadline::run_device_check(&setup, &run, &netlist, cell, &folder, &sweeps, &figures)?;
         let ends = loadline::run_transient(&setup, &run, &netlist, cell, &folder)?;
         let at_end = |level: bool| ends.iter().find(|end| end.state.iter().all(|input| *input == level)).map(|end| end.supply_current).context("the sequence has no such state");
         println!("sweep peak {:e} valley {:e}", figures.i_peak, figures.i_valley);
         println!("ramp peak {peak:e} valley {valley:e}");
         println!("op low {op_low:e} high {op_high:e}");
         println!("sequence low {:e} high {:e}", at_end(false)?, at_end(true)?);
+        println!("pull-up state {}", loadline::state_name(&cell.inputs, &sweeps[devices.state].state));
+        for (name, (sweep, op)) in devices.pairs() {
+            println!("{name} sweep {sweep:e} op {op:e}");
+        }
         return Ok(());
     }
 

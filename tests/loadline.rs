@@ -2,6 +2,7 @@
 
 use std::path::PathBuf;
 use std::process::{Command, Output};
+use std::sync::OnceLock;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -87,23 +88,34 @@ fn bench_fails_outside_signoff() {
     assert!(said(&output).contains("SIGNOFF_NETLIST is not set"));
 }
 
+/// Runs the cross-check of egret_ndrc2_x1 at tt once for every test that reads it.
+fn cross_check() -> &'static (bool, String) {
+    static RUN: OnceLock<(bool, String)> = OnceLock::new();
+    RUN.get_or_init(|| {
+        eprintln!("running egret loadline --cross-check egret_ndrc2_x1");
+        let folder = work("cross-check");
+        let output = Command::new(env!("CARGO_BIN_EXE_egret")).current_dir(root()).args(["loadline", "--cross-check", "egret_ndrc2_x1", "--out"]).arg(&folder).output().unwrap();
+        let text = said(&output);
+        let _ = std::fs::remove_dir_all(&folder);
+        (output.status.success(), text)
+    })
+}
+
+/// Reads the two numbers of a cross-check line, the third and fifth words.
+fn pair(text: &str, prefix: &str) -> (f64, f64) {
+    let line = text.lines().find(|line| line.starts_with(prefix)).unwrap_or_else(|| panic!("no line '{prefix}'"));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    (words[2].parse().unwrap(), words[4].parse().unwrap())
+}
+
 #[test]
 fn ramp_agrees_with_the_sweep() {
-    eprintln!("running egret loadline --cross-check egret_ndrc2_x1");
-    let folder = work("cross-check");
-    let output = Command::new(env!("CARGO_BIN_EXE_egret")).current_dir(root()).args(["loadline", "--cross-check", "egret_ndrc2_x1", "--out"]).arg(&folder).output().unwrap();
-    let text = said(&output);
-    let _ = std::fs::remove_dir_all(&folder);
-    assert!(output.status.success());
-    let figures = |prefix: &str| -> (f64, f64) {
-        let line = text.lines().find(|line| line.starts_with(prefix)).unwrap();
-        let words: Vec<&str> = line.split_whitespace().collect();
-        (words[2].parse().unwrap(), words[4].parse().unwrap())
-    };
-    let (sweep_peak, sweep_valley) = figures("sweep peak");
-    let (ramp_peak, ramp_valley) = figures("ramp peak");
-    let (op_low, op_high) = figures("op low");
-    let (sequence_low, sequence_high) = figures("sequence low");
+    let (success, text) = cross_check();
+    assert!(success);
+    let (sweep_peak, sweep_valley) = pair(text, "sweep peak ");
+    let (ramp_peak, ramp_valley) = pair(text, "ramp peak ");
+    let (op_low, op_high) = pair(text, "op low ");
+    let (sequence_low, sequence_high) = pair(text, "sequence low ");
     for (op, sequence) in [(op_low, sequence_low), (op_high, sequence_high)] {
         eprintln!("  static current: operating point {:.3} uA, end of a vector {:.3} uA", op * 1e6, sequence * 1e6);
         assert!((sequence / op - 1.0).abs() <= 0.01);
@@ -112,4 +124,17 @@ fn ramp_agrees_with_the_sweep() {
     let valley_off = (ramp_valley / sweep_valley - 1.0).abs();
     eprintln!("  peak {:.2} % off, valley {:.2} % off", peak_off * 100.0, valley_off * 100.0);
     assert!(peak_off <= 0.02 && valley_off <= 0.02);
+}
+
+#[test]
+fn operating_points_agree_with_the_sweep() {
+    let (success, text) = cross_check();
+    assert!(success);
+    assert!(text.contains("pull-up state A0 B1") || text.contains("pull-up state A1 B0"), "the pull-up check is not in a mixed state");
+    for name in ["peak_pull_up", "valley_pull_up", "threshold"] {
+        let (sweep, op) = pair(text, &format!("{name} sweep "));
+        let off = (sweep / op - 1.0).abs();
+        eprintln!("  {name}: sweep {sweep:e}, operating point {op:e}, {:.3} % off", off * 100.0);
+        assert!(op > 0.0 && off <= 0.02, "{name}: sweep {sweep:e} against operating point {op:e}");
+    }
 }
