@@ -1015,7 +1015,7 @@ pub fn report(study: &Study, points: &[Point], command: &str, commit: &str) -> R
             writeln!(out, "| {} | {name} | {:.2} | {:.2} |", point.cell.name, end.supply_current * 1e6, op * 1e6).unwrap();
         }
     }
-    writeln!(out, "\nThe pull-up current that peak_ratio and hold_ratio divide by is read again from two operating points of the whole cell in the state of peak_ratio, with x held at V_peak and at V_valley, through zero-volt sources in series with the drains of MC1 and MC2. The threshold of the first buffer inverter is the operating point of MB1N and MB1P alone (cut out of the schematic) with the input tied to the output.\n").unwrap();
+    writeln!(out, "\nThe pull-up current in the state of peak_ratio is read again from two operating points of the whole cell, with x held at V_peak and at V_valley, through zero-volt sources in series with the drains of MC1 and MC2. The threshold of the first buffer inverter is the operating point of MB1N and MB1P alone (cut out of the schematic) with the input tied to the output.\n").unwrap();
     writeln!(out, "| cell | state | pull-up at V_peak, sweep (uA) | operating point (uA) | pull-up at V_valley, sweep (uA) | operating point (uA) | threshold, sweep (V) | operating point (V) |").unwrap();
     writeln!(out, "|---|---|---|---|---|---|---|---|").unwrap();
     for point in points {
