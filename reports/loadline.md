@@ -1,6 +1,6 @@
 # Load lines of the MOS-NDR C-elements
 
-Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit 2002a7ae7138. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
+Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit b07e0e9265e3. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
 
 ## Bias
 
@@ -160,3 +160,10 @@ The static currents of the all-low and all-high states, where the cell has one o
 | egret_ndrc2_x1 | all high | 406.87 | 407.64 |
 | egret_ndrc4_x1 | all low | 23.94 | 23.94 |
 | egret_ndrc4_x1 | all high | 409.59 | 408.49 |
+
+The pull-up current in the state of peak_ratio is read again from two operating points of the whole cell, with x held at V_peak and at V_valley, through zero-volt sources in series with the drains of MC1 and MC2. The threshold of the first buffer inverter is the operating point of MB1N and MB1P alone (cut out of the schematic) with the input tied to the output.
+
+| cell | state | pull-up at V_peak, sweep (uA) | operating point (uA) | pull-up at V_valley, sweep (uA) | operating point (uA) | threshold, sweep (V) | operating point (V) |
+|---|---|---|---|---|---|---|---|
+| egret_ndrc2_x1 | A0 B1 | 201.35 | 201.35 | 183.40 | 183.40 | 0.6023 | 0.6023 |
+| egret_ndrc4_x1 | A0 B1 C1 D1 | 230.24 | 230.24 | 207.94 | 207.94 | 0.6023 | 0.6023 |
