@@ -53,19 +53,46 @@ Each timing arc is simulated at every input transition of the table. One ngspice
    * - transition (rise_transition, fall_transition)
      - output time from 20 % to 80 % of VDD, not scaled (``slew_derate_from_library : 1``)
    * - input capacitance
-     - charge into the input over one edge divided by VDD, less its static current, at 0.3294 ns input transition and the fourth load of the table. ``capacitance`` is the mean of the rise and fall values.
+     - charge into the input over one edge divided by VDD, less its static current, at 0.3294 ns input transition and the fourth load of the table. Where an input has more than one arc or side state, the largest value is kept. ``capacitance`` is the mean of the rise and fall values.
    * - internal energy (rise_power, fall_power)
-     - energy drawn from VDD over the edge's window, less leakage over the window. Where the output rises, the energy C·V² that charges the load is taken off too.
+     - energy drawn from VDD over the edge's window, less leakage over the window. On a rising output the energy C·V² that the supply delivers for the load is taken off as well (see below).
    * - leakage
      - static power of all sources (VDD and the input drivers) at an operating point, once for every input state. ``cell_leakage_power`` is the mean over the states.
 
-The output must settle within 2 % of its rail before the window of an edge ends. An output that has not settled, a waveform that never crosses a threshold, an edge in the wrong direction, an ngspice error and a garbled output line each stop the run with a message. None of them ever gives a zero.
+The output must settle within 2 % of its rail before the window of an edge ends. An output that has not settled, a waveform that never crosses a threshold, an edge in the wrong direction, an input capacitance that is not above zero, an ngspice error and a garbled output line each stop the run with a message. None of them ever gives a zero.
 
 The table index is the PDK's: seven input transitions from 0.0186 to 2.5074 ns and seven loads from 0.001 to 0.3 pF. As in the PDK, every load but the first is multiplied by the drive strength that the recipe states (``drive = 4`` gives 0.001 to 1.2 pF), so each cell's table covers the range of the PDK cell of the same drive.
 
 Where other inputs of a cell can take more than one state in which an arc switches, each such side state is simulated and the table takes the slowest entry.
 
 The time step is limited to a fiftieth of the fastest edge that the input ramp or the load allows, kept between 1 and 20 ps and then stretched by 1.37 %, because ngspice 45 can stop with "Timestep too small" when whole steps of a round size land a rounding error short of a breakpoint. After the tables are written, two points of each cell (the middle of the table and its fastest corner) are simulated again with a quarter of that step, and the run fails when a delay moves by more than 1 %.
+
+Internal energy of the two edges
+--------------------------------
+
+Each edge is measured on the current of the VDD source alone, so the split between rise_power and fall_power follows where that current flows. While the output rises, the supply delivers C·V² for the load, and all of it is taken off the rising edge because a power tool adds the load's switching energy itself. While the output falls, the load discharges into VSS and draws nothing from VDD, so nothing is taken off.
+
+The rising output also carries the charge that the falling input draws from VDD through the gate capacitance of the p-channel devices, whose sources and n-well are on VDD. On the falling output the rising input pushes that charge back into VDD. Where it is larger than the short-circuit charge of the edge, fall_power is negative. The short-circuit charge grows with the input transition and shrinks as the load grows, so fall_power of egret_inv_x1 at tt is negative at every load up to 0.174 ns input transition and positive at every load from 1.263 ns.
+
+The PDK's Liberty splits the energy differently. The table below gives egret_inv_x1 and sg13g2_inv_1 at tt, 0.3294 ns input transition and 0.0648 pF. The egret figures are from ``lib/egret_tt.lib`` as written in commit 63dd9f0, which ``make`` rebuilds unchanged. The PDK figures are from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - egret_inv_x1
+     - sg13g2_inv_1
+   * - rise_power (fJ)
+     - 4.039
+     - 1.689
+   * - fall_power (fJ)
+     - -0.267
+     - 1.721
+   * - sum (fJ)
+     - 3.772
+     - 3.410
+
+Only the sum is comparable between the two libraries. OpenSTA takes the mean of rise_power and fall_power for every output transition and adds 0.5·C·V² of switching energy, so a cell whose output rises and falls equally often is charged the sum per cycle, whichever way it is split. ``reports/kit_compare.md`` compares the sums for this reason.
 
 Verilog models
 --------------

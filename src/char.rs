@@ -588,7 +588,7 @@ pub fn characterise(cells: Vec<Cell>, settings: &Settings) -> Result<Vec<CellTab
 }
 
 fn gather(cell: &Cell, arcs: &[Arc], figures: &BTreeMap<usize, Vec<Option<Vec<PointFigures>>>>, leakage: Vec<(BTreeMap<String, bool>, f64)>) -> Result<CellTables> {
-    let mut capacitance: BTreeMap<String, (f64, f64)> = BTreeMap::new();
+    let mut largest: BTreeMap<String, (Option<f64>, Option<f64>)> = BTreeMap::new();
     let mut by_output: BTreeMap<String, Vec<ArcTables>> = BTreeMap::new();
     for (output, function) in &cell.outputs {
         for input in function.inputs() {
@@ -617,9 +617,9 @@ fn gather(cell: &Cell, arcs: &[Arc], figures: &BTreeMap<usize, Vec<Option<Vec<Po
                         keep_slowest(&mut tables.fall_transition[slew][load], down.transition_ns);
                         keep_slowest(&mut tables.fall_power[slew][load], down.energy_pj);
                         if (slew, load) == CAPACITANCE_POINT {
-                            let entry = capacitance.entry(input.clone()).or_insert((0.0, 0.0));
-                            entry.0 = entry.0.max(point.input_rise.capacitance_pf);
-                            entry.1 = entry.1.max(point.input_fall.capacitance_pf);
+                            let entry = largest.entry(input.clone()).or_default();
+                            keep_largest(&mut entry.0, point.input_rise.capacitance_pf);
+                            keep_largest(&mut entry.1, point.input_fall.capacitance_pf);
                         }
                     }
                 }
@@ -631,12 +631,29 @@ fn gather(cell: &Cell, arcs: &[Arc], figures: &BTreeMap<usize, Vec<Option<Vec<Po
             by_output.entry(output.clone()).or_default().push(tables);
         }
     }
+    let mut capacitance = BTreeMap::new();
     for input in &cell.inputs {
-        if !capacitance.contains_key(input) {
+        let Some(&(Some(rise), Some(fall))) = largest.get(input) else {
             bail!("cell {}: input {input} moves no output, so its capacitance was not measured", cell.name);
-        }
+        };
+        capacitance.insert(input.clone(), (positive_capacitance(&cell.name, input, "rise", rise)?, positive_capacitance(&cell.name, input, "fall", fall)?));
     }
     Ok(CellTables { cell: cell.clone(), capacitance, arcs: by_output, leakage })
+}
+
+/// Keeps the largest capacitance of an input over its arcs and side states.
+pub fn keep_largest(kept: &mut Option<f64>, value: f64) {
+    if kept.map_or(true, |old| value > old) {
+        *kept = Some(value);
+    }
+}
+
+/// Refuses an input capacitance that is not above zero, which a sign error would give.
+fn positive_capacitance(cell: &str, input: &str, edge: &str, value: f64) -> Result<f64> {
+    if !(value > 0.0) {
+        bail!("cell {cell}: {edge} capacitance of input {input} is {value:e} pF, not above zero");
+    }
+    Ok(value)
 }
 
 /// Keeps the larger of two figures.
@@ -815,19 +832,46 @@ mod tests {
 
     const NS: f64 = 1e-9;
 
+    const VDD: f64 = 1.2;
+    const FC: f64 = 1e-15;
+
     // an ideal inverter: the input ramps over 1 ns, the output follows as an RC step
     fn inverter_waves(delay: f64, tau: f64) -> Vec<Wave> {
-        let vdd = 1.2;
+        edge_waves(Edge::Rising, delay, tau, 0.0, 0.0)
+    }
+
+    // the same inverter drawing known charges: a triangle of supply charge from 1.5 to 2.5 ns and
+    // one of input charge over the input ramp, on top of 2 nA leakage and 0.5 nA input current
+    fn edge_waves(input_edge: Edge, delay: f64, tau: f64, supply_charge: f64, input_charge: f64) -> Vec<Wave> {
         let time: Vec<f64> = (0..=4000).map(|step| step as f64 * 0.005 * NS).collect();
-        let input: Vec<f64> = time.iter().map(|&t| vdd * ((t - 1.0 * NS) / NS).clamp(0.0, 1.0)).collect();
+        let triangle = |t: f64, start: f64, charge: f64| 2.0 * charge / NS * (1.0 - ((t - start) / NS * 2.0 - 1.0).abs()).max(0.0);
         let switch = 1.5 * NS + delay;
-        let output: Vec<f64> = time.iter().map(|&t| if t < switch { vdd } else { vdd * (-(t - switch) / tau).exp() }).collect();
-        let supply = vec![0.0; time.len()];
+
+        let input: Vec<f64> = time
+            .iter()
+            .map(|&t| {
+                let share = ((t - 1.0 * NS) / NS).clamp(0.0, 1.0);
+                VDD * if input_edge == Edge::Rising { share } else { 1.0 - share }
+            })
+            .collect();
+        let output: Vec<f64> = time
+            .iter()
+            .map(|&t| {
+                let rest = if t < switch { 1.0 } else { (-(t - switch) / tau).exp() };
+                VDD * if input_edge == Edge::Rising { rest } else { 1.0 - rest }
+            })
+            .collect();
+
+        // ngspice counts a source's current from its plus node through the source, so charge that the cell draws reads negative
+        let supply: Vec<f64> = time.iter().map(|&t| -2e-9 - triangle(t, 1.5 * NS, supply_charge)).collect();
+        let into_input = if input_edge == Edge::Rising { 1.0 } else { -1.0 };
+        let source: Vec<f64> = time.iter().map(|&t| 0.5e-9 - into_input * triangle(t, 1.0 * NS, input_charge)).collect();
+
         vec![
             Wave::new("v(a)", time.clone(), input).unwrap(),
             Wave::new("v(y)", time.clone(), output).unwrap(),
-            Wave::new("i(vvdd)", time.clone(), supply.clone()).unwrap(),
-            Wave::new("i(vin)", time, supply).unwrap(),
+            Wave::new("i(vvdd)", time.clone(), supply).unwrap(),
+            Wave::new("i(vin)", time, source).unwrap(),
         ]
     }
 
@@ -840,6 +884,27 @@ mod tests {
         assert!((figures.transition_ns - 0.1 * 4f64.ln()).abs() < 0.002, "{figures:?}");
         let swapped = measure_edge(&inverter_waves(0.2 * NS, tau), 1.2, Edge::Rising, Edge::Rising, 0.5 * NS, 20.0 * NS, 0.01);
         assert!(swapped.is_err());
+    }
+
+    #[test]
+    fn measures_energy_and_capacitance_of_a_rising_output() {
+        // 15 fC from the supply is 18 fJ, less C V^2 = 14.4 fJ of the 0.01 pF load, leaves 3.6 fJ
+        // 3.6 fC into the input over 1.2 V is 3 fF
+        let waves = edge_waves(Edge::Falling, 0.2 * NS, 0.1 * NS, 15.0 * FC, 3.6 * FC);
+        let figures = measure_edge(&waves, VDD, Edge::Falling, Edge::Rising, 0.5 * NS, 20.0 * NS, 0.01).unwrap();
+        eprintln!("rising output: {:.4} fJ, {:.4} fF", figures.energy_pj * 1e3, figures.capacitance_pf * 1e3);
+        assert!((figures.energy_pj - 0.0036).abs() < 1e-6, "{figures:?}");
+        assert!((figures.capacitance_pf - 0.003).abs() < 1e-6, "{figures:?}");
+    }
+
+    #[test]
+    fn measures_energy_and_capacitance_of_a_falling_output() {
+        // the supply takes back 0.25 fC, so the edge reads -0.3 fJ with no load term
+        let waves = edge_waves(Edge::Rising, 0.2 * NS, 0.1 * NS, -0.25 * FC, 3.6 * FC);
+        let figures = measure_edge(&waves, VDD, Edge::Rising, Edge::Falling, 0.5 * NS, 20.0 * NS, 0.01).unwrap();
+        eprintln!("falling output: {:.4} fJ, {:.4} fF", figures.energy_pj * 1e3, figures.capacitance_pf * 1e3);
+        assert!((figures.energy_pj + 0.0003).abs() < 1e-6, "{figures:?}");
+        assert!((figures.capacitance_pf - 0.003).abs() < 1e-6, "{figures:?}");
     }
 
     #[test]
@@ -859,6 +924,72 @@ mod tests {
         keep_slowest(&mut kept, 1.0);
         keep_slowest(&mut kept, 2.0);
         assert_eq!(kept, 2.0);
+    }
+
+    fn two_input_cell(name: &str, function: &str) -> Cell {
+        Cell {
+            name: name.into(),
+            area_um2: 1.0,
+            ports: vec![],
+            inputs: vec!["A".into(), "B".into()],
+            outputs: vec![("Y".into(), Expr::parse(function).unwrap())],
+            power: "VDD".into(),
+            ground: "VSS".into(),
+            netlist: PathBuf::new(),
+            drive: 1,
+            loads_pf: loads_pf(1),
+        }
+    }
+
+    // gathers runs in which every point of an arc has the given rise and fall input capacitance
+    fn gather_capacitances(capacitances: &[(f64, f64)]) -> Result<CellTables> {
+        // each input of an XOR has two arcs, one in each state of the other input
+        let cell = two_input_cell("xor", "A^B");
+        let found = arcs(&cell).unwrap();
+        assert_eq!(found.len(), capacitances.len());
+        let figures = capacitances
+            .iter()
+            .enumerate()
+            .map(|(index, &(rise, fall))| {
+                let point = PointFigures {
+                    input_rise: EdgeFigures { capacitance_pf: rise, ..Default::default() },
+                    input_fall: EdgeFigures { capacitance_pf: fall, ..Default::default() },
+                };
+                (index, vec![Some(vec![point; 7]); 7])
+            })
+            .collect();
+        gather(&cell, &found, &figures, Vec::new())
+    }
+
+    #[test]
+    fn keeps_the_largest_capacitance_in_either_order() {
+        // arcs 0 and 1 are A with B low and high, arcs 2 and 3 are B with A low and high
+        for (capacitances, expected) in [
+            ([(0.003, 0.002), (0.001, 0.004), (0.005, 0.006), (0.007, 0.008)], [(0.003, 0.004), (0.007, 0.008)]),
+            ([(0.001, 0.004), (0.003, 0.002), (0.007, 0.008), (0.005, 0.006)], [(0.003, 0.004), (0.007, 0.008)]),
+        ] {
+            eprintln!("arc capacitances {capacitances:?}");
+            let tables = gather_capacitances(&capacitances).unwrap();
+            assert_eq!(tables.capacitance["A"], expected[0]);
+            assert_eq!(tables.capacitance["B"], expected[1]);
+        }
+    }
+
+    #[test]
+    fn refuses_a_capacitance_not_above_zero() {
+        // a sign error makes every arc negative, and zero is refused as well
+        for (capacitances, words) in [
+            ([(-0.003, 0.002), (-0.001, 0.004), (0.005, 0.006), (0.007, 0.008)], "rise capacitance of input A is -1e-3 pF"),
+            ([(0.003, 0.002), (0.001, 0.004), (0.005, -0.006), (0.007, -0.008)], "fall capacitance of input B is -6e-3 pF"),
+            ([(0.003, 0.0), (0.001, 0.0), (0.005, 0.006), (0.007, 0.008)], "fall capacitance of input A is 0e0 pF"),
+        ] {
+            let error = gather_capacitances(&capacitances).unwrap_err().to_string();
+            eprintln!("arc capacitances {capacitances:?}: {error}");
+            assert!(error.contains(words), "{error}");
+        }
+
+        // pass just above zero
+        assert!(gather_capacitances(&[(1e-9, 1e-9), (1e-9, 1e-9), (0.005, 0.006), (0.007, 0.008)]).is_ok());
     }
 
     #[test]
@@ -882,18 +1013,7 @@ mod tests {
 
     #[test]
     fn finds_arcs_and_senses() {
-        let cell = Cell {
-            name: "nand".into(),
-            area_um2: 1.0,
-            ports: vec![],
-            inputs: vec!["A".into(), "B".into()],
-            outputs: vec![("Y".into(), Expr::parse("!(A&B)").unwrap())],
-            power: "VDD".into(),
-            ground: "VSS".into(),
-            netlist: PathBuf::new(),
-            drive: 1,
-            loads_pf: loads_pf(1),
-        };
+        let cell = two_input_cell("nand", "!(A&B)");
         let found = arcs(&cell).unwrap();
         assert_eq!(found.len(), 2);
         assert!(found.iter().all(|arc| !arc.positive && arc.side.values().all(|value| *value)));
