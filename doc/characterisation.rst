@@ -75,4 +75,39 @@ Verilog models
 Comparison with the PDK
 -----------------------
 
-``reports/kit_compare.md`` sets each plain cell beside the nearest cell of sg13g2_stdcell. The same characteriser runs on the netlist that ``signoff extract`` writes for the PDK cell, so the egret column and the PDK-measured column are measured the same way. The PDK's shipped Liberty is a third column. The report lists every figure in which an egret cell is larger, slower or hungrier than the PDK cell.
+``reports/kit_compare.md`` sets each plain cell beside the nearest cell of sg13g2_stdcell. The same characteriser runs on the netlist that ``signoff extract`` writes for the PDK cell, so the egret column and the PDK-measured column are measured the same way. The PDK's shipped Liberty is a third column. The report lists every figure in which an egret cell is larger, slower or hungrier than the PDK cell, as far as the printed digits show it: the two values must print apart, and their ratio must be above 1.000 to three decimals.
+
+A fault in the characteriser would move the egret and PDK-measured columns together and leave that list as it was, so ``egret compare`` also holds the PDK-measured column to the shipped one. It fails, and writes no report, when either of these is found:
+
+- a PDK-measured figure and its shipped value whose larger is more than ``bound`` times the smaller
+- a cell_rise and cell_fall entry, or a rise_transition and fall_transition entry, at the same arc and table point that come in opposite orders in the two columns
+
+Rise and fall entries that differ by no more than ``order_band`` of the larger are level, and their order is not compared in either column. Both numbers are set in the ``[kit_check]`` table of ``benches/kit_compare.toml``, and the last section of the report gives the largest ratio of each cell and the count of entries whose order was compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - held to the bound
+     - order of rise and fall
+   * - delay, transition
+     - yes
+     - compared
+   * - input capacitance
+     - yes
+     - not compared, because the report gives the mean of rise_capacitance and fall_capacitance
+   * - leakage
+     - yes
+     - no rise and fall
+   * - switching energy
+     - yes
+     - not compared, because the report gives the sum of rise_power and fall_power
+   * - area
+     - no, because the characteriser copies it from the PDK's LEF and measures nothing
+     - no rise and fall
+
+A figure that is zero, negative or not a number has no ratio, so it fails the check. The egret column is not held to anything here, because it is the one under comparison.
+
+Both numbers are a fit to the figures of one run, and not a property of the PDK. The shipped Liberty is not made by this characteriser, and in that run its delays were up to 19 % and its transitions up to 24 % longer than the PDK-measured ones, and its input capacitance up to 16 % lower. The largest ratio was 1.237 (fall_transition of sg13g2_inv_4 at 1.263 ns and 0.72 pF, tt), and the PDK-measured figures lay between 0.808 and 1.196 times the shipped ones. A fault that doubles a figure therefore gives a ratio of at least 1.617 (2 × 0.808), and one that halves a figure at least 1.672 (2 / 1.196). The bound is set between 1.237 and 1.617, a few percent above the largest ratio of the run, to leave room for a new ngspice or new PDK models. A fault that scales figures by less than a factor of about 1.6 is not sure to be caught. When the check fails, find out which column moved and why before you change the bound.
+
+The rise-to-fall ratio of one entry differed between the two columns by up to 8.4 % in the same run (rise_transition and fall_transition of sg13g2_inv_4 at 0.3294 ns and 0.2592 pF, tt). Two entries can only come in opposite orders, each outside the band, when that ratio moves by more than 1 / (1 − ``order_band``)², which is 10.8 % with the band as set. The band also leaves out near-equal entries such as cell_rise and cell_fall of sg13g2_inv_4 at 0.0186 ns at ss (22.5 and 22.3 ps shipped), whose order means little. In that run the order was compared at 22 of the 24 rise and fall entries at tt and at 20 of the 24 at ss.

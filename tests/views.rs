@@ -238,7 +238,7 @@ fn list_turns_over_when_the_roles_swap() {
     let folder = scratch("swapped");
     let swapped = "[[pair]]\negret = \"sg13g2_inv_1\"\nkit = \"egret_inv_x1\"\n\n[[corner]]\nname = \"tt\"\negret = \"tests/cases/liberty/kit_tt.lib\"\nkit_measured = \"tests/cases/liberty/egret_tt.lib\"\nkit_shipped = \"tests/cases/liberty/egret_tt.lib\"\n";
     let config = folder.join("swapped.toml");
-    std::fs::write(&config, format!("points = [[0.0186, 0.001], [0.3294, 0.0648], [1.263, 0.18]]\n\n{swapped}")).unwrap();
+    std::fs::write(&config, format!("points = [[0.0186, 0.001], [0.3294, 0.0648], [1.263, 0.18]]\n\n[kit_check]\nbound = 1.3\norder_band = 0.05\n\n{swapped}")).unwrap();
     let out = folder.join("swapped.md");
     passes(&compare(config.to_str().unwrap(), &out));
     let lines = listed(&text(&out), "sg13g2_inv_1");
@@ -320,6 +320,136 @@ fn kit_shipped_liberty_is_read_through_pdk_root() {
     assert!(report.contains("| sg13g2_stdcell_typ_1p20V_25C | 1.2 | 25 |"), "{report}");
     assert!(report.contains("| input capacitance of A (fF) | 3.100 | 2.900 | 2.867 |"));
     assert!(report.contains("| cell_rise A to Y at 0.0186 ns, 0.001 pF (ps) | 22.0 | 20.5 | 20.6 |"));
+}
+
+// Kit measured against kit shipped
+
+/// Writes kit_tt.lib with one row replaced, and a configuration that reads it.
+fn with_measured_row(folder: &Path, from: &str, to: &str) -> String {
+    let library = edited(folder, "kit_tt.lib", from, to);
+    config_with(folder, "tests/cases/liberty/kit_tt.lib", &library)
+}
+
+/// Multiplies every table entry, capacitance and leakage of a Liberty text by a factor.
+fn scaled(text: &str, factor: f64) -> String {
+    let scale = |numbers: &str| numbers.split(", ").map(|number| format!("{:.6}", number.parse::<f64>().unwrap() * factor)).collect::<Vec<_>>().join(", ");
+    let mut lines = Vec::new();
+    for line in text.lines() {
+        let body = line.trim_start();
+        let indent = &line[..line.len() - body.len()];
+        let line = if let Some(row) = body.strip_prefix('"') {
+            let (numbers, rest) = row.split_once('"').unwrap();
+            format!("{indent}\"{}\"{rest}", scale(numbers))
+        } else if let Some(value) = body.strip_prefix("capacitance : ").or_else(|| body.strip_prefix("cell_leakage_power : ")) {
+            let name = &body[..body.len() - value.len()];
+            format!("{indent}{name}{};", scale(value.trim_end_matches(';')))
+        } else {
+            line.to_string()
+        };
+        lines.push(line);
+    }
+    lines.join("\n")
+}
+
+fn agreement_row(report: &str, kit: &str) -> String {
+    let start = report.find("## Kit measured against kit shipped").expect("no agreement section");
+    let row = report[start..].lines().find(|line| line.starts_with(&format!("| tt | {kit} |")));
+    row.unwrap_or_else(|| panic!("no agreement row for {kit}")).to_string()
+}
+
+#[test]
+fn report_gives_the_agreement_of_the_kit_columns() {
+    let out = scratch("agreement").join("kit_compare.md");
+    passes(&compare(CONFIG, &out));
+    let report = text(&out);
+    assert!(report.contains("more than 1.3 times the smaller") && report.contains("no more than 5 % of the larger"), "{report}");
+    assert!(report.contains("| corner | kit cell | largest ratio | at | rise and fall compared | level, not compared |"));
+    assert_eq!(agreement_row(&report, "sg13g2_inv_1"), "| tt | sg13g2_inv_1 | 1.145 | rise_transition A to Y at 0.0186 ns, 0.001 pF | 5 | 1 |");
+    assert_eq!(agreement_row(&report, "sg13g2_buf_2"), "| tt | sg13g2_buf_2 | 1.027 | cell_rise A to X at 0.0186 ns, 0.001 pF | 6 | 0 |");
+}
+
+#[test]
+fn kit_measured_doubled_or_halved_fails() {
+    let folder = scratch("doubled");
+    let measured = text(&cases().join("kit_tt.lib"));
+    for (factor, name) in [(2.0, "doubled"), (0.5, "halved")] {
+        eprintln!("every kit-measured figure {name}");
+        let library = folder.join(format!("kit_{name}.lib"));
+        std::fs::write(&library, scaled(&measured, factor)).unwrap();
+        let config = config_with(&folder, "tests/cases/liberty/kit_tt.lib", library.to_str().unwrap());
+        let out = folder.join("report.md");
+        fails_with(&compare(&config, &out), &["disagrees with the kit's shipped Liberty", "tt sg13g2_inv_1: cell_rise A to Y at 0.3294 ns", "past the bound of 1.3"]);
+        assert!(!out.exists(), "a report was written after a failure");
+    }
+}
+
+#[test]
+fn kit_measured_just_inside_and_past_the_bound() {
+    let folder = scratch("bound");
+    let out = folder.join("report.md");
+
+    // cell_rise above the shipped 0.3712 ns
+    passes(&compare(&with_measured_row(&folder, "\"0.0615, 0.3633, 0.6931\"", "\"0.0615, 0.4822, 0.6931\""), &out));
+    assert!(agreement_row(&text(&out), "sg13g2_inv_1").contains("| 1.299 | cell_rise A to Y at 0.3294 ns, 0.0648 pF |"));
+    let past = with_measured_row(&folder, "\"0.0615, 0.3633, 0.6931\"", "\"0.0615, 0.4830, 0.6931\"");
+    fails_with(&compare(&past, &out), &["cell_rise A to Y at 0.3294 ns, 0.0648 pF: 483.0 ps measured against 371.2 ps shipped, 1.301 times apart"]);
+
+    // cell_fall below the shipped 0.3449 ns
+    passes(&compare(&with_measured_row(&folder, "\"0.0640, 0.3373, 0.6136\"", "\"0.0640, 0.2655, 0.6136\""), &out));
+    assert!(agreement_row(&text(&out), "sg13g2_inv_1").contains("| 1.299 | cell_fall A to Y at 0.3294 ns, 0.0648 pF |"));
+    let past = with_measured_row(&folder, "\"0.0640, 0.3373, 0.6136\"", "\"0.0640, 0.2651, 0.6136\"");
+    fails_with(&compare(&past, &out), &["cell_fall A to Y at 0.3294 ns, 0.0648 pF: 265.1 ps measured against 344.9 ps shipped, 1.301 times apart"]);
+}
+
+#[test]
+fn kit_measured_rise_and_fall_in_the_wrong_order_fails() {
+    let folder = scratch("order");
+    let out = folder.join("report.md");
+
+    // inverter: shipped rise_transition above fall, measured fall above rise
+    let config = with_measured_row(&folder, "\"0.0585, 0.2900, 0.7393\"", "\"0.0585, 0.2500, 0.7393\"");
+    fails_with(&compare(&config, &out), &["tt sg13g2_inv_1: rise_transition and fall_transition A to Y at 0.3294 ns, 0.0648 pF: rise and fall in opposite orders"]);
+
+    // buffer: shipped cell_fall above rise, measured rise above fall
+    let config = with_measured_row(&folder, "\"0.1050, 0.2700, 0.4300\"", "\"0.1050, 0.3100, 0.4300\"");
+    fails_with(&compare(&config, &out), &["tt sg13g2_buf_2: cell_rise and cell_fall A to X at 0.3294 ns, 0.0648 pF: rise and fall in opposite orders"]);
+}
+
+#[test]
+fn kit_measured_rise_and_fall_just_inside_and_past_the_band() {
+    let folder = scratch("band");
+    let out = folder.join("report.md");
+
+    // measured fall 0.27 ns above rise by 4.4 %, level
+    passes(&compare(&with_measured_row(&folder, "\"0.0585, 0.2900, 0.7393\"", "\"0.0585, 0.2580, 0.7393\""), &out));
+    assert!(agreement_row(&text(&out), "sg13g2_inv_1").ends_with("| 4 | 2 |"));
+
+    // measured fall above rise by 5.2 %, against the shipped order
+    let config = with_measured_row(&folder, "\"0.0585, 0.2900, 0.7393\"", "\"0.0585, 0.2560, 0.7393\"");
+    fails_with(&compare(&config, &out), &["rise_transition and fall_transition A to Y at 0.3294 ns, 0.0648 pF: rise and fall in opposite orders"]);
+}
+
+#[test]
+fn kit_check_missing_or_garbled_fails() {
+    let folder = scratch("kit_check");
+    let out = folder.join("report.md");
+    let config = config_with(&folder, "[kit_check]\nbound = 1.3\norder_band = 0.05\n", "");
+    fails_with(&compare(&config, &out), &["missing field `kit_check`"]);
+    let config = config_with(&folder, "order_band = 0.05\n", "");
+    fails_with(&compare(&config, &out), &["missing field `order_band`"]);
+    let config = config_with(&folder, "bound = 1.3", "bound = \"1.3\"");
+    fails_with(&compare(&config, &out), &["bound"]);
+    let config = config_with(&folder, "bound = 1.3", "bound = 1.0");
+    fails_with(&compare(&config, &out), &["kit_check.bound", "must be a ratio above 1"]);
+    let config = config_with(&folder, "bound = 1.3", "bound = nan");
+    fails_with(&compare(&config, &out), &["kit_check.bound", "must be a ratio above 1"]);
+    let config = config_with(&folder, "order_band = 0.05", "order_band = 1.0");
+    fails_with(&compare(&config, &out), &["kit_check.order_band", "from 0 to below 1"]);
+    let config = config_with(&folder, "order_band = 0.05", "order_band = -0.01");
+    fails_with(&compare(&config, &out), &["kit_check.order_band"]);
+    let config = config_with(&folder, "order_band = 0.05", "order_band = 0.05\nslack = 0.1");
+    fails_with(&compare(&config, &out), &["unknown field `slack`"]);
+    assert!(!out.exists());
 }
 
 // The kit scales each cell's load index with its drive, so sg13g2_buf_2 has no 0.0648 pF column.

@@ -2,6 +2,10 @@
 
 points = [[0.0186, 0.001], [0.3294, 0.0648], [1.263, 0.18]]
 
+[kit_check]
+bound = 1.3
+order_band = 0.05
+
 [[pair]]
 egret = "egret_inv_x1"
 kit = "sg13g2_inv_1"
