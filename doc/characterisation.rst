@@ -108,6 +108,6 @@ Rise and fall entries that differ by no more than ``order_band`` of the larger a
 
 A figure that is zero, negative or not a number has no ratio, so it fails the check. The egret column is not held to anything here, because it is the one under comparison.
 
-Both numbers are a fit to the figures of one run, and not a property of the PDK. The shipped Liberty is not made by this characteriser, and in that run its delays were up to 19 % and its transitions up to 24 % longer than the PDK-measured ones, and its input capacitance up to 16 % lower. The largest ratio was 1.237 (fall_transition of sg13g2_inv_4 at 1.263 ns and 0.72 pF, tt), and the PDK-measured figures lay between 0.808 and 1.196 times the shipped ones. A fault that doubles a figure therefore gives a ratio of at least 1.617 (2 × 0.808), and one that halves a figure at least 1.672 (2 / 1.196). The bound is set between 1.237 and 1.617, a few percent above the largest ratio of the run, to leave room for a new ngspice or new PDK models. A fault that scales figures by less than a factor of about 1.6 is not sure to be caught. When the check fails, find out which column moved and why before you change the bound.
+Both numbers are a fit to the figures of one run (``make compare`` at commit a339e6d, whose report is ``reports/kit_compare.md``), and not a property of the PDK. The shipped Liberty is not made by this characteriser, and in that run its delays were up to 19 % and its transitions up to 24 % longer than the PDK-measured ones, and its input capacitance up to 16 % lower. The largest ratio was 1.237 (fall_transition of sg13g2_inv_4 at 1.263 ns and 0.72 pF, tt), and the PDK-measured figures lay between 0.808 and 1.196 times the shipped ones. A fault that doubles a figure therefore gives a ratio of at least 1.617 (2 × 0.808), and one that halves a figure at least 1.672 (2 / 1.196). The bound is set between 1.237 and 1.617, a few percent above the largest ratio of the run, to leave room for a new ngspice or new PDK models. A fault that scales figures by less than a factor of about 1.6 is not sure to be caught. When the check fails, find out which column moved and why before you change the bound.
 
 The rise-to-fall ratio of one entry differed between the two columns by up to 8.4 % in the same run (rise_transition and fall_transition of sg13g2_inv_4 at 0.3294 ns and 0.2592 pF, tt). Two entries can only come in opposite orders, each outside the band, when that ratio moves by more than 1 / (1 − ``order_band``)², which is 10.8 % with the band as set. The band also leaves out near-equal entries such as cell_rise and cell_fall of sg13g2_inv_4 at 0.0186 ns at ss (22.5 and 22.3 ps shipped), whose order means little. In that run the order was compared at 22 of the 24 rise and fall entries at tt and at 20 of the 24 at ss.
