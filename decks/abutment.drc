@@ -7,7 +7,7 @@ deck = EgretQA::Deck.new("abutment", {
   "height" => "prBoundary not from y = 0 to the row height, or not starting at x = 0",
   "vss_rail" => "VSS rail band not wholly covered by Metal1",
   "vdd_rail" => "VDD rail band not wholly covered by Metal1",
-  "nwell" => "NWell at a side edge that differs from the template NWell",
+  "nwell" => "NWell at or past a side edge that differs from the template NWell",
   "edge_clearance" => "shape within half its layer's spacing of the left or right edge",
   "unknown_layer" => "shape on a layer with no spacing rule in this deck",
 })
@@ -135,12 +135,14 @@ if edges
     end
   end
 
-  # compare the NWell with the template in a strip around each edge
+  # Compare the NWell with the template from the overhang's width inside each
+  # edge outwards. NWell past the template's overhang would reach into the
+  # neighbour, so it is compared as well.
   template = RBA::Region.new(RBA::Box.new(left - nwell_left_overhang, nwell_bottom, right + nwell_right_overhang, nwell_top))
   nwell = layout_source.region("NWell")
   strips = {
-    "left" => RBA::Box.new(left - nwell_left_overhang, bottom_end, left + nwell_left_overhang, top_end),
-    "right" => RBA::Box.new(right - nwell_right_overhang, bottom_end, right + nwell_right_overhang, top_end),
+    "left" => RBA::Box.new(left_end, bottom_end, left + nwell_left_overhang, top_end),
+    "right" => RBA::Box.new(right - nwell_right_overhang, bottom_end, right_end, top_end),
   }
   strips.each do |side, strip|
     strip_region = RBA::Region.new(strip)

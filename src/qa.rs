@@ -383,13 +383,17 @@ pub fn check_cases(setup: &Setup, folder: &Path, layouts: &Path, misses_path: &P
         if let Some(offset) = case.offset {
             write!(expected, ", offset {offset:.3}")?;
         }
-        let (good, said) = match result {
-            Ok(outcome) => {
-                let summary = outcome.summary(case.rule.offsets)?;
-                (judge(case, &outcome)?, summary)
+        // A case whose script or deck crashes judged nothing, so it fails even when it is listed.
+        let outcome = match result {
+            Ok(outcome) => outcome,
+            Err(error) => {
+                failures += 1;
+                println!("case {key}: FAILED to run, expected {expected}; {error:#}");
+                continue;
             }
-            Err(error) => (false, format!("failed: {error:#}")),
         };
+        let said = outcome.summary(case.rule.offsets)?;
+        let good = judge(case, &outcome)?;
         match (good, listed.get(&key)) {
             (true, None) => println!("case {key}: as expected ({expected}); {said}"),
             (false, Some(reason)) => {
@@ -406,9 +410,9 @@ pub fn check_cases(setup: &Setup, folder: &Path, layouts: &Path, misses_path: &P
             }
         }
     }
-    println!("cases: {} run, {} as expected, {missed} listed misses, {failures} wrong", cases.len(), cases.len() - missed - failures);
+    println!("cases: {} run, {} as expected, {missed} listed misses, {failures} wrong or failed to run", cases.len(), cases.len() - missed - failures);
     if failures > 0 {
-        bail!("{failures} QA cases came out wrong");
+        bail!("{failures} QA cases came out wrong or failed to run");
     }
     Ok(())
 }

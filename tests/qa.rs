@@ -91,6 +91,51 @@ fn missing_deck_fails() {
     fails_with(&run_stand_in("nodeck", true), &["failed", "deck", "missing"]);
 }
 
+/// Runs egret qa on a folder of listed cases in tests/cases/qa_driver, with a stand-in pin_grid deck.
+fn run_listed_cases(cases: &str, deck: &str) -> Output {
+    eprintln!("running egret qa on the listed cases '{cases}' with the stand-in deck '{deck}'");
+    let folder = scratch(&format!("cases-{cases}-{deck}"));
+    let layouts = folder.join("layouts");
+    std::fs::create_dir_all(&layouts).unwrap();
+
+    // The stand-in decks never read the layout, so any file serves.
+    std::fs::write(layouts.join("egret_inv_x1.gds"), "placeholder").unwrap();
+    let driver = root().join("tests/cases/qa_driver");
+    Command::new(env!("CARGO_BIN_EXE_egret"))
+        .current_dir(root())
+        .arg("qa")
+        .arg("--cases")
+        .arg(driver.join(cases))
+        .arg("--misses")
+        .arg(driver.join(cases).join("misses.toml"))
+        .arg("--layouts")
+        .arg(&layouts)
+        .arg("--decks")
+        .arg(driver.join(deck))
+        .arg("--out")
+        .arg(folder.join("out"))
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn listed_case_that_misses_is_a_listed_miss() {
+    let output = run_listed_cases("deck_crash", "flagged");
+    let text = printed(&output);
+    assert!(output.status.success(), "{text}");
+    assert!(text.contains("case pin_grid/layout_copied: listed miss"), "{text}");
+}
+
+#[test]
+fn listed_case_whose_script_crashes_fails() {
+    fails_with(&run_listed_cases("script_crash", "clean"), &["case pin_grid/script_stops: FAILED to run", "stand-in case script stops here", "1 wrong or failed to run"]);
+}
+
+#[test]
+fn listed_case_whose_deck_crashes_fails() {
+    fails_with(&run_listed_cases("deck_crash", "stops"), &["case pin_grid/layout_copied: FAILED to run", "stand-in deck stops here", "1 wrong or failed to run"]);
+}
+
 #[test]
 fn missing_kit_fails() {
     eprintln!("running egret qa on a kit root that does not exist");

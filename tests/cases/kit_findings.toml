@@ -82,6 +82,20 @@ reason = "The PMOS-row pSD band (y 1.76 to 3.60 um) is drawn 0.080 um past the e
 
 [[finding]]
 rule = "abutment"
+cell = "sg13g2_dlhq_1"
+category = "nwell"
+marker = "NWell beyond template at left edge, x -0.250 to -0.240, y 1.750 to 4.170"
+reason = "NWell is drawn 0.250 um past the edge, 0.010 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.250 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
+
+[[finding]]
+rule = "abutment"
+cell = "sg13g2_dlhq_1"
+category = "nwell"
+marker = "NWell beyond template at right edge, x 8.400 to 8.460, y 1.750 to 4.170"
+reason = "NWell is drawn 0.300 um past the edge, 0.060 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.300 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
+
+[[finding]]
+rule = "abutment"
 cell = "sg13g2_dlhr_1"
 category = "edge_clearance"
 marker = "pSD 0.080 past left edge at y -0.180 to 0.180, clearance 0.155"
@@ -131,6 +145,13 @@ reason = "The PMOS-row pSD band (y 1.76 to 3.60 um) is drawn 0.100 um past the e
 
 [[finding]]
 rule = "abutment"
+cell = "sg13g2_nor2b_1"
+category = "nwell"
+marker = "NWell beyond template at left edge, x -0.270 to -0.240, y 1.750 to 4.170"
+reason = "NWell is drawn 0.270 um past the edge, 0.030 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.270 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
+
+[[finding]]
+rule = "abutment"
 cell = "sg13g2_nor2b_2"
 category = "edge_clearance"
 marker = "pSD 0.100 past left edge at y 1.760 to 3.600, clearance 0.155"
@@ -138,10 +159,24 @@ reason = "The PMOS-row pSD band (y 1.76 to 3.60 um) is drawn 0.100 um past the e
 
 [[finding]]
 rule = "abutment"
+cell = "sg13g2_nor2b_2"
+category = "nwell"
+marker = "NWell beyond template at left edge, x -0.270 to -0.240, y 1.750 to 4.170"
+reason = "NWell is drawn 0.270 um past the edge, 0.030 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.270 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
+
+[[finding]]
+rule = "abutment"
 cell = "sg13g2_nor3_2"
 category = "edge_clearance"
 marker = "Metal1 0.005 past right edge at y -0.220 to 0.220, clearance 0.090"
 reason = "The VSS rail polygon runs to x = 4.325 um, 5 nm past the boundary, while its pin shape ends at 4.320 um. In a row it overlaps the neighbour's VSS rail on the same net, so it is harmless, but it is off the template."
+
+[[finding]]
+rule = "abutment"
+cell = "sg13g2_o21ai_1"
+category = "nwell"
+marker = "NWell beyond template at right edge, x 2.640 to 2.690, y 1.750 to 4.170"
+reason = "NWell is drawn 0.290 um past the edge, 0.050 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.290 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
 
 [[finding]]
 rule = "abutment"
@@ -170,6 +205,20 @@ cell = "sg13g2_slgcp_1"
 category = "edge_clearance"
 marker = "pSD 0.160 past right edge at y 1.760 to 3.600, clearance 0.155"
 reason = "The PMOS-row pSD band (y 1.76 to 3.60 um) is drawn 0.160 um past the edge, 0.090 um beyond the template's 0.070 um. It stays inside the band, so in a row it lands on the neighbour's own pSD."
+
+[[finding]]
+rule = "abutment"
+cell = "sg13g2_slgcp_1"
+category = "nwell"
+marker = "NWell beyond template at left edge, x -0.300 to -0.240, y 1.750 to 4.170"
+reason = "NWell is drawn 0.300 um past the edge, 0.060 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.300 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
+
+[[finding]]
+rule = "abutment"
+cell = "sg13g2_slgcp_1"
+category = "nwell"
+marker = "NWell beyond template at right edge, x 8.400 to 8.460, y 1.750 to 4.170"
+reason = "NWell is drawn 0.300 um past the edge, 0.060 um beyond the template's 0.240 um, over the template's y range (1.75 to 4.17 um). In a row it overlaps the neighbour's own NWell wherever that NWell covers the band 0.300 um inside its edge, as sg13g2_inv_1 and every egret cell do across their whole width. It is still off the template."
 
 [[finding]]
 rule = "abutment"

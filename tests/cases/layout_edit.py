@@ -5,6 +5,10 @@ import pya
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+NSD = (7, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
 RAILS = [(-0.22, 0.22), (3.56, 4.00)]
 
 
@@ -103,3 +107,101 @@ def stretch_metal1_left(source, target, edge):
 
     layout.write(target)
     print(f"{top.name}: Metal1 at y {nearest.bottom * dbu:.3f} to {nearest.top * dbu:.3f} stretched to x {edge:.3f}, wrote {target}")
+
+
+def boxes_on(layout, top, layer, span=None):
+    """Shapes of one layer, or those whose y span is exactly span (um); each must be a box."""
+    index = layout.find_layer(*layer)
+    shapes = [] if index is None else [s for s in top.shapes(index).each() if not s.is_text()]
+    if span is not None:
+        low, high = (round(value / layout.dbu) for value in span)
+        shapes = [s for s in shapes if s.bbox().bottom == low and s.bbox().top == high]
+    if any(not s.is_box() for s in shapes):
+        raise RuntimeError(f"{top.name}: layer {layer[0]}/{layer[1]} holds a shape that is no box")
+    return shapes
+
+
+def move_edges(source, target, layers, sides, shift, span=None):
+    """Moves the given sides of the one box on each layer (with that y span, if given) by shift um."""
+    layout, top = open_layout(source)
+    step = round(shift / layout.dbu)
+
+    # move the sides of each layer's box
+    for layer in layers:
+        shapes = boxes_on(layout, top, layer, span)
+        if len(shapes) != 1:
+            raise RuntimeError(f"{top.name}: expected one box on {layer[0]}/{layer[1]} with y span {span}, found {len(shapes)}")
+        box = shapes[0].box
+        for side in sides:
+            setattr(box, side, getattr(box, side) + step)
+        shapes[0].box = box
+        print(f"{top.name}: {' and '.join(sides)} of the {layer[0]}/{layer[1]} box moved by {shift:+.3f} um, now {box.to_dtype(layout.dbu)}")
+
+    layout.write(target)
+    print(f"wrote {target}")
+
+
+def stretch_right(source, target, growth):
+    """Moves the right edge of the cell out by growth um, with every box that reaches it."""
+    layout, top = open_layout(source)
+    boundary = boxes_on(layout, top, BOUNDARY)
+    if len(boundary) != 1:
+        raise RuntimeError(f"{top.name}: expected one prBoundary box, found {len(boundary)}")
+    edge = boundary[0].box.right
+    step = round(growth / layout.dbu)
+
+    # stretch the boundary, rails, taps, implants and NWell
+    stretched = 0
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() or shape.bbox().right < edge:
+                continue
+            if not shape.is_box():
+                raise RuntimeError(f"{top.name}: a shape that is no box reaches the right edge on layer {layout.get_info(index)}")
+            box = shape.box
+            box.right += step
+            shape.box = box
+            stretched += 1
+
+    layout.write(target)
+    width = (edge + step) * layout.dbu
+    print(f"{top.name}: {stretched} boxes stretched by {growth:.3f} um, cell now {width:.3f} um wide, wrote {target}")
+
+
+def split_box(source, target, layer, span, cut, gap):
+    """Cuts the one box of a layer with that y span at x = cut, leaving a gap of gap um."""
+    layout, top = open_layout(source)
+    shapes = boxes_on(layout, top, layer, span)
+    if len(shapes) != 1:
+        raise RuntimeError(f"{top.name}: expected one box on {layer[0]}/{layer[1]} with y span {span}, found {len(shapes)}")
+
+    # replace the box by its two sides of the cut
+    box = shapes[0].box
+    left_end = round(cut / layout.dbu)
+    right_start = left_end + round(gap / layout.dbu)
+    top.shapes(layout.find_layer(*layer)).erase(shapes[0])
+    top.shapes(layout.find_layer(*layer)).insert(pya.Box(box.left, box.bottom, left_end, box.top))
+    top.shapes(layout.find_layer(*layer)).insert(pya.Box(right_start, box.bottom, box.right, box.top))
+
+    layout.write(target)
+    print(f"{top.name}: {layer[0]}/{layer[1]} box cut at x {cut:.3f} um with a {gap:.3f} um gap, wrote {target}")
+
+
+def add_box(source, target, layer, corners):
+    """Adds one box, given as (left, bottom, right, top) in um, on a layer."""
+    layout, top = open_layout(source)
+    box = pya.DBox(*corners).to_itype(layout.dbu)
+    top.shapes(layout.layer(*layer)).insert(box)
+
+    layout.write(target)
+    print(f"{top.name}: box {box.to_dtype(layout.dbu)} added on {layer[0]}/{layer[1]}, wrote {target}")
+
+
+def add_label(source, target, layer, name, point):
+    """Adds one label at point (x, y) in um on a layer."""
+    layout, top = open_layout(source)
+    x, y = (round(value / layout.dbu) for value in point)
+    top.shapes(layout.layer(*layer)).insert(pya.Text(name, pya.Trans(x, y)))
+
+    layout.write(target)
+    print(f"{top.name}: label {name} added at {point} on {layer[0]}/{layer[1]}, wrote {target}")
