@@ -134,3 +134,73 @@ These faults were not found by a review of the plan. Each was found while buildi
      - medium
      - The sizes were chosen with the input sequence at all five corners as well as the figures: VINV at VDD, NMOS1 near its least width, PMOS1 about 15 times wider, wide NMOS2 and PMOS2, and the first buffer inverter's capacitance on x.
      - The sequence of ``egret loadline`` at tt and ss in reports/loadline.md. No specification figure covers it, which the pending row ``ndr_reset_time`` keeps open.
+
+Review of the landed characteriser, load-line study and QA decks
+----------------------------------------------------------------
+
+A later review read the landed characteriser, load-line study, QA decks and block, and looked for figures that no test can fail and for limits without a case on each side. Rows 19 to 23 are kept for the review of the CP-SAT generator change, so these are numbered from 24. Each covering test was run against the broken version (the mutation named in the row, applied to a copy and reverted) and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - buffer_margin picked with ``max`` instead of ``min``, or reset_ratio folded with ``max``, left every load-line test green, because the synthetic curves had no closed-form value for reset_ratio, buffer_margin or H2.
+     - medium
+     - The synthetic curves give closed-form values of all five figures, L2, H2 and H1, in two sets: one where the L2 side of buffer_margin is the smaller and one where the H2 side is.
+     - ``figures_match_the_closed_form`` and ``judges_each_figure_just_inside_and_just_past_its_row`` in src/loadline.rs.
+   * - 25
+     - The judge test compared each figure with its own value, so a figure judged under another figure's name passed, and one assertion tested a constant.
+     - medium
+     - Curves that put each figure 1% inside and 1% past its specification row, with the rows read from the specification. The constant is gone.
+     - ``judges_each_figure_just_inside_and_just_past_its_row`` and ``least_state_fails_hold_where_the_largest_passes`` in src/loadline.rs.
+   * - 26
+     - The pull-up current that peak_ratio, hold_ratio and set_ratio divide by, and the buffer threshold of buffer_margin, had no second simulation. Doubling the pull-up or halving the buffer output after the sweep passed every test.
+     - medium
+     - An operating point of the cell with x held at V_peak and V_valley in the state of peak_ratio (drain currents of MC1 and MC2), and one of the first buffer inverter alone with its input tied to its output, each within 2% of the sweep. The guide's sentence about scratch scripts that are not in the repository is removed.
+     - ``operating_points_agree_with_the_sweep`` in tests/loadline.rs, with ``meters_the_drains_of_the_core_pmos``, ``cuts_out_the_first_buffer_inverter`` and ``pull_up_deck_holds_x_in_the_given_state`` in src/loadline.rs. On egret_ndrc2_x1 at tt the two agree to better than 0.01%.
+   * - 27
+     - Input capacitance taken as charge over twice the swing, or the C·V² subtraction moved to the falling output, left every characteriser test green.
+     - medium
+     - Synthetic waves with a known supply and input charge on a rising and a falling output, checked against hand values (3.6 fJ and 3 fF rising, -0.3 fJ and 3 fF falling).
+     - ``measures_energy_and_capacitance_of_a_rising_output`` and ``measures_energy_and_capacitance_of_a_falling_output`` in src/char.rs.
+   * - 28
+     - A negative input charge (a sign error) was written as ``capacitance : 0``, because the largest value over the arcs started at 0.
+     - medium
+     - The fold starts from no value, and a capacitance that is not above zero stops the run with the cell, pin, edge and value.
+     - ``refuses_a_capacitance_not_above_zero`` and ``keeps_the_largest_capacitance_in_either_order`` in src/char.rs.
+   * - 29
+     - The guide did not say how internal energy is split between the edges, and egret_inv_x1 (+4.0 and -0.3 fJ) reads unlike sg13g2_inv_1 (+1.7 fJ on each) at the same point.
+     - low
+     - doc/characterisation.rst explains the split and the negative fall energy, with the figures and their sources. The split is kept.
+     - The split is held by the two energy tests of row 27.
+   * - 30
+     - The kit-measured column of the PDK comparison was checked against nothing, so a characteriser fault moved the egret and kit-measured columns together and left the report's verdicts unchanged.
+     - medium
+     - ``egret compare`` fails when a kit-measured figure and the PDK's shipped one differ by more than the stated bound, or when rise and fall come in opposite orders outside the stated band (benches/kit_compare.toml, reasons in doc/characterisation.rst).
+     - ``measured_figure_is_held_within_the_bound_of_the_shipped_one``, ``largest_ratio_is_found_in_either_order``, ``rise_and_fall_must_come_in_the_shipped_order``, ``level_rise_and_fall_are_not_ordered`` and their neighbours in src/compare.rs, and ``kit_measured_just_inside_and_past_the_bound``, ``kit_measured_doubled_or_halved_fails`` and ``kit_measured_rise_and_fall_just_inside_and_past_the_band`` in tests/views.rs. A characteriser that doubles every edge figure fails ``make compare`` with 112 faults.
+   * - 31
+     - Figures that exceed the PDK's by less than the rounding were listed as "1.000 times" (21 lines).
+     - low
+     - A figure is listed only when the printed values differ and the ratio to three decimals is above 1.000.
+     - ``excess_hidden_by_the_printed_digits_is_not_listed`` in src/compare.rs.
+   * - 32
+     - height and unknown_layer had no copied cell, width, nwell and metal2_off_track were broken only far past their limits, vdd_rail only together with three other categories, and the pSD and nSD exemption, which decides most markers on the PDK's cells, not at all.
+     - medium
+     - A copied cell just past and a near miss just inside each of these limits, each raising one category only.
+     - ``make qa``: the height, width, vdd_rail, nwell, psd_band, nsd and unknown_layer cases in tests/cases/abutment and ``metal2_past_track`` in tests/cases/pin_grid (doc/qa.rst lists them).
+   * - 33
+     - A random draw of 60 layout edits raised no marker on three that push NWell out past the template at a cell edge (egret_buf_x2 by 0.024 um right and 0.121 um left, egret_clkbuf_x4 by 0.135 um right), because the deck compared only the 0.24 um strip at each edge.
+     - medium
+     - The deck compares NWell with the template from 0.24 um inside each edge outwards. Seven NWell edges on five PDK cells are now flagged, each with a written reason in reports/qa_kit.md.
+     - ``abutment/nwell_buf_x2_right``, ``nwell_buf_x2_left``, ``nwell_clkbuf_x4_right``, ``nwell_past`` and the near miss ``nwell_bump_at_strip`` in ``make qa``, and ``make qa-kit``.
+   * - 34
+     - A listed case whose script or deck crashed counted as a listed miss, so the run passed.
+     - medium
+     - A crash fails the case whether or not it is listed.
+     - ``listed_case_whose_script_crashes_fails``, ``listed_case_whose_deck_crashes_fails`` and ``listed_case_that_misses_is_a_listed_miss`` in tests/qa.rs.
