@@ -548,6 +548,13 @@ pub struct RoutingModel {
     nets: Vec<String>,
     variables: Variables,
     pub objectives: Vec<(String, Vec<(Var, i64)>)>,
+    split: Split,
+}
+
+/// The two objectives that the first call weighs together.
+struct Split {
+    metal2: Vec<(Var, i64)>,
+    missing: Var,
 }
 
 impl RoutingModel {
@@ -789,8 +796,40 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     // widths above which the wide-metal space applies, M1.e and M2.e, over a run of 1 um
     let wide_width = |layer: Layer| if layer == Layer::Metal2 { 390 } else { 300 };
     let reach = [Layer::Metal1, Layer::Metal2, Layer::Via1, Layer::Cont, Layer::Poly].iter().map(|&layer| space(layer, true)).collect::<Result<Vec<_>>>()?.into_iter().max().unwrap();
+    let too_close = |first: &Carrier, second: &Carrier| -> Result<Option<i64>> {
+        let layer = first.layer;
+        let gap = first.shape.spacing(&second.shape);
+        let run = if first.shape.y1 <= second.shape.y0 || second.shape.y1 <= first.shape.y0 {
+            first.shape.x1.min(second.shape.x1) - first.shape.x0.max(second.shape.x0)
+        } else {
+            first.shape.y1.min(second.shape.y1) - first.shape.y0.max(second.shape.y0)
+        };
+        let wide = matches!(layer, Layer::Metal1 | Layer::Metal2)
+            && (first.shape.width().min(first.shape.height()) > wide_width(layer) || second.shape.width().min(second.shape.height()) > wide_width(layer))
+            && run > 1000;
+        Ok((gap < space(layer, wide)?).then_some(gap))
+    };
     let mut order: Vec<usize> = (0..carriers.len()).collect();
     order.sort_by_key(|&index| (carriers[index].layer, carriers[index].shape.x0, index));
+
+    // Node pairs that may not hold different nets. The carriers of the nodes come first, in node order.
+    let mut node_conflicts: BTreeSet<(usize, usize)> = BTreeSet::new();
+    for (position, &a) in order.iter().enumerate() {
+        if a >= count {
+            continue;
+        }
+        for &b in &order[position + 1..] {
+            let (first, second) = (&carriers[a], &carriers[b]);
+            if second.layer != first.layer || second.shape.x0 >= first.shape.x1 + reach {
+                break;
+            }
+            if b < count && !first.nets.is_empty() && !second.nets.is_empty() && too_close(first, second)?.is_some() {
+                node_conflicts.insert((a.min(b), a.max(b)));
+            }
+        }
+    }
+    let implied = |first: &Carrier, second: &Carrier| first.ends.iter().any(|&x| second.ends.iter().any(|&y| node_conflicts.contains(&(x.min(y), x.max(y)))));
+
     let mut fills_cache: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
     for (position, &a) in order.iter().enumerate() {
         for &b in &order[position + 1..] {
@@ -806,18 +845,7 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
                 continue;
             }
             let layer = first.layer;
-            let gap = first.shape.spacing(&second.shape);
-            let run = if first.shape.y1 <= second.shape.y0 || second.shape.y1 <= first.shape.y0 {
-                first.shape.x1.min(second.shape.x1) - first.shape.x0.max(second.shape.x0)
-            } else {
-                first.shape.y1.min(second.shape.y1) - first.shape.y0.max(second.shape.y0)
-            };
-            let wide = matches!(layer, Layer::Metal1 | Layer::Metal2)
-                && (first.shape.width().min(first.shape.height()) > wide_width(layer) || second.shape.width().min(second.shape.height()) > wide_width(layer))
-                && run > 1000;
-            if gap >= space(layer, wide)? {
-                continue;
-            }
+            let Some(gap) = too_close(first, second)? else { continue };
             match layer {
                 Layer::Via1 | Layer::Cont => {
                     // cuts closer than their space never sit together, whatever their nets
@@ -832,8 +860,10 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
                     }
                 }
                 Layer::Metal1 | Layer::Metal2 => {
-                    // different nets never touch or come closer than the space
-                    for &(net, var) in &first.nets {
+                    // different nets never touch or come closer than the space, which the nodes at
+                    // their ends may already forbid
+                    let known = (a >= count || b >= count) && implied(first, second);
+                    for &(net, var) in first.nets.iter().filter(|_| !known) {
                         let mut terms = vec![(var, 1)];
                         terms.extend(second.nets.iter().filter(|(n, _)| *n != net).map(|(_, v)| (*v, 1)));
                         if terms.len() > 1 {
@@ -956,13 +986,14 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
         let length = ((a.x - b.x).abs() + (a.y - b.y).abs()) / UNIT;
         wire_terms.extend(edge_vars[id].iter().map(|(_, var)| (*var, length.max(1))));
     }
-    let objectives = vec![
-        ("metal2".to_string(), metal2_terms),
-        ("missing_contacts".to_string(), vec![(missing, 1)]),
-        ("wire".to_string(), wire_terms),
-    ];
+    // One call takes the first two in order: each Via1 or Metal2 shape weighs more than every
+    // contact together, which saves a whole proof of the first objective alone.
+    let mut first_terms: Vec<(Var, i64)> = metal2_terms.iter().map(|(var, _)| (*var, total + 1)).collect();
+    first_terms.push((missing, 1));
+    let objectives = vec![("metal2_then_contacts".to_string(), first_terms), ("wire".to_string(), wire_terms)];
+    let split = Split { metal2: metal2_terms, missing };
     let variables = Variables { nodes: node_vars, edges: edge_vars, contacts: contact_vars, gates: gate_vars, accesses: access_vars };
-    Ok(RoutingModel { model, nets, variables, objectives })
+    Ok(RoutingModel { model, nets, variables, objectives, split })
 }
 
 /// Solves the routing of a frame.
@@ -1004,10 +1035,20 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
         }
     }
     let accesses = variables.accesses.iter().filter(|(_, _, var)| response.value(*var) == 1).map(|(port, index, _)| (port.clone(), *index)).collect();
-    let objectives = minima
-        .iter()
-        .map(|minimum| Objective { name: minimum.name.clone(), value: minimum.value, proven: minimum.proven, open_bound: if minimum.proven { None } else { Some(minimum.bound) }, calls: 1 })
-        .collect();
+    // report the weighed pair as its two objectives, proven when their call was
+    let mut objectives = Vec::new();
+    for minimum in &minima {
+        let open_bound = if minimum.proven { None } else { Some(minimum.bound) };
+        if minimum.name == "metal2_then_contacts" {
+            let metal2: i64 = routing.split.metal2.iter().map(|(var, weight)| weight * response.value(*var)).sum();
+            let missing = response.value(routing.split.missing);
+            for (name, value) in [("metal2", metal2), ("missing_contacts", missing)] {
+                objectives.push(Objective { name: name.to_string(), value, proven: minimum.proven, open_bound: None, calls: 1 });
+            }
+        } else {
+            objectives.push(Objective { name: minimum.name.clone(), value: minimum.value, proven: minimum.proven, open_bound, calls: 1 });
+        }
+    }
     Ok(Outcome::Routed(Routing { node_nets, used_edges, contacts, gate_contacts, accesses, objectives }))
 }
 

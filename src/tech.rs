@@ -385,8 +385,8 @@ mod tests {
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = 0.0", "cpsat_deterministic_limit"),
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = -1.0", "cpsat_deterministic_limit"),
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = inf", "cpsat_deterministic_limit"),
-            ("cpsat_wire_limit = 5.0", "cpsat_wire_limit = 0.0", "cpsat_wire_limit"),
-            ("cpsat_wire_limit = 5.0", "", "cpsat_wire_limit"),
+            ("cpsat_wire_limit = 3.0", "cpsat_wire_limit = 0.0", "cpsat_wire_limit"),
+            ("cpsat_wire_limit = 3.0", "", "cpsat_wire_limit"),
         ] {
             let text = project_tech().replace(from, to);
             assert_ne!(text, project_tech(), "{from} is not in the project file");
