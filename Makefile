@@ -65,7 +65,7 @@ $(EGRET): FORCE
 # generate every cell
 cells: $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT)
 
-$(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(VENV_STAMP) tech/sg13g2.toml $(RECIPES) $(SCHEMATICS)
+$(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(VENV_STAMP) tools/cpsat_solve.py tech/sg13g2.toml $(RECIPES) $(SCHEMATICS)
 	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
 	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
 

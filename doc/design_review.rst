@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Cell Metal2 tracks at x = 0.24 + 0.48·k are half a pitch off the block's tracks. A 0.2 um bias pin between two block tracks blocks both, with 0.04 um left against M2.b (0.21 um).
      - low
      - Cell Metal2 tracks at x = 0.48·k, block tracks at offset 0 and the core origin on the 0.48 um grid.
-     - Partly. ``egret block access`` in ``make block-check`` counts the Via1 access points that the router used on egret signal pins, with tests in tests/block.rs (a point 5 nm off a track fails, one on a track passes). In the block 45 of 48 are on a track. Three on pin A of egret_inv_x1 are 0.09 to 0.13 um off, listed in block/access_misses.toml and kept open in signoff/pending. Bias pins are not in the block yet.
+     - Partly. ``egret block access`` in ``make block-check`` counts the Via1 access points that the router used on egret signal pins, with tests in tests/block.rs (a point 5 nm off a track fails, one on a track passes). Every signal pin holds a Via1 landing centred on a Metal2 track, and in the block all 48 access points are on a track (three on pin A of egret_inv_x1 were 0.09 to 0.13 um off before the pins had landings). Bias pins are not in the block yet.
    * - 9
      - The Monte Carlo cost depended on an unstated vector time and step. One sequence of egret_ndrc4_x1 took 1.26 s at a 100 ps step and 102 s at 1 ps, and a sweep of all its hold states needs 37 vectors. With 200 samples of two cells this alone could exceed 60 minutes on 2 cores.
      - medium
@@ -83,17 +83,17 @@ The first generator could not route a cell of more than four transistors, so the
      - With the diffusion edges at y = 0.59 and 3.195 um, the widest devices leave 0.62 um between the rows, and the PDK's 0.74/1.12 um widths leave 0.745 um. Two staggered poly pads need about 0.92 um, so the gates of a series stack at 0.31 um pitch cannot both hold a contact. The PDK's sg13g2_a22oi_1 draws its diffusions from 0.48 um and to 3.30 um, which leaves 0.96 um.
      - high
      - The diffusion edges may move to 0.48 and 3.30 um as in the PDK's cells. Where the widths leave less than 0.92 um, pads go past the ends of the stack or the inner gate sits at least 0.395 um from its neighbours.
-     - Partly. The template has the PDK's edges, gate contacts sit at 1.44 and 1.96 um, and the placement model leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_fit_within_a_quarter_more_sites`` in tests/generator.rs builds the NAND2 in 4 sites and the and-or-invert 2-2 in 6. egret_c2_x1 does not route yet and is a listed miss in tests/cases/gen/misses.toml. On branch m2sig, Metal2 open to every net over the diffusion bands did not change that: Euler placements given with fixed gaps were unsat at 8 and 10 sites and undecided at 12 sites within 200 million rlimit units.
+     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_fit_within_a_quarter_more_sites`` in tests/generator.rs builds the NAND2 in 4 sites and the and-or-invert 2-2 in 6. egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
    * - 12
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high
      - Gate-contact room and bias-track alignment are placement constraints, and a routing failure becomes a placement constraint before the cell is widened. unsat proves a width unroutable, unknown leaves it undecided and reported. Each cell has a total rlimit budget, and bounds are found by bisection.
-     - Partly. A placement whose routing is unsat or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 solver calls. Bounds are bisected. An unsat routing adds no constraint beyond the excluded placement, which is not enough for egret_c2_x1. doc/index.rst gives the generation time of each cell on 2 and 8 cores.
+     - Partly. A topology whose routing is infeasible or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 solver calls or 200 deterministic seconds of routing. CP-SAT proves a topology unroutable where z3 answered unknown. An infeasible routing adds no constraint beyond the excluded topology, which is not enough for egret_c2_x1. doc/index.rst gives the generation time of each cell on 2 and 8 cores.
    * - 13
      - A bias pin that ends at a rail band edge is 0 um from the Metal2 of a block's power-grid via stacks (M2.b is 0.21 um). A bias strap can hold a Via1 on a track only if a track lies within 0.095 um, which placement ignored.
      - medium
      - Bias pins lie between y = 0.43 and 3.35 um, and bias columns are held within 0.095 um of a track by the placement model.
-     - Partly. Bias nets use Metal2 on a track, at the channel levels (1.295 to 2.105 um), and never a rail. ``listed_misses_still_miss`` in tests/generator.rs checks the bias pins of the 20-transistor trial case once it builds; today it is a listed miss. Bias columns are not yet held near a track.
+     - Partly. Bias nets use Metal2 on a track, between y = 0.725 and 3.055 um, and never a rail. ``listed_misses_still_miss`` in tests/generator.rs checks the bias pins of the 20-transistor trial case once it builds; today it is a listed miss. Bias columns are not yet held near a track.
    * - 14
      - A density target of 1.25 times the PDK's sites allowed egret_buf_x2 at 6 sites (10.89 um²), which fails its locked goal of 9.072 um², and 11 sites for egret_c2_x1 assumed a stagger that finding 11 ruled out.
      - medium
@@ -103,7 +103,7 @@ The first generator could not route a cell of more than four transistors, so the
      - With no DRC pass of the generator's own, every rule that the layout can break must be a model constraint, yet Act.c, V1.b, M2.c, M2.c1 and M2.d were missing from the rule table. A Metal2 stub at one Via1 (0.058 um²) breaks M2.d (0.144 um²).
      - medium
      - The missing rules are added, and the generator refuses to draw on a layer whose width, space, enclosure and area rules are not all in the table. New cells get the sign-off's drawn checks before they land.
-     - The rules are in tech/sg13g2.toml, each equal to the PDK's rule table (``rules_equal_the_kit_table`` in src/tech.rs). ``table_without_m2_d_refuses_metal2`` and ``refusal_names_every_layer_and_rule`` in src/tech.rs check the refusal. ``layout::check_metal`` is removed. The routing model keeps M2.b and M2.e between Metal2 carriers, M2.d on each net's Metal2 and V1.b between Via1 cuts (``vias_closer_than_v1_b_conflict`` in src/route.rs), and draws Metal2 over each Via1 with M2.c1 above and below. No built cell draws Metal2 yet, so signoff's DRC has not judged these constraints.
+     - The rules are in tech/sg13g2.toml, each equal to the PDK's rule table (``rules_equal_the_kit_table`` in src/tech.rs). ``table_without_m2_d_refuses_metal2`` and ``refusal_names_every_layer_and_rule`` in src/tech.rs check the refusal. The CP-SAT routing model keeps M1.b, M1.e, M2.b, M2.e, V1.b, Cnt.b and Gat.b between candidate shapes (``different_nets_keep_m1_b`` in src/route.rs, a case on the limit and one 5 nm inside it) and M1.d and M2.d on each net, and draws Metal2 over each Via1 with M2.c1 above and below. ``crossing_nets_need_metal2`` routes two crossing nets with Metal2 where Metal1 alone is proven infeasible. No built cell draws Metal2 yet, so signoff's DRC has not judged these constraints.
 
 Findings from the work
 ----------------------
@@ -134,6 +134,46 @@ These faults were not found by a review of the plan. Each was found while buildi
      - medium
      - The sizes were chosen with the input sequence at all five corners as well as the figures: VINV at VDD, NMOS1 near its least width, PMOS1 about 15 times wider, wide NMOS2 and PMOS2, and the first buffer inverter's capacitance on x.
      - The sequence of ``egret loadline`` at tt and ss in reports/loadline.md. No specification figure covers it, which the pending row ``ndr_reset_time`` keeps open.
+
+Review of the CP-SAT generator change
+-------------------------------------
+
+The second generator still could not build egret_c2_x1, so the routing grid was rebuilt on what the PDK's own cells draw and the router moved to OR-Tools CP-SAT. One reviewer who had no part in the change read only the request and the plan and worked cases by hand, with KLayout on the PDK's rows and small CP-SAT runs. Rows 16 to 18 came from the work, so these are numbered from 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 19
+     - Excluding a placement by its coordinates wastes the retries. In a CP-SAT model of four gates in 8 sites, twelve exclusions gave only two gate orders, the others being one order shifted by 5 to 15 nm, so "infeasible" proved only the placements tried.
+     - high
+     - A placement is named by its topology (row, order, orientation and shared diffusion), an infeasible or undecided routing excludes the topology, and a width is reported unroutable only where every topology tried was proven so.
+     - ``second_placement_has_another_topology`` in src/place.rs. reports/cells.md names the topology of every placement tried at every width with its outcome.
+   * - 20
+     - A gate contact at y = 1.89 um spans 1.81 to 1.97 um, 0.09 um from a PMOS diffusion that starts at 2.06 um (Cnt.e is 0.14 um), and its pad is 0.02 um from the Activ (Gat.d is 0.07 um).
+     - high
+     - The template fixes the bands: NMOS 0.48 to 1.33 um and PMOS 2.11 to 3.30 um, each finger against its rail-side edge, with gate contacts on tracks 3 and 4 (1.55 and 1.89 um), which keep Cnt.e and Gat.d to both bands.
+     - signoff's DRC on every built cell (clean on the four plain cells), ``widest_finger_fits_the_row`` and ``wider_devices_are_folded`` in src/place.rs (an NMOS of 0.86 um and a PMOS of 1.2 um are folded, 0.85 and 1.19 um are not).
+   * - 21
+     - CP-SAT's answer depends on the order in which the model is written: the same model with its variables declared in reverse gave the mirror placement at equal cost, so a model written from a hash map's iteration would change the views at random.
+     - medium
+     - Variables and constraints are written in a fixed order, never from a hash map's iteration, and the solve runs with a fixed seed, worker count and interleaved search.
+     - ``two_builds_give_equal_views`` in tests/generator.rs (every model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check.
+   * - 22
+     - A Via1 on Metal1 track 0 or 8 puts the M2.c1 end caps of its Metal2 0.165 um from the Metal2 of a block's power-grid via stacks in the rail bands, against M2.b (0.21 um).
+     - medium
+     - Every Metal2 shape of a cell lies between y = 0.43 and 3.35 um, and tracks 0 and 8 carry no Via1.
+     - ``metal2_stays_between_the_rail_bands`` in src/route.rs (every Metal2 node and wire of a frame), and ``inverters_take_three_and_six_sites`` and ``buffers_fit_their_area_goals`` in tests/generator.rs, which check every Metal2 rectangle of the built LEFs. No built cell draws Metal2 yet.
+   * - 23
+     - The generation budget rested on no measured rate. One deterministic second cost 0.6 to 2 s of wall time on 2 cores, and each call starts Python with ortools in about 1 s.
+     - medium
+     - A cell has a total routing budget in deterministic seconds (``cpsat_cell_budget``) besides the limit of each call, and the first two routing objectives share one call. The script reads the model with CP-SAT's own text reader, since the Python reader took 7.8 s on an 8 MB model.
+     - The generation time of every cell on 2 and 8 cores in doc/index.rst, with the run that made it.
 
 Review of the landed characteriser, load-line study and QA decks
 ----------------------------------------------------------------

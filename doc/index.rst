@@ -3,7 +3,7 @@ egret
 
 egret is a standard-cell library for the IHP SG13G2 PDK. Its central cells are Muller C-elements built on a MOS-NDR device, after "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), re-sized for 1.2 V sg13_lv devices. These cells carry bias nets and ratioed stages, which the PDK's own DRC and LVS decks do not check, so the library comes with KLayout QA decks that add those rules. A few plain cells sit beside the nearest cells of sg13g2_stdcell and share their rows.
 
-Every cell is generated from source. The egret tool reads a hand-written schematic (``cells/NAME.spice``) and a recipe (``cells/NAME.toml``), places the transistors and routes them by solving SMT models with z3, and writes GDS and LEF. The command ``signoff`` then judges the built library against the specification.
+Every cell is generated from source. The egret tool reads a hand-written schematic (``cells/NAME.spice``) and a recipe (``cells/NAME.toml``), places the transistors by solving SMT models with z3, routes them by solving constraint models with CP-SAT, and writes GDS and LEF. The command ``signoff`` then judges the built library against the specification.
 
 Building and testing
 --------------------
@@ -85,7 +85,7 @@ The two buffers are an input inverter driving an output inverter. egret_buf_x2 h
 
 These figures come from ``signoff sim signoff/egret.toml clkbuf_balance`` at each corner, on the netlist that ``signoff extract`` writes from the layout of commit 80aa7d2. The same point of the characterised tables (cell_rise and cell_fall at 0.3294 ns and 0.2592 pF) gives 346.6 and 340.3 ps at tt, within 0.1 ps of this bench. You run the tests of the bench's measurement with ``cargo test --release --locked --test clkbuf_balance``. They replace the cell with ideal switches into the bench's load, whose delays are ln 2 · R · C, and check the printed delays against that value, a case on each side of the 10% limit, and cells that are garbled, missing, stuck or inverting.
 
-Timing, power and input capacitance of every cell at tt and ss are in ``lib/egret_tt.lib`` and ``lib/egret_ss.lib``, and ``doc/characterisation.rst`` says how they are measured. ``reports/kit_compare.md`` sets each plain cell beside the nearest PDK cell, measured by the same characteriser on the PDK cell's extracted netlist, and lists every figure in which egret is behind. At both corners egret_inv_x1 has the sizes of sg13g2_inv_1 and is within about 1% of it in delay, transition and input capacitance, with 1.5% more switching energy. egret_inv_x4 is behind sg13g2_inv_4 by up to 3% in the transitions at the smallest load and by about 1% in energy. egret_buf_x2 is faster than sg13g2_buf_2, but its input capacitance is 8% higher, because its input stage is a full egret_inv_x1 (0.74 and 1.12 um) where the PDK cell has 0.64 and 1.0 um, and it leaks 4% more. egret_clkbuf_x4 takes 7 sites against the 8 of sg13g2_buf_4, and its falling output is 10 to 33% slower, which is the price of the balance above. The PDK's shipped Liberty gives delays up to 19% and transitions up to 24% longer than the same characteriser measures on the PDK cell. The extracted netlists carry no wire resistance, which may be part of the cause; the difference was not investigated further. ``egret compare`` fails when the two differ by more than the bound described in Characterisation (Comparison with the PDK).
+Timing, power and input capacitance of every cell at tt and ss are in ``lib/egret_tt.lib`` and ``lib/egret_ss.lib``, and ``doc/characterisation.rst`` says how they are measured. ``reports/kit_compare.md`` sets each plain cell beside the nearest PDK cell, measured by the same characteriser on the PDK cell's extracted netlist, and lists every figure in which egret is behind. At both corners egret_inv_x1 has the sizes of sg13g2_inv_1 and is within 2% of it in delay and transition, with 6% more input capacitance and 3% more switching energy. Its input pin carries a Via1 landing on a Metal2 track and enough Metal1 to meet M1.d, which the PDK cell's pin does not need. egret_inv_x4 is behind sg13g2_inv_4 by up to 4% in the transitions at the smallest load and by about 2% in energy. egret_buf_x2 is faster than sg13g2_buf_2, but its input capacitance is 14% higher, because its input stage is a full egret_inv_x1 (0.74 and 1.12 um) where the PDK cell has 0.64 and 1.0 um, and it leaks 4% more. egret_clkbuf_x4 takes 7 sites against the 8 of sg13g2_buf_4, and its falling output is 9 to 31% slower, which is the price of the balance above. The PDK's shipped Liberty gives delays up to 19% and transitions up to 24% longer than the same characteriser measures on the PDK cell. The extracted netlists carry no wire resistance, which may be part of the cause; the difference was not investigated further. ``egret compare`` fails when the two differ by more than the bound described in Characterisation (Comparison with the PDK).
 
 A C-element drives its output Q to the common value of its inputs once they all agree, and holds Q otherwise. The MOS-NDR cells have three bias pins (VNMOS, VINV and VBIAS) on Metal2, which never touch a rail. The next release adds egret_ndrc8_x1, egret_ndrc16_x1 and a static N-input reference built as a tree of egret_c2_x1.
 
@@ -120,13 +120,17 @@ Every cell shares the row template of sg13g2_stdcell, so egret cells and PDK cel
    * - gate pitch
      - 0.51 um contacted, 0.31 um uncontacted, placed in 5 nm steps
    * - NMOS diffusion
-     - from y = 0.48, contact levels at 0.63 and 0.97
+     - from y = 0.48, fingers of up to 0.85 um, contacts centred at 0.71 and 1.05
    * - PMOS diffusion
-     - to y = 3.30, contact levels at 3.15, 2.81 and 2.47
-   * - channel
-     - Metal1 tracks and gate contacts at y = 1.44 and 1.96, Via1 and Metal2 on the tracks at those levels
+     - to y = 3.30, fingers of up to 1.19 um, contacts centred at 3.07, 2.73 and 2.39
+   * - Metal1 tracks
+     - nine, at y = 0.53 + 0.34·k, across the whole cell
+   * - gate contacts
+     - on tracks 3 and 4 (y = 1.55 and 1.89)
+   * - Via1 and Metal2
+     - Via1 on tracks 1 to 7 where a Metal2 track crosses them, every Metal2 shape between y = 0.43 and 3.35
 
-Signal pins are on Metal1, and each must offer a Via1 access point on a Metal2 track. Bias pins are on Metal2, on a track between the channel levels. A gate contact at 1.44 um keeps Gat.d and Cnt.e to an NMOS finger of up to 0.74 um, and one at 1.96 um to a PMOS finger of up to 1.12 um, as in the PDK's cells. The placement leaves every gate room for its poly pad, and a placement whose routing fails is excluded before the cell is widened. The pSD band is part of the template and may cross the cell edge, as it does in the PDK's cells. Gates are not on the site grid, because the contacted gate pitch is wider than a site. The generator reads these values from ``tech/sg13g2.toml``, whose rule values are taken from IHP's SG13G2 layout rules.
+Signal pins are on Metal1, and each holds the Metal1 landing of a Via1 (0.29 by 0.21 um, as the PDK's Via1_XX) centred on a Metal2 track, so a block's router can drop its via there. Bias pins are on Metal2, on a track. A gate contact on track 3 or 4 keeps Gat.d and Cnt.e to the widest NMOS and PMOS finger. The placement leaves every gate room for its poly pad, and a placement whose routing fails is excluded by its topology before the cell is widened. The pSD band is part of the template and may cross the cell edge, as it does in the PDK's cells. Gates are not on the site grid, because the contacted gate pitch is wider than a site. The generator reads these values from ``tech/sg13g2.toml``, whose rule values are taken from IHP's SG13G2 layout rules.
 
 QA decks
 --------

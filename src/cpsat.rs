@@ -982,6 +982,7 @@ mod tests {
             parameters: Parameters { seed: 1, workers: 1, deterministic_limit: 1.0 },
             work: PathBuf::new(),
             records: Vec::new(),
+            stage_limits: BTreeMap::new(),
         };
         solver.read(&fixture("knapsack"), &model).unwrap();
         solver.pin = "9.14.6206".to_string();

@@ -87,6 +87,10 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         if solver.records().len() + router.records().len() >= tech.model.calls_per_cell {
             bail!("the cell's budget of {} solver calls is spent; {}", tech.model.calls_per_cell, tried(&tries));
         }
+        let spent: f64 = router.records().iter().map(|record| record.deterministic_time).sum();
+        if spent >= tech.model.cpsat_cell_budget {
+            bail!("the cell's routing budget of {} deterministic seconds is spent ({spent:.1}); {}", tech.model.cpsat_cell_budget, tried(&tries));
+        }
         let tag = format!("w{min_sites}p{}", excluded.len());
         let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded, recipe.placement.as_ref())?;
         let least_sites = *least.get_or_insert(placement.sites);

@@ -497,6 +497,15 @@ mod tests {
         assert!(fold_nmos("0.855u").is_err());
     }
 
+    #[test]
+    fn wider_devices_are_folded() {
+        eprintln!("fold: NMOS of 0.85 and 0.86 um, PMOS of 1.19 and 1.2 um, with no finger count given");
+        assert_eq!(fold_cell("XMN Y A VSS VSS sg13_lv_nmos w=0.85u l=0.13u\n", ""), Ok(1));
+        assert_eq!(fold_cell("XMN Y A VSS VSS sg13_lv_nmos w=0.86u l=0.13u\n", ""), Ok(2));
+        assert_eq!(fold_cell("XMP Y A VDD VDD sg13_lv_pmos w=1.19u l=0.13u\n", ""), Ok(1));
+        assert_eq!(fold_cell("XMP Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u\n", ""), Ok(2));
+    }
+
     /// Folds a cell with the given device lines and recipe tail, and gives the finger count or the message.
     fn fold_cell(devices: &str, recipe_tail: &str) -> std::result::Result<usize, String> {
         let tech = Tech::load(std::path::Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tech/sg13g2.toml"))).unwrap();

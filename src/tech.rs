@@ -83,6 +83,8 @@ pub struct ModelSettings {
     pub cpsat_deterministic_limit: f64,
     /// CP-SAT max_deterministic_time of the router's wire length objective
     pub cpsat_wire_limit: f64,
+    /// deterministic seconds of all the router's calls for one cell
+    pub cpsat_cell_budget: f64,
 }
 
 /// Template in nanometres.
@@ -215,7 +217,7 @@ impl Tech {
         if file.model.cpsat_workers < 1 {
             bail!("[model] cpsat_workers = {} must be at least 1", file.model.cpsat_workers);
         }
-        for (name, limit) in [("cpsat_deterministic_limit", file.model.cpsat_deterministic_limit), ("cpsat_wire_limit", file.model.cpsat_wire_limit)] {
+        for (name, limit) in [("cpsat_deterministic_limit", file.model.cpsat_deterministic_limit), ("cpsat_wire_limit", file.model.cpsat_wire_limit), ("cpsat_cell_budget", file.model.cpsat_cell_budget)] {
             if !(limit.is_finite() && limit > 0.0) {
                 bail!("[model] {name} = {limit} must be positive and finite");
             }
@@ -387,6 +389,7 @@ mod tests {
             ("cpsat_deterministic_limit = 30.0", "cpsat_deterministic_limit = inf", "cpsat_deterministic_limit"),
             ("cpsat_wire_limit = 3.0", "cpsat_wire_limit = 0.0", "cpsat_wire_limit"),
             ("cpsat_wire_limit = 3.0", "", "cpsat_wire_limit"),
+            ("cpsat_cell_budget = 200.0", "cpsat_cell_budget = -1.0", "cpsat_cell_budget"),
         ] {
             let text = project_tech().replace(from, to);
             assert_ne!(text, project_tech(), "{from} is not in the project file");

@@ -480,6 +480,25 @@ fn minimise_in_turn_reaches_the_lexicographic_optimum() {
 }
 
 #[test]
+fn a_stage_limit_holds_only_its_own_objective() {
+    eprintln!("cpsat: minimise x + y under the call limit, then 2x - y under its own limit");
+    let (mut solver, folder) = start("in-turn-stage", parameters(2, 10.0));
+    solver.set_stage_limit("slope", 0.5).unwrap();
+    assert!(solver.set_stage_limit("slope", 0.0).is_err());
+    let (model, x, y) = two_objective_model();
+    let objectives = vec![("sum".to_string(), vec![(x, 1), (y, 1)]), ("slope".to_string(), vec![(x, 2), (y, -1)])];
+    solver.minimise_in_turn("line", &model, &objectives).unwrap();
+    let first = read(&folder.0.join("line-sum.parameters.txt"));
+    let second = read(&folder.0.join("line-slope.parameters.txt"));
+    assert!(first.contains("max_deterministic_time: 10.0"), "{first}");
+    assert!(second.contains("max_deterministic_time: 0.5"), "{second}");
+
+    // a later call keeps the call limit
+    solver.minimise_in_turn("again", &model, &objectives[..1]).unwrap();
+    assert!(read(&folder.0.join("again-sum.parameters.txt")).contains("max_deterministic_time: 10.0"));
+}
+
+#[test]
 fn minimise_in_turn_stops_at_an_infeasible_or_unknown_first_call() {
     eprintln!("cpsat: minimise in turn with x + y >= 30 on [0, 10]");
     let (mut solver, _folder) = start("in-turn-infeasible", parameters(2, 10.0));

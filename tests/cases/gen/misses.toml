@@ -1,10 +1,11 @@
 # Generator cases that miss their goal, each with what the run gave. A listed case that
-# builds fails the test until it leaves this list.
+# builds fails the test until it leaves this list. The test tries one topology at the least
+# width placed; the reasons below come from full builds.
 
 [[miss]]
 recipe = "cells/next/egret_c2_x1.toml"
-reason = "the routing model finds every placement tried from 8 to 11 sites unroutable or undecided within the rlimit, with the rows in the recipe's order"
+reason = "CP-SAT proves the routing model infeasible for all ten topologies that placement gave from 8 to 11 sites with the rows in the recipe's order (reports/cells.md of a full build lists them)"
 
 [[miss]]
 recipe = "tests/cases/gen/ndrc4_trial.toml"
-reason = "placement stops short of its least width within the rlimit and takes 32 to 38 sites, where routing is undecided within the rlimit"
+reason = "placement stops short of its least width within the rlimit; of the first four topologies, at 37, 32, 33 and 38 sites, CP-SAT proved two infeasible (37 and 33) and left two undecided within 30 deterministic seconds"

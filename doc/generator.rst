@@ -1,0 +1,77 @@
+Cell generator
+==============
+
+``egret gen`` builds a cell from its schematic and recipe in three steps. It folds every device into fingers that fit its row, places the fingers with z3, and routes the placement with CP-SAT. The layout is then written as GDS with the PDK's layer numbers, and the LEF is written from the same shapes.
+
+Placement
+---------
+
+The placement model gives every finger a row, a slot and an orientation, and every gate an x position in 5 nm steps. Neighbours whose facing terminals are on one net share diffusion at the contacted (0.51 um) or uncontacted (0.31 um) pitch, 0.43 um where the Activ width steps, and other neighbours are 1.02 um apart. Every gate keeps room for its poly pad, either centred or to one side. The objectives are, in order, the width in sites, the gates of one net that are not aligned between the rows, the span of each net and the balance of the slack at both ends.
+
+A placement is named by its topology: the order and orientation of the fingers of each row, and which neighbours share diffusion. Neighbours whose facing terminals are on one net always share here, so the slot and orientation of every finger give the topology. When the routing of a placement fails, its topology is excluded from the next placement call, so a second placement at one width is never the first one shifted. After three topologies at one width the cell widens by a site, up to three sites past the least width placed.
+
+Routing grid
+------------
+
+The routing grid follows what the PDK's own cells draw: Metal1 at its least width and space at many heights, over both diffusions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resource
+     - positions
+   * - Metal1 tracks
+     - nine horizontal tracks at y = 0.53 + 0.34·k um (k = 0 to 8), each across the whole cell, at the M1.a plus M1.b pitch; tracks 0 and 8 keep M1.e to the rails
+   * - Metal1 columns
+     - every diffusion contact column, every gate centre and every Metal2 track (x = 0.48·k), joined along the tracks and from track to track; the columns nearest the rails also join the rails
+   * - pad places
+     - on tracks 3 and 4, a node 0.085 um either side of every gate centre, where a pad clears a neighbour line at the uncontacted pitch by Gat.b
+   * - diffusion contacts
+     - a column of Cont at 0.34 um pitch, the first 0.15 um inside the rail-side Activ edge (less on a narrow finger); the Metal1 strip over a contact (0.16 by 0.26 um, with M1.c1) holds every track that it overlaps
+   * - gate contacts
+     - on tracks 3 and 4 (y = 1.55 and 1.89 um), a 0.30 um poly pad with a tab back to its gate and a 0.26 by 0.16 um Metal1 landing, only where the pad keeps Gat.b to other poly, Gat.d to Activ and the cut keeps Cnt.e
+   * - gate poly
+     - straight lines; neighbouring lines of one net within the contacted pitch share a bar on a gate contact track
+   * - Metal2
+     - vertical tracks at x = 0.48·k, with a Via1 node on tracks 1 to 7 and Metal2 between them, open to every net except the supplies; every Metal2 shape lies between y = 0.43 and 3.35 um
+   * - pin access
+     - a Via1 landing (0.29 by 0.21 um, V1.c1 and V1.c) on a Metal2 track, on tracks 1 to 7
+
+The PMOS fingers are drawn against the top edge of their band (2.11 to 3.30 um) and the NMOS fingers against the bottom edge of theirs (0.48 to 1.33 um), so an NMOS finger is at most 0.85 um and a PMOS finger at most 1.19 um. Wider devices are folded.
+
+Routing model
+-------------
+
+Every node carries at most one net, and a wire or via carries the net of both its ends. Every net whose diffusion, gate or pin needs wire is connected as a tree: one node of its first terminal is its root, and every other node of the net hangs from a neighbour with a smaller depth label. The supplies hang from their rails. Every diffusion holds at least one contact, in one unbroken column, every poly group at least one gate contact, every signal pin at least one Via1 landing on a Metal2 track, and every bias pin some Metal2.
+
+Every rule that a routing shape can break is a constraint between candidate shapes. Shapes of different nets closer than M1.b, M1.e, M2.b or M2.e never coexist. Shapes of one net closer than the space must have a shape of that net that fills the gap, because the gap would be a notch. Cuts closer than V1.b or Cnt.b and poly pads closer than Gat.b never coexist. The Metal1 and Metal2 area of each net must reach M1.d and M2.d, counted on disjoint pieces so that the count never exceeds the drawn area. Nothing is checked after the solve. signoff's DRC judges the result, and a layout that it rejects is a fault of the model.
+
+The objectives are, in order, the fewest Via1 and Metal2 shapes, the most diffusion contacts, and the least wire. One CP-SAT call takes the first two together, each Via1 or Metal2 shape weighing more than all contacts, and a second call takes the wire length under a shorter limit (``cpsat_wire_limit``), since it only tidies a routing that already meets every rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CP-SAT status of the first call
+     - outcome
+   * - OPTIMAL or FEASIBLE
+     - the placement is routed; FEASIBLE marks both objectives not proven optimal
+   * - INFEASIBLE
+     - the routing model of that topology is proven to have no solution; the topology is excluded
+   * - UNKNOWN
+     - undecided within the limit; the topology is excluded and the outcome is reported as undecided
+
+The cell report (``reports/cells.md``) lists every topology tried at every width with its outcome, and the value and status of every objective.
+
+Limits of the model
+-------------------
+
+Note these limits when you read a result.
+
+* M1.d is held for each net as a whole, not for each Metal1 piece. A net that Metal2 splits into two Metal1 pieces could leave one piece under 0.09 um². No built cell uses Metal2 yet.
+* The depth labels that connect each net are a weak relaxation. CP-SAT proves small routings quickly, but a net whose terminals lie 3 um apart can take it more than the limit to connect, so UNKNOWN on a large cell does not mean that the grid is too poor.
+* egret_c2_x1 is not routed. Every topology that placement gave from 8 to 13 sites, with the recipe's order and without it, was proven infeasible, which is a listed miss in ``tests/cases/gen/misses.toml``.
+
+Generation time
+---------------
+
+Each CP-SAT call starts a Python process, which reads the model with CP-SAT's own text reader in about 0.3 s for a model of 8 MB. Reading it with the Python protobuf reader took 7.8 s and was dropped.

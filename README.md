@@ -2,7 +2,7 @@
 
 egret is a standard-cell library for the IHP SG13G2 PDK, together with KLayout QA decks for cells that carry bias nets and ratioed stages, which the PDK's own DRC and LVS decks do not cover. The decks are proven on MOS-NDR Muller C-elements taken from "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), re-sized for 1.2 V sg13_lv devices, and on plain cells that are set beside the nearest cells of sg13g2_stdcell.
 
-Every cell is generated from its schematic and recipe by the egret tool, which places and routes the transistors by solving SMT models with z3. The library is signed off by the command `signoff`.
+Every cell is generated from its schematic and recipe by the egret tool, which places the transistors by solving SMT models with z3 and routes them by solving constraint models with the CP-SAT solver of OR-Tools. The library is signed off by the command `signoff`.
 
 ## Build and test
 

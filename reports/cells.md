@@ -1,29 +1,28 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit 80aa7d234290, with z3 4.15.4 (seed 1, rlimit 20000000 a call).
+Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit 5bec17dff607 with uncommitted changes. Placement ran on z3 4.15.4 (seed 1, rlimit 20000000 a call), routing on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
-| egret_buf_x2 | buffer, twice the drive of egret_inv_x1 | 5 | 2.40 | 9.0720 | 4 | 6 | 39 |
-| egret_clkbuf_x4 | clock buffer with balanced rise and fall delays | 7 | 3.36 | 12.7008 | 4 | 10 | 51 |
-| egret_inv_x1 | inverter | 3 | 1.44 | 5.4432 | 2 | 2 | 34 |
-| egret_inv_x4 | inverter, four times the drive of egret_inv_x1 | 6 | 2.88 | 10.8864 | 2 | 8 | 42 |
+| egret_buf_x2 | buffer, twice the drive of egret_inv_x1 | 5 | 2.40 | 9.0720 | 4 | 6 | 24 |
+| egret_clkbuf_x4 | clock buffer with balanced rise and fall delays | 7 | 3.36 | 12.7008 | 4 | 10 | 22 |
+| egret_inv_x1 | inverter | 3 | 1.44 | 5.4432 | 2 | 2 | 19 |
+| egret_inv_x4 | inverter, four times the drive of egret_inv_x1 | 6 | 2.88 | 10.8864 | 2 | 8 | 26 |
 
 ## Widths tried
 
-A placement whose routing fails is excluded, and after 3 such placements at one width the cell is widened by a site. unsat proves that placement unroutable, and unknown leaves it undecided.
+A placement is named by its topology: the order and orientation of the fingers of each row (a prime marks a finger with its drain on the left), with = where neighbours share diffusion. A topology whose routing fails is excluded, and after 3 such topologies at one width the cell is widened by a site. infeasible proves that topology unroutable, and unknown leaves it undecided.
 
-| cell | sites | outcome |
-|---|---|---|
-| egret_buf_x2 | 5 | routed |
-| egret_clkbuf_x4 | 7 | undecided (unknown within the rlimit) |
-| egret_clkbuf_x4 | 7 | routed |
-| egret_inv_x1 | 3 | routed |
-| egret_inv_x4 | 6 | routed |
+| cell | sites | topology | outcome |
+|---|---|---|---|
+| egret_buf_x2 | 5 | `N:MN1=MN1'=MN0;P:MP1=MP1'=MP0;` | routed |
+| egret_clkbuf_x4 | 7 | `N:MN0'=MN1=MN1'=MN1=MN1';P:MP0'=MP1=MP1'=MP1=MP1';` | routed |
+| egret_inv_x1 | 3 | `N:MN;P:MP;` | routed |
+| egret_inv_x4 | 6 | `N:MN=MN'=MN=MN';P:MP'=MP=MP'=MP;` | routed |
 
 ## Objectives
 
-Each objective is minimised in turn by plain check-sat calls under a tightening bound. An objective that is not proven minimal names the bound whose call ran out of its rlimit.
+Each objective is minimised in turn, the placement's by z3 check-sat calls under a tightening bound and the routing's by one CP-SAT call each. An objective that is not proven minimal names the bound that was reached.
 
 | cell | objective | value | status | calls |
 |---|---|---|---|---|
@@ -31,27 +30,27 @@ Each objective is minimised in turn by plain check-sat calls under a tightening 
 | egret_buf_x2 | misaligned | 0 | proven minimal | 2 |
 | egret_buf_x2 | wirelength | 306 | proven minimal | 9 |
 | egret_buf_x2 | balance | 0 | proven minimal | 7 |
-| egret_buf_x2 | vias | 0 | proven minimal | 1 |
-| egret_buf_x2 | missing | 1 | proven minimal | 5 |
-| egret_buf_x2 | wire | 2530 | proven minimal | 10 |
-| egret_clkbuf_x4 | sites | 7 | not proven minimal | 6 |
+| egret_buf_x2 | metal2 | 0 | proven minimal | 1 |
+| egret_buf_x2 | missing_contacts | 6 | proven minimal | 1 |
+| egret_buf_x2 | wire | 2819 | not proven minimal (unknown at 1251) | 1 |
+| egret_clkbuf_x4 | sites | 7 | proven minimal | 4 |
 | egret_clkbuf_x4 | misaligned | 0 | proven minimal | 1 |
-| egret_clkbuf_x4 | wirelength | 714 | proven minimal | 10 |
+| egret_clkbuf_x4 | wirelength | 714 | proven minimal | 9 |
 | egret_clkbuf_x4 | balance | 0 | proven minimal | 6 |
-| egret_clkbuf_x4 | vias | 0 | proven minimal | 1 |
-| egret_clkbuf_x4 | missing | 6 | not proven minimal (unknown at 3) | 3 |
-| egret_clkbuf_x4 | wire | 4759 | not proven minimal (unknown at 2379) | 2 |
+| egret_clkbuf_x4 | metal2 | 0 | proven minimal | 1 |
+| egret_clkbuf_x4 | missing_contacts | 7 | proven minimal | 1 |
+| egret_clkbuf_x4 | wire | 4992 | not proven minimal (unknown at 1890) | 1 |
 | egret_inv_x1 | sites | 3 | proven minimal | 3 |
 | egret_inv_x1 | misaligned | 0 | proven minimal | 1 |
 | egret_inv_x1 | wirelength | 0 | proven minimal | 9 |
 | egret_inv_x1 | balance | 0 | proven minimal | 4 |
-| egret_inv_x1 | vias | 0 | proven minimal | 1 |
-| egret_inv_x1 | missing | 0 | proven minimal | 4 |
-| egret_inv_x1 | wire | 1096 | proven minimal | 11 |
+| egret_inv_x1 | metal2 | 0 | proven minimal | 1 |
+| egret_inv_x1 | missing_contacts | 1 | proven minimal | 1 |
+| egret_inv_x1 | wire | 1340 | proven minimal | 1 |
 | egret_inv_x4 | sites | 6 | proven minimal | 5 |
 | egret_inv_x4 | misaligned | 0 | proven minimal | 2 |
 | egret_inv_x4 | wirelength | 612 | proven minimal | 10 |
 | egret_inv_x4 | balance | 0 | proven minimal | 7 |
-| egret_inv_x4 | vias | 0 | proven minimal | 1 |
-| egret_inv_x4 | missing | 2 | proven minimal | 5 |
-| egret_inv_x4 | wire | 3174 | proven minimal | 11 |
+| egret_inv_x4 | metal2 | 0 | proven minimal | 1 |
+| egret_inv_x4 | missing_contacts | 4 | proven minimal | 1 |
+| egret_inv_x4 | wire | 3760 | proven minimal | 1 |
