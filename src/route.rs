@@ -893,10 +893,10 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
         }
     }
 
-    // least area of each net on each metal, counted on disjoint pieces: node squares less their
-    // overlaps with other nodes, the part of each wire between its end nodes, and the part of a
-    // Via1 landing that neither covers; diffusion and gate contact Metal1 counts nothing, so the
-    // sum can only fall short of the drawn area
+    // least area of each net on each metal: node squares and the parts of wires between their
+    // end nodes count whole, less every overlap of two of them that one net holds both of; the
+    // landings and contact Metal1 count only what no other shape covers, so the sum never
+    // exceeds the drawn area
     let area_unit = UNIT * UNIT;
     let gap_part = |edge: &Edge| -> Option<Rect> {
         let (a, b) = (&nodes[edge.from], &nodes[edge.to]);
@@ -907,57 +907,83 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
             (low.shape.y1 < high.shape.y0).then(|| Rect::new(edge.shape.x0, low.shape.y1, edge.shape.x1, high.shape.y0))
         }
     };
-    let mut pieces: [Vec<Rect>; 2] = [vec![], vec![]];
-    for node in nodes {
+    struct Piece {
+        metal: usize,
+        shape: Rect,
+        nets: Vec<(usize, Var)>,
+    }
+    let mut whole: Vec<Piece> = Vec::new();
+    for (id, node) in nodes.iter().enumerate() {
         if !matches!(node.place, Place::Rail(_)) {
-            pieces[node.place.metal() - 1].push(node.shape);
+            whole.push(Piece { metal: node.place.metal(), shape: node.shape, nets: node_vars[id].clone() });
         }
     }
-    for edge in edges {
+    for (id, edge) in edges.iter().enumerate() {
         if let (EdgeKind::Metal1 | EdgeKind::Metal2, Some(part)) = (edge.kind, gap_part(edge)) {
-            pieces[if edge.kind == EdgeKind::Metal2 { 1 } else { 0 }].push(part);
+            whole.push(Piece { metal: if edge.kind == EdgeKind::Metal2 { 2 } else { 1 }, shape: part, nets: edge_vars[id].clone() });
         }
     }
-    let covered = |shape: &Rect, metal: usize, own: Option<&Rect>| -> i64 {
-        pieces[metal - 1].iter().filter(|piece| Some(*piece) != own).map(|piece| shape.intersection(piece).map(|r| r.area()).unwrap_or(0)).sum()
-    };
-    let node_area = |node: &Node| -> i64 { (node.shape.area() - covered(&node.shape, node.place.metal(), Some(&node.shape))).max(0) / area_unit };
-    let landing_area = |landing: &Rect| -> i64 { (landing.area() - covered(landing, 1, None)).max(0) / area_unit };
+    let mut extra: Vec<Piece> = Vec::new();
+    for (id, edge) in edges.iter().enumerate() {
+        if edge.kind == EdgeKind::Via1 {
+            extra.push(Piece { metal: 1, shape: edge.landing.context("a Via1 has no landing")?, nets: edge_vars[id].clone() });
+        }
+    }
+    for (port, index, var) in &access_vars {
+        extra.push(Piece { metal: 1, shape: frame.accesses[*index].landing, nets: vec![(net_index(port)?, *var)] });
+    }
+    for (index, diffusion) in frame.diffusions.iter().enumerate() {
+        for (k, contact) in diffusion.contacts.iter().enumerate() {
+            extra.push(Piece { metal: 1, shape: contact.metal, nets: vec![(net_index(&diffusion.net)?, contact_vars[index][k])] });
+        }
+    }
+    for (index, group) in frame.groups.iter().enumerate() {
+        for (k, candidate) in group.candidates.iter().enumerate() {
+            extra.push(Piece { metal: 1, shape: candidate.metal, nets: vec![(net_index(&group.net)?, gate_vars[index][k])] });
+        }
+    }
+    let mut terms_of: BTreeMap<(usize, usize), Vec<(Var, i64)>> = BTreeMap::new();
+    for piece in &whole {
+        for &(net, var) in &piece.nets {
+            terms_of.entry((piece.metal, net)).or_default().push((var, piece.shape.area() / area_unit));
+        }
+    }
+    for (index, first) in whole.iter().enumerate() {
+        for second in &whole[index + 1..] {
+            let overlap = first.shape.intersection(&second.shape).map_or(0, |r| r.area()) / area_unit;
+            if first.metal != second.metal || overlap == 0 {
+                continue;
+            }
+            for &(net, one) in &first.nets {
+                let Some(&(_, other)) = second.nets.iter().find(|(n, _)| *n == net) else { continue };
+                let both = model.new_bool(&format!("o{one}_{other}"));
+                model.linear(&[(both, 1), (one, -1), (other, -1)], -1, 1);
+                terms_of.entry((first.metal, net)).or_default().push((both, -overlap));
+            }
+        }
+    }
+    for (index, piece) in extra.iter().enumerate() {
+        let mut area = piece.shape.area();
+        for other in whole.iter().filter(|other| other.metal == piece.metal).map(|other| &other.shape).chain(extra.iter().enumerate().filter(|(k, _)| *k != index).map(|(_, other)| &other.shape)) {
+            area -= piece.shape.intersection(other).map_or(0, |r| r.area());
+        }
+        if area > 0 {
+            for &(net, var) in &piece.nets {
+                terms_of.entry((piece.metal, net)).or_default().push((var, area / area_unit));
+            }
+        }
+    }
     for (metal, rule) in [(1, "M1.d"), (2, "M2.d")] {
         let minimum = tech.rule(rule)? / area_unit;
         for net in 0..nets.len() {
             if supplies.contains(&net) {
                 continue;
             }
-            let mut terms: Vec<(Var, i64)> = Vec::new();
-            let mut held = Vec::new();
-            for (id, node) in nodes.iter().enumerate() {
-                if node.place.metal() != metal || matches!(node.place, Place::Rail(_)) {
-                    continue;
-                }
-                if let Some(var) = node_var(id, net) {
-                    terms.push((var, node_area(node)));
-                    held.push(var);
-                }
-            }
+            let held: Vec<Var> = nodes.iter().enumerate().filter(|(_, node)| node.place.metal() == metal && !matches!(node.place, Place::Rail(_))).filter_map(|(id, _)| node_var(id, net)).collect();
             if held.is_empty() {
                 continue;
             }
-            for (id, edge) in edges.iter().enumerate() {
-                let Some((_, var)) = edge_vars[id].iter().find(|(n, _)| *n == net) else { continue };
-                match (edge.kind, metal) {
-                    (EdgeKind::Metal1, 1) | (EdgeKind::Metal2, 2) => terms.push((*var, gap_part(edge).map_or(0, |part| part.area() / area_unit))),
-                    (EdgeKind::Via1, 1) => terms.push((*var, landing_area(&edge.landing.unwrap()))),
-                    _ => {}
-                }
-            }
-            if metal == 1 {
-                for (port, index, var) in &access_vars {
-                    if net_index(port)? == net {
-                        terms.push((*var, landing_area(&frame.accesses[*index].landing)));
-                    }
-                }
-            }
+            let terms = terms_of.remove(&(metal, net)).unwrap_or_default();
             let used = model.new_bool(&format!("m{metal}_{}", nets[net]));
             for var in held {
                 model.implies(literal(var), literal(used));
