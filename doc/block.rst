@@ -41,9 +41,9 @@ Floorplan and results
    * - utilisation
      - 5.6% (195.96 um² of cells)
    * - fill
-     - 902 sg13g2_fill_2 and 8 sg13g2_fill_1
+     - 901 sg13g2_fill_2 and 10 sg13g2_fill_1
    * - wire length after detailed routing
-     - 148 um (Metal2 51 um, Metal3 96 um), 58 vias
+     - 154 um (Metal2 128 um, Metal3 26 um), 55 vias
    * - Via1 access points on a Metal2 track
      - 48 of 48
    * - run time of ``make block``, 8 cores
@@ -51,6 +51,6 @@ Floorplan and results
    * - run time of ``make block``, ``JOBS=2`` under ``taskset -c 0,1``
      - 54 s
 
-The core origin lies 42 sites and 6 rows from the die origin, so every Metal2 track of a cell is a track of the block. The PDK's power ring sits 4.5 to 16.5 um outside the core, and its TopMetal straps need a core of about 54 um each way (a 50.4 um core stops with PDN-0185). The run times come from the runs at commit 280ce41 on a machine that other jobs loaded (load 5 to 8). The wire length and access points come from ``make block`` on the cells of the CP-SAT router (the commit that brings it), whose run took 62 s on 8 cores. The flow's steps take only 7 to 8 s of that, and the rest is the flow's start-up of each step. ``OMP_WAIT_POLICY = PASSIVE`` keeps OpenMP threads from spinning, which made global placement take 45 s instead of 0.3 s on a loaded machine.
+The core origin lies 42 sites and 6 rows from the die origin, so every Metal2 track of a cell is a track of the block. The PDK's power ring sits 4.5 to 16.5 um outside the core, and its TopMetal straps need a core of about 54 um each way (a 50.4 um core stops with PDN-0185). The run times come from the runs at commit 280ce41 on a machine that other jobs loaded (load 5 to 8). The wire length and access points come from ``make block`` on the cells of the CP-SAT router (the commit that brings it), whose run took about a minute on 8 cores. The flow's steps take only 7 to 8 s of that, and the rest is the flow's start-up of each step. ``OMP_WAIT_POLICY = PASSIVE`` keeps OpenMP threads from spinning, which made global placement take 45 s instead of 0.3 s on a loaded machine.
 
 Every access point is on a track. Each signal pin holds a Via1 landing centred on a Metal2 track, and the router puts its Via1 there. With the earlier cells, whose pins had no landing, the router put the Via1 of pin A of three egret_inv_x1 at the edge of the pin, 0.09 to 0.13 um off the track. ``block/access_misses.toml`` now lists no miss. The bias pins of the MOS-NDR cells are not in the block yet.

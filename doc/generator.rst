@@ -67,9 +67,10 @@ Limits of the model
 
 Note these limits when you read a result.
 
-* M1.d is held for each net as a whole, not for each Metal1 piece. A net that Metal2 splits into two Metal1 pieces could leave one piece under 0.09 um². No built cell uses Metal2 yet.
+* M1.d is held for each net as a whole, not for each Metal1 piece. A net that Metal2 splits into two Metal1 pieces could leave one piece under 0.09 um². No library cell uses Metal2 yet.
 * The depth labels that connect each net are a weak relaxation. CP-SAT proves small routings quickly, but a net whose terminals lie 3 um apart can take it more than the limit to connect, so UNKNOWN on a large cell does not mean that the grid is too poor.
-* egret_c2_x1 is not routed. Every topology that placement gave from 8 to 13 sites, with the recipe's order and without it, was proven infeasible, which is a listed miss in ``tests/cases/gen/misses.toml``.
+* egret_c2_x1 is not routed. CP-SAT proves the routing model infeasible for each of the ten topologies that placement gives from 8 to 11 sites with the recipe's order, which ``tests/cases/gen/misses.toml`` lists. Runs of earlier versions of the model without the recipe's order, and with gate contacts on tracks 2 and 5 as well, found no routable topology up to 13 sites either. Note that Q and ZN each join an NMOS to a PMOS diffusion, so each must cross the cell from rail band to rail band, and the nets that pass them must use Metal2 or the two gate contact tracks. Why every topology fails is not found yet.
+* The and-or-invert 2-2 test cell needs 7 sites and six Metal2 and Via1 shapes, where sg13g2_a22oi_1 takes 6 sites. Its three 6-site topologies are proven infeasible, and without the M1.d rows of the model the first of them routes, so the least area of the input pins decides it. The PDK's cells meet M1.d with Metal1 pads of any shape, which the track grid cannot draw.
 
 Generation time
 ---------------

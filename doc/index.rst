@@ -85,7 +85,7 @@ The two buffers are an input inverter driving an output inverter. egret_buf_x2 h
 
 These figures come from ``signoff sim signoff/egret.toml clkbuf_balance`` at each corner, on the netlist that ``signoff extract`` writes from the layout of commit 80aa7d2. The same point of the characterised tables (cell_rise and cell_fall at 0.3294 ns and 0.2592 pF) gives 346.6 and 340.3 ps at tt, within 0.1 ps of this bench. You run the tests of the bench's measurement with ``cargo test --release --locked --test clkbuf_balance``. They replace the cell with ideal switches into the bench's load, whose delays are ln 2 · R · C, and check the printed delays against that value, a case on each side of the 10% limit, and cells that are garbled, missing, stuck or inverting.
 
-Timing, power and input capacitance of every cell at tt and ss are in ``lib/egret_tt.lib`` and ``lib/egret_ss.lib``, and ``doc/characterisation.rst`` says how they are measured. ``reports/kit_compare.md`` sets each plain cell beside the nearest PDK cell, measured by the same characteriser on the PDK cell's extracted netlist, and lists every figure in which egret is behind. At both corners egret_inv_x1 has the sizes of sg13g2_inv_1 and is within 2% of it in delay and transition, with 6% more input capacitance and 3% more switching energy. Its input pin carries a Via1 landing on a Metal2 track and enough Metal1 to meet M1.d, which the PDK cell's pin does not need. egret_inv_x4 is behind sg13g2_inv_4 by up to 4% in the transitions at the smallest load and by about 2% in energy. egret_buf_x2 is faster than sg13g2_buf_2, but its input capacitance is 14% higher, because its input stage is a full egret_inv_x1 (0.74 and 1.12 um) where the PDK cell has 0.64 and 1.0 um, and it leaks 4% more. egret_clkbuf_x4 takes 7 sites against the 8 of sg13g2_buf_4, and its falling output is 9 to 31% slower, which is the price of the balance above. The PDK's shipped Liberty gives delays up to 19% and transitions up to 24% longer than the same characteriser measures on the PDK cell. The extracted netlists carry no wire resistance, which may be part of the cause; the difference was not investigated further. ``egret compare`` fails when the two differ by more than the bound described in Characterisation (Comparison with the PDK).
+Timing, power and input capacitance of every cell at tt and ss are in ``lib/egret_tt.lib`` and ``lib/egret_ss.lib``, and ``doc/characterisation.rst`` says how they are measured. ``reports/kit_compare.md`` sets each plain cell beside the nearest PDK cell, measured by the same characteriser on the PDK cell's extracted netlist, and lists every figure in which egret is behind. At both corners egret_inv_x1 has the sizes of sg13g2_inv_1 and is within 1% of it in delay and transition, with 2.5% more input capacitance and 1.6% more switching energy. Its input pin carries a Via1 landing on a Metal2 track. egret_inv_x4 is behind sg13g2_inv_4 by up to 4% in the transitions at the smallest load and by about 2% in energy. egret_buf_x2 is faster than sg13g2_buf_2, but its input capacitance is 10% higher, because its input stage is a full egret_inv_x1 (0.74 and 1.12 um) where the PDK cell has 0.64 and 1.0 um, and it leaks 4% more. egret_clkbuf_x4 takes 7 sites against the 8 of sg13g2_buf_4, and its falling output is 9 to 30% slower, which is the price of the balance above. The PDK's shipped Liberty gives delays up to 19% and transitions up to 24% longer than the same characteriser measures on the PDK cell. The extracted netlists carry no wire resistance, which may be part of the cause; the difference was not investigated further. ``egret compare`` fails when the two differ by more than the bound described in Characterisation (Comparison with the PDK).
 
 A C-element drives its output Q to the common value of its inputs once they all agree, and holds Q otherwise. The MOS-NDR cells have three bias pins (VNMOS, VINV and VBIAS) on Metal2, which never touch a rail. The next release adds egret_ndrc8_x1, egret_ndrc16_x1 and a static N-input reference built as a tree of egret_c2_x1.
 

@@ -1,6 +1,6 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit 5bec17dff607 with uncommitted changes. Placement ran on z3 4.15.4 (seed 1, rlimit 20000000 a call), routing on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call).
+Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit e3fe9a08de8a with uncommitted changes. Placement ran on z3 4.15.4 (seed 1, rlimit 20000000 a call), routing on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
@@ -32,25 +32,25 @@ Each objective is minimised in turn, the placement's by z3 check-sat calls under
 | egret_buf_x2 | balance | 0 | proven minimal | 7 |
 | egret_buf_x2 | metal2 | 0 | proven minimal | 1 |
 | egret_buf_x2 | missing_contacts | 6 | proven minimal | 1 |
-| egret_buf_x2 | wire | 2819 | not proven minimal (unknown at 1251) | 1 |
+| egret_buf_x2 | wire | 2696 | not proven minimal (unknown at 1271) | 1 |
 | egret_clkbuf_x4 | sites | 7 | proven minimal | 4 |
 | egret_clkbuf_x4 | misaligned | 0 | proven minimal | 1 |
 | egret_clkbuf_x4 | wirelength | 714 | proven minimal | 9 |
 | egret_clkbuf_x4 | balance | 0 | proven minimal | 6 |
 | egret_clkbuf_x4 | metal2 | 0 | proven minimal | 1 |
 | egret_clkbuf_x4 | missing_contacts | 7 | proven minimal | 1 |
-| egret_clkbuf_x4 | wire | 4992 | not proven minimal (unknown at 1890) | 1 |
+| egret_clkbuf_x4 | wire | 5011 | not proven minimal (unknown at 1887) | 1 |
 | egret_inv_x1 | sites | 3 | proven minimal | 3 |
 | egret_inv_x1 | misaligned | 0 | proven minimal | 1 |
 | egret_inv_x1 | wirelength | 0 | proven minimal | 9 |
 | egret_inv_x1 | balance | 0 | proven minimal | 4 |
 | egret_inv_x1 | metal2 | 0 | proven minimal | 1 |
 | egret_inv_x1 | missing_contacts | 1 | proven minimal | 1 |
-| egret_inv_x1 | wire | 1340 | proven minimal | 1 |
+| egret_inv_x1 | wire | 1232 | proven minimal | 1 |
 | egret_inv_x4 | sites | 6 | proven minimal | 5 |
 | egret_inv_x4 | misaligned | 0 | proven minimal | 2 |
 | egret_inv_x4 | wirelength | 612 | proven minimal | 10 |
 | egret_inv_x4 | balance | 0 | proven minimal | 7 |
 | egret_inv_x4 | metal2 | 0 | proven minimal | 1 |
 | egret_inv_x4 | missing_contacts | 4 | proven minimal | 1 |
-| egret_inv_x4 | wire | 3760 | proven minimal | 1 |
+| egret_inv_x4 | wire | 3680 | proven minimal | 1 |
