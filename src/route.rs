@@ -1253,12 +1253,17 @@ mod tests {
     #[test]
     fn routing_query_gives_one_answer_under_load() {
         let cores = std::thread::available_parallelism().map_or(2, |count| count.get());
-        eprintln!("route: one routing model of a four-finger frame, {} solves at once", 3 * cores);
-        let (frame, _) = shared_pair(740, 740);
-        let circuit = Circuit { name: "pair".into(), ports: vec!["A".into(), "X".into(), "VDD".into(), "VSS".into()], devices: vec![] };
-        let signals = vec!["A".to_string(), "X".to_string()];
-        let routing = std::sync::Arc::new(model(&circuit, &signals, &[], &frame, &tech()).unwrap());
+        eprintln!("route: the routing model of egret_inv_x1 at its placement, {} solves at once", 3 * cores);
         let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let (recipe, schematic) = crate::recipe::Recipe::load(&root.join("cells/egret_inv_x1.toml")).unwrap();
+        let circuit = crate::spice::parse(&std::fs::read_to_string(schematic).unwrap()).unwrap();
+        let fingers = crate::place::fold(&circuit, &recipe, &tech()).unwrap();
+        let placed = |finger: usize| Placed { finger, x: 655, flipped: false };
+        let rows = if fingers[0].polarity == Polarity::Nmos { [vec![placed(0)], vec![placed(1)]] } else { [vec![placed(1)], vec![placed(0)]] };
+        let placement = Placement { sites: 3, rows, objectives: vec![] };
+        let frame = frame(&fingers, &BTreeSet::new(), &placement, &tech()).unwrap();
+        let signals = vec!["A".to_string(), "Y".to_string()];
+        let routing = std::sync::Arc::new(model(&circuit, &signals, &[], &frame, &tech()).unwrap());
         let pin = crate::cpsat::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
         let tech = tech();
         let parameters = Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
