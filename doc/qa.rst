@@ -181,10 +181,10 @@ Each limit has a case just past it, mostly by 5 nm (one step of the layout grid)
      - pin A moved 0.05 um right, offset 0.050
      - ``metal1_no_access``
    * - ``pin_grid/pin_past_access.py``
-     - pin A moved 0.135 um left, 5 nm past its last access point, offset 0.005
+     - pin A moved 0.485 um left, 5 nm past the track one pitch away, offset 0.005
      - ``metal1_no_access``
    * - ``pin_grid/pin_at_access.py``
-     - pin A moved 0.13 um left, still holding an access point at its limit
+     - pin A moved 0.48 um left, one track pitch, so its landing is centred on the track at x = 0
      - ``clean``
    * - ``pin_grid/pin_exact_fit.py``
      - pin A cut to one 0.21 by 0.29 um rectangle centred on a track

@@ -43,7 +43,10 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
             add("GatPoly", *shape, &mut shapes);
         }
     }
+    // The rails come first in their nets, because a supply pin is drawn on its rail alone.
     let mut metal: [BTreeMap<String, Vec<Rect>>; 2] = [BTreeMap::new(), BTreeMap::new()];
+    metal[0].entry("VSS".into()).or_default().push(frame.nodes[0].shape);
+    metal[0].entry("VDD".into()).or_default().push(frame.nodes[1].shape);
     for &(group_index, candidate_index) in &routing.gate_contacts {
         let group = &frame.groups[group_index];
         let candidate = &group.candidates[candidate_index];
@@ -62,8 +65,6 @@ pub fn draw(circuit: &Circuit, recipe: &Recipe, tech: &Tech, frame: &Frame, rout
     }
 
     // Metal1 and Metal2 by net, and the Via1 cuts between them
-    metal[0].entry("VSS".into()).or_default().push(frame.nodes[0].shape);
-    metal[0].entry("VDD".into()).or_default().push(frame.nodes[1].shape);
     for (id, node) in frame.nodes.iter().enumerate() {
         if let (Some(net), false) = (&routing.node_nets[id], matches!(node.place, Place::Rail(_))) {
             metal[node.place.metal() - 1].entry(net.clone()).or_default().push(node.shape);

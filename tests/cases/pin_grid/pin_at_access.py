@@ -1,15 +1,13 @@
-# Metal1 pin moved to its last access point
+# Metal1 pin moved onto the Metal2 track one pitch to the left
 # source: egret_inv_x1
 # expect: clean
 #
-# Pin A (Metal1 pin layer, merged) is one rectangle x 0.375 to 0.715, y 1.29 to
-# 1.59: the track node at x = 0.48 and the gate contact beside it. An upright
-# Via1 needs 0.19 + 2 x 0.01 = 0.21 um of Metal1 across and 0.19 + 2 x 0.05 =
-# 0.29 um along, so its legal centres lie at x 0.375 + 0.105 = 0.480 to 0.715 -
-# 0.105 = 0.610. Turned, it needs 0.29 across, so its centres lie at x 0.520 to
-# 0.570. The track at x = 0.480 is the left end of the upright range.
-# Moved left by 0.130 um the upright range is 0.350 to 0.480, which still ends
-# on the track, so this must pass.
+# Pin A (Metal1 pin layer, merged) holds a Via1 landing x 0.335 to 0.625, y 1.445 to
+# 1.655, centred on the track at x = 0.48, and elsewhere is 0.16 um wide. A turned Via1
+# needs 0.19 + 2 x 0.05 = 0.29 um of Metal1 along x and 0.19 + 2 x 0.01 = 0.21 um across,
+# so the landing holds it only with its centre at x = 0.480; an upright one, 0.21 by
+# 0.29 um, fits nowhere. Moved left by 0.48 um, one track pitch, the landing is centred on
+# the track at x = 0, so this must pass.
 
 import os
 import sys
@@ -17,4 +15,4 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from layout_edit import move_pin
 
-move_pin(input, output, "A", -0.13)
+move_pin(input, output, "A", -0.48)
