@@ -1,6 +1,6 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit e3fe9a08de8a with uncommitted changes. Placement ran on z3 4.15.4 (seed 1, rlimit 20000000 a call), routing on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call).
+Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit b569eba8d3e8 with uncommitted changes. Placement ran on z3 4.15.4 (seed 1, rlimit 20000000 a call), routing on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
