@@ -219,9 +219,17 @@ fn fixtures_match_pinned_ortools() {
         let output = run_script(&folder.0.join(format!("{name}.pb.txt")), &response, &pin());
         assert!(output.status.success() && output.stderr.is_empty(), "{name}: {}", String::from_utf8_lossy(&output.stderr));
 
-        // Compare every line but the two clock times
+        // Compare every line but the two clock times and the name of the worker that found the
+        // solution: on the knapsack, which both workers solve at once, that name was "default_lp"
+        // in 12 and "no_lp" in 8 of 20 runs of the script with the same seed, while every other
+        // line stayed equal. An invalid model's solution_info is its error and is compared.
         let untimed = |text: String| -> Vec<String> {
-            text.lines().filter(|line| !line.starts_with("wall_time: ") && !line.starts_with("user_time: ")).map(str::to_string).collect()
+            let solved = text.lines().any(|line| line == "status: OPTIMAL" || line == "status: FEASIBLE");
+            text.lines()
+                .filter(|line| !line.starts_with("wall_time: ") && !line.starts_with("user_time: "))
+                .filter(|line| !(solved && line.starts_with("solution_info: ")))
+                .map(str::to_string)
+                .collect()
         };
         let fixture = read(&root().join(FIXTURES).join(format!("{name}.response.txt")));
         assert_eq!(untimed(read(&response)), untimed(fixture), "{name} response");
