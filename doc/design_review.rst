@@ -83,7 +83,7 @@ The first generator could not route a cell of more than four transistors, so the
      - With the diffusion edges at y = 0.59 and 3.195 um, the widest devices leave 0.62 um between the rows, and the PDK's 0.74/1.12 um widths leave 0.745 um. Two staggered poly pads need about 0.92 um, so the gates of a series stack at 0.31 um pitch cannot both hold a contact. The PDK's sg13g2_a22oi_1 draws its diffusions from 0.48 um and to 3.30 um, which leaves 0.96 um.
      - high
      - The diffusion edges may move to 0.48 and 3.30 um as in the PDK's cells. Where the widths leave less than 0.92 um, pads go past the ends of the stack or the inner gate sits at least 0.395 um from its neighbours.
-     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_fit_within_a_quarter_more_sites`` in tests/generator.rs builds the NAND2 in 4 sites and the and-or-invert 2-2 in 6. egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
+     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs builds the NAND2 in the kit's 4 sites. The and-or-invert 2-2 takes 7 sites against the kit's 6, a listed miss in tests/cases/gen/misses.toml (pending row aoi22_width). egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
    * - 12
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high

@@ -146,7 +146,7 @@ CI time
 
 CI runs ``.ci/run`` on every landing. It installs the apt packages, the venv and the Rust crates, checks that the tools of the machine image are on ``PATH``, and runs ``make test``. The whole run must end within 60 minutes on a 2-core machine, and ``.ci/run`` stops ``make test`` when that budget runs out, which fails the run. Each step prints the seconds elapsed since the start.
 
-The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit 35dfef7 with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine whose other six cores were busy with other work (2026-12-20). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``.
+The budget column gives the plan's estimate on 2 cores. The measured column comes from one run of ``.ci/run`` on a clean clone of commit 4038016 with an empty HOME, held to two cores with ``taskset -c 0,1`` on an eight-core machine on which other generator runs used cores 2 to 5 for part of the time (2026-12-21). The Rust crates were already in the machine's cargo cache for that run, and cargo builds the tool inside ``cargo test``. The run passed in 2226 s with the verdict SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -156,47 +156,45 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - measured, 2 cores
    * - install (apt, venv, crates)
      - 5 min
-     - 12 s
+     - 39 s
    * - cargo build and cargo test
      - 2 min
-     - 494 s, of which the two listed generator misses take about 250 s
+     - 585 s, of which the generator tests take 344 s
    * - generate the cells
      - 4 min
-     - 52 s (four cells)
+     - 137 s (four cells)
    * - characterise at two corners
      - 10 min
-     - 46 s (four cells)
+     - 78 s (four cells)
    * - QA decks on the built and copied cells
      - included above
-     - 98 s
+     - 326 s
    * - abutment deck on the PDK's 84 cells
      - not in the plan
-     - 120 s
+     - 197 s
    * - PDK comparison (four PDK cells characterised at two corners)
      - not in the plan
-     - 42 s
+     - 84 s
    * - egret_c2_x1 schematic bench and Verilog model
      - not in the plan
-     - 20 s
+     - 34 s
    * - load-line study of the NDR schematics
      - not in the plan
-     - not in that run; 28 s alone on one core at commit 3be39e1
+     - 59 s
    * - routed block
      - 8 min
-     - not in that run; ``make block`` alone took 54 s with ``JOBS=2`` under ``taskset -c 0,1`` at commit 280ce41
+     - 80 s for the flow, and 32 s for the netlists that must stop it
    * - signoff run without Monte Carlo
      - 14 min
-     - 158 s (four cells, two faults, no block)
+     - 551 s, of which the three faults take 462 s
    * - Monte Carlo, 200 samples of each NDR cell
      - 15 min
      - not in CI yet
    * - total
      - 58 min
-     - 1053 s
+     - 2226 s
 
-A later run of ``.ci/run`` on a clean clone of commit db557dd with an empty HOME, on all eight cores of a machine that other jobs shared, took 1098 s. There cargo test took 449 s, the load-line study 35 s, the routed block 51 s, the netlist cases of ``make block`` 25 s, and the signoff run 145 s, of which the three faults, the block fault included, took 130 s. That run was not held to two cores.
-
-The generator runs one z3 process at a time, so a cell takes about as long on 2 cores as on 8. Both columns come from ``egret gen`` on commit 2b3cc6a: the 2-core one held to cores 2 and 3 while the CI run above used cores 0 and 1, the 8-core one on the idle machine afterwards (2026-12-20).
+The generator places with one z3 process at a time and routes with one CP-SAT process of 2 workers at a time, so a cell takes about as long on 2 cores as on 8. The 2-core column of the four library cells comes from ``make cells`` in the CI run above, and that of the two test cells and of egret_c2_x1 from ``egret gen`` on the same commit held to cores 2 and 3 while that CI run used cores 0 and 1. The 8-core column comes from ``egret gen`` on the idle machine just before that CI run. The two test cells and egret_c2_x1 were not run on the idle machine.
 
 .. list-table::
    :header-rows: 1
@@ -207,29 +205,33 @@ The generator runs one z3 process at a time, so a cell takes about as long on 2 
      - generation time, 8 cores
    * - egret_inv_x1
      - 3
-     - 2.5 s
-     - 2.5 s
+     - 6.7 s
+     - 6.2 s
    * - egret_inv_x4
      - 6
-     - 15.4 s
-     - 15.4 s
+     - 32.2 s
+     - 30.2 s
    * - egret_buf_x2
      - 5
-     - 16.3 s
-     - 14.4 s
+     - 30.8 s
+     - 29.7 s
    * - egret_clkbuf_x4
      - 7
-     - 20.0 s
-     - 21.6 s
+     - 67.7 s
+     - 64.0 s
+   * - all four library cells
+     -
+     - 137 s
+     - 130 s
    * - nand2 (test cell)
      - 4
-     - 8.1 s
-     - 7.5 s
+     - 18.5 s
+     - not run
    * - aoi22 (test cell)
-     - 6
-     - 30.4 s
-     - 25.8 s
+     - 7
+     - 167.7 s
+     - not run
    * - egret_c2_x1
-     - none, no routing up to 11 sites
-     - 89 s until it gives up
-     - 79 s until it gives up
+     - none, every topology from 8 to 11 sites proven unroutable
+     - about 290 s until it gives up
+     - not run

@@ -191,23 +191,49 @@ fn missing_recipe_and_schematic_fail() {
 }
 
 #[test]
-fn kit_topologies_fit_within_a_quarter_more_sites() {
+fn kit_topologies_keep_the_kits_widths() {
     eprintln!("generating a NAND2 and an and-or-invert 2-2 at the kit's sizes");
     let out = scratch("kit_topologies");
     let output = generate(&out, &["tests/cases/gen/nand2.toml", "tests/cases/gen/aoi22.toml"]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
 
-    // sg13g2_nand2_1 takes 4 sites and sg13g2_a22oi_1 6, so 5 and 7 at most
-    let nand2 = lef_width(&out.join("lef/nand2.lef"));
-    let aoi22 = lef_width(&out.join("lef/aoi22.lef"));
-    eprintln!("  nand2 {nand2} um, aoi22 {aoi22} um");
-    assert!(nand2 <= 5.0 * 0.48 + 1e-9, "nand2 is {nand2} um wide");
-    assert!(aoi22 <= 7.0 * 0.48 + 1e-9, "aoi22 is {aoi22} um wide");
+    // sg13g2_nand2_1 takes 4 sites and sg13g2_a22oi_1 6; a case listed as too wide must still be
+    // wider than its goal, and any other must meet it
+    let text = std::fs::read_to_string(root().join("tests/cases/gen/misses.toml")).unwrap();
+    let misses: MissFile = toml::from_str(&text).unwrap();
+    for (name, goal) in [("nand2", 4), ("aoi22", 6)] {
+        let width = lef_width(&out.join(format!("lef/{name}.lef")));
+        let sites = (width / 0.48).round() as u32;
+        assert!((sites as f64 * 0.48 - width).abs() < 1e-6, "{name} is {width} um wide, not a whole number of sites");
+        let recipe = format!("tests/cases/gen/{name}.toml");
+        match misses.wide.iter().find(|wide| wide.recipe == recipe) {
+            Some(wide) => {
+                assert_eq!(wide.goal_sites, goal, "{recipe}: the listed goal is not the kit's width");
+                assert!(sites > goal, "{recipe} now takes {sites} sites; remove it from the wide list of tests/cases/gen/misses.toml ({})", wide.reason);
+                eprintln!("  {name} takes {sites} sites against the kit's {goal}, a listed miss: {}", wide.reason);
+            }
+            None => assert!(sites <= goal, "{name} takes {sites} sites, the kit {goal}"),
+        }
+    }
 }
 
 #[derive(serde::Deserialize)]
+#[serde(deny_unknown_fields)]
 struct MissFile {
     miss: Vec<Miss>,
+    #[serde(default)]
+    wide: Vec<Wide>,
+}
+
+/// A case that builds, but wider than its goal.
+#[derive(serde::Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Wide {
+    recipe: String,
+    goal_sites: u32,
+    reason: String,
+    #[allow(dead_code)]
+    tried: Vec<String>,
 }
 
 #[derive(serde::Deserialize)]
