@@ -31,7 +31,7 @@ The routing grid follows what the PDK's own cells draw: Metal1 at its least widt
    * - gate contacts
      - on tracks 3 and 4 (y = 1.55 and 1.89 um), a 0.30 um poly pad with a tab back to its gate and a 0.26 by 0.16 um Metal1 landing, only where the pad keeps Gat.b to other poly, Gat.d to Activ and the cut keeps Cnt.e
    * - gate poly
-     - straight lines; neighbouring lines of one net within the contacted pitch share a bar on a gate contact track
+     - straight lines; neighbouring lines of one net up to 1.02 um apart (a diffusion break: twice the contact extension, Act.b and Gat.a) share a 0.13 um bar on the first gate contact track whose level keeps Gat.d to Activ, so one gate contact serves both, and the bar can pass under a Metal1 column between them
    * - Metal2
      - vertical tracks at x = 0.48·k, with a Via1 node on tracks 1 to 7 and Metal2 between them, open to every net except the supplies; every Metal2 shape lies between y = 0.43 and 3.35 um
    * - pin access
@@ -69,7 +69,8 @@ Note these limits when you read a result.
 
 * M1.d is held for each net as a whole, not for each Metal1 piece. A net that Metal2 splits into two Metal1 pieces could leave one piece under 0.09 um². No library cell uses Metal2 yet.
 * The depth labels that connect each net are a weak relaxation. CP-SAT proves small routings quickly, but a net whose terminals lie 3 um apart can take it more than the limit to connect, so UNKNOWN on a large cell does not mean that the grid is too poor.
-* egret_c2_x1 is not routed. CP-SAT proves the routing model infeasible for each of the ten topologies that placement gives from 8 to 11 sites with the recipe's order, which ``tests/cases/gen/misses.toml`` lists. Runs of earlier versions of the model without the recipe's order, and with gate contacts on tracks 2 and 5 as well, found no routable topology up to 13 sites either. Note that Q and ZN each join an NMOS to a PMOS diffusion, so each must cross the cell from rail band to rail band, and the nets that pass them must use Metal2 or the two gate contact tracks. Why every topology fails is not found yet.
+* egret_c2_x1 is not routed. CP-SAT proves the routing model infeasible for each of the ten topologies that placement gives from 8 to 11 sites with the recipe's order, which ``tests/cases/gen/misses.toml`` lists. Runs of earlier versions of the model without the recipe's order, and with gate contacts on tracks 2 and 5 as well, found no routable topology up to 13 sites either. Q and ZN each join an NMOS to a PMOS diffusion, so each draws a Metal1 column across the channel, and with the recipe's order A, B and Q must all pass the ZN column. Metal2 runs only vertically, so it cannot carry a net across a column; only the column's own net can leave Metal1 for Metal2 and free the tracks under it. A Via1 landing is 0.21 um high, which leaves 0.155 um to a wire on the next track against M1.b (0.18 um), so a Via1 also closes both neighbouring tracks near its Metal2 track.
+* Placement keeps every gate at the least pitch that its topology allows and puts any extra width at both ends of the rows. The wider tries of egret_c2_x1 flip fingers, which turns a shared diffusion into a 1.02 um break, but they leave no more room between gates that share diffusion, so a Metal1 column of ZN or Q never moves onto a Metal2 track or away from a neighbouring gate contact.
 * The and-or-invert 2-2 test cell needs 7 sites and six Metal2 and Via1 shapes, where sg13g2_a22oi_1 takes 6 sites. Its three 6-site topologies are proven infeasible, and without the M1.d rows of the model the first of them routes, so the least area of the input pins decides it. The PDK's cells meet M1.d with Metal1 pads of any shape, which the track grid cannot draw.
 
 Generation time

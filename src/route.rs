@@ -399,11 +399,12 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
         line_shapes.push((*x, net, line));
     }
 
-    // poly groups: neighbouring lines of one net within a contacted pitch share a bar clear of Activ
+    // poly groups: neighbouring lines of one net up to a diffusion break apart share a bar clear of Activ
+    let bar_reach = 2 * rows.contact_extension + tech.rule("Act.b")? + gate;
     let mut groups: Vec<PolyGroup> = Vec::new();
     for (index, (x, net, shape)) in line_shapes.iter().enumerate() {
         let mut bar = None;
-        if index > 0 && line_shapes[index - 1].1 == *net && x - line_shapes[index - 1].0 <= rows.contacted_pitch {
+        if index > 0 && line_shapes[index - 1].1 == *net && x - line_shapes[index - 1].0 <= bar_reach {
             let (previous, _, previous_shape) = &line_shapes[index - 1];
             for &y in &contact_levels {
                 let candidate = Rect::new(*previous, y - gate / 2, x + gate, y + gate / 2);
@@ -1158,6 +1159,32 @@ mod tests {
         let pmos = frame.diffusions.iter().find(|diffusion| diffusion.row == 1).unwrap();
         let centres: Vec<i64> = pmos.contacts.iter().map(|contact| (contact.cut.y0 + contact.cut.y1) / 2).collect();
         assert_eq!(centres, vec![2390, 2730, 3070]);
+    }
+
+    /// Frames two A gates of both rows with a diffusion break between them, the second `apart` nm to the right.
+    fn broken_pair(apart: i64) -> Frame {
+        let fingers = vec![
+            finger(Polarity::Nmos, "A", "Y", "VSS", 740),
+            finger(Polarity::Nmos, "A", "Z", "VSS", 740),
+            finger(Polarity::Pmos, "A", "Y", "VDD", 1120),
+            finger(Polarity::Pmos, "A", "Z", "VDD", 1120),
+        ];
+        let placed = |finger: usize, x: i64| Placed { finger, x, flipped: false };
+        let (first, second) = (445, 445 + apart);
+        let placement = Placement { sites: 5, rows: [vec![placed(0, first), placed(1, second)], vec![placed(2, first), placed(3, second)]], objectives: vec![] };
+        frame(&fingers, &BTreeSet::new(), &placement, &tech()).unwrap()
+    }
+
+    #[test]
+    fn bar_spans_a_diffusion_break() {
+        eprintln!("route: two A lines 1.02 um and 1.025 um apart across a diffusion break");
+        let joined = broken_pair(1020);
+        assert_eq!(joined.groups.len(), 1, "{:?}", joined.groups);
+        let bar = joined.groups[0].shapes[1];
+        assert_eq!((bar.x0, bar.x1, bar.y0, bar.y1), (445, 445 + 1020 + 130, 1550 - 65, 1550 + 65));
+        assert!(joined.actives.iter().all(|(_, active)| active.spacing(&bar) >= 70), "{:?}", joined.actives);
+        let apart = broken_pair(1025);
+        assert_eq!(apart.groups.len(), 2, "{:?}", apart.groups);
     }
 
     #[test]
