@@ -244,3 +244,8 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - medium
      - A crash fails the case whether or not it is listed.
      - ``listed_case_whose_script_crashes_fails``, ``listed_case_whose_deck_crashes_fails`` and ``listed_case_that_misses_is_a_listed_miss`` in tests/qa.rs.
+   * - 35
+     - Gate poly bars joined only lines of one net within the contacted pitch (0.51 um), so two gates of one net across a diffusion break each needed a gate contact, and their net a Metal1 run over every column between them.
+     - low
+     - A bar joins neighbouring lines of one net up to 1.02 um apart, on the first gate-contact level that keeps Gat.d to Activ, and is held to Gat.b against the pads of other nets.
+     - ``bar_spans_a_diffusion_break`` in src/route.rs (1.020 um joined, 1.025 um not).
