@@ -2,6 +2,7 @@
 
 use crate::logic::{self, Expr};
 use crate::recipe::Recipe;
+use crate::sequential::{self, State, StateTable};
 use crate::wave::{self, Edge, Wave};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, VecDeque};
@@ -35,7 +36,7 @@ pub struct Thresholds {
 pub const THRESHOLDS: Thresholds = Thresholds { input: 0.5, output: 0.5, slew_low: 0.2, slew_high: 0.8 };
 
 /// Time of the first input edge.
-const FIRST_EDGE_S: f64 = 0.2e-9;
+pub const FIRST_EDGE_S: f64 = 0.2e-9;
 
 /// An output that ends its window further than this share of the supply from its rail has not settled.
 const SETTLED: f64 = 0.02;
@@ -101,20 +102,46 @@ pub struct Cell {
     pub netlist: PathBuf,
     pub drive: u32,
     pub loads_pf: [f64; 7],
+    /// the stored output of a C-element, which has no function
+    pub statetable: Option<StateTable>,
+    /// the netlist is the schematic, with no wiring capacitance
+    pub from_schematic: bool,
 }
 
 impl Cell {
+    /// Reads a cell whose extracted netlist is in a folder and whose area is in a LEF file.
     pub fn load(recipe_path: &Path, netlists: &Path, lefs: &[PathBuf]) -> Result<Cell> {
         let (recipe, _) = Recipe::load(recipe_path)?;
-        let name = recipe.cell.clone();
-        let netlist = netlists.join(format!("{name}.spice"));
-        let text = std::fs::read_to_string(&netlist).with_context(|| format!("cell {name}: cannot read the extracted netlist {}", netlist.display()))?;
-        let ports = subckt_ports(&text, &name)?;
+        let netlist = netlists.join(format!("{}.spice", recipe.cell));
+        let area = lef_area(lefs, &recipe.cell);
+        Cell::build(&recipe, netlist, "extracted netlist", area, false)
+    }
 
-        let (mut inputs, mut outputs, mut power, mut ground) = (Vec::new(), Vec::new(), None, None);
+    /// Reads a cell whose netlist is its schematic and whose area is given, for a cell with no layout yet.
+    pub fn from_schematic(recipe_path: &Path, area_um2: f64) -> Result<Cell> {
+        let (recipe, schematic) = Recipe::load(recipe_path)?;
+        if !(area_um2 > 0.0) {
+            bail!("cell {}: area {area_um2} um2 is not above zero", recipe.cell);
+        }
+        Cell::build(&recipe, schematic, "schematic", Ok(area_um2), true)
+    }
+
+    fn build(recipe: &Recipe, netlist: PathBuf, what: &str, area: Result<f64>, from_schematic: bool) -> Result<Cell> {
+        let name = recipe.cell.clone();
+        let text = std::fs::read_to_string(&netlist).with_context(|| format!("cell {name}: cannot read the {what} {}", netlist.display()))?;
+        let ports = subckt_ports(&text, &name).with_context(|| format!("in {}", netlist.display()))?;
+        let c_element = recipe.is_c_element()?;
+
+        let (mut inputs, mut outputs, mut stored, mut power, mut ground) = (Vec::new(), Vec::new(), Vec::new(), None, None);
         for (pin, entry) in &recipe.pins {
             match (entry.direction.as_str(), entry.pin_use.as_str()) {
                 ("input", "signal") => inputs.push(pin.clone()),
+                ("output", "signal") if c_element => {
+                    if entry.function.is_some() {
+                        bail!("cell {name}: output {pin} of a C-element is stored and takes no function");
+                    }
+                    stored.push(pin.clone());
+                }
                 ("output", "signal") => {
                     let function = entry.function.as_deref().with_context(|| format!("cell {name}: output {pin} has no function"))?;
                     outputs.push((pin.clone(), Expr::parse(function).with_context(|| format!("cell {name}, pin {pin}"))?));
@@ -136,7 +163,13 @@ impl Cell {
                 bail!("cell {name}: the extracted netlist has no port {pin}");
             }
         }
-        if outputs.is_empty() {
+        let statetable = match stored.as_slice() {
+            [] if c_element => bail!("cell {name}: a C-element has one output, and this one has none"),
+            [] => None,
+            [output] => Some(StateTable::c_element(&inputs, output).with_context(|| format!("cell {name}"))?),
+            _ => bail!("cell {name}: a C-element has one output, not {}", stored.len()),
+        };
+        if outputs.is_empty() && statetable.is_none() {
             bail!("cell {name} has no output");
         }
         let drive = recipe.drive.unwrap_or(1);
@@ -144,7 +177,7 @@ impl Cell {
             bail!("cell {name}: drive {drive} is not between 1 and 16");
         }
         Ok(Cell {
-            area_um2: lef_area(lefs, &name)?,
+            area_um2: area?,
             ports,
             inputs,
             outputs,
@@ -153,6 +186,8 @@ impl Cell {
             netlist,
             drive,
             loads_pf: loads_pf(drive),
+            statetable,
+            from_schematic,
             name,
         })
     }
@@ -166,7 +201,7 @@ pub fn subckt_ports(text: &str, name: &str) -> Result<Vec<String>> {
             return Ok(words[2..].iter().map(|word| word.to_string()).collect());
         }
     }
-    bail!("no .subckt {name} in the extracted netlist")
+    bail!("no .subckt {name} in the netlist")
 }
 
 /// Finds a macro's SIZE in LEF files.
@@ -244,6 +279,8 @@ pub struct PointFigures {
 pub enum Job {
     Arc { cell: usize, arc: usize, slew: usize, loads: Vec<usize>, step_factor: f64 },
     Leakage { cell: usize },
+    /// the sequence of a sequential cell that switches its output through one input
+    Sequence { cell: usize, input: usize, slew: usize, loads: Vec<usize>, step_factor: f64 },
 }
 
 #[derive(Debug, Clone)]
@@ -251,6 +288,10 @@ pub enum Outcome {
     Arc(Vec<PointFigures>),
     /// leakage power of each input state (pW), in state order
     Leakage(Vec<(BTreeMap<String, bool>, f64)>),
+    /// output switches of each load
+    Sequence(Vec<Vec<sequential::Switch>>),
+    /// leakage power of each reachable state of a sequential cell (pW)
+    StateLeakage(Vec<(State, f64)>),
 }
 
 pub struct Settings {
@@ -301,8 +342,8 @@ fn spiceinit(pdk_root: &Path) -> String {
     out
 }
 
-fn deck_head(cell: &Cell, settings: &Settings, title: &str) -> Result<String> {
-    let netlist = std::fs::canonicalize(&cell.netlist).with_context(|| format!("cell {}: missing extracted netlist {}", cell.name, cell.netlist.display()))?;
+pub fn deck_head(cell: &Cell, settings: &Settings, title: &str) -> Result<String> {
+    let netlist = std::fs::canonicalize(&cell.netlist).with_context(|| format!("cell {}: missing netlist {}", cell.name, cell.netlist.display()))?;
     let corner = &settings.corner;
     let mut out = format!("* {title}\n");
     out += &corner.models(&settings.pdk_root);
@@ -457,9 +498,7 @@ fn run_arc(cells: &[Cell], arcs: &[Vec<Arc>], job: &Job, settings: &Settings, fo
 
     let mut points = Vec::new();
     for &load in loads {
-        let path = folder.join(format!("load{load}.txt"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
-        let waves = wave::read_wrdata(&text, &names).with_context(|| format!("in {}", path.display()))?;
+        let waves = read_load(folder, load, &names)?;
         let load_pf = cell.loads_pf[load];
         let (rise_at, fall_at, stop) = edges_s(SLEWS_NS[*slew], load_pf, cell.drive);
         let input_rise = measure_edge(&waves, vdd, Edge::Rising, output_up, rise_at, fall_at, load_pf).with_context(|| format!("{} at load {load_pf} pF, rising {}", folder.display(), arc.input))?;
@@ -469,9 +508,27 @@ fn run_arc(cells: &[Cell], arcs: &[Vec<Arc>], job: &Job, settings: &Settings, fo
     Ok(Outcome::Arc(points))
 }
 
+fn run_sequence(cells: &[Cell], job: &Job, settings: &Settings, folder: &Path) -> Result<Outcome> {
+    let Job::Sequence { cell, input, slew, loads, step_factor } = job else { unreachable!() };
+    let cell = &cells[*cell];
+    let table = cell.statetable.as_ref().with_context(|| format!("cell {} has no statetable", cell.name))?;
+    let steps = sequential::c_element_sequence(table, *input);
+    Ok(Outcome::Sequence(sequential::run_sequence(cell, table, &steps, *slew, loads, *step_factor, settings, folder)?))
+}
+
+/// Reads the waveforms that a run wrote for one load.
+pub fn read_load(folder: &Path, load: usize, names: &[&str]) -> Result<Vec<Wave>> {
+    let path = folder.join(format!("load{load}.txt"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
+    wave::read_wrdata(&text, names).with_context(|| format!("in {}", path.display()))
+}
+
 fn run_leakage(cells: &[Cell], job: &Job, settings: &Settings, folder: &Path) -> Result<Outcome> {
     let Job::Leakage { cell } = job else { unreachable!() };
     let cell = &cells[*cell];
+    if let Some(table) = &cell.statetable {
+        return Ok(Outcome::StateLeakage(sequential::run_leakage(cell, table, settings, folder)?));
+    }
     let log = run_ngspice(settings, folder, &leakage_deck(cell, settings)?)?;
     let states = input_states(cell);
     let values = parse_leakage(&log, states.len())?;
@@ -480,18 +537,23 @@ fn run_leakage(cells: &[Cell], job: &Job, settings: &Settings, folder: &Path) ->
 
 /// Reads the leakage lines of a log, in pW.
 pub fn parse_leakage(log: &str, count: usize) -> Result<Vec<f64>> {
+    Ok(parse_indexed(log, "leakage", count)?.into_iter().map(|power| power * 1e12).collect())
+}
+
+/// Reads the lines 'WORD INDEX VALUE' of a log, one for each state.
+pub fn parse_indexed(log: &str, word: &str, count: usize) -> Result<Vec<f64>> {
     let mut values = vec![None; count];
-    for line in log.lines().filter(|line| line.starts_with("leakage ")) {
+    for line in log.lines().filter(|line| line.starts_with(&format!("{word} "))) {
         let words: Vec<&str> = line.split_whitespace().collect();
-        let [_, index, power_text] = words.as_slice() else { bail!("garbled leakage line '{line}'") };
-        let index: usize = index.parse().with_context(|| format!("garbled leakage line '{line}'"))?;
-        let power: f64 = power_text.parse().with_context(|| format!("garbled leakage line '{line}'"))?;
+        let [_, index, value] = words.as_slice() else { bail!("garbled {word} line '{line}'") };
+        let index: usize = index.parse().with_context(|| format!("garbled {word} line '{line}'"))?;
+        let value: f64 = value.parse().with_context(|| format!("garbled {word} line '{line}'"))?;
         if index >= count || values[index].is_some() {
-            bail!("leakage line '{line}' names an unknown or repeated state");
+            bail!("{word} line '{line}' names an unknown or repeated state");
         }
-        values[index] = Some(power * 1e12);
+        values[index] = Some(value);
     }
-    values.into_iter().enumerate().map(|(index, value)| value.with_context(|| format!("the log has no leakage of state {index}"))).collect()
+    values.into_iter().enumerate().map(|(index, value)| value.with_context(|| format!("the log has no {word} of state {index}"))).collect()
 }
 
 /// Runs every job over a pool of workers, each job in its own folder.
@@ -506,6 +568,7 @@ pub fn run_jobs(cells: &[Cell], arcs: &[Vec<Arc>], jobs: &[Job], settings: &Sett
                 let outcome = match job {
                     Job::Arc { .. } => run_arc(cells, arcs, job, settings, &folder),
                     Job::Leakage { .. } => run_leakage(cells, job, settings, &folder),
+                    Job::Sequence { .. } => run_sequence(cells, job, settings, &folder),
                 };
                 results.lock().unwrap()[index] = Some(outcome);
             });
@@ -524,6 +587,13 @@ fn job_folder(cells: &[Cell], arcs: &[Vec<Arc>], job: &Job) -> String {
             format!("{}/{}_{}{side}_slew{slew}{loads}{fine}", cells[*cell].name, the_arc.input, the_arc.output)
         }
         Job::Leakage { cell } => format!("{}/leakage", cells[*cell].name),
+        Job::Sequence { cell, input, slew, loads, step_factor } => {
+            let cell = &cells[*cell];
+            let table = cell.statetable.as_ref().map(|table| (table.inputs[*input].as_str(), table.output.as_str())).unwrap_or(("none", "none"));
+            let fine = if *step_factor == 1.0 { String::new() } else { format!("_step{step_factor}") };
+            let loads: String = if loads.len() == BASE_LOADS_PF.len() { String::new() } else { loads.iter().map(|load| format!("_load{load}")).collect() };
+            format!("{}/{}_{}_sequence_slew{slew}{loads}{fine}", cell.name, table.0, table.1)
+        }
     }
 }
 
@@ -547,6 +617,14 @@ pub struct CellTables {
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub arcs: BTreeMap<String, Vec<ArcTables>>,
     pub leakage: Vec<(BTreeMap<String, bool>, f64)>,
+    /// arcs and leakage of a sequential cell, whose arcs and leakage above stay empty
+    pub sequential: Option<SequentialTables>,
+}
+
+#[derive(Debug, Clone)]
+pub struct SequentialTables {
+    pub arcs: Vec<sequential::ArcTables>,
+    pub leakage: Vec<(State, f64)>,
 }
 
 /// Table point at which the input capacitance is taken.
@@ -557,6 +635,15 @@ pub fn characterise(cells: Vec<Cell>, settings: &Settings) -> Result<Vec<CellTab
     let arcs: Vec<Vec<Arc>> = cells.iter().map(arcs).collect::<Result<_>>()?;
     let mut jobs = Vec::new();
     for (cell_index, cell_arcs) in arcs.iter().enumerate() {
+        // A sequential cell's sequences come before its leakage, so that a cell that cannot hold
+        // its state is reported by the edge that upsets it.
+        if let Some(table) = &cells[cell_index].statetable {
+            for input in 0..table.inputs.len() {
+                for slew in 0..SLEWS_NS.len() {
+                    jobs.push(Job::Sequence { cell: cell_index, input, slew, loads: (0..BASE_LOADS_PF.len()).collect(), step_factor: 1.0 });
+                }
+            }
+        }
         jobs.push(Job::Leakage { cell: cell_index });
         for arc_index in 0..cell_arcs.len() {
             for slew in 0..SLEWS_NS.len() {
@@ -570,6 +657,10 @@ pub fn characterise(cells: Vec<Cell>, settings: &Settings) -> Result<Vec<CellTab
     // gather the runs of each cell
     let mut tables = Vec::new();
     for (cell_index, cell) in cells.iter().enumerate() {
+        if let Some(table) = &cell.statetable {
+            tables.push(gather_sequential(cell, table, cell_index, &jobs, &outcomes)?);
+            continue;
+        }
         let mut leakage = None;
         let mut figures: BTreeMap<usize, Vec<Option<Vec<PointFigures>>>> = BTreeMap::new();
         for (job, outcome) in jobs.iter().zip(&outcomes) {
@@ -585,6 +676,21 @@ pub fn characterise(cells: Vec<Cell>, settings: &Settings) -> Result<Vec<CellTab
         tables.push(gather(cell, &arcs[cell_index], &figures, leakage)?);
     }
     Ok(tables)
+}
+
+fn gather_sequential(cell: &Cell, table: &StateTable, cell_index: usize, jobs: &[Job], outcomes: &[Outcome]) -> Result<CellTables> {
+    let mut leakage = None;
+    let mut runs = Vec::new();
+    for (job, outcome) in jobs.iter().zip(outcomes) {
+        match (job, outcome) {
+            (Job::Leakage { cell }, Outcome::StateLeakage(values)) if *cell == cell_index => leakage = Some(values.clone()),
+            (Job::Sequence { cell, slew, .. }, Outcome::Sequence(points)) if *cell == cell_index => runs.push((*slew, points.clone())),
+            _ => {}
+        }
+    }
+    let leakage = leakage.with_context(|| format!("cell {}: no leakage run", cell.name))?;
+    let (arcs, capacitance) = sequential::gather(&cell.name, table, &runs)?;
+    Ok(CellTables { cell: cell.clone(), capacitance, arcs: BTreeMap::new(), leakage: Vec::new(), sequential: Some(SequentialTables { arcs, leakage }) })
 }
 
 fn gather(cell: &Cell, arcs: &[Arc], figures: &BTreeMap<usize, Vec<Option<Vec<PointFigures>>>>, leakage: Vec<(BTreeMap<String, bool>, f64)>) -> Result<CellTables> {
@@ -638,7 +744,7 @@ fn gather(cell: &Cell, arcs: &[Arc], figures: &BTreeMap<usize, Vec<Option<Vec<Po
         };
         capacitance.insert(input.clone(), (positive_capacitance(&cell.name, input, "rise", rise)?, positive_capacitance(&cell.name, input, "fall", fall)?));
     }
-    Ok(CellTables { cell: cell.clone(), capacitance, arcs: by_output, leakage })
+    Ok(CellTables { cell: cell.clone(), capacitance, arcs: by_output, leakage, sequential: None })
 }
 
 /// Keeps the largest capacitance of an input over its arcs and side states.
@@ -649,7 +755,7 @@ pub fn keep_largest(kept: &mut Option<f64>, value: f64) {
 }
 
 /// Refuses an input capacitance that is not above zero, which a sign error would give.
-fn positive_capacitance(cell: &str, input: &str, edge: &str, value: f64) -> Result<f64> {
+pub fn positive_capacitance(cell: &str, input: &str, edge: &str, value: f64) -> Result<f64> {
     if !(value > 0.0) {
         bail!("cell {cell}: {edge} capacitance of input {input} is {value:e} pF, not above zero");
     }
@@ -672,12 +778,24 @@ pub fn recheck(cells: &[Cell], tables: &[CellTables], settings: &Settings, facto
     let mut jobs = Vec::new();
     for cell in 0..cells.len() {
         for (slew, load) in RECHECK_POINTS {
-            jobs.push(Job::Arc { cell, arc: 0, slew, loads: vec![load], step_factor: factor });
+            match &cells[cell].statetable {
+                // every arc of a sequential cell
+                Some(table) => {
+                    for input in 0..table.inputs.len() {
+                        jobs.push(Job::Sequence { cell, input, slew, loads: vec![load], step_factor: factor });
+                    }
+                }
+                None => jobs.push(Job::Arc { cell, arc: 0, slew, loads: vec![load], step_factor: factor }),
+            }
         }
     }
     let outcomes = run_jobs(cells, &arcs, &jobs, settings)?;
     let mut lines = Vec::new();
     for (job, outcome) in jobs.iter().zip(&outcomes) {
+        if let (Job::Sequence { cell, slew, loads, .. }, Outcome::Sequence(points)) = (job, outcome) {
+            lines.extend(recheck_sequence(&cells[*cell], &tables[*cell], *slew, loads[0], &points[0], factor, tolerance)?);
+            continue;
+        }
         let (Job::Arc { cell, slew, loads, .. }, Outcome::Arc(points)) = (job, outcome) else { unreachable!() };
         let (slew, load) = (*slew, loads[0]);
         let arc = &arcs[*cell][0];
@@ -688,6 +806,19 @@ pub fn recheck(cells: &[Cell], tables: &[CellTables], settings: &Settings, facto
             let what = format!("{} {} {name} at {} ns, {} pF", cells[*cell].name, arc.input, SLEWS_NS[slew], figure(cells[*cell].loads_pf[load]));
             lines.push(compare_delay(&what, table_value, value, factor, tolerance)?);
         }
+    }
+    Ok(lines)
+}
+
+fn recheck_sequence(cell: &Cell, tables: &CellTables, slew: usize, load: usize, switches: &[sequential::Switch], factor: f64, tolerance: f64) -> Result<Vec<String>> {
+    let table = cell.statetable.as_ref().with_context(|| format!("cell {} has no statetable", cell.name))?;
+    let sequential = tables.sequential.as_ref().with_context(|| format!("recheck: cell {} has no sequential tables", cell.name))?;
+    let mut lines = Vec::new();
+    for switch in switches {
+        let entry = sequential.arcs.iter().find(|entry| entry.arc == switch.arc).context("recheck: arc not in the tables")?;
+        let name = if switch.arc.output_edge() == Edge::Rising { "cell_rise" } else { "cell_fall" };
+        let what = format!("{} {} {name} when {} at {} ns, {} pF", cell.name, table.inputs[switch.arc.input], table.when(&switch.arc), SLEWS_NS[slew], figure(cell.loads_pf[load]));
+        lines.push(compare_delay(&what, entry.delay[slew][load], switch.figures.delay_ns, factor, tolerance)?);
     }
     Ok(lines)
 }
@@ -712,7 +843,7 @@ fn row(values: &[f64]) -> String {
     values.iter().map(|value| figure(*value)).collect::<Vec<_>>().join(", ")
 }
 
-fn table(out: &mut String, name: &str, template: &str, loads: &[f64; 7], values: &[[f64; 7]; 7]) {
+pub fn table(out: &mut String, name: &str, template: &str, loads: &[f64; 7], values: &[[f64; 7]; 7]) {
     writeln!(out, "        {name} ({template}) {{").unwrap();
     writeln!(out, "          index_1 (\"{}\");", row(&SLEWS_NS)).unwrap();
     writeln!(out, "          index_2 (\"{}\");", row(loads)).unwrap();
@@ -728,7 +859,11 @@ fn table(out: &mut String, name: &str, template: &str, loads: &[f64; 7], values:
 pub fn liberty(library: &str, corner: &Corner, cells: &[CellTables]) -> Result<String> {
     let mut out = String::new();
     writeln!(out, "/* {library}: egret cells at {} ({} V, {} C)", corner.name, corner.vdd, corner.temp).unwrap();
-    writeln!(out, "   Generated by egret char from the netlists that signoff extract writes. Do not edit. */").unwrap();
+    if cells.iter().any(|tables| tables.cell.from_schematic) {
+        writeln!(out, "   Generated by egret char from schematic netlists, with no wiring capacitance, for cells that have no layout yet. Do not edit. */").unwrap();
+    } else {
+        writeln!(out, "   Generated by egret char from the netlists that signoff extract writes. Do not edit. */").unwrap();
+    }
     writeln!(out, "library ({library}) {{").unwrap();
     let percent = |share: f64| figure(share * 100.0);
     let thresholds = THRESHOLDS;
@@ -770,17 +905,33 @@ pub fn liberty(library: &str, corner: &Corner, cells: &[CellTables]) -> Result<S
     for tables in cells {
         let cell = &tables.cell;
         let (delay, energy) = (format!("delay_7x7_x{}", cell.drive), format!("energy_7x7_x{}", cell.drive));
-        let mean = tables.leakage.iter().map(|(_, value)| value).sum::<f64>() / tables.leakage.len() as f64;
+        let leakage: Vec<(String, f64)> = match (&cell.statetable, &tables.sequential) {
+            (Some(table), Some(sequential)) => {
+                sequential::check_leakage(&cell.name, table, &sequential.leakage)?;
+                sequential.leakage.iter().map(|(state, value)| (table.condition(state), *value)).collect()
+            }
+            (None, None) => tables.leakage.iter().map(|(state, value)| (logic::condition(state), *value)).collect(),
+            _ => bail!("cell {}: the statetable and the sequential tables do not come together", cell.name),
+        };
+        if leakage.is_empty() {
+            bail!("cell {}: no leakage state", cell.name);
+        }
+        let mean = leakage.iter().map(|(_, value)| value).sum::<f64>() / leakage.len() as f64;
         writeln!(out, "  cell ({}) {{", cell.name).unwrap();
         writeln!(out, "    area : {};", figure(cell.area_um2)).unwrap();
         writeln!(out, "    cell_leakage_power : {};", figure(mean)).unwrap();
-        for (state, value) in &tables.leakage {
-            writeln!(out, "    leakage_power () {{\n      value : {};\n      when : \"{}\";\n    }}", figure(*value), logic::condition(state)).unwrap();
+        for (condition, value) in &leakage {
+            writeln!(out, "    leakage_power () {{\n      value : {};\n      when : \"{condition}\";\n    }}", figure(*value)).unwrap();
         }
         for input in &cell.inputs {
             let (rise, fall) = tables.capacitance[input];
             writeln!(out, "    pin ({input}) {{\n      direction : input;\n      max_transition : {};", figure(SLEWS_NS[6])).unwrap();
             writeln!(out, "      capacitance : {};\n      rise_capacitance : {};\n      fall_capacitance : {};\n    }}", figure(0.5 * (rise + fall)), figure(rise), figure(fall)).unwrap();
+        }
+        if let (Some(table), Some(sequential)) = (&cell.statetable, &tables.sequential) {
+            sequential::write_output(&mut out, cell, table, &sequential.arcs)?;
+            out.push_str("  }\n");
+            continue;
         }
         for (output, function) in &cell.outputs {
             writeln!(out, "    pin ({output}) {{\n      direction : output;\n      function : \"{}\";", liberty_function(function)).unwrap();
@@ -938,6 +1089,8 @@ mod tests {
             netlist: PathBuf::new(),
             drive: 1,
             loads_pf: loads_pf(1),
+            statetable: None,
+            from_schematic: false,
         }
     }
 

@@ -18,6 +18,7 @@ mod place;
 mod qa;
 mod recipe;
 mod route;
+mod sequential;
 mod smt;
 mod spice;
 mod tech;
@@ -45,7 +46,7 @@ fn run() -> Result<()> {
         Some("loadline") => load_lines(&args[1..]),
         Some("block") => block::run(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--python BINARY] [--cpsat-script FILE] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] | --cell NAME (in a signoff bench) | --cross-check NAME\n       egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]"),
+        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--python BINARY] [--cpsat-script FILE] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] [--schematics --area NAME=UM2 ...] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] | --cell NAME (in a signoff bench) | --cross-check NAME\n       egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]"),
     }
 }
 
@@ -149,11 +150,20 @@ fn characterise(args: &[String]) -> Result<()> {
     let mut work = None;
     let mut ngspice = PathBuf::from("ngspice");
     let mut jobs = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let mut schematics = false;
+    let mut areas = std::collections::BTreeMap::new();
     let mut recipes = Vec::new();
     let mut words = args.iter();
     while let Some(word) = words.next() {
         let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
         match word.as_str() {
+            "--schematics" => schematics = true,
+            "--area" => {
+                let text = value()?;
+                let (name, area) = text.split_once('=').with_context(|| format!("--area {text} is not NAME=UM2"))?;
+                let area: f64 = area.parse().with_context(|| format!("--area {text}: {area} is not a number"))?;
+                areas.insert(name.to_string(), area);
+            }
             "--pdk-root" => pdk_root = Some(value()?.into()),
             "--spec" => spec = value()?.into(),
             "--corner" => corner = Some(value()?),
@@ -177,8 +187,20 @@ fn characterise(args: &[String]) -> Result<()> {
     if lefs.is_empty() {
         lefs = recipes.iter().map(|recipe| PathBuf::from("build/lef").join(recipe.file_stem().unwrap_or_default()).with_extension("lef")).collect();
     }
+    if !schematics && !areas.is_empty() {
+        bail!("--area is given only with --schematics, because the area of an extracted cell comes from its LEF");
+    }
 
-    let cells = recipes.iter().map(|recipe| char::Cell::load(recipe, &netlists, &lefs)).collect::<Result<Vec<_>>>()?;
+    // cells with no layout yet run on their schematics, with the area given
+    let load = |recipe: &PathBuf| -> Result<char::Cell> {
+        if !schematics {
+            return char::Cell::load(recipe, &netlists, &lefs);
+        }
+        let name = recipe.file_stem().and_then(|stem| stem.to_str()).unwrap_or_default();
+        let area = areas.get(name).with_context(|| format!("--schematics needs --area {name}=UM2"))?;
+        char::Cell::from_schematic(recipe, *area)
+    };
+    let cells = recipes.iter().map(load).collect::<Result<Vec<_>>>()?;
     let settings = char::Settings { work: work.unwrap_or_else(|| PathBuf::from("build/char").join(&corner.name)), corner, pdk_root, ngspice, jobs };
     let tables = char::characterise(cells.clone(), &settings)?;
     let text = char::liberty(&library, &settings.corner, &tables)?;

@@ -44,6 +44,8 @@ pub struct Recipe {
     pub pins: BTreeMap<String, PinRecipe>,
     /// drive strength, which scales the load index of the Liberty tables
     pub drive: Option<u32>,
+    /// "c-element" for a Muller C-element, whose output is stored and has no function
+    pub kind: Option<String>,
     #[serde(default)]
     pub devices: BTreeMap<String, DeviceRecipe>,
     /// device order of each row from left to right, a placement hint
@@ -54,6 +56,9 @@ pub struct Recipe {
     #[serde(skip)]
     pub schematic_path: PathBuf,
 }
+
+/// Kind of a static or MOS-NDR Muller C-element.
+pub const C_ELEMENT: &str = "c-element";
 
 #[derive(Debug, Clone)]
 pub struct PinRole {
@@ -80,6 +85,15 @@ impl Recipe {
     /// Names the schematic file in messages.
     pub fn schematic_file(&self) -> String {
         if self.schematic_path.as_os_str().is_empty() { format!("the schematic of {}", self.cell) } else { self.schematic_path.display().to_string() }
+    }
+
+    /// Tells a Muller C-element from a plain cell, and refuses any other kind.
+    pub fn is_c_element(&self) -> Result<bool> {
+        match self.kind.as_deref() {
+            None => Ok(false),
+            Some(C_ELEMENT) => Ok(true),
+            Some(other) => bail!("{}: kind '{other}' is not {C_ELEMENT}", self.file()),
+        }
     }
 
     pub fn is_bias(&self, pin: &str) -> bool {
@@ -245,6 +259,17 @@ VSS = { direction = "inout", use = "ground" }
         assert_eq!(recipe.schematic_path, schematic);
         assert!(recipe.file().ends_with("cells/egret_inv_x1.toml"), "{}", recipe.file());
         assert!(recipe.schematic_file().ends_with("cells/egret_inv_x1.spice"), "{}", recipe.schematic_file());
+    }
+
+    #[test]
+    fn kind_is_a_c_element_or_nothing() {
+        let plain: Recipe = toml::from_str(RECIPE).unwrap();
+        assert!(!plain.is_c_element().unwrap());
+        let c_element: Recipe = toml::from_str(&format!("kind = \"c-element\"\n{RECIPE}")).unwrap();
+        assert!(c_element.is_c_element().unwrap());
+        let other: Recipe = toml::from_str(&format!("kind = \"c_element\"\n{RECIPE}")).unwrap();
+        let error = other.is_c_element().unwrap_err().to_string();
+        assert!(error.contains("kind 'c_element' is not c-element"), "{error}");
     }
 
     #[test]
