@@ -26,6 +26,12 @@ LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/egret_$(corner).lib)
 VERILOG := $(NAMES:%=build/verilog/%.v)
 JOBS ?= $(shell nproc)
 
+# cells with no layout yet, characterised on their schematics with the area that each is planned at
+# (egret_c2_x1: 12 sites of 0.48 um by 3.78 um)
+NEXT_RECIPES := $(sort $(wildcard cells/next/*.toml))
+NEXT_AREAS := egret_c2_x1=21.7728
+NEXT_LIBS := $(foreach corner,$(CORNERS),build/lib/next/$(corner)/egret_next_$(corner).lib)
+
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_RECIPES := $(sort $(wildcard benches/kit/*.toml))
 KIT_NAMES := $(notdir $(KIT_RECIPES:.toml=))
@@ -42,7 +48,7 @@ BLOCK_PLATFORM := $(BLOCK_WORK)/platform
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/egret_block/base
 BLOCK_TRACKS := make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
 
-.PHONY: all venv tool cells extract char verilog compare loadline qa qa-kit block block-flow block-check views test clean FORCE
+.PHONY: all venv tool cells extract char char-next verilog compare loadline qa qa-kit block block-flow block-check views test clean FORCE
 
 all: venv tool cells char verilog
 
@@ -85,9 +91,15 @@ build/lib/$(1)/egret_$(1).lib: $$(EGRET) $$(EXTRACTED) $$(BUILT_LEF) $$(RECIPES)
 
 build/lib/kit/$(1)/kit_$(1).lib: $$(EGRET) $$(KIT_EXTRACTED) $$(KIT_RECIPES) signoff/egret.limits.toml
 	time $$(EGRET) char --corner $(1) --jobs $$(JOBS) --lef $$(KIT_STDCELL)/lef/sg13g2_stdcell.lef --work build/char/kit/$(1) --out $$@ $$(KIT_RECIPES)
+
+build/lib/next/$(1)/egret_next_$(1).lib: $$(EGRET) $$(NEXT_RECIPES) $$(NEXT_RECIPES:.toml=.spice) signoff/egret.limits.toml
+	time $$(EGRET) char --corner $(1) --jobs $$(JOBS) --schematics $$(NEXT_AREAS:%=--area %) --work build/char/next/$(1) --out $$@ $$(NEXT_RECIPES)
 endef
 
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+# characterise the cells of cells/next on their schematics, a scratch Liberty that is not committed
+char-next: $(NEXT_LIBS)
 
 # write the Verilog models with delays from the typical Liberty
 verilog: $(VERILOG)

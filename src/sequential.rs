@@ -811,6 +811,11 @@ mod tests {
         assert_eq!((found[0].0.as_str(), found[0].1.as_str()), ("A", "B&!Q"));
         assert_eq!((found[1].0.as_str(), found[1].1.as_str()), ("A", "!B&Q"));
         assert!((found[0].2 - 0.25).abs() < 1e-3 && (found[1].2 - 0.3).abs() < 1e-3, "{found:?}");
+
+        // each switch is an arc of the table, with the state before its input's edge
+        let arcs = table.arcs().unwrap();
+        assert_eq!(switches[0].arc, arcs[0]);
+        assert_eq!(switches[1].arc, arcs[1]);
     }
 
     #[test]

@@ -15,7 +15,7 @@ make test     # run the tests
 
 `make` creates the venv, builds the tool, generates every cell in cells/ into build/, extracts the cells with `signoff extract`, characterises them at tt and ss with `egret char` (build/lib/) and writes their Verilog models with `egret verilog` (build/verilog/). `make test` runs `cargo test`, builds the library from source, runs the QA decks (`make qa` and `make qa-kit`), characterises the PDK's nearest cells for the comparison (`make compare`) and then runs `signoff run signoff/egret.toml`. It fails when any of these fail, and prints signoff/pending at the end.
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell, a deck or the characteriser, run `make views` to copy the built LEF, Liberty and Verilog files and the reports into lef/, lib/, verilog/ and reports/, and commit them, because the sign-off holds the committed copies equal to the rebuilt ones. doc/characterisation.rst describes the characterisation. `make block` places and routes the block in block/ with the OpenROAD flow and checks its netlist and pin access, described in doc/block.rst. `make loadline` runs the load-line study of the MOS-NDR schematics into build/reports/loadline.md, described in doc/loadline.rst.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, and `SIGNOFF FAIL` means that at least one is not. After a change to a cell, a deck or the characteriser, run `make views` to copy the built LEF, Liberty and Verilog files and the reports into lef/, lib/, verilog/ and reports/, and commit them, because the sign-off holds the committed copies equal to the rebuilt ones. doc/characterisation.rst describes the characterisation. `make char-next` characterises the cells in cells/next on their schematics into build/lib/next/, scratch Liberty files that are not committed. `make block` places and routes the block in block/ with the OpenROAD flow and checks its netlist and pin access, described in doc/block.rst. `make loadline` runs the load-line study of the MOS-NDR schematics into build/reports/loadline.md, described in doc/loadline.rst.
 
 `make qa` runs the project's KLayout QA decks (decks/) through `egret qa` on every built cell and on the copied cells in tests/cases/, each of which breaks or just keeps one rule. `make qa-kit` runs the abutment deck on every cell of sg13g2_stdcell and writes the markers with their reasons into build/reports/qa_kit.md. doc/qa.rst describes the rules. doc/generator.rst describes the cell generator, its routing grid and the limits of its model, and doc/cpsat.rst the CP-SAT process boundary.
 
