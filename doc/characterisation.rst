@@ -94,6 +94,99 @@ The PDK's Liberty splits the energy differently. The table below gives egret_inv
 
 Only the sum is comparable between the two libraries. OpenSTA takes the mean of rise_power and fall_power for every output transition and adds 0.5·C·V² of switching energy, so a cell whose output rises and falls equally often is charged the sum per cycle, whichever way it is split. ``reports/kit_compare.md`` compares the sums for this reason.
 
+Sequential C-elements
+---------------------
+
+A recipe with ``kind = "c-element"`` describes a Muller C-element, whose output is stored and has no ``function`` in the recipe. The characteriser writes such a cell with a ``statetable`` over its inputs and one internal node, ``IQ``, and the output pin takes ``function : "IQ"``. The table drives ``IQ`` low when every input is low, high when every input is high, and holds it otherwise. For egret_c2_x1 it reads:
+
+.. code-block:: text
+
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+               H H : - : H, \
+               L H : - : N, \
+               H L : - : N";
+    }
+
+Timing arcs are written only for the input edges that switch the output. Each arc has one ``timing`` group and one ``internal_power`` group, which carry the ``when`` condition of the state before the edge (the other inputs and the output) and only the tables of the arc's own output edge. Every arc is ``positive_unate`` with ``timing_type : combinational``. The index values, thresholds, input ramp, loads and time step are those of the plain cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - related pin
+     - when
+     - output
+     - tables
+   * - A
+     - ``B&!Q``
+     - rises
+     - cell_rise, rise_transition, rise_power
+   * - A
+     - ``!B&Q``
+     - falls
+     - cell_fall, fall_transition, fall_power
+   * - B
+     - ``A&!Q``
+     - rises
+     - cell_rise, rise_transition, rise_power
+   * - B
+     - ``!A&Q``
+     - falls
+     - cell_fall, fall_transition, fall_power
+
+Sequences
+~~~~~~~~~
+
+Each input has one ngspice run for every input transition of the table, and the run covers the seven loads. Every input starts low, where the table forces the output low. The other inputs then rise one after another, the input rises and the output rises with it, the other inputs fall, and the input falls and takes the output down. Each edge has the window that an edge of a plain cell has. egret_c2_x1 therefore takes 14 runs and one leakage run at each corner.
+
+After an edge in which the table holds the output, the output must not cross 50 % of VDD and must end the window within 2 % of its rail. Otherwise the run stops with a message that names the edge and the state, so a netlist that is no C-element (an AND gate, for example) fails instead of giving tables.
+
+The delay of an arc is measured from the input that crosses 50 % last before the output crosses 50 %. In the sequences above only one input moves at a time. When the inputs of egret_c2_x1 arrive 1 ns apart, the delay from the later one agrees with its arc to within 0.2 %. When both arrive together, the tie goes to the input that comes later in the statetable, and the delay is about 11 % (rising) and 12 % (falling) longer than the arc's. The cause was not investigated further. The Liberty has no entry for simultaneous arrival, so a timing tool gives the single-input delay there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inputs
+     - arc measured
+     - delay (ps)
+     - delay of the arc alone (ps)
+   * - A rises, B rises 1 ns later
+     - B when ``A&!Q``
+     - 404.17
+     - 404.65
+   * - B falls, A falls 1 ns later
+     - A when ``!B&Q``
+     - 403.38
+     - 403.38
+   * - A and B rise together
+     - B when ``A&!Q``
+     - 449.29
+     - 404.65
+   * - A and B fall together
+     - B when ``!A&Q``
+     - 439.78
+     - 391.64
+
+These figures are from the schematic at tt, 0.3294 ns input transition and 0.0648 pF, printed by ``cargo test --release --bin egret sequential::tests::picks_the_last_input_in_simulation -- --nocapture`` at commit 87df0d3.
+
+Input capacitance and internal energy are measured as for the plain cells, on the edges that switch the output. The energy of an edge in which the output holds is not written.
+
+Leakage and recheck
+~~~~~~~~~~~~~~~~~~~
+
+Leakage is found at an operating point for each state that the table can reach, which are six for two inputs: ``!A&!B&!Q``, ``A&!B&!Q``, ``A&!B&Q``, ``!A&B&!Q``, ``!A&B&Q`` and ``A&B&Q``. The cell is bistable where its inputs differ, so each operating point starts from a nodeset of the output at the state's level, and the run fails when the output ends further than 2 % of VDD from that level. ``cell_leakage_power`` is the mean of the states.
+
+The recheck with a quarter of the time step covers every arc of a C-element at the two table points, and fails when a delay moves by more than 1 %.
+
+Cells without a layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+egret_c2_x1 stays in ``cells/next`` until the generator can route it. Until then you characterise it on its schematic with::
+
+    make char-next  # build/lib/next/tt/egret_next_tt.lib and build/lib/next/ss/egret_next_ss.lib
+
+which runs ``egret char --schematics --area egret_c2_x1=21.7728`` on every recipe in ``cells/next``. The area is that of 12 sites, the width that the cell is planned at. The schematic has no wiring capacitance, so its delays and energies are expected to come out lower than those of the extracted cell. These files are scratch files, which are neither committed nor signed off, and their header says that they come from schematics. When the layout exists, the cell moves to ``cells/`` and ``make char`` characterises its extracted netlist like every other cell.
+
 Verilog models
 --------------
 
