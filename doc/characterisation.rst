@@ -99,6 +99,30 @@ Verilog models
 
 ``egret verilog`` writes one model per cell from its recipe and the tt Liberty file. The function becomes a gate primitive where it is one and an ``assign`` otherwise, and it must equal the Liberty function. Each arc gets a ``specify`` path whose rise and fall delays are cell_rise and cell_fall at the table point (1, 1), counted from 0: 0.0966 ns input transition and the second load of the cell's table. The file names that point.
 
+Outputs with state
+~~~~~~~~~~~~~~~~~~
+
+An output that holds state, such as Q of egret_c2_x1, has a ``next_state`` in its recipe in place of a function. It is written in the inputs and the output itself (``A & B | Q & (A | B)``). The Liberty cell must describe the same output with a statetable of one internal node, which the output pin names by ``internal_node`` or ``state_function``, and the two must give the same next state for every state of the inputs and the output:
+
+.. code-block:: text
+
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, H H : - : H, L H : - : N, H L : - : N";
+    }
+
+Edge rows (R, F) and unknown next states (X) are refused, because the model has no place for them.
+
+The model is a combinational UDP whose last input is the output, fed back through an inertial delay of 1 ps. When two inputs change in one time step, as A and B do when they swap, the second change cancels the event that the first one scheduled, so Q holds as the schematic does. This holds with and without ``-gspecify`` in Icarus Verilog, and whichever order the two assignments take. The UDP gives x wherever the present state and the inputs do not decide the next state, so Q starts at x and stays there until A and B first agree.
+
+Each arc of such an output carries a ``when`` condition on the other inputs. It must switch the output in the states that its condition allows, and it holds cell_rise or cell_fall for exactly the edges that the output can make there. For egret_c2_x1 the arc from A ``when : "B"`` holds cell_rise and rise_transition, and the arc ``when : "!B"`` holds cell_fall and fall_transition, with ``timing_sense : positive_unate`` on both. Every state of the other inputs in which an input switches the output must be covered by exactly one arc. A missing arc, two arcs that overlap, a ``when`` that cannot be parsed or names a pin that is not another input, and a table for an edge that cannot happen each stop ``egret verilog`` with a message, and no model is written. Each arc becomes a state-dependent path. Where it makes one edge, it gets one delay:
+
+.. code-block:: verilog
+
+    if (B) (A => Q) = 0.131;
+    if (~B) (A => Q) = 0.104;
+
+Until the characteriser writes egret_c2_x1, the writer is tested on the test library ``tests/cases/liberty/c2_tt.lib``, whose figures come from no simulation, and ``cells/next/egret_c2_x1.v`` holds the same UDP without delays. The testbench ``tests/cases/c2/c2_tb.v`` runs the steps of ``benches/c2_schematic.sp`` and then swaps A and B by two assignments in one time step, in the order that passes through the state that would switch Q, with and without ``#0`` between them. ``tests/views.rs`` also runs the schematic bench in ngspice and compares Q with the model after every step.
+
 Comparison with the PDK
 -----------------------
 

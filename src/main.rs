@@ -20,6 +20,7 @@ mod recipe;
 mod route;
 mod smt;
 mod spice;
+mod state;
 mod tech;
 mod verilog;
 mod wave;

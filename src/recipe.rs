@@ -14,6 +14,8 @@ pub struct PinRecipe {
     #[serde(rename = "use")]
     pub pin_use: String,
     pub function: Option<String>,
+    /// next state of an output that holds state, in terms of the inputs and the output itself
+    pub next_state: Option<String>,
     /// a bias pin enters on Metal2 and never touches a rail
     #[serde(default)]
     pub bias: bool,

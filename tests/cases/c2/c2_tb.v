@@ -22,15 +22,27 @@ module c2_tb;
     steps[25] = 3'b101; steps[26] = 3'b000;
   end
 
-  // Steps 20, 21, 24 and 25 swap A and B in one time step. The zero-delay model
-  // takes one input change before the other, passes through 00 or 11 and can
-  // switch Q where the schematic holds it. Which swaps switch Q depends on the
-  // simulator's event order. Steps 20 and 25 do under Icarus Verilog 13 and are
-  // listed misses (step 21 then switches Q back to its expected value). A listed
-  // step that passes fails the run, so that the list stays true.
+  // Steps 20, 21, 24 and 25 of the bench swap A and B in one time step, where
+  // the schematic holds Q. Steps 28 to 31 and 34 to 37 swap them by two
+  // assignments in one time step, with and without #0 between, in the order
+  // that passes through the state that would switch Q. A step listed here is a
+  // known miss of the model, and a listed step that passes fails the run, so
+  // that the list stays true.
   function listed_miss(input integer number);
-    listed_miss = number == 20 || number == 25;
+    listed_miss = 0;
   endfunction
+
+  // Steps after the bench sequence as A, B, the Q expected after each one and
+  // the order of the two assignments: 0 both at once, 1 A then B, 2 B then A,
+  // 3 A, #0, B and 4 B, #0, A
+  reg [5:0] swaps [27:40];
+  initial begin
+    swaps[27] = {3'b100, 3'd0}; swaps[28] = {3'b010, 3'd2}; swaps[29] = {3'b100, 3'd1};
+    swaps[30] = {3'b010, 3'd4}; swaps[31] = {3'b100, 3'd3}; swaps[32] = {3'b111, 3'd0};
+    swaps[33] = {3'b011, 3'd0}; swaps[34] = {3'b101, 3'd2}; swaps[35] = {3'b011, 3'd1};
+    swaps[36] = {3'b101, 3'd4}; swaps[37] = {3'b011, 3'd3}; swaps[38] = {3'b000, 3'd0};
+    swaps[39] = {3'b111, 3'd3}; swaps[40] = {3'b000, 3'd4};
+  end
 
   egret_c2_x1 dut (.A(A), .B(B), .Q(Q));
 
@@ -73,6 +85,22 @@ module c2_tb;
       #2 {A, B} = steps[step][2:1];
       #1 check(steps[step][0], before !== steps[step][0], "sequence step");
       $display("step %0d: A=%b B=%b Q=%b", step, A, B, Q);
+    end
+
+    // apply the steps with split assignments
+    for (step = 27; step <= 40; step = step + 1) begin
+      before = Q;
+      changes = 0;
+      #2;
+      case (swaps[step][2:0])
+        3'd0: {A, B} = swaps[step][5:4];
+        3'd1: begin A = swaps[step][5]; B = swaps[step][4]; end
+        3'd2: begin B = swaps[step][4]; A = swaps[step][5]; end
+        3'd3: begin A = swaps[step][5]; #0 B = swaps[step][4]; end
+        3'd4: begin B = swaps[step][4]; #0 A = swaps[step][5]; end
+      endcase
+      #1 check(swaps[step][3], before !== swaps[step][3], "split assignment step");
+      $display("step %0d: A=%b B=%b Q=%b order %0d", step, A, B, Q, swaps[step][2:0]);
     end
 
     $display("%0d listed misses", misses);
