@@ -185,8 +185,8 @@ fn state_model(library: &Library, recipe: &Recipe, cell: &Cell, output: &str, te
 }
 
 /// Reads the conditional arcs from one input of an output with state. Each arc must switch the
-/// output in every state that its when allows, carry the table of each edge it makes and no
-/// other, and every state in which the input switches the output must have exactly one arc.
+/// output in a state that its when allows and carry the table of each edge it makes there and
+/// no other, and every state in which the input switches the output must have exactly one arc.
 fn state_paths(library: &Library, cell: &Cell, function: &StateFunction, input: &str, point: Point) -> Result<Vec<StatePath>> {
     let output = &function.output;
     let pin = cell.pin(output)?;

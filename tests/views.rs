@@ -222,10 +222,11 @@ fn c_element_model_is_a_udp_with_conditional_paths() {
     assert!(model.contains("    if (~B) (A => Q) = 0.104;\n    if (A) (B => Q) = 0.142;\n    if (~A) (B => Q) = 0.117;\n"), "{model}");
     assert!(model.contains("// if (B) (A => Q) is taken at 0.0966 ns input transition and 0.0234 pF load."), "{model}");
 
-    // and 268.0 ps at row 2 and column 2
+    // and 194.0 ps at row 2 and column 1, where row 1 and column 2 holds 203.0 ps
     let point = scratch("c2_point");
-    let model = c2_model(C2_TT, &point, &["--slew-index", "2", "--load-index", "2"]);
-    assert!(model.contains("    if (B) (A => Q) = 0.268;\n") && model.contains("    if (~A) (B => Q) = 0.231;\n"), "{model}");
+    let model = c2_model(C2_TT, &point, &["--slew-index", "2", "--load-index", "1"]);
+    assert!(model.contains("    if (B) (A => Q) = 0.194;\n") && model.contains("    if (~A) (B => Q) = 0.174;\n"), "{model}");
+    assert!(model.contains("// if (~A) (B => Q) is taken at 0.3294 ns input transition and 0.0234 pF load."), "{model}");
 }
 
 #[test]
