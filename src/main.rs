@@ -21,6 +21,7 @@ mod route;
 mod sequential;
 mod smt;
 mod spice;
+mod state;
 mod tech;
 mod verilog;
 mod wave;
