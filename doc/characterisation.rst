@@ -97,7 +97,7 @@ Only the sum is comparable between the two libraries. OpenSTA takes the mean of 
 Sequential C-elements
 ---------------------
 
-A recipe with ``kind = "c-element"`` describes a Muller C-element, whose output is stored and has no ``function`` in the recipe. The characteriser writes such a cell with a ``statetable`` over its inputs and one internal node, ``IQ``, and the output pin takes ``function : "IQ"``. The table drives ``IQ`` low when every input is low, high when every input is high, and holds it otherwise. For egret_c2_x1 it reads:
+A recipe with ``kind = "c-element"`` describes a Muller C-element, whose output is stored and has no ``function`` in the recipe. The characteriser writes such a cell with a ``statetable`` over its inputs and one internal node, ``IQ``, and the output pin names it with ``internal_node : "IQ"``. The table drives ``IQ`` low when every input is low, high when every input is high, and holds it otherwise. For egret_c2_x1 it reads:
 
 .. code-block:: text
 
@@ -108,7 +108,7 @@ A recipe with ``kind = "c-element"`` describes a Muller C-element, whose output 
                H L : - : N";
     }
 
-Timing arcs are written only for the input edges that switch the output. Each arc has one ``timing`` group and one ``internal_power`` group, which carry the ``when`` condition of the state before the edge (the other inputs and the output) and only the tables of the arc's own output edge. Every arc is ``positive_unate`` with ``timing_type : combinational``. The index values, thresholds, input ramp, loads and time step are those of the plain cells.
+Timing arcs are written only for the input edges that switch the output. Each arc has one ``timing`` group and one ``internal_power`` group, which carry the ``when`` condition of the other inputs before the edge and only the tables of the arc's own output edge. Every arc is ``positive_unate`` with ``timing_type : combinational``. The index values, thresholds, input ramp, loads and time step are those of the plain cells.
 
 .. list-table::
    :header-rows: 1
@@ -118,19 +118,19 @@ Timing arcs are written only for the input edges that switch the output. Each ar
      - output
      - tables
    * - A
-     - ``B&!Q``
+     - ``B``
      - rises
      - cell_rise, rise_transition, rise_power
    * - A
-     - ``!B&Q``
+     - ``!B``
      - falls
      - cell_fall, fall_transition, fall_power
    * - B
-     - ``A&!Q``
+     - ``A``
      - rises
      - cell_rise, rise_transition, rise_power
    * - B
-     - ``!A&Q``
+     - ``!A``
      - falls
      - cell_fall, fall_transition, fall_power
 
@@ -151,19 +151,19 @@ The delay of an arc is measured from the input that crosses 50 % last before the
      - delay (ps)
      - delay of the arc alone (ps)
    * - A rises, B rises 1 ns later
-     - B when ``A&!Q``
+     - B when ``A``
      - 404.17
      - 404.65
    * - B falls, A falls 1 ns later
-     - A when ``!B&Q``
+     - A when ``!B``
      - 403.38
      - 403.38
    * - A and B rise together
-     - B when ``A&!Q``
+     - B when ``A``
      - 449.29
      - 404.65
    * - A and B fall together
-     - B when ``!A&Q``
+     - B when ``!A``
      - 439.78
      - 391.64
 

@@ -238,7 +238,8 @@ impl StateTable {
         Ok(self.next(&inputs, before.output)? != before.output)
     }
 
-    /// Writes the `when` condition of an arc: the other inputs and the output before the edge.
+    /// Writes the `when` condition of an arc: the other inputs before the edge. The output is left
+    /// out, because the statetable decides it and the Verilog paths condition on inputs only.
     pub fn when(&self, arc: &StateArc) -> String {
         let mut terms: Vec<String> = Vec::new();
         for (index, (name, value)) in self.inputs.iter().zip(&arc.before.inputs).enumerate() {
@@ -246,7 +247,6 @@ impl StateTable {
                 terms.push(if *value { name.clone() } else { format!("!{name}") });
             }
         }
-        terms.push(if arc.before.output { self.output.clone() } else { format!("!{}", self.output) });
         terms.join("&")
     }
 
@@ -610,7 +610,7 @@ pub fn write_output(out: &mut String, cell: &Cell, table: &StateTable, arcs: &[A
     }
 
     let (delay, energy) = (format!("delay_7x7_x{}", cell.drive), format!("energy_7x7_x{}", cell.drive));
-    writeln!(out, "    pin ({}) {{\n      direction : output;\n      function : \"{}\";", table.output, table.node).unwrap();
+    writeln!(out, "    pin ({}) {{\n      direction : output;\n      internal_node : \"{}\";", table.output, table.node).unwrap();
     writeln!(out, "      max_capacitance : {};", char::figure(cell.loads_pf[6])).unwrap();
     for entry in arcs {
         let sense = if entry.arc.input_edge() == entry.arc.output_edge() { "positive_unate" } else { "negative_unate" };
@@ -701,10 +701,10 @@ mod tests {
         assert_eq!(
             arcs,
             [
-                ("A".to_string(), Edge::Rising, Edge::Rising, "B&!Q".to_string()),
-                ("A".to_string(), Edge::Falling, Edge::Falling, "!B&Q".to_string()),
-                ("B".to_string(), Edge::Rising, Edge::Rising, "A&!Q".to_string()),
-                ("B".to_string(), Edge::Falling, Edge::Falling, "!A&Q".to_string()),
+                ("A".to_string(), Edge::Rising, Edge::Rising, "B".to_string()),
+                ("A".to_string(), Edge::Falling, Edge::Falling, "!B".to_string()),
+                ("B".to_string(), Edge::Rising, Edge::Rising, "A".to_string()),
+                ("B".to_string(), Edge::Falling, Edge::Falling, "!A".to_string()),
             ]
         );
     }
@@ -808,8 +808,8 @@ mod tests {
         let found: Vec<(String, String, f64)> = switches.iter().map(|switch| (table.inputs[switch.arc.input].clone(), table.when(&switch.arc), switch.figures.delay_ns)).collect();
         eprintln!("switches: {found:?}");
         assert_eq!(found.len(), 2);
-        assert_eq!((found[0].0.as_str(), found[0].1.as_str()), ("A", "B&!Q"));
-        assert_eq!((found[1].0.as_str(), found[1].1.as_str()), ("A", "!B&Q"));
+        assert_eq!((found[0].0.as_str(), found[0].1.as_str()), ("A", "B"));
+        assert_eq!((found[1].0.as_str(), found[1].1.as_str()), ("A", "!B"));
         assert!((found[0].2 - 0.25).abs() < 1e-3 && (found[1].2 - 0.3).abs() < 1e-3, "{found:?}");
 
         // each switch is an arc of the table, with the state before its input's edge
@@ -926,10 +926,10 @@ mod tests {
         assert_eq!(switches.len(), steps.len());
         let picked: Vec<String> = switches.iter().map(|switch| format!("{} when {}", table.inputs[switch.arc.input], table.when(&switch.arc))).collect();
         eprintln!("picked: {picked:?}");
-        assert_eq!(picked[..4], ["B when A&!Q", "A when !B&Q", "A when B&!Q", "B when !A&Q"]);
+        assert_eq!(picked[..4], ["B when A", "A when !B", "A when B", "B when !A"]);
 
         // inputs that cross together are a tie, which goes to the later in table order
-        assert_eq!(picked[4..], ["B when A&!Q", "B when !A&Q"]);
+        assert_eq!(picked[4..], ["B when A", "B when !A"]);
 
         // a second input 1 ns late meets the state of its arc, so its delay is the arc's
         for switch in &switches {

@@ -143,7 +143,8 @@ fn c_element_liberty_has_its_statetable_and_arcs() {
     eprintln!("checking the statetable");
     assert!(cell.contains("    statetable (\"A B\", \"IQ\") {\n      table : \"L L : - : L, \\\n               H H : - : H, \\\n               L H : - : N, \\\n               H L : - : N\";\n    }"), "{cell}");
     let output = groups(cell, "pin (Q)")[0];
-    assert_eq!(attribute(output, "function"), Some("IQ"));
+    assert_eq!(attribute(output, "internal_node"), Some("IQ"));
+    assert_eq!(attribute(output, "function"), None);
 
     // an arc only where Q switches, with the state that makes it switch
     eprintln!("checking the timing groups");
@@ -156,10 +157,10 @@ fn c_element_liberty_has_its_statetable_and_arcs() {
         .collect();
     eprintln!("{timing:?}");
     let expected = [
-        ("A", "B&!Q", vec!["cell_rise", "rise_transition"]),
-        ("A", "!B&Q", vec!["cell_fall", "fall_transition"]),
-        ("B", "A&!Q", vec!["cell_rise", "rise_transition"]),
-        ("B", "!A&Q", vec!["cell_fall", "fall_transition"]),
+        ("A", "B", vec!["cell_rise", "rise_transition"]),
+        ("A", "!B", vec!["cell_fall", "fall_transition"]),
+        ("B", "A", vec!["cell_rise", "rise_transition"]),
+        ("B", "!A", vec!["cell_fall", "fall_transition"]),
     ];
     assert_eq!(timing.len(), expected.len());
     for ((pin, sense, when, tables), (expected_pin, expected_when, expected_tables)) in timing.iter().zip(&expected) {
@@ -169,7 +170,7 @@ fn c_element_liberty_has_its_statetable_and_arcs() {
         .iter()
         .map(|group| (attribute(group, "related_pin").unwrap(), attribute(group, "when").unwrap(), group.contains("rise_power (energy_7x7_x1)")))
         .collect();
-    assert_eq!(power, [("A", "B&!Q", true), ("A", "!B&Q", false), ("B", "A&!Q", true), ("B", "!A&Q", false)]);
+    assert_eq!(power, [("A", "B", true), ("A", "!B", false), ("B", "A", true), ("B", "!A", false)]);
 
     // the plain cells' index values
     for group in groups(output, "cell_rise (").into_iter().chain(groups(output, "fall_transition (")) {
@@ -208,7 +209,7 @@ fn c_element_delays_hold_with_a_quarter_time_step() {
         (table.to_string(), rerun.split(" ps").next().unwrap().to_string())
     };
     assert!(lines.iter().any(|line| delays(line).0 != delays(line).1), "no recheck moved a delay");
-    for arc in ["A cell_rise when B&!Q", "A cell_fall when !B&Q", "B cell_rise when A&!Q", "B cell_fall when !A&Q"] {
+    for arc in ["A cell_rise when B", "A cell_fall when !B", "B cell_rise when A", "B cell_fall when !A"] {
         for point in ["at 0.3294 ns, 0.0648 pF", "at 0.0186 ns, 0.001 pF"] {
             let line = lines.iter().find(|line| line.contains(arc) && line.contains(point)).unwrap_or_else(|| panic!("no recheck of {arc} {point}"));
             let share: f64 = line.rsplit('(').next().unwrap().trim_end_matches(" %)").parse().unwrap();
@@ -269,4 +270,32 @@ fn schematic_runs_need_an_area() {
     refused(&run(&["--area", C2_AREA]), "--area is given only with --schematics");
     refused(&run(&["--schematics", "--area", "egret_c2_x1=big"]), "big is not a number");
     refused(&run(&["--schematics", "--area", "egret_c2_x1=0"]), "area 0 um2 is not above zero");
+}
+
+#[test]
+fn verilog_writer_takes_the_c_element_liberty() {
+    let (liberty, _) = c2_tt();
+    let work = std::env::temp_dir().join(format!("egret-char-test-{}-c2-verilog", std::process::id()));
+    let _ = std::fs::remove_dir_all(&work);
+    std::fs::create_dir_all(&work).unwrap();
+    let path = work.join("egret_next_tt.lib");
+    std::fs::write(&path, liberty).unwrap();
+
+    // write the model from the characterised Liberty
+    eprintln!("writing the model of egret_c2_x1 from its characterised Liberty");
+    let output = Command::new(env!("CARGO_BIN_EXE_egret"))
+        .current_dir(root())
+        .args(["verilog", "--liberty"])
+        .arg(&path)
+        .arg("--out")
+        .arg(&work)
+        .arg("cells/next/egret_c2_x1.toml")
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let model = std::fs::read_to_string(work.join("egret_c2_x1.v")).unwrap();
+    let _ = std::fs::remove_dir_all(&work);
+    for path in ["if (B) (A => Q)", "if (~B) (A => Q)", "if (A) (B => Q)", "if (~A) (B => Q)"] {
+        assert!(model.contains(path), "no path {path} in\n{model}");
+    }
 }
