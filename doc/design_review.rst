@@ -249,3 +249,28 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - low
      - A bar joins neighbouring lines of one net up to 1.02 um apart, on the first gate-contact level that keeps Gat.d to Activ, and is held to Gat.b against the pads of other nets.
      - ``bar_spans_a_diffusion_break`` in src/route.rs (1.020 um joined, 1.025 um not).
+   * - 36
+     - The characteriser read every output as a function of its inputs. Q of egret_c2_x1 holds when A and B differ, so no function describes it, and neither its state-dependent arcs nor its held states could be written.
+     - high
+     - ``kind = "c-element"`` in the recipe. The cell is written with a statetable whose internal node IQ the output names, arcs only where Q switches, each under the ``when`` of the other inputs and with the tables of its one edge, the delay from the input that arrives last, and leakage of the six reachable states.
+     - ``switches_where_the_last_input_agrees``, ``reaches_six_states_of_two_inputs``, ``writes_the_c_element_table``, ``picks_the_input_that_arrives_last``, ``picks_the_last_input_in_simulation``, ``measures_the_switches_of_a_sequence`` and ``leakage_covers_every_reachable_state`` in src/sequential.rs, and ``c_element_liberty_has_its_statetable_and_arcs``, ``c_element_delays_hold_with_a_quarter_time_step`` and ``c_element_leakage_matches_an_operating_point`` in tests/char.rs.
+   * - 37
+     - A netlist that switches Q where the table holds it (an AND gate in the C-element's place) would still have given full tables.
+     - medium
+     - Every sequence steps through the held edges and stops on a crossing of 50 % or a drift of more than 2 % of VDD, and each leakage operating point must keep its Q level.
+     - ``refuses_an_output_that_switches_where_the_table_holds`` and ``writer_refuses_an_arc_in_a_held_state`` in src/sequential.rs, and ``c_element_that_is_an_and_gate_fails`` in tests/char.rs.
+   * - 38
+     - A statetable with a missing, doubled or garbled row would have been written as it stood.
+     - low
+     - The rows are parsed and must cover every state exactly once.
+     - ``refuses_a_missing_or_doubled_row`` and ``refuses_garbled_rows_and_names`` in src/sequential.rs.
+   * - 39
+     - The model of egret_c2_x1, a sequential UDP, switched Q when A and B swapped in one time step (steps 20 and 25 of tests/cases/c2/c2_tb.v under Icarus Verilog), where the schematic holds Q. Split assignments failed at eight more steps.
+     - medium
+     - ``egret verilog`` writes the model from the recipe's next state, checked against the Liberty statetable, as a combinational UDP with Q fed back through a 1 ps inertial delay, so the second change of a swap cancels the event of the first. Each ``when`` arc becomes a state-dependent path.
+     - ``c_element_model_passes_its_testbench`` and ``c_element_model_matches_the_schematic_bench`` in tests/views.rs, ``verilog_writer_takes_the_c_element_liberty`` in tests/char.rs, steps 28 to 31 and 34 to 37 of c2_tb.v, and ``wrong_swap.v`` in tests/cases/c2/run.sh.
+   * - 40
+     - ``fixtures_match_pinned_ortools`` compared the whole response of the knapsack case, whose ``solution_info`` names the worker that found the solution. It read ``default_lp`` in 12 and ``no_lp`` in 8 of 20 runs with the same seed, and a CI run failed on it.
+     - low
+     - The test compares every line but the clock times and, in a solved response, ``solution_info``. The generator reads that field only into the error of an invalid model, whose text is still compared.
+     - ``fixtures_match_pinned_ortools`` in tests/cpsat.rs.
