@@ -187,6 +187,8 @@ egret_c2_x1 stays in ``cells/next`` until the generator can route it. Until then
 
 which runs ``egret char --schematics --area egret_c2_x1=21.7728`` on every recipe in ``cells/next``. The area is that of 12 sites, the width that the cell is planned at. The schematic has no wiring capacitance, so its delays and energies are expected to come out lower than those of the extracted cell. These files are scratch files, which are neither committed nor signed off, and their header says that they come from schematics. When the layout exists, the cell moves to ``cells/`` and ``make char`` characterises its extracted netlist like every other cell.
 
+A scratch signoff configuration of kind ``models`` that named the schematic, the two files of ``make char-next`` and the model that ``egret verilog`` wrote from the tt file passed signoff's logic, liberty and arcs checks for egret_c2_x1 at tt and ss (commit d59fa99, ``signoff run --only logic,liberty,arcs``). The configuration was not committed, because a library configuration must include the locked specification, whose kind is ``cells``.
+
 Verilog models
 --------------
 
