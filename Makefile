@@ -9,7 +9,6 @@ export TIMEFORMAT := time: %0R s
 
 VENV := .venv
 VENV_STAMP := $(VENV)/installed
-Z3 := $(VENV)/bin/z3
 EGRET := target/release/egret
 
 RECIPES := $(sort $(wildcard cells/*.toml))
@@ -52,7 +51,7 @@ BLOCK_TRACKS := make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_
 
 all: venv tool cells char verilog
 
-# install the pinned z3 and OR-Tools
+# install the pinned OR-Tools and matplotlib
 # The stamp is written after pip has installed every package, so a changed requirements.txt installs again.
 venv: $(VENV_STAMP)
 
@@ -73,7 +72,7 @@ cells: $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT)
 
 $(BUILT_GDS) $(BUILT_LEF) $(CELL_REPORT) &: $(EGRET) $(VENV_STAMP) tools/cpsat_solve.py tech/sg13g2.toml $(RECIPES) $(SCHEMATICS)
 	@if [ -z "$(RECIPES)" ]; then echo "error: no cell recipe in cells/" >&2; exit 1; fi
-	time $(EGRET) gen --z3 $(Z3) --out build $(RECIPES)
+	time $(EGRET) gen --out build $(RECIPES)
 
 # extract the cells with signoff, the netlists that characterisation must use
 extract: $(EXTRACTED)

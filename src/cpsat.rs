@@ -1020,8 +1020,8 @@ mod tests {
     #[test]
     fn versions_must_match_the_pin() {
         eprintln!("cpsat: compare versions with the pin");
-        assert_eq!(pinned_version("z3-solver==4.15.4.0\nortools==9.15.6755  # CP-SAT\n").unwrap(), "9.15.6755");
-        assert!(pinned_version("z3-solver==4.15.4.0\n").is_err());
+        assert_eq!(pinned_version("matplotlib==3.11.2\nortools==9.15.6755  # CP-SAT\n").unwrap(), "9.15.6755");
+        assert!(pinned_version("matplotlib==3.11.2\n").is_err());
         assert!(pinned_version("ortools>=9.15\n").is_err());
         assert!(pinned_version("ortools==9.15\n").is_err());
         assert!(pinned_version("ortools==9.15.6755\nortools==9.15.6755\n").is_err());

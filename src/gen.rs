@@ -3,7 +3,6 @@
 use crate::place::{self, Objective};
 use crate::recipe::Recipe;
 use crate::route;
-use crate::smt::Solver;
 use crate::spice;
 use crate::tech::Tech;
 use crate::{cpsat, gds, layout, lef};
@@ -12,8 +11,6 @@ use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 pub struct Settings {
-    pub z3: PathBuf,
-    pub z3_version: String,
     pub python: PathBuf,
     pub script: PathBuf,
     pub ortools_version: String,
@@ -71,10 +68,9 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         std::fs::remove_dir_all(&work)?;
     }
     std::fs::create_dir_all(&work)?;
-    let mut solver = Solver::new(&settings.z3, &settings.z3_version, tech.model.seed, tech.model.rlimit, &work)?;
     let parameters = cpsat::Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
-    let mut router = cpsat::Solver::new(&settings.python, &settings.script, &settings.ortools_version, parameters, &work)?;
-    router.set_stage_limit("wire", tech.model.cpsat_wire_limit)?;
+    let mut solver = cpsat::Solver::new(&settings.python, &settings.script, &settings.ortools_version, parameters, &work)?;
+    solver.set_stage_limit("wire", tech.model.cpsat_wire_limit)?;
 
     // place and route; a placement that fails is excluded, and after a few the cell is widened
     eprintln!("egret gen: {name}: {} transistors in {} fingers", circuit.devices.len(), fingers.len());
@@ -84,15 +80,21 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
     let mut excluded: Vec<place::Placement> = Vec::new();
     let mut tries: Vec<Try> = Vec::new();
     let (placement, frame, routing) = loop {
-        if solver.records().len() + router.records().len() >= tech.model.calls_per_cell {
-            bail!("the cell's budget of {} solver calls is spent; {}", tech.model.calls_per_cell, tried(&tries));
+        if solver.records().len() >= tech.model.calls_per_cell {
+            bail!("the cell's budget of {} CP-SAT calls is spent; {}", tech.model.calls_per_cell, tried(&tries));
         }
-        let spent: f64 = router.records().iter().map(|record| record.deterministic_time).sum();
+        let spent: f64 = solver.records().iter().map(|record| record.deterministic_time).sum();
         if spent >= tech.model.cpsat_cell_budget {
-            bail!("the cell's routing budget of {} deterministic seconds is spent ({spent:.1}); {}", tech.model.cpsat_cell_budget, tried(&tries));
+            bail!("the cell's budget of {} deterministic seconds is spent ({spent:.1}); {}", tech.model.cpsat_cell_budget, tried(&tries));
+        }
+        if min_sites > tech.model.max_sites {
+            bail!("no placement is left up to max_sites ({}); {}", tech.model.max_sites, tried(&tries));
         }
         let tag = format!("w{min_sites}p{}", excluded.len());
-        let placement = place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded, recipe.placement.as_ref())?;
+        let placement = match place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded, recipe.placement.as_ref())? {
+            place::Outcome::Placed(placement) => placement,
+            place::Outcome::Exhausted => bail!("CP-SAT proved that no placement is left from {min_sites} sites up; {}", tried(&tries)),
+        };
         let least_sites = *least.get_or_insert(placement.sites);
         if placement.sites > least_sites + tech.model.extra_sites {
             bail!("no routing found up to {} sites; {}", least_sites + tech.model.extra_sites, tried(&tries));
@@ -105,7 +107,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         };
         std::fs::write(work.join(format!("{tag}s{}-frame.txt", placement.sites)), description)?;
         let outcome = match framed {
-            Ok(frame) => match route::route(&circuit, &signals, &bias, &frame, tech, &mut router, &format!("{tag}s{}", placement.sites))? {
+            Ok(frame) => match route::route(&circuit, &signals, &bias, &frame, tech, &mut solver, &format!("{tag}s{}", placement.sites))? {
                 route::Outcome::Routed(routing) => break (placement, frame, routing),
                 route::Outcome::Unroutable => "unroutable (infeasible)".to_string(),
                 route::Outcome::Undecided => "undecided (unknown within the deterministic limit)".to_string(),
@@ -150,7 +152,7 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         transistors: circuit.devices.len(),
         fingers: fingers.len(),
         objectives,
-        solver_calls: solver.records().len() + router.records().len(),
+        solver_calls: solver.records().len(),
         tries,
         topology: placement.topology(&fingers),
     })
@@ -162,8 +164,8 @@ pub fn report(cells: &[CellReport], tech: &Tech, settings: &Settings, command: &
     writeln!(out, "# Generated cells\n").unwrap();
     writeln!(
         out,
-        "Written by `{command}` at commit {commit}. Placement ran on z3 {} (seed {}, rlimit {} a call), routing on OR-Tools CP-SAT {} (seed {}, {} workers, {} deterministic seconds a call).\n",
-        settings.z3_version, tech.model.seed, tech.model.rlimit, settings.ortools_version, tech.model.cpsat_seed, tech.model.cpsat_workers, tech.model.cpsat_deterministic_limit
+        "Written by `{command}` at commit {commit}. Placement and routing ran on OR-Tools CP-SAT {} (seed {}, {} workers, {} deterministic seconds a call, {} for the wire length).\n",
+        settings.ortools_version, tech.model.cpsat_seed, tech.model.cpsat_workers, tech.model.cpsat_deterministic_limit, tech.model.cpsat_wire_limit
     )
     .unwrap();
     writeln!(out, "| cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |").unwrap();
@@ -194,14 +196,14 @@ pub fn report(cells: &[CellReport], tech: &Tech, settings: &Settings, command: &
         writeln!(out, "| {} | {} | `{}` | routed |", cell.name, cell.sites, cell.topology).unwrap();
     }
     writeln!(out, "\n## Objectives\n").unwrap();
-    writeln!(out, "Each objective is minimised in turn, the placement's by z3 check-sat calls under a tightening bound and the routing's by one CP-SAT call each. An objective that is not proven minimal names the bound that was reached.\n").unwrap();
+    writeln!(out, "Each objective is minimised in turn by one CP-SAT call, except the routing's first two, which one call weighs together. An objective that is not proven minimal names the best bound that CP-SAT reached.\n").unwrap();
     writeln!(out, "| cell | objective | value | status | calls |").unwrap();
     writeln!(out, "|---|---|---|---|---|").unwrap();
     for cell in cells {
         for objective in &cell.objectives {
             let status = match (objective.proven, objective.open_bound) {
                 (true, _) => "proven minimal".to_string(),
-                (false, Some(bound)) => format!("not proven minimal (unknown at {bound})"),
+                (false, Some(bound)) => format!("not proven minimal (bound {bound})"),
                 (false, None) => "not proven minimal".to_string(),
             };
             writeln!(out, "| {} | {} | {} | {} | {} |", cell.name, objective.name, objective.value, status, objective.calls).unwrap();

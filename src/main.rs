@@ -19,7 +19,6 @@ mod qa;
 mod recipe;
 mod route;
 mod sequential;
-mod smt;
 mod spice;
 mod state;
 mod tech;
@@ -47,13 +46,12 @@ fn run() -> Result<()> {
         Some("loadline") => load_lines(&args[1..]),
         Some("block") => block::run(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--z3 BINARY] [--python BINARY] [--cpsat-script FILE] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] [--schematics --area NAME=UM2 ...] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] | --cell NAME (in a signoff bench) | --cross-check NAME\n       egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]"),
+        None => bail!("usage: egret gen [--tech FILE] [--python BINARY] [--cpsat-script FILE] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] [--schematics --area NAME=UM2 ...] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] | --cell NAME (in a signoff bench) | --cross-check NAME\n       egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]"),
     }
 }
 
 fn generate(args: &[String]) -> Result<()> {
     let mut tech_path = PathBuf::from("tech/sg13g2.toml");
-    let mut z3 = PathBuf::from(".venv/bin/z3");
     let mut python = PathBuf::from(".venv/bin/python");
     let mut script = PathBuf::from("tools/cpsat_solve.py");
     let mut requirements = PathBuf::from("requirements.txt");
@@ -64,7 +62,6 @@ fn generate(args: &[String]) -> Result<()> {
         let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
         match word.as_str() {
             "--tech" => tech_path = value()?.into(),
-            "--z3" => z3 = value()?.into(),
             "--python" => python = value()?.into(),
             "--cpsat-script" => script = value()?.into(),
             "--requirements" => requirements = value()?.into(),
@@ -79,7 +76,7 @@ fn generate(args: &[String]) -> Result<()> {
 
     let tech = tech::Tech::load(&tech_path)?;
     let pinned = std::fs::read_to_string(&requirements).with_context(|| format!("cannot read {}", requirements.display()))?;
-    let settings = gen::Settings { z3, z3_version: smt::pinned_version(&pinned)?, python, script, ortools_version: cpsat::pinned_version(&pinned)?, out };
+    let settings = gen::Settings { python, script, ortools_version: cpsat::pinned_version(&pinned)?, out };
 
     // build every cell, then the report
     let mut reports = Vec::new();

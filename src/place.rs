@@ -1,10 +1,10 @@
 // Folding and placement model
 
-use crate::recipe::Recipe;
-use crate::smt::{Minimum, Model, Solver};
+use crate::cpsat::{Lit, Minimum, Model, Response, Solver, Status, Var};
+use crate::recipe::{PlacementHint, Recipe};
 use crate::spice::{Circuit, Polarity};
 use crate::tech::Tech;
-use anyhow::{bail, Result};
+use anyhow::{bail, ensure, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
@@ -49,12 +49,6 @@ pub struct Objective {
     pub proven: bool,
     pub open_bound: Option<i64>,
     pub calls: usize,
-}
-
-impl Objective {
-    fn from(name: &str, minimum: &Minimum) -> Objective {
-        Objective { name: name.to_string(), value: minimum.value, proven: minimum.proven, open_bound: minimum.open_bound, calls: minimum.calls }
-    }
 }
 
 #[derive(Clone, Debug)]
@@ -199,12 +193,38 @@ pub fn uncontacted_nets(circuit: &Circuit, fingers: &[Finger]) -> BTreeSet<Strin
         .collect()
 }
 
-/// Places the fingers of both rows at the least width from `min_sites` up.
-pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64, excluded: &[Placement], order: Option<&crate::recipe::PlacementHint>) -> Result<Placement> {
+/// Variables of the placement model that a placement is read from.
+struct Variables {
+    members: [Vec<usize>; 2],
+    /// slot literals of each finger, by finger index
+    slots: Vec<Vec<Var>>,
+    flips: Vec<Var>,
+    positions: [Vec<Var>; 2],
+    sites: Var,
+}
+
+/// The placement model of one call, with its objectives in order.
+pub struct PlacementModel {
+    pub model: Model,
+    pub objectives: Vec<(String, Vec<(Var, i64)>)>,
+    variables: Variables,
+}
+
+fn literal(var: Var) -> Lit {
+    Lit::new(var)
+}
+
+fn flip_literal(var: Var, flipped: bool) -> Lit {
+    if flipped { Lit::new(var) } else { Lit::new(var).not() }
+}
+
+/// Writes the placement model: widths from `min_sites` up, without the excluded topologies.
+pub fn model(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, min_sites: i64, excluded: &[Placement], order: Option<&PlacementHint>) -> Result<PlacementModel> {
     let rows = &tech.rows;
-    let site = tech.template.site;
-    let nets: Vec<String> = circuit.nets().into_iter().collect();
-    let net_id = |name: &str| nets.iter().position(|net| net == name).unwrap() + 1;
+    let site = tech.template.site / UNIT;
+    let max_sites = tech.model.max_sites;
+    ensure!(min_sites <= max_sites, "no width is left to place: {min_sites} sites is past max_sites ({max_sites})");
+    let reach = max_sites * site;
 
     let contacted = rows.contacted_pitch / UNIT;
     let uncontacted = rows.uncontacted_pitch / UNIT;
@@ -216,91 +236,125 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     let poly_apart = (gate + tech.rule("Gat.b")?) / UNIT;
     let stepped = (gate + tech.rule("Act.c")? + tech.rule("Gat.d")? + UNIT - 1) / UNIT;
 
-    let mut script = String::new();
-    writeln!(script, "(declare-const sites Int)\n(assert (>= sites {min_sites}))")?;
-    let contacted_net = |net: &str| -> String { format!("(not (or false{}))", plain.iter().map(|name| format!(" (= {net} {})", net_id(name))).collect::<String>()) };
+    let mut model = Model::new();
+    let sites = model.new_int(min_sites, max_sites, "sites");
 
-    // slots, fingers and diffusion nets of each row
-    let mut left_of: BTreeMap<usize, String> = BTreeMap::new();
-    let mut right_of: BTreeMap<usize, String> = BTreeMap::new();
-    let width_of: BTreeMap<usize, String> = fingers.iter().enumerate().map(|(index, finger)| (index, (finger.width / UNIT).to_string())).collect();
+    // slots, orientations and gate positions of each row
     let mut members: [Vec<usize>; 2] = [vec![], vec![]];
     for (index, finger) in fingers.iter().enumerate() {
         members[row_index(finger.polarity)].push(index);
     }
+    let mut slots: Vec<Vec<Var>> = vec![vec![]; fingers.len()];
+    let mut flips: Vec<Var> = vec![0; fingers.len()];
+    let mut positions: [Vec<Var>; 2] = [vec![], vec![]];
+    let mut at: Vec<Var> = vec![0; fingers.len()];
     for (row, list) in members.iter().enumerate() {
         let count = list.len();
         for &finger in list {
-            writeln!(script, "(declare-const flip{finger} Bool)")?;
-            let data = &fingers[finger];
-            left_of.insert(finger, format!("(ite flip{finger} {} {})", net_id(&data.drain), net_id(&data.source)));
-            right_of.insert(finger, format!("(ite flip{finger} {} {})", net_id(&data.source), net_id(&data.drain)));
-            for slot in 0..count {
-                writeln!(script, "(declare-const at{finger}_{slot} Bool)")?;
-            }
-            let sum: String = (0..count).map(|slot| format!(" (ite at{finger}_{slot} 1 0)")).collect();
-            writeln!(script, "(assert (= (+ 0{sum}) 1))")?;
+            flips[finger] = model.new_bool(&format!("flip{finger}"));
+            slots[finger] = (0..count).map(|slot| model.new_bool(&format!("at{finger}_{slot}"))).collect();
+            model.exactly_one(&slots[finger].iter().map(|&var| literal(var)).collect::<Vec<_>>());
         }
         for slot in 0..count {
-            let sum: String = list.iter().map(|finger| format!(" (ite at{finger}_{slot} 1 0)")).collect();
-            writeln!(script, "(assert (= (+ 0{sum}) 1))")?;
-            writeln!(script, "(declare-const x{row}_{slot} Int)")?;
+            model.exactly_one(&list.iter().map(|&finger| literal(slots[finger][slot])).collect::<Vec<_>>());
+            positions[row].push(model.new_int(0, reach, &format!("x{row}_{slot}")));
         }
         for &finger in list {
-            let position: String = (0..count).rev().fold(String::from("0"), |rest, slot| format!("(ite at{finger}_{slot} x{row}_{slot} {rest})"));
-            writeln!(script, "(declare-const xf{finger} Int)\n(assert (= xf{finger} {position}))")?;
+            at[finger] = model.new_int(0, reach, &format!("xf{finger}"));
+            for slot in 0..count {
+                model.linear_if(&[literal(slots[finger][slot])], &[(at[finger], 1), (positions[row][slot], -1)], 0, 0);
+            }
         }
 
-        // pitch between neighbours
+        // pitch between neighbours, from the nets that face each other
+        let pitch = |right: &str, left: &str, a: usize, b: usize| -> i64 {
+            if right != left {
+                broken
+            } else if !plain.contains(right) {
+                contacted.max(stepped)
+            } else if fingers[a].width == fingers[b].width {
+                uncontacted
+            } else {
+                uncontacted.max(stepped)
+            }
+        };
+        let least = uncontacted.min(contacted).min(broken);
         for slot in 0..count.saturating_sub(1) {
-            let next = slot + 1;
-            let right = select(list, slot, &right_of);
-            let left = select(list, next, &left_of);
-            let equal = format!("(= {} {})", select(list, slot, &width_of), select(list, next, &width_of));
-            writeln!(
-                script,
-                "(assert (>= (- x{row}_{next} x{row}_{slot}) (ite (= {right} {left}) (ite {} {} {}) {broken})))",
-                contacted_net(&right),
-                contacted.max(stepped),
-                format!("(ite {equal} {uncontacted} {})", uncontacted.max(stepped)),
-            )?;
+            let (here, next) = (positions[row][slot], positions[row][slot + 1]);
+            model.linear(&[(next, 1), (here, -1)], least, i64::MAX);
+            for &a in list {
+                for &b in list {
+                    if a == b {
+                        continue;
+                    }
+                    let needed: Vec<(bool, bool, i64)> = [(false, false), (false, true), (true, false), (true, true)]
+                        .into_iter()
+                        .map(|(flip_a, flip_b)| {
+                            let placed_a = Placed { finger: a, x: 0, flipped: flip_a };
+                            let placed_b = Placed { finger: b, x: 0, flipped: flip_b };
+                            (flip_a, flip_b, pitch(placed_a.right_net(fingers), placed_b.left_net(fingers), a, b))
+                        })
+                        .collect();
+                    let condition = [literal(slots[a][slot]), literal(slots[b][slot + 1])];
+                    if needed.iter().all(|entry| entry.2 == needed[0].2) {
+                        if needed[0].2 > least {
+                            model.linear_if(&condition, &[(next, 1), (here, -1)], needed[0].2, i64::MAX);
+                        }
+                        continue;
+                    }
+                    for (flip_a, flip_b, distance) in needed {
+                        if distance > least {
+                            let full = [condition[0], condition[1], flip_literal(flips[a], flip_a), flip_literal(flips[b], flip_b)];
+                            model.linear_if(&full, &[(next, 1), (here, -1)], distance, i64::MAX);
+                        }
+                    }
+                }
+            }
         }
 
         // row inside the cell
         if count > 0 {
-            writeln!(script, "(assert (>= x{row}_0 {left_limit}))")?;
-            writeln!(script, "(assert (<= (+ x{row}_{} {right_reach}) (* sites {})))", count - 1, site / UNIT)?;
+            model.linear(&[(positions[row][0], 1)], left_limit, i64::MAX);
+            model.linear(&[(positions[row][count - 1], 1), (sites, -site)], i64::MIN, -right_reach);
         }
 
-        // fingers of one device in order
+        // identical fingers of one device in order
         for pair in list.windows(2) {
             if fingers[pair[0]].device == fingers[pair[1]].device {
-                writeln!(script, "(assert (< xf{} xf{}))", pair[0], pair[1])?;
+                model.linear(&[(at[pair[1]], 1), (at[pair[0]], -1)], 1, i64::MAX);
             }
         }
     }
 
     // gates of the two rows meet only on one net
-    let mut misaligned = Vec::new();
+    let mut aligned: Vec<Vec<Var>> = vec![vec![]; fingers.len()];
     for &p in &members[1] {
-        let mut partners = Vec::new();
         for &n in &members[0] {
-            let distance = format!("(ite (>= xf{p} xf{n}) (- xf{p} xf{n}) (- xf{n} xf{p}))");
+            let right = model.new_bool(&format!("apart{p}_{n}"));
+            let left = model.new_bool(&format!("apart{n}_{p}"));
+            model.linear_if(&[literal(right)], &[(at[p], 1), (at[n], -1)], poly_apart, i64::MAX);
+            model.linear_if(&[literal(left)], &[(at[n], 1), (at[p], -1)], poly_apart, i64::MAX);
+            let mut choices = vec![literal(right), literal(left)];
             if fingers[p].gate == fingers[n].gate {
-                writeln!(script, "(assert (or (= xf{p} xf{n}) (>= {distance} {poly_apart})))")?;
-                partners.push(n);
-            } else {
-                writeln!(script, "(assert (>= {distance} {poly_apart}))")?;
+                let equal = model.new_bool(&format!("aligned{p}_{n}"));
+                model.linear_if(&[literal(equal)], &[(at[p], 1), (at[n], -1)], 0, 0);
+                choices.push(literal(equal));
+                aligned[p].push(equal);
+                aligned[n].push(equal);
             }
+            model.bool_or(&choices);
         }
-        let any: String = partners.iter().map(|n| format!(" (= xf{p} xf{n})")).collect();
-        misaligned.push(format!("(ite (or false{any}) 0 1)"));
     }
-    for &n in &members[0] {
-        let any: String = members[1].iter().filter(|&&p| fingers[p].gate == fingers[n].gate).map(|p| format!(" (= xf{p} xf{n})")).collect();
-        misaligned.push(format!("(ite (or false{any}) 0 1)"));
+    let mut misaligned = Vec::new();
+    for row in [1, 0] {
+        for &finger in &members[row] {
+            let alone = model.new_bool(&format!("misaligned{finger}"));
+            let mut choices = vec![literal(alone)];
+            choices.extend(aligned[finger].iter().map(|&var| literal(var)));
+            model.bool_or(&choices);
+            misaligned.push((alone, 1));
+        }
     }
-    writeln!(script, "(declare-const misaligned Int)\n(assert (= misaligned (+ 0 {})))", misaligned.join(" "))?;
 
     // room for a gate contact: a pad centred on the gate needs every other line at least
     // (pad + Gat.b + Gat.a) / 2 away on both sides, and a pad moved to one side needs the line on
@@ -311,18 +365,35 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
     let aside = (pad + space + UNIT - 1) / UNIT;
     let edge_left = -(gate + space - space / 2) / UNIT;
     let edge_right = (space / 2) / UNIT;
-    let all: Vec<usize> = (0..fingers.len()).collect();
-    for &f in &all {
-        let others: Vec<usize> = all.iter().copied().filter(|&g| fingers[g].gate != fingers[f].gate).collect();
-        let free = |reach: i64, left: bool| -> String {
-            let mut terms: Vec<String> = others
-                .iter()
-                .map(|g| if left { format!("(not (< (- xf{f} {reach}) xf{g} xf{f}))") } else { format!("(not (< xf{f} xf{g} (+ xf{f} {reach})))") })
-                .collect();
-            terms.push(if left { format!("(>= (- xf{f} {reach}) {edge_left})") } else { format!("(<= (+ xf{f} {reach}) (+ (* sites {}) {edge_right}))", site / UNIT) });
-            format!("(and {})", terms.join(" "))
-        };
-        writeln!(script, "(assert (or (and {} {}) {} {}))", free(centred, true), free(centred, false), free(aside, true), free(aside, false))?;
+    let mut room: Vec<[Var; 3]> = Vec::new();
+    for f in 0..fingers.len() {
+        let choice = [model.new_bool(&format!("centred{f}")), model.new_bool(&format!("left{f}")), model.new_bool(&format!("right{f}"))];
+        model.bool_or(&choice.map(literal));
+        let [centre, to_left, to_right] = choice;
+        model.linear_if(&[literal(centre)], &[(at[f], 1)], edge_left + centred, i64::MAX);
+        model.linear_if(&[literal(centre)], &[(at[f], 1), (sites, -site)], i64::MIN, edge_right - centred);
+        model.linear_if(&[literal(to_left)], &[(at[f], 1)], edge_left + aside, i64::MAX);
+        model.linear_if(&[literal(to_right)], &[(at[f], 1), (sites, -site)], i64::MIN, edge_right - aside);
+        room.push(choice);
+    }
+    for f in 0..fingers.len() {
+        for g in f + 1..fingers.len() {
+            if fingers[g].gate == fingers[f].gate {
+                continue;
+            }
+            // Lines of other nets never share an x, so each pair is ordered one way or the other.
+            let before = model.new_bool(&format!("before{f}_{g}"));
+            model.linear_if(&[literal(before)], &[(at[g], 1), (at[f], -1)], 1, i64::MAX);
+            model.linear_if(&[literal(before).not()], &[(at[f], 1), (at[g], -1)], 1, i64::MAX);
+            let [centre_f, left_f, right_f] = room[f];
+            let [centre_g, left_g, right_g] = room[g];
+            for (side, own) in [(centre_f, centred), (right_f, aside), (centre_g, centred), (left_g, aside)] {
+                model.linear_if(&[literal(side), literal(before)], &[(at[g], 1), (at[f], -1)], own, i64::MAX);
+            }
+            for (side, own) in [(centre_f, centred), (left_f, aside), (centre_g, centred), (right_g, aside)] {
+                model.linear_if(&[literal(side), literal(before).not()], &[(at[f], 1), (at[g], -1)], own, i64::MAX);
+            }
+        }
     }
 
     // the recipe's order of devices, each device's fingers together
@@ -335,7 +406,7 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
                     bail!("the recipe's placement names {name}, which has no finger in the {} row", if row == 0 { "NMOS" } else { "PMOS" });
                 }
                 for f in own {
-                    writeln!(script, "(assert at{f}_{slot})")?;
+                    model.bool_or(&[literal(slots[f][slot])]);
                     slot += 1;
                 }
             }
@@ -345,84 +416,104 @@ pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, te
         }
     }
 
-    // placements whose routing failed
+    // topologies whose routing failed
     for placement in excluded {
-        let mut terms = Vec::new();
+        let mut differs = Vec::new();
         for placed in &placement.rows {
             for (slot, item) in placed.iter().enumerate() {
-                terms.push(format!("at{}_{slot}", item.finger));
-                terms.push(format!("(= flip{} {})", item.finger, item.flipped));
+                differs.push(literal(slots[item.finger][slot]).not());
+                differs.push(flip_literal(flips[item.finger], !item.flipped));
             }
         }
-        writeln!(script, "(assert (not (and {})))", terms.join(" "))?;
+        model.bool_or(&differs);
     }
 
     // span of each signal net
-    let mut spans = Vec::new();
-    for (index, net) in nets.iter().enumerate() {
+    let nets: Vec<String> = circuit.nets().into_iter().collect();
+    let mut wirelength = Vec::new();
+    for net in &nets {
         if net == "VDD" || net == "VSS" {
             continue;
         }
-        let touching: Vec<usize> =
-            (0..fingers.len()).filter(|&f| [&fingers[f].gate, &fingers[f].drain, &fingers[f].source].contains(&net)).collect();
+        let touching: Vec<usize> = (0..fingers.len()).filter(|&f| [&fingers[f].gate, &fingers[f].drain, &fingers[f].source].contains(&net)).collect();
         if touching.len() < 2 {
             continue;
         }
-        writeln!(script, "(declare-const high{index} Int)\n(declare-const low{index} Int)")?;
+        let high = model.new_int(0, reach, &format!("high_{net}"));
+        let low = model.new_int(0, reach, &format!("low_{net}"));
         for finger in touching {
-            writeln!(script, "(assert (<= low{index} xf{finger} high{index}))")?;
+            model.linear(&[(at[finger], 1), (low, -1)], 0, i64::MAX);
+            model.linear(&[(high, 1), (at[finger], -1)], 0, i64::MAX);
         }
-        spans.push(format!("(- high{index} low{index})"));
+        wirelength.push((high, 1));
+        wirelength.push((low, -1));
     }
-    writeln!(script, "(declare-const wirelength Int)\n(assert (= wirelength (+ 0 {})))", spans.join(" "))?;
 
-    // slack on both sides, kept even
+    // slack on both sides, kept even: the left slack x0 - left_limit against the right slack
+    // sites * site - (xlast + right_reach)
     let mut balance = Vec::new();
     for (row, list) in members.iter().enumerate() {
         if list.is_empty() {
             continue;
         }
-        let last = list.len() - 1;
-        let difference = format!("(- (- x{row}_0 {left_limit}) (- (* sites {}) (+ x{row}_{last} {right_reach})))", site / UNIT);
-        balance.push(format!("(ite (>= {difference} 0) {difference} (- {difference}))"));
+        let (first, last) = (positions[row][0], positions[row][list.len() - 1]);
+        let uneven = model.new_int(0, 2 * reach, &format!("balance{row}"));
+        let offset = right_reach - left_limit;
+        model.linear(&[(uneven, 1), (first, -1), (last, -1), (sites, site)], offset, i64::MAX);
+        model.linear(&[(uneven, 1), (first, 1), (last, 1), (sites, -site)], -offset, i64::MAX);
+        balance.push((uneven, 1));
     }
-    writeln!(script, "(declare-const balance Int)\n(assert (= balance (+ 0 {})))", balance.join(" "))?;
 
-    // solve the objectives in turn
-    let mut objectives = Vec::new();
-    let mut model: Option<Model> = None;
-    for (name, lower) in [("sites", min_sites), ("misaligned", 0), ("wirelength", 0), ("balance", 0)] {
-        let minimum = match &model {
-            Some(previous) => solver.minimise_after(&format!("{tag}-place-{name}"), &script, name, lower, previous)?,
-            None => solver.minimise(&format!("{tag}-place-{name}"), &script, name, lower)?,
-        };
-        writeln!(script, "(assert ({} {name} {}))", if minimum.proven { "=" } else { "<=" }, minimum.value)?;
-        objectives.push(Objective::from(name, &minimum));
-        model = Some(minimum.model);
-    }
-    let model = model.unwrap();
+    // gates as far left as the other objectives allow, so each topology is compacted one way
+    let position: Vec<(Var, i64)> = positions.iter().flatten().map(|&var| (var, 1)).collect();
 
-    // read the rows back
-    let sites = model.int("sites")?;
-    let mut placed_rows: [Vec<Placed>; 2] = [vec![], vec![]];
-    for (row, list) in members.iter().enumerate() {
-        for slot in 0..list.len() {
-            let mut found = None;
-            for &finger in list {
-                if model.bool(&format!("at{finger}_{slot}"))? {
-                    found = Some(finger);
-                }
-            }
-            let Some(finger) = found else { bail!("placement model left slot {slot} of row {row} empty") };
-            placed_rows[row].push(Placed { finger, x: model.int(&format!("x{row}_{slot}"))? * UNIT, flipped: model.bool(&format!("flip{finger}"))? });
-        }
-    }
-    Ok(Placement { sites, rows: placed_rows, objectives })
+    let objectives = vec![
+        ("sites".to_string(), vec![(sites, 1)]),
+        ("misaligned".to_string(), misaligned),
+        ("wirelength".to_string(), wirelength),
+        ("balance".to_string(), balance),
+        ("position".to_string(), position),
+    ];
+    Ok(PlacementModel { model, objectives, variables: Variables { members, slots, flips, positions, sites } })
 }
 
-/// Expression for the value of whichever finger sits in a slot.
-fn select(list: &[usize], slot: usize, values: &BTreeMap<usize, String>) -> String {
-    list.iter().rev().skip(1).fold(values[&list[list.len() - 1]].clone(), |rest, finger| format!("(ite at{finger}_{slot} {} {rest})", values[finger]))
+/// What one placement call came to.
+pub enum Outcome {
+    Placed(Placement),
+    /// CP-SAT proved that no placement is left at these widths
+    Exhausted,
+}
+
+/// Places the fingers of both rows at the least width from `min_sites` up.
+#[allow(clippy::too_many_arguments)]
+pub fn place(circuit: &Circuit, fingers: &[Finger], plain: &BTreeSet<String>, tech: &Tech, solver: &mut Solver, tag: &str, min_sites: i64, excluded: &[Placement], order: Option<&PlacementHint>) -> Result<Outcome> {
+    let placement = model(circuit, fingers, plain, tech, min_sites, excluded, order)?;
+    let (response, minima) = solver.minimise_in_turn(&format!("{tag}-place"), &placement.model, &placement.objectives)?;
+    match response.status {
+        Status::Infeasible => return Ok(Outcome::Exhausted),
+        Status::Unknown => bail!("placement call {tag} found no placement within the deterministic limit (UNKNOWN)"),
+        Status::Optimal | Status::Feasible => {}
+    }
+    read(&placement, &response, &minima).map(Outcome::Placed)
+}
+
+/// Reads a placement back from a response that holds a solution.
+fn read(placement: &PlacementModel, response: &Response, minima: &[Minimum]) -> Result<Placement> {
+    let variables = &placement.variables;
+    let mut rows: [Vec<Placed>; 2] = [vec![], vec![]];
+    for (row, list) in variables.members.iter().enumerate() {
+        for slot in 0..list.len() {
+            let held: Vec<usize> = list.iter().copied().filter(|&finger| response.value(variables.slots[finger][slot]) == 1).collect();
+            ensure!(held.len() == 1, "placement model put {} fingers in slot {slot} of row {row}", held.len());
+            let finger = held[0];
+            rows[row].push(Placed { finger, x: response.value(variables.positions[row][slot]) * UNIT, flipped: response.value(variables.flips[finger]) == 1 });
+        }
+    }
+    let objectives = minima
+        .iter()
+        .map(|minimum| Objective { name: minimum.name.clone(), value: minimum.value, proven: minimum.proven, open_bound: if minimum.proven { None } else { Some(minimum.bound) }, calls: 1 })
+        .collect();
+    Ok(Placement { sites: response.value(variables.sites), rows, objectives })
 }
 
 #[cfg(test)]
@@ -437,10 +528,30 @@ mod tests {
         fold(&spice::parse(&schematic)?, &recipe, &tech)
     }
 
+    fn root() -> &'static std::path::Path {
+        std::path::Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    /// Starts CP-SAT with the project's parameters in a fresh work folder.
+    fn start(name: &str, tech: &Tech) -> (Solver, std::path::PathBuf) {
+        let work = std::env::temp_dir().join(format!("egret-place-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&work);
+        let pin = crate::cpsat::pinned_version(&std::fs::read_to_string(root().join("requirements.txt")).unwrap()).unwrap();
+        let parameters = crate::cpsat::Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
+        let solver = Solver::new(&root().join(".venv/bin/python"), &root().join("tools/cpsat_solve.py"), &pin, parameters, &work).unwrap();
+        (solver, work)
+    }
+
+    fn placed(outcome: Outcome) -> Placement {
+        match outcome {
+            Outcome::Placed(placement) => placement,
+            Outcome::Exhausted => panic!("no placement was left"),
+        }
+    }
+
     /// Places a two-transistor NMOS stack whose inner node carries no contact, and gives the gate pitch in nm.
     fn stack_pitch(upper: &str, lower: &str) -> i64 {
-        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
+        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
         let schematic = format!(
             "* stack\n.subckt cell A B Y VDD VSS\nXMA Y A MID VSS sg13_lv_nmos w={upper} l=0.13u\nXMB MID B VSS VSS sg13_lv_nmos w={lower} l=0.13u\n.ends\n"
         );
@@ -449,10 +560,8 @@ mod tests {
         let fingers = fold(&circuit, &recipe, &tech).unwrap();
         let plain = uncontacted_nets(&circuit, &fingers);
         assert!(plain.contains("MID"), "{plain:?}");
-        let work = std::env::temp_dir().join(format!("egret-place-{}-{upper}-{lower}", std::process::id()));
-        let pin = crate::smt::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
-        let mut solver = Solver::new(&root.join(".venv/bin/z3"), &pin, 1, tech.model.rlimit, &work).unwrap();
-        let placement = place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1, &[], None).unwrap();
+        let (mut solver, work) = start(&format!("{upper}-{lower}"), &tech);
+        let placement = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "stack", 1, &[], None).unwrap());
         std::fs::remove_dir_all(&work).unwrap();
         let row = &placement.rows[0];
         row[1].x - row[0].x
@@ -461,20 +570,18 @@ mod tests {
     #[test]
     fn second_placement_has_another_topology() {
         eprintln!("place: a NAND2 placed, excluded and placed again at the same width");
-        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
-        let tech = Tech::load(&root.join("tech/sg13g2.toml")).unwrap();
-        let text = std::fs::read_to_string(root.join("tests/cases/gen/nand2.spice")).unwrap();
+        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(root().join("tests/cases/gen/nand2.spice")).unwrap();
         let circuit = spice::parse(&text).unwrap();
-        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root.join("tests/cases/gen/nand2.toml")).unwrap()).unwrap();
+        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join("tests/cases/gen/nand2.toml")).unwrap()).unwrap();
         let fingers = fold(&circuit, &recipe, &tech).unwrap();
         let plain = uncontacted_nets(&circuit, &fingers);
-        let work = std::env::temp_dir().join(format!("egret-place-{}-topology", std::process::id()));
-        let pin = crate::smt::pinned_version(&std::fs::read_to_string(root.join("requirements.txt")).unwrap()).unwrap();
-        let mut solver = Solver::new(&root.join(".venv/bin/z3"), &pin, 1, tech.model.rlimit, &work).unwrap();
-        let first = place(&circuit, &fingers, &plain, &tech, &mut solver, "first", 1, &[], None).unwrap();
-        let second = place(&circuit, &fingers, &plain, &tech, &mut solver, "second", first.sites, &[first.clone()], None).unwrap();
+        let (mut solver, work) = start("topology", &tech);
+        let first = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "first", 1, &[], None).unwrap());
+        let second = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "second", first.sites, &[first.clone()], None).unwrap());
         std::fs::remove_dir_all(&work).unwrap();
         eprintln!("  first  {} sites {}\n  second {} sites {}", first.sites, first.topology(&fingers), second.sites, second.topology(&fingers));
+        assert_eq!(first.sites, second.sites, "the second placement is not at the first one's width");
         assert_ne!(first.topology(&fingers), second.topology(&fingers));
     }
 

@@ -65,25 +65,23 @@ struct RowsFile {
 #[derive(Deserialize, Clone, Debug)]
 #[serde(deny_unknown_fields)]
 pub struct ModelSettings {
-    pub seed: u32,
-    pub rlimit: u64,
     /// widest cell, in sites
     pub max_sites: i64,
     /// widths tried past the least placed one before a build gives up
     pub extra_sites: i64,
     /// placements tried at one width before the next width
     pub placements_per_width: usize,
-    /// solver calls of one cell, each up to rlimit
+    /// CP-SAT calls of one cell, placement and routing
     pub calls_per_cell: usize,
-    /// CP-SAT random_seed of the router
+    /// CP-SAT random_seed of every call
     pub cpsat_seed: i64,
-    /// CP-SAT num_workers of the router
+    /// CP-SAT num_workers of every call
     pub cpsat_workers: i64,
     /// CP-SAT max_deterministic_time of one call, in deterministic seconds
     pub cpsat_deterministic_limit: f64,
     /// CP-SAT max_deterministic_time of the router's wire length objective
     pub cpsat_wire_limit: f64,
-    /// deterministic seconds of all the router's calls for one cell
+    /// deterministic seconds of all the CP-SAT calls of one cell
     pub cpsat_cell_budget: f64,
 }
 

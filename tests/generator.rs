@@ -16,30 +16,24 @@ fn scratch(name: &str) -> PathBuf {
 
 /// Runs egret gen on recipes into an output folder.
 fn generate(out: &Path, recipes: &[&str]) -> Output {
-    let z3 = root().join(".venv/bin/z3");
-    assert!(z3.is_file(), "{} is missing: run make venv first", z3.display());
-    generate_with(&z3, out, recipes)
-}
-
-fn generate_with(z3: &Path, out: &Path, recipes: &[&str]) -> Output {
-    run_gen(&root().join("tech/sg13g2.toml"), z3, out, recipes)
+    run_gen(&root().join("tech/sg13g2.toml"), &root().join("requirements.txt"), out, recipes)
 }
 
 fn generate_with_tech(tech: &Path, out: &Path, recipes: &[&str]) -> Output {
-    run_gen(tech, &root().join(".venv/bin/z3"), out, recipes)
+    run_gen(tech, &root().join("requirements.txt"), out, recipes)
 }
 
-fn run_gen(tech: &Path, z3: &Path, out: &Path, recipes: &[&str]) -> Output {
+fn run_gen(tech: &Path, requirements: &Path, out: &Path, recipes: &[&str]) -> Output {
+    let python = root().join(".venv/bin/python");
+    assert!(python.is_file(), "{} is missing: run make venv first", python.display());
     Command::new(env!("CARGO_BIN_EXE_egret"))
         .arg("gen")
         .arg("--tech")
         .arg(tech)
         .arg("--requirements")
-        .arg(root().join("requirements.txt"))
-        .arg("--z3")
-        .arg(z3)
+        .arg(requirements)
         .arg("--python")
-        .arg(root().join(".venv/bin/python"))
+        .arg(python)
         .arg("--cpsat-script")
         .arg(root().join("tools/cpsat_solve.py"))
         .arg("--out")
@@ -133,7 +127,7 @@ fn two_builds_give_equal_views() {
         let mut list: Vec<(String, Vec<u8>)> = std::fs::read_dir(out.join("gen/egret_inv_x1"))
             .unwrap()
             .map(|entry| entry.unwrap().path())
-            .filter(|path| path.to_string_lossy().ends_with(".pb.txt") || path.extension().is_some_and(|ext| ext == "smt2"))
+            .filter(|path| path.to_string_lossy().ends_with(".pb.txt"))
             .map(|path| (path.file_name().unwrap().to_string_lossy().to_string(), std::fs::read(&path).unwrap()))
             .collect();
         list.sort();
@@ -141,7 +135,8 @@ fn two_builds_give_equal_views() {
     };
     let (one, two) = (models(&first), models(&second));
     eprintln!("  {} model files in each build", one.len());
-    assert!(one.iter().any(|(name, _)| name.ends_with(".pb.txt")), "no CP-SAT model file");
+    assert!(one.iter().any(|(name, _)| name.contains("-place-")), "no placement model file");
+    assert!(one.iter().any(|(name, _)| name.contains("-route-")), "no routing model file");
     assert_eq!(one.iter().map(|(name, _)| name).collect::<Vec<_>>(), two.iter().map(|(name, _)| name).collect::<Vec<_>>());
     for ((name, a), (_, b)) in one.iter().zip(&two) {
         assert!(a == b, "{name} differs between the builds");
@@ -172,14 +167,16 @@ fn other_kit_fails() {
 }
 
 #[test]
-fn wrong_z3_fails() {
-    eprintln!("z3 from PATH instead of the pinned one");
-    let Some(system) = std::env::split_paths(&std::env::var_os("PATH").unwrap()).map(|dir| dir.join("z3")).find(|path| path.is_file()) else {
-        panic!("no z3 on PATH to try against the pin");
-    };
-    let out = scratch("wrong-z3");
-    let output = generate_with(&system, &out, &["cells/egret_inv_x1.toml"]);
-    fails_with(&output, &["4.15.4"]);
+fn other_ortools_pin_fails() {
+    eprintln!("requirements that pin another ortools release");
+    let out = scratch("other-pin");
+    let requirements = out.join("requirements.txt");
+    let text = std::fs::read_to_string(root().join("requirements.txt")).unwrap();
+    let other = text.replace("ortools==9.15.6755", "ortools==9.14.6206");
+    assert_ne!(other, text, "requirements.txt no longer pins ortools 9.15.6755");
+    std::fs::write(&requirements, other).unwrap();
+    let output = run_gen(&root().join("tech/sg13g2.toml"), &requirements, &out, &["cells/egret_inv_x1.toml"]);
+    fails_with(&output, &["9.15.6755", "9.14.6206"]);
 }
 
 #[test]
