@@ -585,6 +585,132 @@ mod tests {
         assert_ne!(first.topology(&fingers), second.topology(&fingers));
     }
 
+    /// The inverter's fingers, tech and nets, as the generator builds them.
+    fn inverter() -> (Circuit, Vec<Finger>, BTreeSet<String>, Tech) {
+        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(root().join("cells/egret_inv_x1.spice")).unwrap();
+        let circuit = spice::parse(&text).unwrap();
+        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join("cells/egret_inv_x1.toml")).unwrap()).unwrap();
+        let fingers = fold(&circuit, &recipe, &tech).unwrap();
+        let plain = uncontacted_nets(&circuit, &fingers);
+        (circuit, fingers, plain, tech)
+    }
+
+    /// Every orientation of the inverter's two fingers at 3 sites, which leaves it no placement.
+    fn every_inverter_topology() -> Vec<Placement> {
+        let mut all = Vec::new();
+        for (n, p) in [(false, false), (false, true), (true, false), (true, true)] {
+            all.push(Placement { sites: 3, rows: [vec![Placed { finger: 0, x: 655, flipped: n }], vec![Placed { finger: 1, x: 655, flipped: p }]], objectives: vec![] });
+        }
+        all
+    }
+
+    /// Places the inverter under a tag with the replay stub, which answers from captured responses.
+    fn replayed(tag: &str, excluded: &[Placement]) -> Result<Outcome> {
+        let (circuit, fingers, plain, tech) = inverter();
+        let work = std::env::temp_dir().join(format!("egret-place-{}-replay-{tag}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&work);
+        let pin = crate::cpsat::pinned_version(&std::fs::read_to_string(root().join("requirements.txt")).unwrap()).unwrap();
+        let parameters = crate::cpsat::Parameters { seed: tech.model.cpsat_seed, workers: tech.model.cpsat_workers, deterministic_limit: tech.model.cpsat_deterministic_limit };
+        let mut solver = Solver::new(&root().join(".venv/bin/python"), &root().join("tests/cases/place/replay.py"), &pin, parameters, &work).unwrap();
+        let outcome = place(&circuit, &fingers, &plain, &tech, &mut solver, tag, 1, excluded, None);
+        std::fs::remove_dir_all(&work).unwrap();
+        outcome
+    }
+
+    #[test]
+    fn captured_optimal_placement_reads_back() {
+        eprintln!("place: replay the captured OPTIMAL responses of egret_inv_x1");
+        let placement = placed(replayed("inv", &[]).unwrap());
+        let (_, fingers, _, _) = inverter();
+        eprintln!("  {} sites {}", placement.sites, placement.topology(&fingers));
+        assert_eq!(placement.sites, 3);
+        for row in &placement.rows {
+            assert_eq!(row.len(), 1);
+            assert_eq!((row[0].x, row[0].flipped), (655, false));
+        }
+        let names: Vec<&str> = placement.objectives.iter().map(|objective| objective.name.as_str()).collect();
+        assert_eq!(names, ["sites", "misaligned", "wirelength", "balance", "position"]);
+        assert!(placement.objectives.iter().all(|objective| objective.proven && objective.open_bound.is_none()));
+        let values: Vec<i64> = placement.objectives.iter().map(|objective| objective.value).collect();
+        assert_eq!(values, [3, 0, 0, 0, 262]);
+    }
+
+    #[test]
+    fn feasible_width_is_not_proven() {
+        eprintln!("place: a FEASIBLE width call, an edited copy of the captured OPTIMAL one");
+        let placement = placed(replayed("feasible", &[]).unwrap());
+        let sites = &placement.objectives[0];
+        assert_eq!((sites.value, sites.proven, sites.open_bound), (3, false, Some(2)));
+        assert!(placement.objectives[1..].iter().all(|objective| objective.proven));
+    }
+
+    #[test]
+    fn infeasible_placement_leaves_no_topology() {
+        eprintln!("place: replay the captured INFEASIBLE response with every topology excluded");
+        assert!(matches!(replayed("exhausted", &every_inverter_topology()).unwrap(), Outcome::Exhausted));
+    }
+
+    #[test]
+    fn unknown_placement_fails() {
+        eprintln!("place: an UNKNOWN width call, the captured INFEASIBLE one without its status");
+        let message = format!("{:#}", replayed("unknown", &[]).err().expect("UNKNOWN must fail"));
+        assert!(message.contains("UNKNOWN") && message.contains("unknown"), "{message}");
+    }
+
+    #[test]
+    fn bad_placement_responses_fail() {
+        for (tag, expected) in [
+            ("silent", "cannot read"),
+            ("garbled", "unparsed line 5: `solution 1`"),
+            ("short", "OPTIMAL response has 25 solution values but the model has 26 variables"),
+            ("outside", "solution breaks constraint"),
+        ] {
+            eprintln!("place: refuse the {tag} response");
+            let message = format!("{:#}", replayed(tag, &[]).err().expect("a bad response must fail"));
+            assert!(message.contains(expected) && message.contains(&format!("{tag}-place-sites")), "{tag}: {message}");
+        }
+    }
+
+    /// Writes the placement models of egret_inv_x1 into tests/cases/place and their responses from
+    /// the pinned CP-SAT into tests/fixtures/place.
+    #[test]
+    #[ignore]
+    fn write_place_fixtures() {
+        let (circuit, fingers, plain, tech) = inverter();
+        for (tag, excluded) in [("inv", vec![]), ("exhausted", every_inverter_topology())] {
+            eprintln!("place: capture the {tag} responses");
+            let (mut solver, work) = start(&format!("capture-{tag}"), &tech);
+            place(&circuit, &fingers, &plain, &tech, &mut solver, tag, 1, &excluded, None).unwrap();
+            for entry in std::fs::read_dir(&work).unwrap() {
+                let path = entry.unwrap().path();
+                let name = path.file_name().unwrap().to_string_lossy().to_string();
+                let folder = if name.ends_with(".response.txt") { "tests/fixtures/place" } else { "tests/cases/place" };
+                std::fs::copy(&path, root().join(folder).join(&name)).unwrap();
+            }
+            std::fs::remove_dir_all(&work).unwrap();
+        }
+    }
+
+    #[test]
+    fn identical_fingers_keep_their_order() {
+        eprintln!("place: the four fingers of each device of egret_inv_x4");
+        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(root().join("cells/egret_inv_x4.spice")).unwrap();
+        let circuit = spice::parse(&text).unwrap();
+        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join("cells/egret_inv_x4.toml")).unwrap()).unwrap();
+        let fingers = fold(&circuit, &recipe, &tech).unwrap();
+        let plain = uncontacted_nets(&circuit, &fingers);
+        let (mut solver, work) = start("inv_x4", &tech);
+        let placement = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "order", 1, &[], None).unwrap());
+        std::fs::remove_dir_all(&work).unwrap();
+        for row in &placement.rows {
+            let order: Vec<usize> = row.iter().map(|item| item.finger).collect();
+            eprintln!("  {order:?}");
+            assert!(order.windows(2).all(|pair| pair[0] < pair[1]), "fingers of one device out of order: {order:?}");
+        }
+    }
+
     #[test]
     fn equal_stack_takes_the_uncontacted_pitch() {
         eprintln!("place: 0.74 um over 0.74 um stack");
