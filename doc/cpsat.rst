@@ -1,7 +1,7 @@
 CP-SAT boundary
 ===============
 
-The router's constraint models are solved by CP-SAT, the constraint solver of OR-Tools, in a process of its own. The generator builds each model in Rust with ``egret::cpsat::Model``, writes it as a ``CpModelProto`` in protobuf text form into the cell's run folder, and runs ``tools/cpsat_solve.py`` under ``.venv/bin/python``. The script solves the model with ``CpSolver`` and writes the ``CpSolverResponse`` in text form beside it, and the generator reads that response strictly and checks the solution against the model. Placement still runs on z3 through ``src/smt.rs``.
+The placement and routing models are solved by CP-SAT, the constraint solver of OR-Tools, in a process of its own. The generator builds each model in Rust with ``egret::cpsat::Model``, writes it as a ``CpModelProto`` in protobuf text form into the cell's run folder, and runs ``tools/cpsat_solve.py`` under ``.venv/bin/python``. The script solves the model with ``CpSolver`` and writes the ``CpSolverResponse`` in text form beside it, and the generator reads that response strictly and checks the solution against the model.
 
 The model, its parameters and the response stay in the run folder after every call, so you can rerun a call by hand, for example::
 
@@ -25,12 +25,12 @@ The script reads ``TAG.parameters.txt`` from beside the model, so a copy of a mo
      - script
      - a comment line that names the script and the ortools version, then ``CpSolverResponse``
 
-The model text depends only on the order in which the router adds variables and constraints, so one cell gives byte-equal models from run to run. A literal is a variable index or its negation, numbered as CP-SAT numbers them (variable v, negation -v-1). ``Model::constant`` reuses one fixed variable for each value.
+The model text depends only on the order in which placement and routing add variables and constraints, so one cell gives byte-equal models from run to run. A literal is a variable index or its negation, numbered as CP-SAT numbers them (variable v, negation -v-1). ``Model::constant`` reuses one fixed variable for each value.
 
 Parameters
 ----------
 
-The parameters come from the ``[model]`` table of ``tech/sg13g2.toml``. The z3 settings in the same table stay in use for placement.
+The parameters come from the ``[model]`` table of ``tech/sg13g2.toml`` and are the same for placement and routing.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Minimising in turn
 Version pin
 -----------
 
-``requirements.txt`` pins ortools 9.15.6755, and ``make venv`` installs it into ``.venv/`` together with z3-solver. ``Solver::new`` asks ``.venv/bin/python`` for ``ortools.__version__`` once and refuses any other version, and the script exits with code 2 when the installed version differs from the ``--pin`` that it is given. A changed ``requirements.txt`` makes ``make venv`` install again, because the venv target is the stamp ``.venv/installed`` written after pip has finished.
+``requirements.txt`` pins ortools 9.15.6755, and ``make venv`` installs it into ``.venv/`` together with matplotlib. ``Solver::new`` asks ``.venv/bin/python`` for ``ortools.__version__`` once and refuses any other version, and the script exits with code 2 when the installed version differs from the ``--pin`` that it is given. A changed ``requirements.txt`` makes ``make venv`` install again, because the venv target is the stamp ``.venv/installed`` written after pip has finished.
 
 In ortools 9.15 the Python ``CpModel`` and ``CpSolver`` wrap C++ messages, which take no ``google.protobuf`` message. The script therefore parses the model and the parameters with ``google.protobuf.text_format`` into ``cp_model_pb2.CpModelProto`` and ``sat_parameters_pb2.SatParameters``, which refuses an unknown field, and hands both to the solver as text. It reads the response back through ``cp_model_pb2.CpSolverResponse`` and prints it with ``text_format``. The script's start-up adds about a second to every call. A copy of ``tests/cases/cpsat/knapsack.pb.txt``, which CP-SAT solves at once, took 1.1 to 1.3 s in three runs of ``time .venv/bin/python tools/cpsat_solve.py`` with the script of commit a23bbe6, and the Python parse of a large model comes on top of that.
 
@@ -196,3 +196,9 @@ You run the tests of the boundary with::
     cargo test --release --test cpsat
 
 They need the venv. The unit tests read the responses in ``tests/fixtures/cpsat/``, which ``tools/cpsat_solve.py`` wrote with the pinned release from the models in ``tests/cases/cpsat/``, and the edited copies in ``tests/cases/cpsat/garbled_*.response.txt``. The test ``fixtures_match_pinned_ortools`` solves those models again and compares every line but the two clock times. The models are written by builders in ``tests/cpsat.rs`` and compared with their builders, and ``cargo test --release --test cpsat -- --ignored write_cases`` writes them again. The other tests run the script on small models with hand-computed answers, on stub scripts that fail, write nothing, write to stderr or replay the knapsack response against other models, and on one colouring solved three times a core at once.
+
+The placement tests run with::
+
+    cargo test --release --bin egret place::
+
+They place egret_inv_x1 through ``tests/cases/place/replay.py``, a stub of the script that answers each call from the responses that the pinned release wrote for the committed models in ``tests/cases/place/`` (``tests/fixtures/place/``), or from an edited copy in ``tests/cases/place/``. The stub exits with code 3 when a model differs from its committed copy, so a change of the placement model makes these tests fail until ``cargo test --release --bin egret -- --ignored write_place_fixtures`` has written the models and responses again. They cover an OPTIMAL placement read back, a FEASIBLE width marked not proven, an INFEASIBLE call that leaves no topology, an UNKNOWN first call, which fails, and a missing response, a line without its colon, a solution one value short and a solution that breaks the model, which all fail with the call's tag.

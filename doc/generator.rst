@@ -1,14 +1,36 @@
 Cell generator
 ==============
 
-``egret gen`` builds a cell from its schematic and recipe in three steps. It folds every device into fingers that fit its row, places the fingers with z3, and routes the placement with CP-SAT. The layout is then written as GDS with the PDK's layer numbers, and the LEF is written from the same shapes.
+``egret gen`` builds a cell from its schematic and recipe in three steps. It folds every device into fingers that fit its row, places the fingers and routes the placement, both with CP-SAT (doc/cpsat.rst). The layout is then written as GDS with the PDK's layer numbers, and the LEF is written from the same shapes.
 
 Placement
 ---------
 
-The placement model gives every finger a row, a slot and an orientation, and every gate an x position in 5 nm steps. Neighbours whose facing terminals are on one net share diffusion at the contacted (0.51 um) or uncontacted (0.31 um) pitch, 0.43 um where the Activ width steps, and other neighbours are 1.02 um apart. Every gate keeps room for its poly pad, either centred or to one side. The objectives are, in order, the width in sites, the gates of one net that are not aligned between the rows, the span of each net and the balance of the slack at both ends.
+The placement model gives every finger a row, a slot and an orientation, and every gate an x position in 5 nm steps. Neighbours whose facing terminals are on one net share diffusion at the contacted (0.51 um) or uncontacted (0.31 um) pitch, 0.43 um where the Activ width steps, and other neighbours are 1.02 um apart. A gate of the other row is either at the same x and on the same net, or at least Gat.a plus Gat.b away. Every gate keeps room for its poly pad, either centred or to one side. The fingers of one device are identical, so they are held in their schematic order from left to right, which removes the equal placements that only swap them. A recipe can fix the order of the devices in each row (its ``[placement]`` table).
 
-A placement is named by its topology: the order and orientation of the fingers of each row, and which neighbours share diffusion. Neighbours whose facing terminals are on one net always share here, so the slot and orientation of every finger give the topology. When the routing of a placement fails, its topology is excluded from the next placement call, so a second placement at one width is never the first one shifted. After three topologies at one width the cell widens by a site, up to three sites past the least width placed.
+The objectives are minimised in turn, one CP-SAT call each, as the router's are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - objective
+     - counts
+   * - sites
+     - the width of the cell, from the least width not yet given up
+   * - misaligned
+     - the gates that no gate of the same net faces in the other row
+   * - wirelength
+     - the x span of every signal net with two or more fingers, in 5 nm units
+   * - balance
+     - the difference between the slack at the left and right ends of each row
+   * - position
+     - the sum of the gate positions, so the gates lie as far left as the other objectives allow
+
+A placement is named by its topology: the order and orientation of the fingers of each row, and which neighbours share diffusion. Neighbours whose facing terminals are on one net always share here, so the slot and orientation of every finger give the topology. Each topology is compacted in one way, by the last four objectives, so the x positions follow from the topology and the width. When the routing of a placement fails, its topology is excluded from the next placement call, so a second placement at one width is never the first one shifted. After three topologies at one width the cell widens by a site, up to three sites past the least width placed. A placement call that CP-SAT proves infeasible means that every topology from that width up has been excluded, and the build stops. A first placement call that ends UNKNOWN stops the build, because no placement was found.
+
+Note that two topologies that mirror each other cost the same in every objective, and CP-SAT picks one of them. The recipe of egret_clkbuf_x4 fixes the input inverter at the left end, which keeps the layout that the library was characterised on.
+
+Every call of a cell counts against two budgets in ``[model]`` of ``tech/sg13g2.toml``: 300 CP-SAT calls (``calls_per_cell``) and 200 deterministic seconds (``cpsat_cell_budget``), placement and routing together.
 
 Routing grid
 ------------

@@ -3,7 +3,7 @@ egret
 
 egret is a standard-cell library for the IHP SG13G2 PDK. Its central cells are Muller C-elements built on a MOS-NDR device, after "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), re-sized for 1.2 V sg13_lv devices. These cells carry bias nets and ratioed stages, which the PDK's own DRC and LVS decks do not check, so the library comes with KLayout QA decks that add those rules. A few plain cells sit beside the nearest cells of sg13g2_stdcell and share their rows.
 
-Every cell is generated from source. The egret tool reads a hand-written schematic (``cells/NAME.spice``) and a recipe (``cells/NAME.toml``), places the transistors by solving SMT models with z3, routes them by solving constraint models with CP-SAT, and writes GDS and LEF. The command ``signoff`` then judges the built library against the specification.
+Every cell is generated from source. The egret tool reads a hand-written schematic (``cells/NAME.spice``) and a recipe (``cells/NAME.toml``), places and routes the transistors by solving constraint models with CP-SAT, and writes GDS and LEF. The command ``signoff`` then judges the built library against the specification.
 
 Building and testing
 --------------------

@@ -2,7 +2,7 @@
 
 egret is a standard-cell library for the IHP SG13G2 PDK, together with KLayout QA decks for cells that carry bias nets and ratioed stages, which the PDK's own DRC and LVS decks do not cover. The decks are proven on MOS-NDR Muller C-elements taken from "Fast and Area Efficient Multi-Input Muller C-Element Based on MOS-NDR" (Núñez, Quintana and Avedillo), re-sized for 1.2 V sg13_lv devices, and on plain cells that are set beside the nearest cells of sg13g2_stdcell.
 
-Every cell is generated from its schematic and recipe by the egret tool, which places the transistors by solving SMT models with z3 and routes them by solving constraint models with the CP-SAT solver of OR-Tools. The library is signed off by the command `signoff`.
+Every cell is generated from its schematic and recipe by the egret tool, which places and routes the transistors by solving constraint models with the CP-SAT solver of OR-Tools. The library is signed off by the command `signoff`.
 
 ## Build and test
 
@@ -29,11 +29,10 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | OpenROAD, Yosys | the routed block and the Liberty checks of `signoff` |
 | Rust and cargo | the egret tool |
 | Python 3 with venv | the venv in .venv/ |
-| z3 | from the z3-solver package on PyPI, pinned in requirements.txt and installed into .venv/ |
-| OR-Tools CP-SAT | from the ortools package on PyPI, pinned in requirements.txt and installed into .venv/, for the router's models (doc/cpsat.rst) |
+| OR-Tools CP-SAT | from the ortools package on PyPI, pinned in requirements.txt and installed into .venv/, for the placement and routing models (doc/cpsat.rst); it replaced z3, which placed the cells until the placement model moved to CP-SAT |
 | matplotlib | from PyPI, pinned in requirements.txt and installed into .venv/, for the load-line plot |
 
-The generator calls .venv/bin/z3 by its path and refuses any other version. The system z3 is a different release and is never used, because rlimit accounting and search order change between releases, and a different z3 can give a different layout from the same source. For the same reason, CP-SAT runs under .venv/bin/python through tools/cpsat_solve.py, and the generator and the script refuse any ortools release other than the pinned one.
+CP-SAT runs under .venv/bin/python through tools/cpsat_solve.py, and the generator and the script refuse any ortools release other than the pinned one, because search order changes between releases and another release can give a different layout from the same source.
 
 The PDK is found through `$PDK_ROOT/ihp-sg13g2`. CI runs `.ci/run`, which installs the packages, the venv and the Rust crates before it runs `make test`.
 
