@@ -549,6 +549,17 @@ mod tests {
         }
     }
 
+    /// The fingers, uncontacted nets and tech of a cell, as the generator builds them.
+    fn cell(stem: &str) -> (Circuit, Vec<Finger>, BTreeSet<String>, Tech) {
+        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
+        let text = std::fs::read_to_string(root().join(format!("{stem}.spice"))).unwrap();
+        let circuit = spice::parse(&text).unwrap();
+        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join(format!("{stem}.toml"))).unwrap()).unwrap();
+        let fingers = fold(&circuit, &recipe, &tech).unwrap();
+        let plain = uncontacted_nets(&circuit, &fingers);
+        (circuit, fingers, plain, tech)
+    }
+
     /// Places a two-transistor NMOS stack whose inner node carries no contact, and gives the gate pitch in nm.
     fn stack_pitch(upper: &str, lower: &str) -> i64 {
         let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
@@ -570,12 +581,7 @@ mod tests {
     #[test]
     fn second_placement_has_another_topology() {
         eprintln!("place: a NAND2 placed, excluded and placed again at the same width");
-        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
-        let text = std::fs::read_to_string(root().join("tests/cases/gen/nand2.spice")).unwrap();
-        let circuit = spice::parse(&text).unwrap();
-        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join("tests/cases/gen/nand2.toml")).unwrap()).unwrap();
-        let fingers = fold(&circuit, &recipe, &tech).unwrap();
-        let plain = uncontacted_nets(&circuit, &fingers);
+        let (circuit, fingers, plain, tech) = cell("tests/cases/gen/nand2");
         let (mut solver, work) = start("topology", &tech);
         let first = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "first", 1, &[], None).unwrap());
         let second = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "second", first.sites, &[first.clone()], None).unwrap());
@@ -585,15 +591,8 @@ mod tests {
         assert_ne!(first.topology(&fingers), second.topology(&fingers));
     }
 
-    /// The inverter's fingers, tech and nets, as the generator builds them.
     fn inverter() -> (Circuit, Vec<Finger>, BTreeSet<String>, Tech) {
-        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
-        let text = std::fs::read_to_string(root().join("cells/egret_inv_x1.spice")).unwrap();
-        let circuit = spice::parse(&text).unwrap();
-        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join("cells/egret_inv_x1.toml")).unwrap()).unwrap();
-        let fingers = fold(&circuit, &recipe, &tech).unwrap();
-        let plain = uncontacted_nets(&circuit, &fingers);
-        (circuit, fingers, plain, tech)
+        cell("cells/egret_inv_x1")
     }
 
     /// Every orientation of the inverter's two fingers at 3 sites, which leaves it no placement.
@@ -695,12 +694,7 @@ mod tests {
     #[test]
     fn identical_fingers_keep_their_order() {
         eprintln!("place: the four fingers of each device of egret_inv_x4");
-        let tech = Tech::load(&root().join("tech/sg13g2.toml")).unwrap();
-        let text = std::fs::read_to_string(root().join("cells/egret_inv_x4.spice")).unwrap();
-        let circuit = spice::parse(&text).unwrap();
-        let recipe: Recipe = toml::from_str(&std::fs::read_to_string(root().join("cells/egret_inv_x4.toml")).unwrap()).unwrap();
-        let fingers = fold(&circuit, &recipe, &tech).unwrap();
-        let plain = uncontacted_nets(&circuit, &fingers);
+        let (circuit, fingers, plain, tech) = cell("cells/egret_inv_x4");
         let (mut solver, work) = start("inv_x4", &tech);
         let placement = placed(place(&circuit, &fingers, &plain, &tech, &mut solver, "order", 1, &[], None).unwrap());
         std::fs::remove_dir_all(&work).unwrap();
