@@ -90,6 +90,11 @@ fn build(recipe: &Recipe, schematic_path: &Path, tech: &Tech, settings: &Setting
         if min_sites > tech.model.max_sites {
             bail!("no placement is left up to max_sites ({}); {}", tech.model.max_sites, tried(&tries));
         }
+        if let Some(least_sites) = least {
+            if min_sites > least_sites + tech.model.extra_sites {
+                bail!("no routing found up to {} sites; {}", least_sites + tech.model.extra_sites, tried(&tries));
+            }
+        }
         let tag = format!("w{min_sites}p{}", excluded.len());
         let placement = match place::place(&circuit, &fingers, &uncontacted, tech, &mut solver, &tag, min_sites, &excluded, recipe.placement.as_ref())? {
             place::Outcome::Placed(placement) => placement,
