@@ -98,4 +98,4 @@ Note these limits when you read a result.
 Generation time
 ---------------
 
-Each CP-SAT call starts a Python process, which reads the model with CP-SAT's own text reader in about 0.3 s for a model of 8 MB. Reading it with the Python protobuf reader took 7.8 s and was dropped.
+Each CP-SAT call starts a Python process, which reads the model with CP-SAT's own text reader in about 0.3 s for a model of 8 MB. Reading it with the Python protobuf reader took 7.8 s and was dropped. doc/index.rst gives the generation time of every cell on 2 cores. Placement takes a small part of it: the five placement calls of egret_clkbuf_x4 took 0.03 deterministic seconds together, against 16.8 for its two routing calls, and the five of the first placement of the 20-transistor trial case (17 sites) took 14.4.

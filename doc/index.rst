@@ -194,44 +194,46 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - 58 min
      - 2226 s
 
-The generator places with one z3 process at a time and routes with one CP-SAT process of 2 workers at a time, so a cell takes about as long on 2 cores as on 8. The 2-core column of the four library cells comes from ``make cells`` in the CI run above, and that of the two test cells and of egret_c2_x1 from ``egret gen`` on the same commit held to cores 2 and 3 while that CI run used cores 0 and 1. The 8-core column comes from ``egret gen`` on the idle machine just before that CI run. The two test cells and egret_c2_x1 were not run on the idle machine.
+The generator places and routes with one CP-SAT process of 2 workers at a time. Each cell was generated alone with ``taskset -c 4,5 target/release/egret gen --out DIR RECIPE`` at commit c1aa815, and the wall time is that of ``/usr/bin/time``. egret_c2_x1 ran on cores 6 and 7 at the same time as the others. The cells were not run on 8 cores at that commit. A cell makes five placement calls for each topology that it tries, one routing call, and a second one when the first has routed it. Each call starts a Python process.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - sites
+     - CP-SAT calls
      - generation time, 2 cores
-     - generation time, 8 cores
    * - egret_inv_x1
      - 3
-     - 6.7 s
-     - 6.2 s
+     - 7
+     - 12.5 s
    * - egret_inv_x4
      - 6
-     - 32.2 s
-     - 30.2 s
+     - 7
+     - 38.4 s
    * - egret_buf_x2
      - 5
-     - 30.8 s
-     - 29.7 s
+     - 7
+     - 37.8 s
    * - egret_clkbuf_x4
      - 7
-     - 67.7 s
-     - 64.0 s
+     - 7
+     - 75.1 s
    * - all four library cells
      -
-     - 137 s
-     - 130 s
+     - 28
+     - 163.8 s
    * - nand2 (test cell)
      - 4
-     - 18.5 s
-     - not run
+     - 7
+     - 18.8 s
    * - aoi22 (test cell)
      - 7
-     - 167.7 s
-     - not run
+     - 37
+     - 178.9 s
    * - egret_c2_x1
      - none, every topology from 8 to 11 sites proven unroutable
-     - about 290 s until it gives up
-     - not run
+     - 60
+     - 340.8 s until it gives up
+
+The four library cells in one process (``egret gen --out build`` with their four recipes, as ``make cells`` runs it) took 135 s on cores 4 and 5 at commit 2b0bd80, which has the same placement and routing models.
