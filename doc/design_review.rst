@@ -31,12 +31,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - When z3's optimiser runs out of rlimit before proving the optimum it answers unknown, even with a usable model, and when it runs out earlier it prints an error line, exits 1 and reports objective 0. The first plan failed on unknown and would have read the error as width 0.
      - medium
      - Each objective is solved by plain check-sat calls under a tightening bound, each with its own rlimit. Only a literal sat with a parsed model is accepted, the last such model is kept and marked not proven minimal, and an error line, a non-zero exit or unparsed output fails the build.
-     - The solver-boundary tests in src/smt.rs on z3 outputs captured in tests/fixtures/z3 (sat with a model, sat then unknown, unsat and unknown first, the error line with exit 1, garbled models).
+     - The z3 tests in src/smt.rs covered this until placement moved to CP-SAT and z3 was removed. Placement now reads CP-SAT's statuses as routing does: ``captured_optimal_placement_reads_back``, ``feasible_width_is_not_proven``, ``infeasible_placement_leaves_no_topology``, ``unknown_placement_fails`` and ``bad_placement_responses_fail`` in src/place.rs, and the response tests of src/cpsat.rs.
    * - 5
      - The z3-solver version was not pinned, and z3 4.13.3 is also on ``PATH``. Another z3 can choose a different placement of equal cost, so the rebuilt check fails on a landing that changed nothing.
      - medium
      - z3-solver is pinned in requirements.txt and installed into the project's venv, the generator calls that binary by path and fails when its version differs from the pin.
-     - ``versions_must_match_the_pin`` in src/smt.rs, ``wrong_z3_fails`` and ``two_builds_give_equal_views`` in tests/generator.rs, and signoff's rebuilt check on the LEF.
+     - z3 is removed, and ortools is pinned in its place, checked by the script and by the generator: ``versions_must_match_the_pin`` in src/cpsat.rs, ``other_ortools_pin_fails`` and ``two_builds_give_equal_views`` in tests/generator.rs, and signoff's rebuilt check on the LEF.
    * - 6
      - The generator keeps every QA rule by construction, and a copied schematic moves the deck's reference with it, so a copied cell built from source cannot break a rule and the faults would never be caught. The decks also read the template from the generator's own file, so an error there passes both.
      - medium
@@ -88,7 +88,7 @@ The first generator could not route a cell of more than four transistors, so the
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high
      - Gate-contact room and bias-track alignment are placement constraints, and a routing failure becomes a placement constraint before the cell is widened. unsat proves a width unroutable, unknown leaves it undecided and reported. Each cell has a total rlimit budget, and bounds are found by bisection.
-     - Partly. A topology whose routing is infeasible or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 solver calls or 200 deterministic seconds of routing. CP-SAT proves a topology unroutable where z3 answered unknown. An infeasible routing adds no constraint beyond the excluded topology, which is not enough for egret_c2_x1. doc/index.rst gives the generation time of each cell on 2 and 8 cores.
+     - Partly. A topology whose routing is infeasible or undecided is excluded, the cell widens after three, every outcome goes into the cell report, and a cell stops after 300 CP-SAT calls or 200 deterministic seconds, placement and routing together. Each objective is one CP-SAT call, with no bisection. CP-SAT proves a topology unroutable where z3 answered unknown. An infeasible routing adds no constraint beyond the excluded topology, which is not enough for egret_c2_x1. doc/index.rst gives the generation time of each cell on 2 and 8 cores.
    * - 13
      - A bias pin that ends at a rail band edge is 0 um from the Metal2 of a block's power-grid via stacks (M2.b is 0.21 um). A bias strap can hold a Via1 on a track only if a track lies within 0.095 um, which placement ignored.
      - medium
@@ -123,7 +123,7 @@ These faults were not found by a review of the plan. Each was found while buildi
      - z3 4.15.4 is not deterministic on the generator's queries under load. A plain ``(check-sat)`` runs z3's tactic for the logic, whose sub-tactics stop on wall-clock timers. The first routing query of egret_clkbuf_x4 at 7 sites, run 16 times at once with the same seeds and rlimit, gave sat with two different models in 4 runs and unknown ("canceled") in 12. A build of the characterisation work gave a LEF of egret_clkbuf_x4 that differed from the committed one, and one build stopped because the first call answered unknown. Another query gave sat after 6.75 million rlimit units when run alone and unknown at the 20 million limit when three copies shared one core. The plan's claim that a fixed seed and rlimit make the layout independent of the machine did not hold.
      - high
      - Every query ends with ``(check-sat-using smt)``, the SMT core without the timed tactics, and selects the older arithmetic solver (``smt.arith.solver 2``), with which egret_clkbuf_x4 still routes at 7 sites within the rlimit. The four cells kept their widths, and egret_clkbuf_x4 had 9 empty contact spots (not proven minimal) where it had 14. One new layout of egret_inv_x4 had two gate contacts of one gate closer than Cnt.b, which signoff's DRC found, so the routing model now keeps Cnt.b between any two gate contacts.
-     - ``routing_query_gives_one_model_under_load`` in src/smt.rs runs a routing query of egret_clkbuf_x4 three times per core at once and requires equal answers. With a plain ``(check-sat)`` it failed on 2 cores. Four builds of egret_clkbuf_x4, three of them sharing one core, gave byte-equal LEF.
+     - z3 is removed. While it placed and routed, ``routing_query_gives_one_model_under_load`` in src/smt.rs ran a routing query of egret_clkbuf_x4 three times per core at once and required equal answers. On CP-SAT the same is held by ``one_model_gives_one_answer_under_load`` in tests/cpsat.rs and ``routing_query_gives_one_answer_under_load`` in src/route.rs, with the exception in row 42.
    * - 17
      - The load-line sweep of x in 5 mV steps gave the NDR valley of egret_ndrc2_x1 at tt as 0.74 uA at 0.730 V. The valley is a sharp corner where g switches (1.26 uA at 0.725 V, 3.43 uA at 0.735 V), and the NDR alone, driven by a slow current ramp, left its high branch at 0.61 uA, 17% lower. hold_ratio divides by the valley current, so it read 17% high.
      - medium
@@ -153,7 +153,7 @@ The second generator still could not build egret_c2_x1, so the routing grid was 
      - Excluding a placement by its coordinates wastes the retries. In a CP-SAT model of four gates in 8 sites, twelve exclusions gave only two gate orders, the others being one order shifted by 5 to 15 nm, so "infeasible" proved only the placements tried.
      - high
      - A placement is named by its topology (row, order, orientation and shared diffusion), an infeasible or undecided routing excludes the topology, and a width is reported unroutable only where every topology tried was proven so.
-     - ``second_placement_has_another_topology`` in src/place.rs. reports/cells.md names the topology of every placement tried at every width with its outcome.
+     - ``second_placement_has_another_topology`` in src/place.rs, on CP-SAT and at one width. reports/cells.md names the topology of every placement tried at every width with its outcome.
    * - 20
      - A gate contact at y = 1.89 um spans 1.81 to 1.97 um, 0.09 um from a PMOS diffusion that starts at 2.06 um (Cnt.e is 0.14 um), and its pad is 0.02 um from the Activ (Gat.d is 0.07 um).
      - high
@@ -163,7 +163,7 @@ The second generator still could not build egret_c2_x1, so the routing grid was 
      - CP-SAT's answer depends on the order in which the model is written: the same model with its variables declared in reverse gave the mirror placement at equal cost, so a model written from a hash map's iteration would change the views at random.
      - medium
      - Variables and constraints are written in a fixed order, never from a hash map's iteration, and the solve runs with a fixed seed, worker count and interleaved search.
-     - ``two_builds_give_equal_views`` in tests/generator.rs (every model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check.
+     - ``two_builds_give_equal_views`` in tests/generator.rs (every placement and routing model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check.
    * - 22
      - A Via1 on Metal1 track 0 or 8 puts the M2.c1 end caps of its Metal2 0.165 um from the Metal2 of a block's power-grid via stacks in the rail bands, against M2.b (0.21 um).
      - medium
@@ -274,3 +274,13 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - low
      - The test compares every line but the clock times and, in a solved response, ``solution_info``. The generator reads that field only into the error of an invalid model, whose text is still compared.
      - ``fixtures_match_pinned_ortools`` in tests/cpsat.rs.
+   * - 41
+     - Mirror topologies tie on every placement objective, and z3 and CP-SAT chose opposite ones for egret_clkbuf_x4, so moving placement to CP-SAT would have changed its committed views for no gain.
+     - low
+     - The recipe of egret_clkbuf_x4 gives a row order that puts the input inverter at the left end. A new last placement objective, the sum of gate positions, makes the compaction of each topology one fixed choice.
+     - signoff's rebuilt check on the LEF, Liberty and Verilog (byte-equal after the move).
+   * - 42
+     - CP-SAT with 2 workers and interleaved search does not always give one answer. The routing call of the and-or-invert 2-2 test cell at 7 sites (topology 5) gave two different OPTIMAL solutions of objective 183 in four runs of one model and parameters file, so two builds of that cell gave different LEF. The four library cells were byte-equal in three builds each.
+     - medium
+     - Open. A run with one worker, or a solution hint from the previous answer, would be tried next.
+     - None yet (pending row cpsat_repeatability).

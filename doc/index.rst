@@ -12,7 +12,7 @@ You build the library from the repository root with::
 
     make
 
-This creates the venv in ``.venv/`` with the pinned z3-solver and ortools packages, builds the tool with cargo and generates every cell in ``cells/`` into ``build/`` (``build/gds``, ``build/lef`` and the cell report ``build/reports/cells.md``). It then extracts every cell with ``signoff extract``, characterises it at tt and ss into ``build/lib/`` and writes its Verilog model into ``build/verilog/`` (see ``doc/characterisation.rst``). The generator calls ``.venv/bin/z3`` by its path, and a z3 of another version is refused, because rlimit accounting and search order change between releases. Every query runs z3's SMT core alone (``check-sat-using smt``) with its older arithmetic solver, because z3's default tactics stop on wall-clock timers and gave different layouts from one source on a loaded machine (finding 16 of ``doc/design_review.rst``).
+This creates the venv in ``.venv/`` with the pinned ortools package, builds the tool with cargo and generates every cell in ``cells/`` into ``build/`` (``build/gds``, ``build/lef`` and the cell report ``build/reports/cells.md``). It then extracts every cell with ``signoff extract``, characterises it at tt and ss into ``build/lib/`` and writes its Verilog model into ``build/verilog/`` (see ``doc/characterisation.rst``). The generator calls ``.venv/bin/z3`` by its path, and a z3 of another version is refused, because rlimit accounting and search order change between releases. Every query runs z3's SMT core alone (``check-sat-using smt``) with its older arithmetic solver, because z3's default tactics stop on wall-clock timers and gave different layouts from one source on a loaded machine (finding 16 of ``doc/design_review.rst``).
 
 The router's models are moving to the CP-SAT solver of OR-Tools, which runs as a separate process under the same kind of version pin. ``doc/cpsat.rst`` describes that boundary, its statuses and how its answer depends on the worker count.
 

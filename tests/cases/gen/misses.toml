@@ -21,7 +21,7 @@ tried = [
 
 [[miss]]
 recipe = "tests/cases/gen/ndrc4_trial.toml"
-reason = "placement stops short of its least width within the rlimit; of the first four topologies, at 37, 32, 33 and 38 sites, CP-SAT proved two infeasible (37 and 33) and left two undecided within 30 deterministic seconds"
+reason = "with placement on CP-SAT (commit c1aa815) the least width is 17 sites, proven in 14.4 deterministic seconds, and CP-SAT proves that first topology unroutable in 22.4; a full build was not run. With placement on z3, placement stopped short of its least width within the rlimit, and of the first four topologies, at 37, 32, 33 and 38 sites, CP-SAT proved two infeasible (37 and 33) and left two undecided within 30 deterministic seconds"
 
 # Cases that build, but wider than their goal, each with what a full build gave.
 [[wide]]
