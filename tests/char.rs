@@ -251,7 +251,7 @@ fn c_element_leakage_matches_an_operating_point() {
     // ngspice gives a source's current from its plus node through it, so power drawn is -V I
     let (q, supply, a, b) = (value("v(q)"), value("i(vdd)"), value("i(va)"), value("i(vb)"));
     let power_pw = -(1.2 * supply + 1.2 * a + 0.0 * b) * 1e12;
-    eprintln!("Q {q:.4} V, I(VDD) {supply:e} A, I(A) {a:e} A: {power_pw:.4} pW by hand, {table} pW in the Liberty");
+    eprintln!("Q {q:.4} V, I(VDD) {supply:e} A, I(A) {a:e} A: {power_pw:.4} pW from I·V, {table} pW in the Liberty");
     assert!((q - 1.2).abs() < 0.01, "the operating point is not the held-high state");
     assert!((power_pw - table).abs() <= 0.01 * table, "{power_pw} pW against {table} pW");
 }

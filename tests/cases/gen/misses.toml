@@ -27,8 +27,8 @@ reason = "with placement on CP-SAT (commit c1aa815) the least width is 17 sites,
 [[wide]]
 recipe = "tests/cases/gen/aoi22.toml"
 goal_sites = 6
-reason = "builds in 7 sites, where sg13g2_a22oi_1 takes 6: CP-SAT proved the three 6-site topologies tried infeasible, and a scratch run of the previous session with the M1.d (Metal1 area) constraints left out routed them, so that rule on small pins decides the width"
-# each topology of `egret gen --out /tmp/gen_aoi tests/cases/gen/aoi22.toml` at commit 4038016, with CP-SAT's answer
+reason = "builds in 7 sites, where sg13g2_a22oi_1 takes 6: CP-SAT proved the three 6-site topologies tried infeasible, and a scratch run with the M1.d (Metal1 area) constraints left out routed them, so that rule on small pins decides the width"
+# each topology of `egret gen --out OUT tests/cases/gen/aoi22.toml` at commit 4038016 (placement then on z3), with CP-SAT's answer
 tried = [
   "6 sites, N:MNB1=MNB2=MNA1'=MNA2';P:MPB1=MPB2'=MPA1'=MPA2: infeasible",
   "6 sites, N:MNA2=MNA1=MNB2'=MNB1';P:MPA2'=MPA1=MPB2=MPB1': infeasible",
