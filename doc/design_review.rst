@@ -83,7 +83,7 @@ The first generator could not route a cell of more than four transistors, so the
      - With the diffusion edges at y = 0.59 and 3.195 um, the widest devices leave 0.62 um between the rows, and the PDK's 0.74/1.12 um widths leave 0.745 um. Two staggered poly pads need about 0.92 um, so the gates of a series stack at 0.31 um pitch cannot both hold a contact. The PDK's sg13g2_a22oi_1 draws its diffusions from 0.48 um and to 3.30 um, which leaves 0.96 um.
      - high
      - The diffusion edges may move to 0.48 and 3.30 um as in the PDK's cells. Where the widths leave less than 0.92 um, pads go past the ends of the stack or the inner gate sits at least 0.395 um from its neighbours.
-     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs builds the NAND2 in the kit's 4 sites. The and-or-invert 2-2 takes 7 sites against the kit's 6, a listed miss in tests/cases/gen/misses.toml (pending row aoi22_width). egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
+     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs builds the NAND2 and the and-or-invert 2-2 in the kit's 4 and 6 sites. egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
    * - 12
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high
@@ -284,3 +284,8 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - medium
      - Open. A run with one worker, or a solution hint from the previous answer, would be tried next.
      - None yet (pending row cpsat_repeatability).
+   * - 43
+     - The router allowed two shapes of one net closer than M1.b only when a single other shape of that net covered the whole gap between them. A wire through a column node on the same track covers the gap in two pieces, so the model refused a net that runs past a node 85 nm from its neighbour. The and-or-invert 2-2 needed 7 sites against the kit's 6, and a variant of egret_c2_x1 with every crossing net split off was proven unroutable at 8 and 9 sites.
+     - high
+     - The gap is cut into pieces at the edges of the shapes that reach into it, and the net fills it when it owns a covering shape of every piece. Gate contacts also take their Metal1 across the track as well as along it, with M1.c1 at both ends.
+     - ``one_net_fills_a_gap_with_several_shapes`` and ``gap_is_filled_only_where_a_shape_covers_each_piece`` in src/route.rs, and ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs, which builds the and-or-invert 2-2 in 6 sites.

@@ -51,7 +51,7 @@ The routing grid follows what the PDK's own cells draw: Metal1 at its least widt
    * - diffusion contacts
      - a column of Cont at 0.34 um pitch, the first 0.15 um inside the rail-side Activ edge (less on a narrow finger); the Metal1 strip over a contact (0.16 by 0.26 um, with M1.c1) holds every track that it overlaps
    * - gate contacts
-     - on tracks 3 and 4 (y = 1.55 and 1.89 um), a 0.30 um poly pad with a tab back to its gate and a 0.26 by 0.16 um Metal1 landing, only where the pad keeps Gat.b to other poly, Gat.d to Activ and the cut keeps Cnt.e
+     - on tracks 3 and 4 (y = 1.55 and 1.89 um), a 0.30 um poly pad with a tab back to its gate and a Metal1 landing of 0.26 by 0.16 um along the track or 0.16 by 0.26 um across it, only where the pad keeps Gat.b to other poly, Gat.d to Activ and the cut keeps Cnt.e
    * - gate poly
      - straight lines; neighbouring lines of one net up to 1.02 um apart (a diffusion break: twice the contact extension, Act.b and Gat.a) share a 0.13 um bar on the first gate contact track whose level keeps Gat.d to Activ, so one gate contact serves both, and the bar can pass under a Metal1 column between them
    * - Metal2
@@ -66,7 +66,7 @@ Routing model
 
 Every node carries at most one net, and a wire or via carries the net of both its ends. Every net whose diffusion, gate or pin needs wire is connected as a tree: one node of its first terminal is its root, and every other node of the net hangs from a neighbour with a smaller depth label. The supplies hang from their rails. Every diffusion holds at least one contact, in one unbroken column, every poly group at least one gate contact, every signal pin at least one Via1 landing on a Metal2 track, and every bias pin some Metal2.
 
-Every rule that a routing shape can break is a constraint between candidate shapes. Shapes of different nets closer than M1.b, M1.e, M2.b or M2.e never coexist. Shapes of one net closer than the space must have a shape of that net that fills the gap, because the gap would be a notch. Cuts closer than V1.b or Cnt.b and poly pads closer than Gat.b never coexist. The Metal1 and Metal2 area of each net must reach M1.d and M2.d, counted on disjoint pieces so that the count never exceeds the drawn area. Nothing is checked after the solve. signoff's DRC judges the result, and a layout that it rejects is a fault of the model.
+Every rule that a routing shape can break is a constraint between candidate shapes. Shapes of different nets closer than M1.b, M1.e, M2.b or M2.e never coexist. Shapes of one net closer than the space must fill the gap between them with shapes of that net, because the gap would be a notch. The gap is cut into pieces at the edges of the shapes that reach into it, and the net fills it when it owns a shape that covers each piece, so a wire through a node fills the gap of its two neighbours. Cuts closer than V1.b or Cnt.b and poly pads closer than Gat.b never coexist. The Metal1 and Metal2 area of each net must reach M1.d and M2.d, counted on disjoint pieces so that the count never exceeds the drawn area. Nothing is checked after the solve. signoff's DRC judges the result, and a layout that it rejects is a fault of the model.
 
 The objectives are, in order, the fewest Via1 and Metal2 shapes, the most diffusion contacts, and the least wire. One CP-SAT call takes the first two together, each Via1 or Metal2 shape weighing more than all contacts, and a second call takes the wire length under a shorter limit (``cpsat_wire_limit``), since it only tidies a routing that already meets every rule.
 

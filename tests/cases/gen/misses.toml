@@ -23,17 +23,5 @@ tried = [
 recipe = "tests/cases/gen/ndrc4_trial.toml"
 reason = "with placement on CP-SAT (commit c1aa815) the least width is 17 sites, proven in 14.4 deterministic seconds, and CP-SAT proves that first topology unroutable in 22.4; a full build was not run. With placement on z3, placement stopped short of its least width within the rlimit, and of the first four topologies, at 37, 32, 33 and 38 sites, CP-SAT proved two infeasible (37 and 33) and left two undecided within 30 deterministic seconds"
 
-# Cases that build, but wider than their goal, each with what a full build gave.
-[[wide]]
-recipe = "tests/cases/gen/aoi22.toml"
-goal_sites = 6
-reason = "builds in 7 sites, where sg13g2_a22oi_1 takes 6: CP-SAT proved the three 6-site topologies tried infeasible, and a scratch run with the M1.d (Metal1 area) constraints left out routed them, so that rule on small pins decides the width"
-# each topology of `egret gen --out OUT tests/cases/gen/aoi22.toml` at commit 4038016 (placement then on z3), with CP-SAT's answer
-tried = [
-  "6 sites, N:MNB1=MNB2=MNA1'=MNA2';P:MPB1=MPB2'=MPA1'=MPA2: infeasible",
-  "6 sites, N:MNA2=MNA1=MNB2'=MNB1';P:MPA2'=MPA1=MPB2=MPB1': infeasible",
-  "6 sites, N:MNA1'=MNA2'=MNB1=MNB2;P:MPA1'=MPA2=MPB1=MPB2': infeasible",
-  "7 sites, N:MNB2'=MNB1'=MNA2=MNA1;P:MPB2=MPB1'=MPA2'=MPA1: infeasible",
-  "7 sites, N:MNB1=MNB2=MNA1' | MNA2;P:MPB1=MPB2'=MPA1'=MPA2: infeasible",
-  "7 sites, N:MNB1=MNB2=MNA1' | MNA2;P:MPB1=MPB2'=MPA1' | MPA2': routed, 6 Metal2 and Via1 shapes, 9 contacts missing",
-]
+# Cases that build, but wider than their goal, each with what a full build gave. None is
+# listed today.
