@@ -289,3 +289,14 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - high
      - The gap is cut into pieces at the edges of the shapes that reach into it, and the net fills it when it owns a covering shape of every piece. Gate contacts also take their Metal1 across the track as well as along it, with M1.c1 at both ends.
      - ``one_net_fills_a_gap_with_several_shapes`` and ``gap_is_filled_only_where_a_shape_covers_each_piece`` in src/route.rs, and ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs, which builds the and-or-invert 2-2 in 6 sites.
+   * - 44
+     - A wire that joins a node and a shape that covers it were never checked for a notch, because they touch at the node. The rails are nodes too, so two drops of VSS to the rail 55 nm apart were never checked, and one build of egret_c2_x1 left a 0.055 by 0.23 um slot between them, which signoff's DRC flagged as M1.b at (3.467, 0.335).
+     - high
+     - A shared rail no longer excuses two shapes from the space and notch rules. Only a shared Metal1 or Metal2 node does.
+     - ``wires_to_one_rail_are_checked_for_a_slot`` in src/route.rs, and signoff's DRC on every built cell.
+   * - 45
+     - The routing of egret_c2_x1 at 10 sites does not repeat. Five solves of one model and parameters file (2 workers, interleaved search, seed 1, 30 deterministic seconds), three in full builds and two alone, gave FEASIBLE four times and UNKNOWN once, and each pair of solutions that was compared differed. The three full builds gave three layouts. One worker repeats exactly but gave UNKNOWN.
+     - high
+     - Open. egret_c2_x1 stays in cells/next. A search that stops at its first solution, a solution hint, or a longer single-worker call would be tried next.
+     - None yet (pending rows egret_c2_x1 and cpsat_repeatability).
+

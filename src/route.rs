@@ -841,8 +841,7 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
             if second.layer != first.layer || second.shape.x0 >= first.shape.x1 + reach {
                 break;
             }
-            // Two shapes that join or cover one node already share its net and touch.
-            if first.ends.iter().any(|id| second.ends.contains(id)) {
+            if shares_a_joint(first, second, nodes) {
                 continue;
             }
             if first.nets.is_empty() || second.nets.is_empty() {
@@ -1090,6 +1089,12 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
 }
 
 /// The box between two shapes that do not touch.
+/// Two shapes that join or cover one Metal1 or Metal2 node already share its net and touch
+/// there. A rail is no such joint: two wires that drop to it side by side can leave a slot.
+fn shares_a_joint(first: &Carrier, second: &Carrier, nodes: &[Node]) -> bool {
+    first.ends.iter().any(|id| second.ends.contains(id) && !matches!(nodes[*id].place, Place::Rail(_)))
+}
+
 /// Splits a gap between two shapes into pieces at the edges of the other shapes of its layer
 /// that reach into it, and gives for each piece the shapes that cover it whole. A net fills the
 /// gap when it owns a covering shape of every piece.
@@ -1399,5 +1404,14 @@ mod tests {
         eprintln!("  {pieces:?}");
         assert_eq!(pieces, vec![vec![2], vec![2, 3], vec![3]]);
     }
-}
 
+    #[test]
+    fn wires_to_one_rail_are_checked_for_a_slot() {
+        eprintln!("route: two drops to the VSS rail 55 nm apart, and two wires that meet at a node");
+        let (frame, grid) = grid_frame(&[600, 815], &[1000], &[]);
+        let drop = |node: usize| Carrier { layer: Layer::Metal1, shape: Rect::new(frame.nodes[node].x - 80, -1780, frame.nodes[node].x + 80, 1000), nets: vec![], ends: vec![0, node] };
+        assert!(!shares_a_joint(&drop(grid[0][0]), &drop(grid[1][0]), &frame.nodes));
+        let along = Carrier { layer: Layer::Metal1, shape: Rect::new(600, 920, 815, 1080), nets: vec![], ends: vec![grid[0][0], grid[1][0]] };
+        assert!(shares_a_joint(&drop(grid[0][0]), &along, &frame.nodes));
+    }
+}

@@ -11,6 +11,6 @@ module egret_clkbuf_x4 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.158, 0.168);
+    (A => X) = (0.158, 0.167);
   endspecify
 endmodule

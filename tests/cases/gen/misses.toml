@@ -4,19 +4,14 @@
 
 [[miss]]
 recipe = "cells/next/egret_c2_x1.toml"
-reason = "CP-SAT proves the routing model infeasible for all ten topologies that placement gave from 8 to 11 sites with the rows in the recipe's order"
-# each topology of a full build at commit e3fe9a0 (a prime marks a finger with its drain on the left), with CP-SAT's answer
+reason = "routes at 10 sites, but not repeatably: the listed case is the first topology, at 8 sites, which CP-SAT proves infeasible"
+# each topology of three full builds at commit d6ede30 (a prime marks a finger with its drain on the left), with CP-SAT's answer
 tried = [
-  "8 sites, N: MNB2' MNA2 MNQ MNA1' MNB1' MNO; P: MPB2' MPA2 MPQ MPA1' MPB1' MPO: INFEASIBLE in 7.7 deterministic s",
-  "9 sites, N: MNB2' MNA2 MNQ MNA1' MNB1' MNO; P: MPB2' MPA2 MPQ MPA1' MPB1' MPO': INFEASIBLE in 13.5 deterministic s",
-  "9 sites, N: MNB2' MNA2 MNQ MNA1' MNB1' MNO'; P: MPB2' MPA2 MPQ MPA1' MPB1' MPO: INFEASIBLE in 12.9 deterministic s",
-  "9 sites, N: MNB2' MNA2 MNQ MNA1' MNB1' MNO'; P: MPB2' MPA2 MPQ MPA1' MPB1' MPO': INFEASIBLE in 12.4 deterministic s",
-  "10 sites, N: MNB2 MNA2 MNQ MNA1' MNB1' MNO; P: MPB2' MPA2 MPQ MPA1' MPB1' MPO: INFEASIBLE in 7.6 deterministic s",
-  "10 sites, N: MNB2 MNA2 MNQ MNA1' MNB1' MNO; P: MPB2 MPA2 MPQ MPA1' MPB1' MPO: INFEASIBLE in 7.1 deterministic s",
-  "10 sites, N: MNB2' MNA2 MNQ MNA1' MNB1' MNO; P: MPB2 MPA2 MPQ MPA1' MPB1' MPO: INFEASIBLE in 7.8 deterministic s",
-  "11 sites, N: MNB2 MNA2' MNQ MNA1' MNB1' MNO; P: MPB2' MPA2 MPQ MPA1' MPB1' MPO: INFEASIBLE in 13.8 deterministic s",
-  "11 sites, N: MNB2 MNA2' MNQ MNA1' MNB1' MNO; P: MPB2 MPA2' MPQ MPA1' MPB1' MPO: INFEASIBLE in 13.3 deterministic s",
-  "11 sites, N: MNB2' MNA2 MNQ MNA1' MNB1' MNO; P: MPB2 MPA2' MPQ MPA1' MPB1' MPO: INFEASIBLE in 13.8 deterministic s",
+  "8 sites, N:MNB2'=MNA2=MNQ=MNA1'=MNB1'=MNO;P:MPB2'=MPA2=MPQ=MPA1'=MPB1'=MPO: infeasible in 25.1 deterministic s",
+  "9 sites, N:MNB2'=MNA2=MNQ=MNA1'=MNB1'=MNO;P:MPB2'=MPA2=MPQ=MPA1'=MPB1' | MPO': unknown",
+  "9 sites, N:MNB2'=MNA2=MNQ=MNA1'=MNB1' | MNO';P:MPB2'=MPA2=MPQ=MPA1'=MPB1'=MPO: unknown",
+  "9 sites, N:MNB2'=MNA2=MNQ=MNA1'=MNB1' | MNO';P:MPB2'=MPA2=MPQ=MPA1'=MPB1' | MPO': unknown",
+  "10 sites, N:MNB2 | MNA2=MNQ=MNA1'=MNB1'=MNO;P:MPB2 | MPA2=MPQ=MPA1'=MPB1'=MPO: routed in all three, FEASIBLE near 31.7 deterministic s, a different routing each time",
 ]
 
 [[miss]]

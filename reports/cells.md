@@ -1,6 +1,6 @@
 # Generated cells
 
-Written by `egret gen --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit d6ede3096e64 with uncommitted changes. Placement and routing ran on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call, 3 for the wire length).
+Written by `egret gen --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit dca34e275088 with uncommitted changes. Placement and routing ran on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call, 3 for the wire length).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
@@ -33,15 +33,15 @@ Each objective is minimised in turn by one CP-SAT call, except the routing's fir
 | egret_buf_x2 | position | 1362 | proven minimal | 1 |
 | egret_buf_x2 | metal2 | 0 | proven minimal | 1 |
 | egret_buf_x2 | missing_contacts | 4 | proven minimal | 1 |
-| egret_buf_x2 | wire | 2930 | not proven minimal (bound 1362) | 1 |
+| egret_buf_x2 | wire | 2733 | not proven minimal (bound 1365) | 1 |
 | egret_clkbuf_x4 | sites | 7 | proven minimal | 1 |
 | egret_clkbuf_x4 | misaligned | 0 | proven minimal | 1 |
 | egret_clkbuf_x4 | wirelength | 714 | proven minimal | 1 |
 | egret_clkbuf_x4 | balance | 0 | proven minimal | 1 |
 | egret_clkbuf_x4 | position | 3230 | proven minimal | 1 |
-| egret_clkbuf_x4 | metal2 | 0 | not proven minimal | 1 |
-| egret_clkbuf_x4 | missing_contacts | 4 | not proven minimal | 1 |
-| egret_clkbuf_x4 | wire | 6737 | not proven minimal (bound 2228) | 1 |
+| egret_clkbuf_x4 | metal2 | 0 | proven minimal | 1 |
+| egret_clkbuf_x4 | missing_contacts | 4 | proven minimal | 1 |
+| egret_clkbuf_x4 | wire | 6682 | not proven minimal (bound 2202) | 1 |
 | egret_inv_x1 | sites | 3 | proven minimal | 1 |
 | egret_inv_x1 | misaligned | 0 | proven minimal | 1 |
 | egret_inv_x1 | wirelength | 0 | proven minimal | 1 |
@@ -57,4 +57,4 @@ Each objective is minimised in turn by one CP-SAT call, except the routing's fir
 | egret_inv_x4 | position | 2200 | proven minimal | 1 |
 | egret_inv_x4 | metal2 | 0 | proven minimal | 1 |
 | egret_inv_x4 | missing_contacts | 2 | proven minimal | 1 |
-| egret_inv_x4 | wire | 3686 | not proven minimal (bound 3557) | 1 |
+| egret_inv_x4 | wire | 3680 | proven minimal | 1 |
