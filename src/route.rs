@@ -528,7 +528,6 @@ enum Layer {
 }
 
 /// A shape that the routing may draw, with the literal of each net that can own it.
-#[derive(Debug)]
 struct Carrier {
     layer: Layer,
     shape: Rect,
@@ -883,17 +882,14 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
                     let pieces = fills_cache.entry((a, b)).or_insert_with(|| gap_fillers(&carriers, layer, a, b, &gap_box));
                     for &(net, var) in &first.nets {
                         let Some(&(_, other)) = second.nets.iter().find(|(n, _)| *n == net) else { continue };
-                        let mut open = false;
-                        let mut needs: Vec<Vec<Lit>> = Vec::new();
-                        for fillers in pieces.iter() {
-                            let filling: Vec<Lit> = fillers.iter().filter_map(|&index| carriers[index].nets.iter().find(|(n, _)| *n == net)).map(|(_, v)| literal(*v)).collect();
-                            open |= filling.is_empty();
-                            needs.push(filling);
-                        }
-                        if open {
+                        let fillings: Vec<Vec<Lit>> = pieces
+                            .iter()
+                            .map(|fillers| fillers.iter().filter_map(|&index| carriers[index].nets.iter().find(|(n, _)| *n == net)).map(|(_, v)| literal(*v)).collect())
+                            .collect();
+                        if fillings.iter().any(Vec::is_empty) {
                             model.linear(&[(var, 1), (other, 1)], 0, 1);
                         } else {
-                            for filling in &needs {
+                            for filling in &fillings {
                                 model.bool_or_if(&[literal(var), literal(other)], filling);
                             }
                         }
@@ -1088,7 +1084,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     Ok(Outcome::Routed(Routing { node_nets, used_edges, contacts, gate_contacts, accesses, objectives }))
 }
 
-/// The box between two shapes that do not touch.
 /// Two shapes that join or cover one Metal1 or Metal2 node already share its net and touch
 /// there. A rail is no such joint: two wires that drop to it side by side can leave a slot.
 fn shares_a_joint(first: &Carrier, second: &Carrier, nodes: &[Node]) -> bool {
@@ -1130,6 +1125,7 @@ fn gap_fillers(carriers: &[Carrier], layer: Layer, a: usize, b: usize, gap: &Rec
     pieces
 }
 
+/// The box between two shapes that do not touch.
 fn between(a: &Rect, b: &Rect) -> Rect {
     let (x0, x1) = if a.x1 <= b.x0 { (a.x1, b.x0) } else if b.x1 <= a.x0 { (b.x1, a.x0) } else { (a.x0.max(b.x0), a.x1.min(b.x1)) };
     let (y0, y1) = if a.y1 <= b.y0 { (a.y1, b.y0) } else if b.y1 <= a.y0 { (b.y1, a.y0) } else { (a.y0.max(b.y0), a.y1.min(b.y1)) };
@@ -1403,6 +1399,7 @@ mod tests {
         let pieces = gap_fillers(&carriers, Layer::Metal1, 0, 1, &gap);
         eprintln!("  {pieces:?}");
         assert_eq!(pieces, vec![vec![2], vec![2, 3], vec![3]]);
+        assert_eq!(gap_fillers(&carriers, Layer::Metal1, 1, 0, &between(&carriers[1].shape, &carriers[0].shape)), pieces, "the pieces depend on the order of the pair");
     }
 
     #[test]
