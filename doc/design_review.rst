@@ -295,7 +295,7 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - A shared rail no longer excuses two shapes from the space and notch rules. Only a shared Metal1 or Metal2 node does.
      - ``wires_to_one_rail_are_checked_for_a_slot`` in src/route.rs, and signoff's DRC on every built cell.
    * - 45
-     - The routing of egret_c2_x1 at 10 sites does not repeat. Five solves of one model and parameters file (2 workers, interleaved search, seed 1, 30 deterministic seconds), three in full builds and two alone, gave FEASIBLE four times and UNKNOWN once, and each pair of solutions that was compared differed. The three full builds gave three layouts. One worker repeats exactly but gave UNKNOWN.
+     - The routing of egret_c2_x1 at 10 sites does not repeat. Five solves of one model and parameters file (2 workers, interleaved search, seed 1, 30 deterministic seconds), three in full builds and two alone, gave FEASIBLE four times and UNKNOWN once, and each pair of solutions that was compared differed. The three full builds gave three layouts. One worker repeats exactly but gave UNKNOWN at 30 deterministic seconds. The library cell egret_clkbuf_x4 is exposed too: its first routing call ends OPTIMAL at 29.5 deterministic seconds, and two builds of one model file at commit fcdea2f gave two different optimal solutions and LEF.
      - high
      - Open. egret_c2_x1 stays in cells/next. A search that stops at its first solution, a solution hint, or a longer single-worker call would be tried next.
      - None yet (pending rows egret_c2_x1 and cpsat_repeatability).
