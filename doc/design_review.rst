@@ -163,7 +163,7 @@ The second generator still could not build egret_c2_x1, so the routing grid was 
      - CP-SAT's answer depends on the order in which the model is written: the same model with its variables declared in reverse gave the mirror placement at equal cost, so a model written from a hash map's iteration would change the views at random.
      - medium
      - Variables and constraints are written in a fixed order, never from a hash map's iteration, and the solve runs with a fixed seed, worker count and interleaved search.
-     - ``two_builds_give_equal_views`` in tests/generator.rs (every placement and routing model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check.
+     - ``two_builds_give_equal_views`` in tests/generator.rs (every placement and routing model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check. Row 45 shows that the fixed seed, worker count and interleaved search do not make every answer repeat.
    * - 22
      - A Via1 on Metal1 track 0 or 8 puts the M2.c1 end caps of its Metal2 0.165 um from the Metal2 of a block's power-grid via stacks in the rail bands, against M2.b (0.21 um).
      - medium
@@ -173,7 +173,7 @@ The second generator still could not build egret_c2_x1, so the routing grid was 
      - The generation budget rested on no measured rate. One deterministic second cost 0.6 to 2 s of wall time on 2 cores, and each call starts Python with ortools in about 1 s.
      - medium
      - A cell has a total routing budget in deterministic seconds (``cpsat_cell_budget``) besides the limit of each call, and the first two routing objectives share one call. The script reads the model with CP-SAT's own text reader, since the Python reader took 7.8 s on an 8 MB model.
-     - The generation time of every cell on 2 and 8 cores in doc/index.rst, with the run that made it.
+     - The generation time of every cell on 2 cores in doc/index.rst, with the run that made it (commit d6ede30). The 8-core times were not measured for that routing model (pending row generation_time_8_cores).
 
 Review of the landed characteriser, load-line study and QA decks
 ----------------------------------------------------------------
