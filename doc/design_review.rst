@@ -83,7 +83,7 @@ The first generator could not route a cell of more than four transistors, so the
      - With the diffusion edges at y = 0.59 and 3.195 um, the widest devices leave 0.62 um between the rows, and the PDK's 0.74/1.12 um widths leave 0.745 um. Two staggered poly pads need about 0.92 um, so the gates of a series stack at 0.31 um pitch cannot both hold a contact. The PDK's sg13g2_a22oi_1 draws its diffusions from 0.48 um and to 3.30 um, which leaves 0.96 um.
      - high
      - The diffusion edges may move to 0.48 and 3.30 um as in the PDK's cells. Where the widths leave less than 0.92 um, pads go past the ends of the stack or the inner gate sits at least 0.395 um from its neighbours.
-     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs builds the NAND2 and the and-or-invert 2-2 in the kit's 4 and 6 sites. egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
+     - Partly. The template has the PDK's edges and the bands of finding 20, gate contacts sit on tracks 3 and 4 (1.55 and 1.89 um), and the placement leaves a gate either (pad + Gat.b + Gat.a) / 2 to both neighbours or a pad plus Gat.b to one. ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs builds the NAND2 in the kit's 4 sites. The and-or-invert 2-2 takes 7 sites against the kit's 6, a listed miss in tests/cases/gen/misses.toml (pending row aoi22_width). egret_c2_x1 does not route yet: CP-SAT proves every topology that placement gave from 8 to 11 sites infeasible, and it is a listed miss in tests/cases/gen/misses.toml.
    * - 12
      - Widening does not converge. Placement knows neither contact room nor tracks, so it picks the same stacks at every width, and an unroutable grid usually ends as unknown, not unsat. At 0.2 to 3.3 million rlimit units a second, egret_ndrc4_x1 could take 16 minutes.
      - high
@@ -163,7 +163,7 @@ The second generator still could not build egret_c2_x1, so the routing grid was 
      - CP-SAT's answer depends on the order in which the model is written: the same model with its variables declared in reverse gave the mirror placement at equal cost, so a model written from a hash map's iteration would change the views at random.
      - medium
      - Variables and constraints are written in a fixed order, never from a hash map's iteration, and the solve runs with a fixed seed, worker count and interleaved search.
-     - ``two_builds_give_equal_views`` in tests/generator.rs (every placement and routing model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check. Row 45 shows that the fixed seed, worker count and interleaved search do not make every answer repeat.
+     - ``two_builds_give_equal_views`` in tests/generator.rs (every placement and routing model file and the GDS and LEF of egret_inv_x1 byte-equal from two processes), ``text_is_the_same_for_the_same_model`` in tests/cpsat.rs, ``routing_query_gives_one_answer_under_load`` in src/route.rs (one routing model solved three times per core at once), and signoff's rebuilt check.
    * - 22
      - A Via1 on Metal1 track 0 or 8 puts the M2.c1 end caps of its Metal2 0.165 um from the Metal2 of a block's power-grid via stacks in the rail bands, against M2.b (0.21 um).
      - medium
@@ -173,7 +173,7 @@ The second generator still could not build egret_c2_x1, so the routing grid was 
      - The generation budget rested on no measured rate. One deterministic second cost 0.6 to 2 s of wall time on 2 cores, and each call starts Python with ortools in about 1 s.
      - medium
      - A cell has a total routing budget in deterministic seconds (``cpsat_cell_budget``) besides the limit of each call, and the first two routing objectives share one call. The script reads the model with CP-SAT's own text reader, since the Python reader took 7.8 s on an 8 MB model.
-     - The generation time of every cell on 2 cores in doc/index.rst, with the run that made it (commit d6ede30). The 8-core times were not measured for that routing model (pending row generation_time_8_cores).
+     - The generation time of every cell on 2 and 8 cores in doc/index.rst, with the run that made it.
 
 Review of the landed characteriser, load-line study and QA decks
 ----------------------------------------------------------------
@@ -284,19 +284,3 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - medium
      - Open. A run with one worker, or a solution hint from the previous answer, would be tried next.
      - None yet (pending row cpsat_repeatability).
-   * - 43
-     - The router allowed two shapes of one net closer than M1.b only when a single other shape of that net covered the whole gap between them. A wire through a column node on the same track covers the gap in two pieces, so the model refused a net that runs past a node 85 nm from its neighbour. The and-or-invert 2-2 needed 7 sites against the kit's 6, and a variant of egret_c2_x1 with every crossing net split off was proven unroutable at 8 and 9 sites.
-     - high
-     - The gap is cut into pieces at the edges of the shapes that reach into it, and the net fills it when it owns a covering shape of every piece. Gate contacts also take their Metal1 across the track as well as along it, with M1.c1 at both ends.
-     - ``one_net_fills_a_gap_with_several_shapes`` and ``gap_is_filled_only_where_a_shape_covers_each_piece`` in src/route.rs, and ``kit_topologies_keep_the_kits_widths`` in tests/generator.rs, which builds the and-or-invert 2-2 in 6 sites.
-   * - 44
-     - A wire that joins a node and a shape that covers it were never checked for a notch, because they touch at the node. The rails are nodes too, so two drops of VSS to the rail 55 nm apart were never checked, and one build of egret_c2_x1 left a 0.055 by 0.23 um slot between them, which signoff's DRC flagged as M1.b at (3.467, 0.335).
-     - high
-     - A shared rail no longer excuses two shapes from the space and notch rules. Only a shared Metal1 or Metal2 node does.
-     - ``wires_to_one_rail_are_checked_for_a_slot`` in src/route.rs, and signoff's DRC on every built cell.
-   * - 45
-     - The routing of egret_c2_x1 at 10 sites does not repeat. Five solves of one model and parameters file (2 workers, interleaved search, seed 1, 30 deterministic seconds), three in full builds and two alone, gave FEASIBLE four times and UNKNOWN once, and each pair of solutions that was compared differed. The three full builds gave three layouts. One worker repeats exactly but gave UNKNOWN at 30 deterministic seconds. The library cell egret_clkbuf_x4 is exposed too: its first routing call ends OPTIMAL at 29.5 deterministic seconds, and two builds of one model file at commit fcdea2f gave two different optimal solutions and LEF.
-     - high
-     - Open. egret_c2_x1 stays in cells/next. A search that stops at its first solution, a solution hint, or a longer single-worker call would be tried next.
-     - None yet (pending rows egret_c2_x1 and cpsat_repeatability).
-

@@ -51,7 +51,7 @@ The routing grid follows what the PDK's own cells draw: Metal1 at its least widt
    * - diffusion contacts
      - a column of Cont at 0.34 um pitch, the first 0.15 um inside the rail-side Activ edge (less on a narrow finger); the Metal1 strip over a contact (0.16 by 0.26 um, with M1.c1) holds every track that it overlaps
    * - gate contacts
-     - on tracks 3 and 4 (y = 1.55 and 1.89 um), a 0.30 um poly pad with a tab back to its gate and a Metal1 landing of 0.26 by 0.16 um along the track or 0.16 by 0.26 um across it, only where the pad keeps Gat.b to other poly, Gat.d to Activ and the cut keeps Cnt.e
+     - on tracks 3 and 4 (y = 1.55 and 1.89 um), a 0.30 um poly pad with a tab back to its gate and a 0.26 by 0.16 um Metal1 landing, only where the pad keeps Gat.b to other poly, Gat.d to Activ and the cut keeps Cnt.e
    * - gate poly
      - straight lines; neighbouring lines of one net up to 1.02 um apart (a diffusion break: twice the contact extension, Act.b and Gat.a) share a 0.13 um bar on the first gate contact track whose level keeps Gat.d to Activ, so one gate contact serves both, and the bar can pass under a Metal1 column between them
    * - Metal2
@@ -66,7 +66,7 @@ Routing model
 
 Every node carries at most one net, and a wire or via carries the net of both its ends. Every net whose diffusion, gate or pin needs wire is connected as a tree: one node of its first terminal is its root, and every other node of the net hangs from a neighbour with a smaller depth label. The supplies hang from their rails. Every diffusion holds at least one contact, in one unbroken column, every poly group at least one gate contact, every signal pin at least one Via1 landing on a Metal2 track, and every bias pin some Metal2.
 
-Every rule that a routing shape can break is a constraint between candidate shapes. Shapes of different nets closer than M1.b, M1.e, M2.b or M2.e never coexist. Shapes of one net closer than the space must fill the gap between them with shapes of that net, because the gap would be a notch. The gap is cut into pieces at the edges of the shapes that reach into it, and the net fills it when it owns a shape that covers each piece, so a wire through a node fills the gap of its two neighbours. Cuts closer than V1.b or Cnt.b and poly pads closer than Gat.b never coexist. The Metal1 and Metal2 area of each net must reach M1.d and M2.d, counted on disjoint pieces so that the count never exceeds the drawn area. Nothing is checked after the solve. signoff's DRC judges the result, and a layout that it rejects is a fault of the model.
+Every rule that a routing shape can break is a constraint between candidate shapes. Shapes of different nets closer than M1.b, M1.e, M2.b or M2.e never coexist. Shapes of one net closer than the space must have a shape of that net that fills the gap, because the gap would be a notch. Cuts closer than V1.b or Cnt.b and poly pads closer than Gat.b never coexist. The Metal1 and Metal2 area of each net must reach M1.d and M2.d, counted on disjoint pieces so that the count never exceeds the drawn area. Nothing is checked after the solve. signoff's DRC judges the result, and a layout that it rejects is a fault of the model.
 
 The objectives are, in order, the fewest Via1 and Metal2 shapes, the most diffusion contacts, and the least wire. One CP-SAT call takes the first two together, each Via1 or Metal2 shape weighing more than all contacts, and a second call takes the wire length under a shorter limit (``cpsat_wire_limit``), since it only tidies a routing that already meets every rule.
 
@@ -91,8 +91,9 @@ Note these limits when you read a result.
 
 * M1.d is held for each net as a whole, not for each Metal1 piece. A net that Metal2 splits into two Metal1 pieces could leave one piece under 0.09 um². No library cell uses Metal2 yet.
 * The depth labels that connect each net are a weak relaxation. CP-SAT proves small routings quickly, but a net whose terminals lie 3 um apart can take it more than the limit to connect, so UNKNOWN on a large cell does not mean that the grid is too poor.
-* egret_c2_x1 routes at 10 sites, but not repeatably, so it stays in ``cells/next``. In three full builds at commit d6ede30 the first topology (8 sites, every diffusion shared) was proven infeasible, the three at 9 sites were left undecided, and the fifth, at 10 sites with the diffusion between B2 and A2 broken, routed each time with ZN on Metal2, eight Via1 and Metal2 shapes and a routing objective of 146. The three routings differed. CP-SAT finds this routing only near the 30 deterministic seconds of a call, and five solves of that one model file with 2 workers gave FEASIBLE four times and UNKNOWN once, with different solutions. One solve with 1 worker, which repeats exactly, gave UNKNOWN. One of the three builds also broke M1.b between two drops to the VSS rail, which the model now refuses (design review row 44). The extracted netlist of the 10-site layout passed signoff's lvs, pex, original, logic, liberty and arcs in a scratch run.
-* Placement keeps every gate at the least pitch that its topology allows and puts any extra width at both ends of the rows. Extra room between gates comes only from a flipped finger, which turns a shared diffusion into a break.
+* egret_c2_x1 is not routed. CP-SAT proves the routing model infeasible for each of the ten topologies that placement gives from 8 to 11 sites with the recipe's order, which ``tests/cases/gen/misses.toml`` lists. Runs of earlier versions of the model without the recipe's order, and with gate contacts on tracks 2 and 5 as well, found no routable topology up to 13 sites either. Q and ZN each join an NMOS to a PMOS diffusion, so each draws a Metal1 column across the channel, and with the recipe's order A, B and Q must all pass the ZN column. Metal2 runs only vertically, so it cannot carry a net across a column; only the column's own net can leave Metal1 for Metal2 and free the tracks under it. A Via1 landing is 0.21 um high, which leaves 0.155 um to a wire on the next track against M1.b (0.18 um), so a Via1 also closes both neighbouring tracks near its Metal2 track.
+* Placement keeps every gate at the least pitch that its topology allows and puts any extra width at both ends of the rows. The wider tries of egret_c2_x1 flip fingers, which turns a shared diffusion into a 1.02 um break, but they leave no more room between gates that share diffusion, so a Metal1 column of ZN or Q never moves onto a Metal2 track or away from a neighbouring gate contact.
+* The and-or-invert 2-2 test cell needs 7 sites and six Metal2 and Via1 shapes, where sg13g2_a22oi_1 takes 6 sites. Its three 6-site topologies are proven infeasible, and without the M1.d rows of the model the first of them routes, so the least area of the input pins decides it. The PDK's cells meet M1.d with Metal1 pads of any shape, which the track grid cannot draw.
 
 Generation time
 ---------------

@@ -194,7 +194,7 @@ The budget column gives the plan's estimate on 2 cores. The measured column come
      - 58 min
      - 2226 s
 
-The generator places and routes with one CP-SAT process of 2 workers at a time, so a cell takes about as long on 2 cores as on 8. Each cell below was generated alone with ``taskset -c 6,7 target/release/egret gen --out DIR RECIPE`` at commit d6ede30, which fills a gap of one net by several shapes (design review row 43), while other runs used the other six cores. The times are wall times from ``/usr/bin/time``. A cell makes five placement calls for each topology that it tries, one routing call, and a second one when the first has routed it. Each call starts a Python process. The generator was not timed on 8 cores at this commit, nor after the rail fix of design review row 44, which changes the routing models again.
+The generator places and routes with one CP-SAT process of 2 workers at a time, so a cell takes about as long on 2 cores as on 8. For the 2-core column each cell was generated alone with ``taskset -c 4,5 target/release/egret gen --out DIR RECIPE`` at commit c1aa815, while egret_c2_x1 ran on cores 6 and 7. For the 8-core column each cell was generated alone on the idle machine, without taskset, at commit 4103503, which has the same placement and routing models. Both are wall times from ``/usr/bin/time``. A cell makes five placement calls for each topology that it tries, one routing call, and a second one when the first has routed it. Each call starts a Python process. The and-or-invert 2-2 took longer on 8 cores than on 2, which design review row 42 may explain: its routing answer is not always the same.
 
 .. list-table::
    :header-rows: 1
@@ -203,39 +203,46 @@ The generator places and routes with one CP-SAT process of 2 workers at a time, 
      - sites
      - CP-SAT calls
      - generation time, 2 cores
+     - generation time, 8 cores
    * - egret_inv_x1
      - 3
      - 7
-     - 12.7 s
+     - 12.5 s
+     - 13.8 s
    * - egret_inv_x4
      - 6
      - 7
-     - 38.5 s
+     - 38.4 s
+     - 36.1 s
    * - egret_buf_x2
      - 5
      - 7
-     - 37.5 s
+     - 37.8 s
+     - 38.1 s
    * - egret_clkbuf_x4
      - 7
      - 7
-     - 141.5 s
+     - 75.1 s
+     - 71.1 s
    * - all four library cells
      -
      - 28
-     - 230.2 s
+     - 163.8 s
+     - 159.1 s
    * - nand2 (test cell)
      - 4
      - 7
-     - 26.5 s
+     - 18.8 s
+     - 18.4 s
    * - aoi22 (test cell)
-     - 6
      - 7
-     - 90.7 s
-   * - egret_c2_x1 (cells/next)
-     - 10
-     - 31
-     - 442.3 s
+     - 37
+     - 178.9 s
+     - 212.2 s
+   * - egret_c2_x1
+     - none, every topology from 8 to 11 sites proven unroutable
+     - 60
+     - 340.8 s until it gives up
+     - 357.6 s until it gives up
 
-At that commit egret_clkbuf_x4 takes twice as long as before the gap fix, because its first routing call runs to the 30 deterministic seconds of its limit with 4 contacts missing, where it used to prove 7 missing contacts least. egret_c2_x1 spends 4 of its 5 routing calls on the topologies at 8 and 9 sites. With it, the five cells would take about 11 minutes on 2 cores, which misses the 5 minutes that the generator is held to.
-
-Before the gap fix, at commit 4103503, the four library cells took 163.8 s on 2 cores and 159.1 s on 8, cell by cell, and 157.6 s in one process on 8 cores.
+The four library cells in one process (``egret gen --out build`` with their four recipes, as ``make cells`` runs it) took 135 s on cores 4 and 5 at commit 2b0bd80, which has the same placement and routing models, and 157.6 s on the idle machine at commit 4103503.

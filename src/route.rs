@@ -452,10 +452,8 @@ pub fn frame(fingers: &[Finger], uncontacted: &BTreeSet<String>, placement: &Pla
                 // A pad near a shape of its own group that it does not touch leaves a notch.
                 let no_notch = groups[index].shapes.iter().all(|shape| shape.touches(&pad) || shape.spacing(&pad) >= poly_space);
                 if clear && touches_own && no_notch && clear_of_actives(&pad, active_space, None) && clear_of_actives(&cut, contact_active_space, None) {
-                    // the Metal1 over the cut runs along the track or across it, with M1.c1 at its ends
-                    for metal in [Rect::centred(x, y, contact + 2 * endcap, wire), Rect::centred(x, y, wire, contact + 2 * endcap)] {
-                        groups[index].candidates.push(GateContact { node: id, pad, cut, metal });
-                    }
+                    let metal = Rect::centred(x, y, contact + 2 * endcap, wire);
+                    groups[index].candidates.push(GateContact { node: id, pad, cut, metal });
                 }
             }
         }
@@ -833,14 +831,15 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
     }
     let implied = |first: &Carrier, second: &Carrier| first.ends.iter().any(|&x| second.ends.iter().any(|&y| node_conflicts.contains(&(x.min(y), x.max(y)))));
 
-    let mut fills_cache: BTreeMap<(usize, usize), Vec<Vec<usize>>> = BTreeMap::new();
+    let mut fills_cache: BTreeMap<(usize, usize), Vec<usize>> = BTreeMap::new();
     for (position, &a) in order.iter().enumerate() {
         for &b in &order[position + 1..] {
             let (first, second) = (&carriers[a], &carriers[b]);
             if second.layer != first.layer || second.shape.x0 >= first.shape.x1 + reach {
                 break;
             }
-            if shares_a_joint(first, second, nodes) {
+            // Two shapes that join or cover one node already share its net and touch.
+            if first.ends.iter().any(|id| second.ends.contains(id)) {
                 continue;
             }
             if first.nets.is_empty() || second.nets.is_empty() {
@@ -876,22 +875,18 @@ pub fn model(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
                         continue;
                     }
 
-                    // one net closer than the space leaves a notch unless its shapes fill the gap, each
-                    // piece of the gap by one shape at least
+                    // one net closer than the space leaves a notch unless one of its shapes fills the gap
                     let gap_box = between(&first.shape, &second.shape);
-                    let pieces = fills_cache.entry((a, b)).or_insert_with(|| gap_fillers(&carriers, layer, a, b, &gap_box));
+                    let fills = fills_cache.entry((a, b)).or_insert_with(|| {
+                        (0..carriers.len()).filter(|&index| index != a && index != b && carriers[index].layer == layer && carriers[index].shape.contains(&gap_box)).collect()
+                    });
                     for &(net, var) in &first.nets {
                         let Some(&(_, other)) = second.nets.iter().find(|(n, _)| *n == net) else { continue };
-                        let fillings: Vec<Vec<Lit>> = pieces
-                            .iter()
-                            .map(|fillers| fillers.iter().filter_map(|&index| carriers[index].nets.iter().find(|(n, _)| *n == net)).map(|(_, v)| literal(*v)).collect())
-                            .collect();
-                        if fillings.iter().any(Vec::is_empty) {
+                        let filling: Vec<Lit> = fills.iter().filter_map(|&index| carriers[index].nets.iter().find(|(n, _)| *n == net)).map(|(_, v)| literal(*v)).collect();
+                        if filling.is_empty() {
                             model.linear(&[(var, 1), (other, 1)], 0, 1);
                         } else {
-                            for filling in &fillings {
-                                model.bool_or_if(&[literal(var), literal(other)], filling);
-                            }
+                            model.bool_or_if(&[literal(var), literal(other)], &filling);
                         }
                     }
                 }
@@ -1082,47 +1077,6 @@ pub fn route(circuit: &Circuit, signals: &[String], bias: &[String], frame: &Fra
         }
     }
     Ok(Outcome::Routed(Routing { node_nets, used_edges, contacts, gate_contacts, accesses, objectives }))
-}
-
-/// Two shapes that join or cover one Metal1 or Metal2 node already share its net and touch
-/// there. A rail is no such joint: two wires that drop to it side by side can leave a slot.
-fn shares_a_joint(first: &Carrier, second: &Carrier, nodes: &[Node]) -> bool {
-    first.ends.iter().any(|id| second.ends.contains(id) && !matches!(nodes[*id].place, Place::Rail(_)))
-}
-
-/// Splits a gap between two shapes into pieces at the edges of the other shapes of its layer
-/// that reach into it, and gives for each piece the shapes that cover it whole. A net fills the
-/// gap when it owns a covering shape of every piece.
-fn gap_fillers(carriers: &[Carrier], layer: Layer, a: usize, b: usize, gap: &Rect) -> Vec<Vec<usize>> {
-    let reaching: Vec<usize> = (0..carriers.len())
-        .filter(|&index| index != a && index != b && carriers[index].layer == layer)
-        .filter(|&index| {
-            let shape = &carriers[index].shape;
-            shape.x0 <= gap.x1 && shape.x1 >= gap.x0 && shape.y0 <= gap.y1 && shape.y1 >= gap.y0
-        })
-        .collect();
-    let cuts = |low: i64, high: i64, ends: &dyn Fn(&Rect) -> [i64; 2]| -> Vec<i64> {
-        let mut list: BTreeSet<i64> = [low, high].into_iter().collect();
-        for &index in &reaching {
-            for end in ends(&carriers[index].shape) {
-                if end > low && end < high {
-                    list.insert(end);
-                }
-            }
-        }
-        let list: Vec<i64> = list.into_iter().collect();
-        if list.len() == 1 { vec![list[0], list[0]] } else { list }
-    };
-    let xs = cuts(gap.x0, gap.x1, &|shape| [shape.x0, shape.x1]);
-    let ys = cuts(gap.y0, gap.y1, &|shape| [shape.y0, shape.y1]);
-    let mut pieces = Vec::new();
-    for x in xs.windows(2) {
-        for y in ys.windows(2) {
-            let piece = Rect::new(x[0], y[0], x[1], y[1]);
-            pieces.push(reaching.iter().copied().filter(|&index| carriers[index].shape.contains(&piece)).collect());
-        }
-    }
-    pieces
 }
 
 /// The box between two shapes that do not touch.
@@ -1379,36 +1333,5 @@ mod tests {
             terminal(&mut frame, grid[1][0], "Q");
             assert_eq!(solve(&frame, &format!("space-{distance}")), expected, "{} nm apart", distance - 160);
         }
-    }
-
-    #[test]
-    fn one_net_fills_a_gap_with_several_shapes() {
-        eprintln!("route: one net along 0.16 by 0.6 um nodes 100 nm apart, where no one shape fills the gap of nodes 300 nm apart");
-        let (mut frame, grid) = grid_of(&[600, 700, 800, 900, 1000], &[1000], &[], 600);
-        terminal(&mut frame, grid[0][0], "P");
-        terminal(&mut frame, grid[4][0], "P");
-        assert_eq!(solve(&frame, "fill-two"), Status::Optimal);
-    }
-
-    #[test]
-    fn gap_is_filled_only_where_a_shape_covers_each_piece() {
-        eprintln!("route: the pieces of a 200 nm gap and the shapes that cover each");
-        let carrier = |x0: i64, x1: i64| Carrier { layer: Layer::Metal1, shape: Rect::new(x0, 0, x1, 160), nets: vec![(0, 0)], ends: vec![] };
-        let carriers = vec![carrier(0, 100), carrier(300, 400), carrier(50, 200), carrier(180, 350), Carrier { layer: Layer::Metal2, ..carrier(90, 320) }];
-        let gap = between(&carriers[0].shape, &carriers[1].shape);
-        let pieces = gap_fillers(&carriers, Layer::Metal1, 0, 1, &gap);
-        eprintln!("  {pieces:?}");
-        assert_eq!(pieces, vec![vec![2], vec![2, 3], vec![3]]);
-        assert_eq!(gap_fillers(&carriers, Layer::Metal1, 1, 0, &between(&carriers[1].shape, &carriers[0].shape)), pieces, "the pieces depend on the order of the pair");
-    }
-
-    #[test]
-    fn wires_to_one_rail_are_checked_for_a_slot() {
-        eprintln!("route: two drops to the VSS rail 55 nm apart, and two wires that meet at a node");
-        let (frame, grid) = grid_frame(&[600, 815], &[1000], &[]);
-        let drop = |node: usize| Carrier { layer: Layer::Metal1, shape: Rect::new(frame.nodes[node].x - 80, -1780, frame.nodes[node].x + 80, 1000), nets: vec![], ends: vec![0, node] };
-        assert!(!shares_a_joint(&drop(grid[0][0]), &drop(grid[1][0]), &frame.nodes));
-        let along = Carrier { layer: Layer::Metal1, shape: Rect::new(600, 920, 815, 1080), nets: vec![], ends: vec![grid[0][0], grid[1][0]] };
-        assert!(shares_a_joint(&drop(grid[0][0]), &along, &frame.nodes));
     }
 }

@@ -11,6 +11,6 @@ module egret_buf_x2 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.145, 0.141);
+    (A => X) = (0.145, 0.140);
   endspecify
 endmodule

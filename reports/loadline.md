@@ -1,6 +1,6 @@
 # Load lines of the MOS-NDR C-elements
 
-Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit dca34e275088 with uncommitted changes. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
+Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit e36e6fbbb7e1. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
 
 ## Bias
 
