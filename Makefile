@@ -115,11 +115,11 @@ $(KIT_EXTRACTED) &: signoff/egret.toml
 $(COMPARE_REPORT): $(EGRET) $(LIBS) $(KIT_LIBS) benches/kit_compare.toml
 	$(EGRET) compare --config benches/kit_compare.toml --out $@
 
-# sweep the load lines of the NDR schematics at every corner of the study, and plot tt and ss
+# sweep the load lines of the NDR schematics at every corner of the study, time their reset over the operating range, and plot tt and ss
 loadline: $(LOADLINE_REPORT) $(LOADLINE_PLOT)
 
 $(LOADLINE_REPORT) &: $(EGRET) benches/loadline.toml $(NDR_SCHEMATICS) signoff/egret.limits.toml
-	time $(EGRET) loadline --config benches/loadline.toml --out build/loadline --report $(LOADLINE_REPORT)
+	time $(EGRET) loadline --config benches/loadline.toml --jobs $(JOBS) --out build/loadline --report $(LOADLINE_REPORT)
 
 $(LOADLINE_PLOT): $(LOADLINE_REPORT) benches/plot_loadline.py $(VENV_STAMP)
 	$(VENV)/bin/python benches/plot_loadline.py --curves build/loadline --cells $(notdir $(NDR_SCHEMATICS:.spice=)) --out $@

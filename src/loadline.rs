@@ -1,7 +1,7 @@
 // Load-line study of the MOS-NDR C-elements
 
 use crate::char::{self, Corner};
-use crate::wave::{self, Edge};
+use crate::wave::{self, Edge, Wave};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -29,6 +29,12 @@ const RAMP_STEP_S: f64 = 5e-9;
 /// Q must end a vector within this share of the supply from its rail.
 const Q_SETTLED: f64 = 0.1;
 
+/// The last vector of the sequence runs on this long, so that a slow reset is still timed. A
+/// reset that is slower still is timed again in a run of this length with a coarser step.
+const RESET_TAIL_S: f64 = 10e-9;
+const LONG_TAIL_S: f64 = 2e-6;
+const LONG_STEP_S: f64 = 1e-9;
+
 #[derive(Debug, Clone, Copy)]
 pub struct Bias {
     pub vnmos: f64,
@@ -44,6 +50,13 @@ pub struct CellEntry {
     pub schematic: PathBuf,
 }
 
+/// The reset row: x must pass below the valley within `max_ns` at every crossing.
+#[derive(Debug, Clone)]
+pub struct ResetRow {
+    pub max_ns: f64,
+    pub crossings: Vec<Corner>,
+}
+
 #[derive(Debug, Clone)]
 pub struct Config {
     pub path: PathBuf,
@@ -51,6 +64,7 @@ pub struct Config {
     pub step_v: f64,
     pub corners: Vec<String>,
     pub cells: Vec<CellEntry>,
+    pub reset: ResetRow,
 }
 
 impl Config {
@@ -95,12 +109,57 @@ impl Config {
             }
             cells.push(CellEntry { name: text("name")?, inputs, bench: text("bench")?, schematic: text("schematic")?.into() });
         }
-        Ok(Config { path: path.to_path_buf(), bias, step_v, corners, cells })
+        let reset = reset_row(&table).with_context(|| format!("{}: [reset]", path.display()))?;
+        Ok(Config { path: path.to_path_buf(), bias, step_v, corners, cells, reset })
     }
 
     pub fn cell(&self, name: &str) -> Result<&CellEntry> {
         self.cells.iter().find(|cell| cell.name == name).with_context(|| format!("{} has no cell {name}", self.path.display()))
     }
+}
+
+/// Reads the reset row and its crossings of process, supply and temperature.
+fn reset_row(table: &toml::Table) -> Result<ResetRow> {
+    let section = table.get("reset").and_then(|value| value.as_table()).context("no [reset]")?;
+    let numbers = |key: &str| -> Result<Vec<f64>> {
+        let list = section.get(key).and_then(|value| value.as_array()).with_context(|| format!("no list {key}"))?;
+        let found: Vec<f64> = list.iter().map(|value| value.as_float().or(value.as_integer().map(|whole| whole as f64)).with_context(|| format!("{key} holds a value that is not a number"))).collect::<Result<_>>()?;
+        if found.is_empty() {
+            bail!("{key} is empty");
+        }
+        Ok(found)
+    };
+    let max_ns = section.get("max_ns").and_then(|value| value.as_float().or(value.as_integer().map(|whole| whole as f64))).context("no max_ns")?;
+    if !(max_ns > 0.0 && max_ns * 1e-9 <= VECTOR_S) {
+        bail!("max_ns {max_ns} is not within one {:.0} ns vector", VECTOR_S * 1e9);
+    }
+    let processes: Vec<String> = section
+        .get("processes")
+        .and_then(|value| value.as_array())
+        .context("no list processes")?
+        .iter()
+        .map(|value| value.as_str().map(str::to_string).context("a process is not a name"))
+        .collect::<Result<_>>()?;
+    if processes.is_empty() {
+        bail!("processes is empty");
+    }
+    if let Some(bad) = processes.iter().find(|process| !["tt", "ss", "ff", "sf", "fs"].contains(&process.as_str())) {
+        bail!("process '{bad}' is not tt, ss, ff, sf or fs");
+    }
+    let supplies = numbers("vdd")?;
+    if let Some(bad) = supplies.iter().find(|vdd| !(**vdd > 0.0 && **vdd <= 2.0)) {
+        bail!("supply {bad} V is not between 0 and 2 V");
+    }
+    let temperatures = numbers("temp")?;
+    let mut crossings = Vec::new();
+    for process in &processes {
+        for &vdd in &supplies {
+            for &temp in &temperatures {
+                crossings.push(Corner { name: format!("{process}_{vdd}V_{temp}C"), process: process.clone(), vdd, temp });
+            }
+        }
+    }
+    Ok(ResetRow { max_ns, crossings })
 }
 
 /// One DC sweep of x in one input state.
@@ -176,6 +235,32 @@ fn interpolate(volts: &[f64], values: &[f64], at: f64) -> f64 {
     values[k - 1] + (values[k] - values[k - 1]) * (at - v0) / (v1 - v0)
 }
 
+/// Peak and valley of the NDR as (volts, amperes), from a sweep with both core PMOS off and its finer points.
+pub fn extremes(sweep: &Sweep) -> Result<((f64, f64), (f64, f64))> {
+    let volts = &sweep.volts;
+    let mut curve: Vec<(f64, f64)> = volts.iter().cloned().zip(sweep.ndr.iter().cloned()).chain(sweep.fine.iter().cloned()).collect();
+    if curve.len() < 3 {
+        bail!("the NDR curve has fewer than three points");
+    }
+    if curve.iter().any(|(v, i)| !v.is_finite() || !i.is_finite()) {
+        bail!("a finer point of the NDR curve is not a finite number");
+    }
+    curve.sort_by(|a, b| a.0.total_cmp(&b.0));
+    curve.dedup_by(|a, b| (a.0 - b.0).abs() < 1e-9);
+    let last = volts[volts.len() - 1];
+    let Some(peak) = (1..curve.len() - 1).find(|&k| curve[k].1 > curve[k - 1].1 && curve[k + 1].1 < curve[k].1) else {
+        bail!("the NDR current has no peak between 0 and {last:.3} V");
+    };
+    let valley = (peak + 1..curve.len()).min_by(|&a, &b| curve[a].1.total_cmp(&curve[b].1)).unwrap();
+    if valley == curve.len() - 1 {
+        bail!("the NDR current has no valley: it still falls at {last:.3} V");
+    }
+    if curve[valley].1 <= 0.0 {
+        bail!("the NDR valley current is {:e} A, not positive", curve[valley].1);
+    }
+    Ok((curve[peak], curve[valley]))
+}
+
 /// Works out the load-line figures from the sweeps of every input state.
 pub fn figures(sweeps: &[Sweep]) -> Result<Figures> {
     let all_low = sweeps.iter().position(|sweep| sweep.state.iter().all(|high| !high)).context("no sweep with every input low")?;
@@ -199,25 +284,9 @@ pub fn figures(sweeps: &[Sweep]) -> Result<Figures> {
         }
     }
 
-    // peak and valley of the NDR, from the state with both core PMOS off, with its finer points
+    // peak and valley of the NDR, from the state with both core PMOS off
     let ndr = &sweeps[all_low].ndr;
-    let mut curve: Vec<(f64, f64)> = volts.iter().cloned().zip(ndr.iter().cloned()).chain(sweeps[all_low].fine.iter().cloned()).collect();
-    if curve.iter().any(|(v, i)| !v.is_finite() || !i.is_finite()) {
-        bail!("a finer point of the NDR curve is not a finite number");
-    }
-    curve.sort_by(|a, b| a.0.total_cmp(&b.0));
-    curve.dedup_by(|a, b| (a.0 - b.0).abs() < 1e-9);
-    let Some(peak) = (1..curve.len() - 1).find(|&k| curve[k].1 > curve[k - 1].1 && curve[k + 1].1 < curve[k].1) else {
-        bail!("the NDR current has no peak between 0 and {:.3} V", volts[count - 1]);
-    };
-    let valley = (peak + 1..curve.len()).min_by(|&a, &b| curve[a].1.total_cmp(&curve[b].1)).unwrap();
-    if valley == curve.len() - 1 {
-        bail!("the NDR current has no valley: it still falls at {:.3} V", volts[count - 1]);
-    }
-    let ((v_peak, i_peak), (v_valley, i_valley)) = (curve[peak], curve[valley]);
-    if i_valley <= 0.0 {
-        bail!("the NDR valley current is {i_valley:e} A, not positive");
-    }
+    let ((v_peak, i_peak), (v_valley, i_valley)) = extremes(&sweeps[all_low])?;
     let below_peak: Vec<usize> = (0..count).filter(|&k| volts[k] <= v_peak).collect();
     let up_to_valley: Vec<usize> = (0..count).filter(|&k| volts[k] <= v_valley).collect();
 
@@ -359,14 +428,14 @@ fn bench_top(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], 
     out
 }
 
-/// Writes the deck that sweeps x in every input state.
-pub fn sweep_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String]) -> String {
+/// Writes the deck that sweeps x in the given input states, each a bit a input.
+pub fn sweep_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], states: &[u32]) -> String {
     let mut out = bench_top(setup, netlist, cell, ports, &format!("{} load lines", cell.name));
     for input in &cell.inputs {
         writeln!(out, "vin_{} {} 0 0", input.to_lowercase(), input.to_lowercase()).unwrap();
     }
     out += "vx x 0 0\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n";
-    for state in 0..(1u32 << cell.inputs.len()) {
+    for &state in states {
         for (bit, input) in cell.inputs.iter().enumerate() {
             let level = if state >> bit & 1 == 1 { setup.vdd } else { 0.0 };
             writeln!(out, "alter vin_{} dc {level}", input.to_lowercase()).unwrap();
@@ -421,24 +490,38 @@ pub fn fine_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[Strin
 
 /// Runs the sweeps of one cell in a folder, and then the finer ones around the peak and valley.
 pub fn run_sweeps(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<Vec<Sweep>> {
+    let states: Vec<u32> = (0..(1u32 << cell.inputs.len())).collect();
+    let mut sweeps = run_states(setup, run, netlist_text, cell, folder, &states)?;
+
+    // The valley is a sharp corner where g switches, so the coarse grid can miss it by 20 %.
+    let coarse = figures(&sweeps)?;
+    refine(setup, run, netlist_text, cell, folder, &mut sweeps, (coarse.v_peak, coarse.v_valley))?;
+    Ok(sweeps)
+}
+
+/// Sweeps x in the given input states, in one ngspice run.
+fn run_states(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, states: &[u32]) -> Result<Vec<Sweep>> {
     let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
-    let deck = sweep_deck(setup, Path::new("cell.spice"), cell, &ports);
+    let deck = sweep_deck(setup, Path::new("cell.spice"), cell, &ports, states);
     let sweep_folder = folder.join("sweep");
     let mut sweeps = Vec::new();
     char::empty_folder(&sweep_folder)?;
     std::fs::write(sweep_folder.join("cell.spice"), &exposed)?;
     char::run_ngspice_in(run, &sweep_folder, &deck)?;
-    for state in 0..(1u32 << cell.inputs.len()) {
+    for &state in states {
         let path = sweep_folder.join(format!("state{state}.txt"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
         let levels: Vec<bool> = (0..cell.inputs.len()).map(|bit| state >> bit & 1 == 1).collect();
         sweeps.push(read_sweep(&text, levels).with_context(|| format!("in {}", path.display()))?);
     }
+    Ok(sweeps)
+}
 
-    // The valley is a sharp corner where g switches, so the coarse grid can miss it by 20 %.
-    let coarse = figures(&sweeps)?;
+/// Adds finer points around a coarse peak and valley to the all-low sweep.
+fn refine(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, sweeps: &mut [Sweep], (v_peak, v_valley): (f64, f64)) -> Result<()> {
+    let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
     let span = 2.0 * setup.step_v;
-    let windows = [(coarse.v_peak - span, coarse.v_peak + span), (coarse.v_valley - span, coarse.v_valley + span)];
+    let windows = [(v_peak - span, v_peak + span), (v_valley - span, v_valley + span)];
     let fine_folder = folder.join("fine");
     char::empty_folder(&fine_folder)?;
     std::fs::write(fine_folder.join("cell.spice"), &exposed)?;
@@ -450,7 +533,15 @@ pub fn run_sweeps(setup: &Setup, run: &char::Settings, netlist_text: &str, cell:
         let fine = read_sweep(&text, vec![false; cell.inputs.len()]).with_context(|| format!("in {}", path.display()))?;
         sweeps[all_low].fine.extend(fine.volts.iter().cloned().zip(fine.ndr.iter().cloned()));
     }
-    Ok(sweeps)
+    Ok(())
+}
+
+/// Peak and valley of the NDR with every input low, from the sweep of that state alone.
+pub fn run_extremes(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<((f64, f64), (f64, f64))> {
+    let mut sweeps = run_states(setup, run, netlist_text, cell, folder, &[0])?;
+    let (peak, valley) = extremes(&sweeps[0])?;
+    refine(setup, run, netlist_text, cell, folder, &mut sweeps, (peak.0, valley.0))?;
+    extremes(&sweeps[0])
 }
 
 
@@ -495,7 +586,9 @@ pub struct VectorEnd {
     pub pass: bool,
 }
 
-pub fn transient_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], vectors: &[Vec<bool>]) -> String {
+/// Writes the sequence deck. The last vector runs on for `tail_s` past its own length, and the
+/// time step is at most `step_s`.
+pub fn transient_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], vectors: &[Vec<bool>], tail_s: f64, step_s: f64) -> String {
     let vdd = setup.vdd;
     let mut out = bench_top(setup, netlist, cell, ports, &format!("{} input sequence", cell.name));
     for (bit, input) in cell.inputs.iter().enumerate() {
@@ -512,9 +605,11 @@ pub fn transient_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[
         writeln!(out, "vin_{} {} 0 pwl({})", input.to_lowercase(), input.to_lowercase(), points.join(" ")).unwrap();
     }
     writeln!(out, "cload q 0 {Q_LOAD_F:e}").unwrap();
-    let stop = vectors.len() as f64 * VECTOR_S;
+    // Stop half a step past the last vector, written in few digits. ngspice reads a long mantissa
+    // such as 2.8000000000000003e-8 a little off the step grid and gives up on a last step of 1e-23 s.
+    let stop = ((vectors.len() as f64 * VECTOR_S + tail_s + step_s / 2.0) * 1e15).round() / 1e15;
     out += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n";
-    writeln!(out, "tran {:e} {stop:e} 0 {MAX_STEP_S:e}", MAX_STEP_S / 2.0).unwrap();
+    writeln!(out, "tran {:e} {stop:e} 0 {step_s:e}", step_s / 2.0).unwrap();
     writeln!(out, "let supply = -(i(vvdd)*{vdd} + i(vvnmos)*{} + i(vvinv)*{} + i(vvbias)*{})/{vdd}", setup.bias.vnmos * vdd, setup.bias.vinv * vdd, setup.bias.vbias * vdd).unwrap();
     out += "wrdata sequence.txt v(q) supply v(x)\nquit\n.endc\n.end\n";
     out
@@ -535,16 +630,126 @@ pub fn vector_ends(text: &str, vectors: &[Vec<bool>], vdd: f64) -> Result<Vec<Ve
 }
 
 pub fn run_transient(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<Vec<VectorEnd>> {
+    Ok(run_sequence(setup, run, netlist_text, cell, folder, RESET_TAIL_S, MAX_STEP_S)?.ends)
+}
+
+/// The sequence run: Q at each vector's end, and x over the whole run.
+pub struct Sequence {
+    pub ends: Vec<VectorEnd>,
+    pub x: Wave,
+}
+
+fn run_sequence(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, tail_s: f64, step_s: f64) -> Result<Sequence> {
     let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
     let sequence = vectors(cell.inputs.len());
-    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence);
+    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence, tail_s, step_s);
     let tran_folder = folder.join("sequence");
     char::empty_folder(&tran_folder)?;
     std::fs::write(tran_folder.join("cell.spice"), &exposed)?;
     char::run_ngspice_in(run, &tran_folder, &deck)?;
     let path = tran_folder.join("sequence.txt");
     let text = std::fs::read_to_string(&path).with_context(|| format!("ngspice wrote no {}", path.display()))?;
-    vector_ends(&text, &sequence, setup.vdd).with_context(|| format!("in {}", path.display()))
+    let ends = vector_ends(&text, &sequence, setup.vdd).with_context(|| format!("in {}", path.display()))?;
+    let x = wave::read_wrdata(&text, &["v(q)", "supply", "v(x)"]).with_context(|| format!("in {}", path.display()))?.remove(2);
+    Ok(Sequence { ends, x })
+}
+
+/// Time from the middle of the last falling input edge to x falling through `level`, in each
+/// vector that every input falls into with Q high. The last vector's window runs on for
+/// `tail_s`. None where x stays above the level for the whole window.
+pub fn reset_delays(x: &Wave, vectors: &[Vec<bool>], level: f64, tail_s: f64) -> Vec<(usize, Option<f64>)> {
+    let wanted = expected(vectors);
+    let mut found = Vec::new();
+    for index in 1..vectors.len() {
+        if !(wanted[index - 1] && vectors[index].iter().all(|high| !high)) {
+            continue;
+        }
+        let from = index as f64 * VECTOR_S + EDGE_S / 2.0;
+        let to = (index + 1) as f64 * VECTOR_S + if index == vectors.len() - 1 { tail_s } else { 0.0 };
+        found.push((index, x.crossing(level, Edge::Falling, from, to).ok().map(|time| time - from)));
+    }
+    found
+}
+
+/// The reset of one cell at one corner.
+#[derive(Debug, Clone)]
+pub struct Reset {
+    pub v_peak: f64,
+    pub v_valley: f64,
+    pub i_valley: f64,
+    pub ends: Vec<VectorEnd>,
+    /// each reset vector with the time that x took to fall through V_peak, where it did within the vector
+    pub delays: Vec<(usize, Option<f64>)>,
+    /// the last vector's time, from a longer run where it took more than the tail
+    pub last_s: f64,
+}
+
+impl Reset {
+    pub fn wrong(&self) -> usize {
+        self.ends.iter().filter(|end| !end.pass).count()
+    }
+
+    /// The longest reset within its vector, or None when one reset did not pass the valley within it.
+    pub fn longest_s(&self) -> Option<f64> {
+        self.delays.iter().try_fold(0.0_f64, |longest, (_, delay)| delay.map(|value| longest.max(value)))
+    }
+
+    pub fn met(&self, max_ns: f64) -> bool {
+        self.wrong() == 0 && self.longest_s().is_some_and(|longest| longest <= max_ns * 1e-9)
+    }
+}
+
+/// Runs the sequence with a long last vector and times each reset. x has passed the valley once
+/// it falls through V_peak of the same corner, because the NDR current is least near the valley
+/// on both sides and NMOS2 is fully on below the peak.
+pub fn run_reset(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<Reset> {
+    let ((v_peak, _), (v_valley, i_valley)) = run_extremes(setup, run, netlist_text, cell, folder)?;
+    let sequence = vectors(cell.inputs.len());
+    let first = run_sequence(setup, run, netlist_text, cell, folder, RESET_TAIL_S, MAX_STEP_S)?;
+    let mut delays = reset_delays(&first.x, &sequence, v_peak, RESET_TAIL_S);
+    let last = delays.last_mut().context("the sequence has no reset vector")?;
+    let last_s = match last.1 {
+        Some(time) => time,
+        None => {
+            let long = run_sequence(setup, run, netlist_text, cell, &folder.join("long"), LONG_TAIL_S, LONG_STEP_S)?;
+            let timed = reset_delays(&long.x, &sequence, v_peak, LONG_TAIL_S);
+            timed.last().and_then(|(_, time)| *time).with_context(|| format!("x stays above V_peak ({v_peak:.3} V) for {:.0} ns after the last input falls", LONG_TAIL_S * 1e9))?
+        }
+    };
+    if last.1.is_some_and(|time| time > VECTOR_S) {
+        last.1 = None;
+    }
+    Ok(Reset { v_peak, v_valley, i_valley, ends: first.ends, delays, last_s })
+}
+
+/// Times the last reset again in a second run at a quarter of the step, with ngspice's own measure.
+pub fn run_reset_measure(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, v_peak: f64) -> Result<f64> {
+    let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
+    let sequence = vectors(cell.inputs.len());
+    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence, RESET_TAIL_S, MAX_STEP_S / 4.0);
+
+    // the first input falls last, in the last vector
+    let after = (sequence.len() as f64 - 1.5) * VECTOR_S;
+    let input = cell.inputs[0].to_lowercase();
+    let measure = format!("meas tran reset_s trig v({input}) val={} fall=1 td={after:e} targ v(x) val={v_peak} fall=1 td={after:e}\necho \"reset_measure $&reset_s\"\nquit\n", setup.vdd / 2.0);
+    let deck = deck.replace("quit\n", &measure);
+    let measure_folder = folder.join("reset-measure");
+    char::empty_folder(&measure_folder)?;
+    std::fs::write(measure_folder.join("cell.spice"), &exposed)?;
+    let log = char::run_ngspice_in(run, &measure_folder, &deck)?;
+    echoed(&log, "reset_measure")
+}
+
+/// The lines that the reset bench prints for one cell.
+pub fn reset_lines(reset: &Reset) -> String {
+    format!(
+        "reset_ns = {:.4}\nwrong_vectors = {}\nv_peak = {:.4}\nv_valley = {:.4}\ni_valley_ua = {:.6}\n",
+        reset.last_s * 1e9,
+        reset.wrong(),
+        reset.v_peak,
+        reset.v_valley,
+        reset.i_valley * 1e6
+    )
 }
 
 /// A current into x that rises slowly past the peak, drops quickly to twice the valley current
@@ -830,6 +1035,48 @@ pub struct Study {
     pub work: PathBuf,
     /// corners that also get the transient
     pub transient_corners: Vec<String>,
+    /// ngspice runs at once, for the reset crossings
+    pub jobs: usize,
+}
+
+/// One cell's reset at one crossing of the reset row.
+pub struct ResetPoint {
+    pub cell: CellEntry,
+    pub corner: Corner,
+    pub reset: Reset,
+}
+
+/// Runs the reset of every cell at every crossing, each run in its own folder, and returns them in crossing order.
+pub fn run_resets(study: &Study) -> Result<Vec<ResetPoint>> {
+    let mut work = Vec::new();
+    for cell in &study.config.cells {
+        let netlist = std::fs::read_to_string(&cell.schematic).with_context(|| format!("cannot read {}", cell.schematic.display()))?;
+        for corner in &study.config.reset.crossings {
+            work.push((cell.clone(), netlist.clone(), corner.clone()));
+        }
+    }
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let found: std::sync::Mutex<Vec<Option<Result<Reset>>>> = std::sync::Mutex::new(work.iter().map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..study.jobs.max(1) {
+            scope.spawn(|| loop {
+                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some((cell, netlist, corner)) = work.get(index) else { break };
+                eprintln!("egret loadline: reset of {} at {} {} V {} C", cell.name, corner.process, corner.vdd, corner.temp);
+                let setup = own_setup(&study.config, corner, &study.pdk_root);
+                let run = char::Settings { corner: corner.clone(), pdk_root: study.pdk_root.clone(), ngspice: study.ngspice.clone(), work: study.work.clone(), jobs: 1 };
+                let folder = study.work.join(&cell.name).join("reset").join(&corner.name);
+                let result = run_reset(&setup, &run, netlist, cell, &folder).with_context(|| format!("reset of {} at {}", cell.name, corner.name));
+                found.lock().unwrap()[index] = Some(result);
+            });
+        }
+    });
+    let mut points = Vec::new();
+    for ((cell, _, corner), result) in work.into_iter().zip(found.into_inner().unwrap()) {
+        let reset = result.context("a reset run did not finish")??;
+        points.push(ResetPoint { cell, corner, reset });
+    }
+    Ok(points)
 }
 
 /// Finds a corner in the specification, or else among the study's own corners.
@@ -895,7 +1142,7 @@ pub fn curves_csv(point: &Point) -> String {
 }
 
 /// Writes the study report as Markdown.
-pub fn report(study: &Study, points: &[Point], command: &str, commit: &str) -> Result<String> {
+pub fn report(study: &Study, points: &[Point], resets: &[ResetPoint], command: &str, commit: &str) -> Result<String> {
     let config = &study.config;
     let mut out = String::new();
     writeln!(out, "# Load lines of the MOS-NDR C-elements\n").unwrap();
@@ -977,6 +1224,35 @@ pub fn report(study: &Study, points: &[Point], command: &str, commit: &str) -> R
         let highest_low = ends.iter().filter(|end| !end.expected).map(|end| end.q).fold(f64::NEG_INFINITY, f64::max);
         writeln!(out, "| {} | {} | {} | {} | {lowest_high:.3} | {highest_low:.3} |", point.cell.name, point.corner.name, ends.len(), if wrong.is_empty() { "none".to_string() } else { wrong.join(", ") }).unwrap();
     }
+
+    // reset over the operating range
+    let row = &config.reset;
+    writeln!(out, "\n## Reset over the operating range\n").unwrap();
+    writeln!(out, "The same sequence runs on the schematic at every crossing of process, supply and temperature below, with the biases at their fractions of VDD. The last vector runs on for {:.0} ns. A reset is the time from the middle of the last falling input edge to x falling through V_peak of that crossing, in each vector that every input falls into with Q high. The NDR current is least near the valley on both sides of it, so x has passed the valley only once it is below the peak. The row asks for no wrong vector and for every reset within {} ns.\n", RESET_TAIL_S * 1e9, row.max_ns).unwrap();
+    writeln!(out, "| cell | process | VDD (V) | temperature (C) | I_valley (uA) | V_valley | V_peak | longest reset in a vector (ns) | last reset (ns) | wrong vectors | met |").unwrap();
+    writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|").unwrap();
+    for point in resets {
+        let reset = &point.reset;
+        let longest = reset.longest_s().map(|time| format!("{:.3}", time * 1e9)).unwrap_or_else(|| format!("over {:.0}", VECTOR_S * 1e9));
+        let wrong: Vec<String> = reset.ends.iter().enumerate().filter(|(_, end)| !end.pass).map(|(index, _)| index.to_string()).collect();
+        writeln!(
+            out,
+            "| {} | {} | {} | {} | {:.4} | {:.3} | {:.3} | {longest} | {:.3} | {} | {} |",
+            point.cell.name,
+            point.corner.process,
+            point.corner.vdd,
+            point.corner.temp,
+            reset.i_valley * 1e6,
+            reset.v_valley,
+            reset.v_peak,
+            reset.last_s * 1e9,
+            if wrong.is_empty() { "none".to_string() } else { wrong.join(", ") },
+            if reset.met(row.max_ns) { "yes" } else { "no" }
+        )
+        .unwrap();
+    }
+    let unmet = resets.iter().filter(|point| !point.reset.met(row.max_ns)).count();
+    writeln!(out, "\nThe row is unmet at {unmet} of {} points.", resets.len()).unwrap();
 
     // static current at tt
     writeln!(out, "\n## Static current at tt\n").unwrap();
@@ -1359,4 +1635,88 @@ mod tests {
     }
 
 
+    /// x of a two-input sequence: set in vectors 2 and 6, falling through 0.5 V at the given times
+    /// after the middle of the edge into each reset vector (4 and 8), or staying high.
+    fn reset_wave(first: Option<f64>, last: Option<f64>) -> Wave {
+        let edge = |index: usize| index as f64 * VECTOR_S + EDGE_S / 2.0;
+        let ps = 1e-12;
+        let mut points = vec![(0.0, 0.1), (edge(2), 0.1), (edge(2) + 2.0 * ps, 0.9)];
+        if let Some(delay) = first {
+            points.extend([(edge(4) + delay - ps, 0.9), (edge(4) + delay + ps, 0.1), (edge(6), 0.1), (edge(6) + 2.0 * ps, 0.9)]);
+        }
+        if let Some(delay) = last {
+            points.extend([(edge(8) + delay - ps, 0.9), (edge(8) + delay + ps, 0.1)]);
+        }
+        let end = 9.0 * VECTOR_S + RESET_TAIL_S;
+        points.push((end, points.last().unwrap().1));
+        Wave::new("v(x)", points.iter().map(|point| point.0).collect(), points.iter().map(|point| point.1).collect()).unwrap()
+    }
+
+    fn reset_of(delays: Vec<(usize, Option<f64>)>, wrong: bool) -> Reset {
+        let ends = vec![VectorEnd { state: vec![false, false], expected: false, q: 0.0, supply_current: 0.0, pass: !wrong }];
+        let last_s = delays.last().and_then(|(_, delay)| *delay).unwrap_or(5e-9);
+        Reset { v_peak: 0.5, v_valley: 0.7, i_valley: 1e-7, ends, delays, last_s }
+    }
+
+    #[test]
+    fn times_each_reset_vector_of_the_sequence() {
+        eprintln!("loadline: reset times of a synthetic x in both reset vectors");
+        let list = vectors(2);
+        let found = reset_delays(&reset_wave(Some(0.3e-9), Some(0.6e-9)), &list, 0.5, RESET_TAIL_S);
+        assert_eq!(found.iter().map(|(index, _)| *index).collect::<Vec<_>>(), [4, 8]);
+        assert!((found[0].1.unwrap() - 0.3e-9).abs() < 1e-15 && (found[1].1.unwrap() - 0.6e-9).abs() < 1e-15, "{found:?}");
+
+        // a reset that stays above the level in its vector has no time; the last one may use the tail
+        let found = reset_delays(&reset_wave(None, Some(5e-9)), &list, 0.5, RESET_TAIL_S);
+        assert_eq!(found[0].1, None);
+        assert!((found[1].1.unwrap() - 5e-9).abs() < 1e-15, "{found:?}");
+        assert_eq!(reset_delays(&reset_wave(None, Some(5e-9)), &list, 0.5, 0.0)[1].1, None);
+    }
+
+    #[test]
+    fn reset_row_holds_just_inside_and_fails_just_past() {
+        eprintln!("loadline: reset row at 0.99 and 1.01 ns against 1 ns, in both orders, with a wrong vector and a missing time");
+        for (first, last, met) in [(0.2e-9, 0.99e-9, true), (0.99e-9, 0.2e-9, true), (0.2e-9, 1.01e-9, false), (1.01e-9, 0.2e-9, false)] {
+            let reset = reset_of(vec![(4, Some(first)), (8, Some(last))], false);
+            assert!((reset.longest_s().unwrap() - first.max(last)).abs() < 1e-18);
+            assert_eq!(reset.met(1.0), met, "{first} {last}");
+        }
+        assert!(!reset_of(vec![(4, Some(0.2e-9)), (8, Some(0.2e-9))], true).met(1.0));
+        let missing = reset_of(vec![(4, None), (8, Some(0.2e-9))], false);
+        assert_eq!(missing.longest_s(), None);
+        assert!(!missing.met(1.0));
+    }
+
+    #[test]
+    fn reads_the_reset_row() {
+        eprintln!("loadline: [reset] row, good and broken");
+        let good = "[reset]\nmax_ns = 1.0\nprocesses = [\"tt\", \"ss\"]\nvdd = [1.08, 1.2]\ntemp = [-40, 25, 125]\n";
+        let row = reset_row(&toml::from_str(good).unwrap()).unwrap();
+        assert_eq!(row.max_ns, 1.0);
+        assert_eq!(row.crossings.len(), 12);
+        assert_eq!((row.crossings[1].process.as_str(), row.crossings[1].vdd, row.crossings[1].temp), ("tt", 1.08, 25.0));
+        assert_eq!(row.crossings[11].name, "ss_1.2V_125C");
+        for broken in [
+            good.replace("max_ns = 1.0\n", ""),
+            good.replace("max_ns = 1.0", "max_ns = \"1 ns\""),
+            good.replace("max_ns = 1.0", "max_ns = 2.5"),
+            good.replace("[\"tt\", \"ss\"]", "[\"nokit\"]"),
+            good.replace("[1.08, 1.2]", "[]"),
+            good.replace("[1.08, 1.2]", "[1.08, \"high\"]"),
+            good.replace("temp = [-40, 25, 125]\n", ""),
+            String::new(),
+        ] {
+            assert!(reset_row(&toml::from_str(&broken).unwrap()).is_err(), "accepted:\n{broken}");
+        }
+    }
+
+    #[test]
+    fn sequence_stops_in_few_digits() {
+        eprintln!("loadline: stop time of the sequence deck");
+        let cell = CellEntry { name: "cell".into(), inputs: vec!["A".into(), "B".into()], bench: "bench".into(), schematic: "cell.spice".into() };
+        let setup = Setup { header: String::new(), vdd: 1.2, bias: Bias { vnmos: 0.65, vinv: 1.0, vbias: 1.0 }, step_v: 0.005 };
+        let ports = vec!["A".to_string(), "B".to_string()];
+        let deck = transient_deck(&setup, Path::new("cell.spice"), &cell, &ports, &vectors(2), RESET_TAIL_S, MAX_STEP_S);
+        assert!(deck.contains("\ntran 1e-11 2.801e-8 0 2e-11\n"), "{deck}");
+    }
 }

@@ -46,7 +46,7 @@ fn run() -> Result<()> {
         Some("loadline") => load_lines(&args[1..]),
         Some("block") => block::run(&args[1..]),
         Some(other) => bail!("unknown command '{other}'"),
-        None => bail!("usage: egret gen [--tech FILE] [--python BINARY] [--cpsat-script FILE] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] [--schematics --area NAME=UM2 ...] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] | --cell NAME (in a signoff bench) | --cross-check NAME\n       egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]"),
+        None => bail!("usage: egret gen [--tech FILE] [--python BINARY] [--cpsat-script FILE] [--requirements FILE] [--out DIR] cells/NAME.toml ...\n       egret char --corner NAME --out build/lib/CORNER/LIBRARY.lib [options] [--schematics --area NAME=UM2 ...] cells/NAME.toml ...\n       egret qa [--rules LIST] [--cases DIR] [--kit RULE] [options] [build/gds/NAME.gds ...]\n       egret verilog [--liberty FILE] [--out DIR] [--slew-index N] [--load-index N] cells/NAME.toml ...\n       egret compare [--config FILE] [--out FILE]\n       egret loadline [--config FILE] [--spec FILE] [--out DIR] [--report FILE] [--jobs N] | --cell NAME [--reset] (in a signoff bench) | --cross-check NAME\n       egret block netlist --intended FILE --final FILE [--allow MASTER,...]\n       egret block access --def FILE --lef FILE ... [--tech-lef FILE] [--track-pitch UM] [--track-offset UM] [--misses FILE]"),
     }
 }
 
@@ -263,6 +263,8 @@ fn load_lines(args: &[String]) -> Result<()> {
     let mut ngspice = PathBuf::from("ngspice");
     let mut bench_cell = None;
     let mut cross_check = None;
+    let mut reset_bench = false;
+    let mut jobs = 1;
     let mut words = args.iter();
     while let Some(word) = words.next() {
         let mut value = || words.next().cloned().with_context(|| format!("{word} needs a value"));
@@ -275,6 +277,8 @@ fn load_lines(args: &[String]) -> Result<()> {
             "--ngspice" => ngspice = value()?.into(),
             "--cell" => bench_cell = Some(value()?),
             "--cross-check" => cross_check = Some(value()?),
+            "--reset" => reset_bench = true,
+            "--jobs" => jobs = value()?.parse().context("--jobs needs a whole number")?,
             other => bail!("unknown argument {other}"),
         }
     }
@@ -292,6 +296,11 @@ fn load_lines(args: &[String]) -> Result<()> {
         let corner = char::Corner { name: variable("SIGNOFF_CORNER")?, process: variable("SIGNOFF_PROCESS")?, vdd, temp: variable("SIGNOFF_TEMP")?.parse().context("SIGNOFF_TEMP is not a number")? };
         let setup = loadline::Setup { header, vdd, bias: config.bias, step_v: config.step_v };
         let run = char::Settings { corner, pdk_root, ngspice, work: folder.clone(), jobs: 1 };
+        if reset_bench {
+            let reset = loadline::run_reset(&setup, &run, &netlist, cell, &folder)?;
+            print!("{}", loadline::reset_lines(&reset));
+            return Ok(());
+        }
         let sweeps = loadline::run_sweeps(&setup, &run, &netlist, cell, &folder)?;
         let figures = loadline::figures(&sweeps)?;
         print!("{}", loadline::bench_lines(cell, &sweeps, &figures));
@@ -312,11 +321,14 @@ fn load_lines(args: &[String]) -> Result<()> {
         let (op_low, op_high) = loadline::run_op(&setup, &run, &netlist, cell, &folder)?;
         let devices = loadline::run_device_check(&setup, &run, &netlist, cell, &folder, &sweeps, &figures)?;
         let ends = loadline::run_transient(&setup, &run, &netlist, cell, &folder)?;
+        let reset = loadline::run_reset(&setup, &run, &netlist, cell, &folder)?;
+        let measured = loadline::run_reset_measure(&setup, &run, &netlist, cell, &folder, reset.v_peak)?;
         let at_end = |level: bool| ends.iter().find(|end| end.state.iter().all(|input| *input == level)).map(|end| end.supply_current).context("the sequence has no such state");
         println!("sweep peak {:e} valley {:e}", figures.i_peak, figures.i_valley);
         println!("ramp peak {peak:e} valley {valley:e}");
         println!("op low {op_low:e} high {op_high:e}");
         println!("sequence low {:e} high {:e}", at_end(false)?, at_end(true)?);
+        println!("reset sequence {:e} measure {measured:e}", reset.last_s);
         println!("pull-up state {}", loadline::state_name(&cell.inputs, &sweeps[devices.state].state));
         for (name, (sweep, op)) in devices.pairs() {
             println!("{name} sweep {sweep:e} op {op:e}");
@@ -325,13 +337,14 @@ fn load_lines(args: &[String]) -> Result<()> {
     }
 
     // every cell at every corner of the study
-    let study = loadline::Study { config, spec, pdk_root, ngspice, work: out.clone(), transient_corners: vec!["tt".into(), "ss".into()] };
+    let study = loadline::Study { config, spec, pdk_root, ngspice, work: out.clone(), transient_corners: vec!["tt".into(), "ss".into()], jobs };
     let points = loadline::run_study(&study)?;
+    let resets = loadline::run_resets(&study)?;
     for point in &points {
         std::fs::write(out.join(format!("{}-{}.csv", point.cell.name, point.corner.name)), loadline::curves_csv(point))?;
     }
     let command = format!("egret loadline {}", args.join(" "));
-    let text = loadline::report(&study, &points, command.trim_end(), &commit())?;
+    let text = loadline::report(&study, &points, &resets, command.trim_end(), &commit())?;
     if let Some(folder) = report.parent() {
         std::fs::create_dir_all(folder)?;
     }

@@ -17,26 +17,66 @@ fn work(name: &str) -> PathBuf {
 
 /// Runs the bench command as a signoff bench would, with its netlist and a tt header.
 fn run_bench(name: &str, netlist: &str) -> Output {
+    run_bench_at(name, netlist, &[], ("tt", 1.2, 25.0))
+}
+
+/// Runs the bench command with more arguments at one process, supply and temperature.
+fn run_bench_at(name: &str, netlist: &str, more: &[&str], (process, vdd, temp): (&str, f64, f64)) -> Output {
     eprintln!("running egret loadline as a bench: {name}");
     let folder = work(name);
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT");
     let models = format!("{pdk}/ihp-sg13g2/libs.tech/ngspice/models");
-    let header = format!(".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n.temp 25\n");
+    let header = format!(".lib {models}/cornerMOSlv.lib mos_{process}\n.lib {models}/cornerMOShv.lib mos_{process}\n.temp {temp}\n");
     std::fs::write(folder.join("header.spice"), header).unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_egret"))
         .current_dir(root())
         .args(["loadline", "--cell", "egret_ndrc2_x1"])
+        .args(more)
         .env("SIGNOFF_NETLIST", root().join(netlist))
         .env("SIGNOFF_HEADER", folder.join("header.spice"))
         .env("SIGNOFF_DIR", &folder)
-        .env("SIGNOFF_VDD", "1.2")
-        .env("SIGNOFF_TEMP", "25")
-        .env("SIGNOFF_CORNER", "tt")
-        .env("SIGNOFF_PROCESS", "tt")
+        .env("SIGNOFF_VDD", vdd.to_string())
+        .env("SIGNOFF_TEMP", temp.to_string())
+        .env("SIGNOFF_CORNER", process)
+        .env("SIGNOFF_PROCESS", process)
         .output()
         .unwrap();
     let _ = std::fs::remove_dir_all(&folder);
     output
+}
+
+/// Reads one printed figure, "name = value".
+fn figure(text: &str, name: &str) -> f64 {
+    let line = text.lines().find(|line| line.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("no {name}"));
+    line.split(" = ").nth(1).unwrap().parse().unwrap()
+}
+
+#[test]
+fn reset_bench_times_the_reset_at_tt() {
+    let output = run_bench_at("reset-tt", "cells/egret_ndrc2_x1.spice", &["--reset"], ("tt", 1.2, 25.0));
+    let text = said(&output);
+    assert!(output.status.success());
+    assert_eq!(figure(&text, "wrong_vectors"), 0.0);
+    let reset = figure(&text, "reset_ns");
+    assert!(reset > 0.0 && reset < 2.0, "{reset}");
+    assert!(figure(&text, "v_peak") < figure(&text, "v_valley"));
+}
+
+#[test]
+fn reset_bench_times_a_reset_longer_than_the_sequence() {
+    // ss, 1.08 V, -40 C takes hundreds of ns, so the time comes from the long run
+    let output = run_bench_at("reset-ss-cold", "cells/egret_ndrc2_x1.spice", &["--reset"], ("ss", 1.08, -40.0));
+    let text = said(&output);
+    assert!(output.status.success());
+    let reset = figure(&text, "reset_ns");
+    assert!(reset.is_finite() && reset > 0.0, "{reset}");
+}
+
+#[test]
+fn reset_bench_fails_without_the_core_node() {
+    let output = run_bench_at("reset-no-x", "tests/cases/loadline/no_x.spice", &["--reset"], ("tt", 1.2, 25.0));
+    assert!(!output.status.success());
+    assert!(said(&output).contains("has no net x"));
 }
 
 fn said(output: &Output) -> String {
@@ -137,4 +177,15 @@ fn operating_points_agree_with_the_sweep() {
         eprintln!("  {name}: sweep {sweep:e}, operating point {op:e}, {:.3} % off", off * 100.0);
         assert!(op > 0.0 && off <= 0.02, "{name}: sweep {sweep:e} against operating point {op:e}");
     }
+}
+
+#[test]
+fn reset_agrees_with_a_second_run() {
+    let (success, text) = cross_check();
+    assert!(success);
+    let (sequence, measure) = pair(text, "reset sequence ");
+    let off = (sequence / measure - 1.0).abs();
+    eprintln!("  reset: sequence {:.1} ps, ngspice measure at a quarter of the step {:.1} ps, {:.2} % off", sequence * 1e12, measure * 1e12, off * 100.0);
+    // the 20 ps step of the sequence reads about 5 % short of the 5 ps run at tt
+    assert!(measure > 0.0 && off <= 0.1);
 }
