@@ -133,7 +133,7 @@ These faults were not found by a review of the plan. Each was found while buildi
      - The five load-line figures do not measure the reset. With the first trial sizes of the NDR cells every figure was nearly met at tt, but after every input fell x stayed at the valley for more than 2 ns, because NMOS2 and PMOS2 both conduct below threshold there and g pushes charge back into x as it rises, and Q rose again in the next mixed vector.
      - medium
      - The sizes were chosen with the input sequence at all five corners as well as the figures: VINV at VDD, NMOS1 near its least width, PMOS1 about 15 times wider, wide NMOS2 and PMOS2, and the first buffer inverter's capacitance on x.
-     - The sequence of ``egret loadline`` at tt and ss in reports/loadline.md. No specification figure covers it, which the pending row ``ndr_reset_time`` keeps open.
+     - The sequence of ``egret loadline`` at tt and ss, and the reset row over the operating range (row 51).
 
 Review of the CP-SAT generator change
 -------------------------------------
@@ -284,3 +284,8 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - medium
      - Open. A run with one worker, or a solution hint from the previous answer, would be tried next.
      - None yet (pending row cpsat_repeatability).
+   * - 51
+     - With slow devices below 125 C the valley current collapses (0.34 nA at ss, 1.08 V, -40 C) and x needs 558 ns to reset.
+     - high
+     - Open after three sizing attempts.
+     - Reset row of reports/loadline.md; signoff rows ``ndrc2_reset_time`` and ``ndrc4_reset_time``.

@@ -1,6 +1,6 @@
 # Load lines of the MOS-NDR C-elements
 
-Written by `egret loadline --config benches/loadline.toml --out build/loadline --report build/reports/loadline.md` at commit e36e6fbbb7e1. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
+Written by `egret loadline --config benches/loadline.toml --jobs 8 --out build/loadline --report build/reports/loadline.md` at commit c0d83573c8d4. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
 
 ## Bias
 
@@ -108,6 +108,69 @@ Each input rises in turn and falls in turn, in both orders, from every input low
 | egret_ndrc2_x1 | ss | 9 | none | 1.080 | 0.000 |
 | egret_ndrc4_x1 | tt | 17 | none | 1.200 | 0.000 |
 | egret_ndrc4_x1 | ss | 17 | none | 1.080 | 0.000 |
+
+## Reset over the operating range
+
+The same sequence runs on the schematic at every crossing of process, supply and temperature below, with the biases at their fractions of VDD. The last vector runs on for 10 ns. A reset is the time from the middle of the last falling input edge to x falling through V_peak of that crossing, in each vector that every input falls into with Q high. The NDR current is least near the valley on both sides of it, so x has passed the valley only once it is below the peak. The row asks for no wrong vector and for every reset within 1 ns.
+
+| cell | process | VDD (V) | temperature (C) | I_valley (uA) | V_valley | V_peak | longest reset in a vector (ns) | last reset (ns) | wrong vectors | met |
+|---|---|---|---|---|---|---|---|---|---|---|
+| egret_ndrc2_x1 | tt | 1.08 | -40 | 0.0104 | 0.617 | 0.508 | over 2 | 3.360 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | tt | 1.08 | 25 | 0.1424 | 0.635 | 0.508 | 1.256 | 1.256 | none | no |
+| egret_ndrc2_x1 | tt | 1.08 | 125 | 2.5232 | 0.671 | 0.516 | 0.398 | 0.398 | none | yes |
+| egret_ndrc2_x1 | tt | 1.2 | -40 | 0.0415 | 0.698 | 0.562 | 1.889 | 1.889 | 4, 8 | no |
+| egret_ndrc2_x1 | tt | 1.2 | 25 | 0.4336 | 0.715 | 0.564 | 0.564 | 0.564 | none | yes |
+| egret_ndrc2_x1 | tt | 1.2 | 125 | 5.4649 | 0.752 | 0.576 | 0.267 | 0.267 | none | yes |
+| egret_ndrc2_x1 | tt | 1.32 | -40 | 0.1717 | 0.781 | 0.618 | 0.564 | 0.564 | none | yes |
+| egret_ndrc2_x1 | tt | 1.32 | 25 | 1.3285 | 0.798 | 0.621 | 0.319 | 0.319 | none | yes |
+| egret_ndrc2_x1 | tt | 1.32 | 125 | 11.0902 | 0.836 | 0.639 | 0.193 | 0.193 | none | yes |
+| egret_ndrc2_x1 | ss | 1.08 | -40 | 0.0003 | 0.599 | 0.519 | over 2 | 558.066 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.08 | 25 | 0.0099 | 0.617 | 0.515 | over 2 | 4.157 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.08 | 125 | 0.3778 | 0.650 | 0.515 | 0.914 | 0.914 | none | yes |
+| egret_ndrc2_x1 | ss | 1.2 | -40 | 0.0014 | 0.676 | 0.570 | over 2 | 30.294 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.2 | 25 | 0.0318 | 0.694 | 0.567 | over 2 | 2.945 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.2 | 125 | 0.9251 | 0.729 | 0.569 | 0.521 | 0.521 | none | yes |
+| egret_ndrc2_x1 | ss | 1.32 | -40 | 0.0067 | 0.758 | 0.620 | over 2 | 8.051 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.32 | 25 | 0.1087 | 0.775 | 0.618 | 0.872 | 0.872 | none | yes |
+| egret_ndrc2_x1 | ss | 1.32 | 125 | 2.2768 | 0.811 | 0.625 | 0.333 | 0.333 | none | yes |
+| egret_ndrc2_x1 | ff | 1.08 | -40 | 0.1461 | 0.634 | 0.504 | 1.031 | 1.031 | none | no |
+| egret_ndrc2_x1 | ff | 1.08 | 25 | 1.1525 | 0.653 | 0.509 | 0.431 | 0.431 | none | yes |
+| egret_ndrc2_x1 | ff | 1.08 | 125 | 10.0718 | 0.692 | 0.528 | 0.221 | 0.221 | none | yes |
+| egret_ndrc2_x1 | ff | 1.2 | -40 | 0.5464 | 0.717 | 0.555 | 0.429 | 0.429 | none | yes |
+| egret_ndrc2_x1 | ff | 1.2 | 25 | 3.1516 | 0.735 | 0.572 | 0.260 | 0.260 | none | yes |
+| egret_ndrc2_x1 | ff | 1.2 | 125 | 18.5808 | 0.776 | 0.595 | 0.161 | 0.161 | none | yes |
+| egret_ndrc2_x1 | ff | 1.32 | -40 | 1.9710 | 0.801 | 0.627 | 0.240 | 0.240 | none | yes |
+| egret_ndrc2_x1 | ff | 1.32 | 25 | 7.8301 | 0.820 | 0.637 | 0.176 | 0.176 | none | yes |
+| egret_ndrc2_x1 | ff | 1.32 | 125 | 32.0001 | 0.863 | 0.665 | 0.123 | 0.123 | none | yes |
+| egret_ndrc4_x1 | tt | 1.08 | -40 | 0.0104 | 0.617 | 0.508 | over 2 | 7.546 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | tt | 1.08 | 25 | 0.1424 | 0.635 | 0.508 | 1.342 | 1.342 | none | no |
+| egret_ndrc4_x1 | tt | 1.08 | 125 | 2.5232 | 0.671 | 0.516 | 0.399 | 0.399 | none | yes |
+| egret_ndrc4_x1 | tt | 1.2 | -40 | 0.0415 | 0.698 | 0.562 | over 2 | 2.366 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | tt | 1.2 | 25 | 0.4336 | 0.715 | 0.564 | 0.597 | 0.597 | none | yes |
+| egret_ndrc4_x1 | tt | 1.2 | 125 | 5.4649 | 0.752 | 0.576 | 0.265 | 0.265 | none | yes |
+| egret_ndrc4_x1 | tt | 1.32 | -40 | 0.1717 | 0.781 | 0.618 | 0.655 | 0.655 | none | yes |
+| egret_ndrc4_x1 | tt | 1.32 | 25 | 1.3285 | 0.798 | 0.621 | 0.335 | 0.335 | none | yes |
+| egret_ndrc4_x1 | tt | 1.32 | 125 | 11.0902 | 0.836 | 0.639 | 0.189 | 0.189 | none | yes |
+| egret_ndrc4_x1 | ss | 1.08 | -40 | 0.0003 | 0.599 | 0.519 | over 2 | 700.479 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.08 | 25 | 0.0099 | 0.617 | 0.515 | over 2 | 6.532 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.08 | 125 | 0.3778 | 0.650 | 0.515 | 0.952 | 0.952 | none | yes |
+| egret_ndrc4_x1 | ss | 1.2 | -40 | 0.0014 | 0.676 | 0.570 | over 2 | 83.534 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.2 | 25 | 0.0318 | 0.694 | 0.567 | over 2 | 3.589 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.2 | 125 | 0.9251 | 0.729 | 0.569 | 0.539 | 0.539 | none | yes |
+| egret_ndrc4_x1 | ss | 1.32 | -40 | 0.0067 | 0.758 | 0.620 | over 2 | 5.494 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.32 | 25 | 0.1087 | 0.775 | 0.618 | 1.030 | 1.030 | none | no |
+| egret_ndrc4_x1 | ss | 1.32 | 125 | 2.2768 | 0.811 | 0.625 | 0.341 | 0.341 | none | yes |
+| egret_ndrc4_x1 | ff | 1.08 | -40 | 0.1461 | 0.634 | 0.504 | 1.179 | 1.179 | none | no |
+| egret_ndrc4_x1 | ff | 1.08 | 25 | 1.1525 | 0.653 | 0.509 | 0.449 | 0.449 | none | yes |
+| egret_ndrc4_x1 | ff | 1.08 | 125 | 10.0718 | 0.692 | 0.528 | 0.219 | 0.219 | none | yes |
+| egret_ndrc4_x1 | ff | 1.2 | -40 | 0.5464 | 0.717 | 0.555 | 0.475 | 0.475 | none | yes |
+| egret_ndrc4_x1 | ff | 1.2 | 25 | 3.1516 | 0.735 | 0.572 | 0.269 | 0.269 | none | yes |
+| egret_ndrc4_x1 | ff | 1.2 | 125 | 18.5808 | 0.776 | 0.595 | 0.158 | 0.158 | none | yes |
+| egret_ndrc4_x1 | ff | 1.32 | -40 | 1.9710 | 0.801 | 0.627 | 0.257 | 0.257 | none | yes |
+| egret_ndrc4_x1 | ff | 1.32 | 25 | 7.8301 | 0.820 | 0.637 | 0.178 | 0.178 | none | yes |
+| egret_ndrc4_x1 | ff | 1.32 | 125 | 32.0001 | 0.863 | 0.665 | 0.118 | 0.118 | none | yes |
+
+The row is unmet at 19 of 54 points.
 
 ## Static current at tt
 
