@@ -65,7 +65,7 @@ The table index is the PDK's: seven input transitions from 0.0186 to 2.5074 ns a
 
 Where other inputs of a cell can take more than one state in which an arc switches, each such side state is simulated and the table takes the slowest entry.
 
-The time step is limited to a fiftieth of the fastest edge that the input ramp or the load allows, kept between 1 and 20 ps and then stretched by 1.37 %, because ngspice 45 can stop with "Timestep too small" when whole steps of a round size land a rounding error short of a breakpoint. After the tables are written, two points of each cell (the middle of the table and its fastest corner) are simulated again with a quarter of that step, and the run fails when a delay moves by more than 1 %.
+The time step is limited to a fiftieth of the fastest edge that the output can make into the load, taken as 2 ns/pF times the load divided by the drive strength and kept between 1 and 20 ps. The input ramp does not widen it, because the last stage of a buffer switches at its own speed however slowly its input moves. The step is then stretched by 1.37 %, because ngspice 45 can stop with "Timestep too small" when whole steps of a round size land a rounding error short of a breakpoint. After the tables are written, two points of each cell (the middle of the table and its fastest corner) are simulated again with a quarter of that step, and the run fails when a delay moves by more than 1 %. The recheck compares delays only. The transitions at a fast output edge are held by a test of ``cargo test``, which runs the schematic of egret_buf_x2 at tt, 0.6408 ns and 0.001 pF with the step and with a quarter of it and fails when rise_transition or fall_transition moves by more than 1 %.
 
 Internal energy of the two edges
 --------------------------------

@@ -312,12 +312,13 @@ pub fn window_s(slew_ns: f64, load_pf: f64, drive: u32) -> f64 {
     1e-9 + 0.5 * ramp_s(slew_ns) + 30e-9 * load_pf / drive as f64
 }
 
-/// Largest time step of a run, a fiftieth of the fastest edge that the input or the load allows.
-/// A cell of drive 1 makes an edge of about 4 ns/pF, and half of that is taken. A step of a round size such as 1 ps makes ngspice 45 stop
-/// with 'Timestep too small' where whole steps land a rounding error short of a breakpoint, so the
-/// step is stretched by an odd factor.
-pub fn max_step_s(slew_ns: f64, load_pf: f64, drive: u32, factor: f64) -> f64 {
-    let fastest = ramp_s(slew_ns).max(2e-9 * load_pf / drive as f64);
+/// Largest time step of a run, a fiftieth of the fastest edge that the output can make into the load.
+/// A cell of drive 1 makes an edge of about 4 ns/pF, and half of that is taken. The input ramp does
+/// not slow that edge down: the last stage of a buffer switches at its own speed however slowly its
+/// input moves. A step of a round size such as 1 ps makes ngspice 45 stop with 'Timestep too small'
+/// where whole steps land a rounding error short of a breakpoint, so the step is stretched by an odd factor.
+pub fn max_step_s(load_pf: f64, drive: u32, factor: f64) -> f64 {
+    let fastest = 2e-9 * load_pf / drive as f64;
     (fastest / 50.0).clamp(1e-12, 20e-12) * factor * 1.0137
 }
 
@@ -373,7 +374,7 @@ pub fn arc_deck(cell: &Cell, arc: &Arc, slew: usize, loads: &[usize], step_facto
     for &load in loads {
         let load_pf = cell.loads_pf[load];
         let (rise_at, fall_at, stop) = edges_s(SLEWS_NS[slew], load_pf, cell.drive);
-        let step = max_step_s(SLEWS_NS[slew], load_pf, cell.drive, step_factor);
+        let step = max_step_s(load_pf, cell.drive, step_factor);
         writeln!(out, "alter cload {:e}", load_pf * 1e-12).unwrap();
         writeln!(out, "alter @vin[pwl] = [ 0 0 {rise_at:e} 0 {:e} {vdd} {fall_at:e} {vdd} {:e} 0 ]", rise_at + ramp, fall_at + ramp).unwrap();
         writeln!(out, "tran {:e} {:e} 0 {step:e}", step / 2.0, stop + 0.1e-9).unwrap();
@@ -1194,6 +1195,42 @@ mod tests {
         assert_eq!(figure(0.001518374), "0.00151837");
         assert_eq!(figure(0.0), "0");
         assert_eq!(figure(63.00321), "63.0032");
+    }
+
+    /// Runs the A to X arc of egret_buf_x2's schematic at tt at one table point with a step factor.
+    fn buffer_point(slew: usize, load: usize, factor: f64) -> PointFigures {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let pdk_root = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT is not set");
+        let cell = Cell::from_schematic(&root.join("cells/egret_buf_x2.toml"), 9.072).unwrap();
+        let corner = Corner::from_spec(&root.join("signoff/egret.limits.toml"), "tt").unwrap();
+        let work = std::env::temp_dir().join(format!("egret-char-step-{}-{factor}", std::process::id()));
+        let settings = Settings { corner, pdk_root, ngspice: PathBuf::from("ngspice"), work: work.clone(), jobs: 1 };
+        let cells = [cell];
+        let arcs: Vec<Vec<Arc>> = cells.iter().map(arcs).collect::<Result<_>>().unwrap();
+        let job = Job::Arc { cell: 0, arc: 0, slew, loads: vec![load], step_factor: factor };
+        let outcome = run_jobs(&cells, &arcs, &[job], &settings).unwrap().remove(0);
+        let _ = std::fs::remove_dir_all(&work);
+        let Outcome::Arc(mut points) = outcome else { panic!("not an arc outcome") };
+        points.remove(0)
+    }
+
+    #[test]
+    fn buffer_transitions_hold_with_a_quarter_time_step() {
+        // The output edge of a buffer at the smallest load comes from its second stage, about
+        // 30 ps from 20 to 80 %, whatever the input ramp. The schematic stands in for the extracted
+        // netlist, which is not built when the tests run.
+        let (slew, load) = (4, 0);
+        let coarse = buffer_point(slew, load, 1.0);
+        let fine = buffer_point(slew, load, 0.25);
+        let mut moved = Vec::new();
+        for (edge, step, quarter) in [("rise_transition", &coarse.input_rise, &fine.input_rise), ("fall_transition", &coarse.input_fall, &fine.input_fall)] {
+            let share = (step.transition_ns - quarter.transition_ns).abs() / quarter.transition_ns;
+            eprintln!("{edge} at {} ns, {} pF: {:.2} ps, {:.2} ps with a quarter step ({:.2} %)", SLEWS_NS[slew], BASE_LOADS_PF[load], step.transition_ns * 1e3, quarter.transition_ns * 1e3, share * 100.0);
+            if !(share <= 0.01) {
+                moved.push(edge);
+            }
+        }
+        assert!(moved.is_empty(), "{moved:?} move by more than 1 % with a quarter step");
     }
 
     #[test]

@@ -345,7 +345,7 @@ pub fn sequence_deck(cell: &Cell, table: &StateTable, steps: &[Step], slew: usiz
     for &load in loads {
         let load_pf = cell.loads_pf[load];
         let windows = windows(steps, SLEWS_NS[slew], load_pf, cell.drive);
-        let step = char::max_step_s(SLEWS_NS[slew], load_pf, cell.drive, step_factor);
+        let step = char::max_step_s(load_pf, cell.drive, step_factor);
         writeln!(out, "alter cload {:e}", load_pf * 1e-12).unwrap();
         for (input, name) in table.inputs.iter().enumerate() {
             let mut level = 0.0;

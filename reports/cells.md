@@ -1,13 +1,13 @@
 # Generated cells
 
-Written by `egret gen --z3 .venv/bin/z3 --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit b569eba8d3e8 with uncommitted changes. Placement ran on z3 4.15.4 (seed 1, rlimit 20000000 a call), routing on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call).
+Written by `egret gen --out build cells/egret_buf_x2.toml cells/egret_clkbuf_x4.toml cells/egret_inv_x1.toml cells/egret_inv_x4.toml` at commit 61b06fd196d3 with uncommitted changes. Placement and routing ran on OR-Tools CP-SAT 9.15.6755 (seed 1, 2 workers, 30 deterministic seconds a call, 3 for the wire length).
 
 | cell | function | sites | width (um) | area (um2) | transistors | fingers | solver calls |
 |---|---|---|---|---|---|---|---|
-| egret_buf_x2 | buffer, twice the drive of egret_inv_x1 | 5 | 2.40 | 9.0720 | 4 | 6 | 24 |
-| egret_clkbuf_x4 | clock buffer with balanced rise and fall delays | 7 | 3.36 | 12.7008 | 4 | 10 | 22 |
-| egret_inv_x1 | inverter | 3 | 1.44 | 5.4432 | 2 | 2 | 19 |
-| egret_inv_x4 | inverter, four times the drive of egret_inv_x1 | 6 | 2.88 | 10.8864 | 2 | 8 | 26 |
+| egret_buf_x2 | buffer, twice the drive of egret_inv_x1 | 5 | 2.40 | 9.0720 | 4 | 6 | 7 |
+| egret_clkbuf_x4 | clock buffer with balanced rise and fall delays | 7 | 3.36 | 12.7008 | 4 | 10 | 7 |
+| egret_inv_x1 | inverter | 3 | 1.44 | 5.4432 | 2 | 2 | 7 |
+| egret_inv_x4 | inverter, four times the drive of egret_inv_x1 | 6 | 2.88 | 10.8864 | 2 | 8 | 7 |
 
 ## Widths tried
 
@@ -22,35 +22,39 @@ A placement is named by its topology: the order and orientation of the fingers o
 
 ## Objectives
 
-Each objective is minimised in turn, the placement's by z3 check-sat calls under a tightening bound and the routing's by one CP-SAT call each. An objective that is not proven minimal names the bound that was reached.
+Each objective is minimised in turn by one CP-SAT call, except the routing's first two, which one call weighs together. An objective that is not proven minimal names the best bound that CP-SAT reached.
 
 | cell | objective | value | status | calls |
 |---|---|---|---|---|
-| egret_buf_x2 | sites | 5 | proven minimal | 4 |
-| egret_buf_x2 | misaligned | 0 | proven minimal | 2 |
-| egret_buf_x2 | wirelength | 306 | proven minimal | 9 |
-| egret_buf_x2 | balance | 0 | proven minimal | 7 |
+| egret_buf_x2 | sites | 5 | proven minimal | 1 |
+| egret_buf_x2 | misaligned | 0 | proven minimal | 1 |
+| egret_buf_x2 | wirelength | 306 | proven minimal | 1 |
+| egret_buf_x2 | balance | 0 | proven minimal | 1 |
+| egret_buf_x2 | position | 1362 | proven minimal | 1 |
 | egret_buf_x2 | metal2 | 0 | proven minimal | 1 |
 | egret_buf_x2 | missing_contacts | 6 | proven minimal | 1 |
-| egret_buf_x2 | wire | 2696 | not proven minimal (unknown at 1271) | 1 |
-| egret_clkbuf_x4 | sites | 7 | proven minimal | 4 |
+| egret_buf_x2 | wire | 2696 | not proven minimal (bound 1271) | 1 |
+| egret_clkbuf_x4 | sites | 7 | proven minimal | 1 |
 | egret_clkbuf_x4 | misaligned | 0 | proven minimal | 1 |
-| egret_clkbuf_x4 | wirelength | 714 | proven minimal | 9 |
-| egret_clkbuf_x4 | balance | 0 | proven minimal | 6 |
+| egret_clkbuf_x4 | wirelength | 714 | proven minimal | 1 |
+| egret_clkbuf_x4 | balance | 0 | proven minimal | 1 |
+| egret_clkbuf_x4 | position | 3230 | proven minimal | 1 |
 | egret_clkbuf_x4 | metal2 | 0 | proven minimal | 1 |
 | egret_clkbuf_x4 | missing_contacts | 7 | proven minimal | 1 |
-| egret_clkbuf_x4 | wire | 5011 | not proven minimal (unknown at 1887) | 1 |
-| egret_inv_x1 | sites | 3 | proven minimal | 3 |
+| egret_clkbuf_x4 | wire | 5011 | not proven minimal (bound 1887) | 1 |
+| egret_inv_x1 | sites | 3 | proven minimal | 1 |
 | egret_inv_x1 | misaligned | 0 | proven minimal | 1 |
-| egret_inv_x1 | wirelength | 0 | proven minimal | 9 |
-| egret_inv_x1 | balance | 0 | proven minimal | 4 |
+| egret_inv_x1 | wirelength | 0 | proven minimal | 1 |
+| egret_inv_x1 | balance | 0 | proven minimal | 1 |
+| egret_inv_x1 | position | 262 | proven minimal | 1 |
 | egret_inv_x1 | metal2 | 0 | proven minimal | 1 |
 | egret_inv_x1 | missing_contacts | 1 | proven minimal | 1 |
 | egret_inv_x1 | wire | 1232 | proven minimal | 1 |
-| egret_inv_x4 | sites | 6 | proven minimal | 5 |
-| egret_inv_x4 | misaligned | 0 | proven minimal | 2 |
-| egret_inv_x4 | wirelength | 612 | proven minimal | 10 |
-| egret_inv_x4 | balance | 0 | proven minimal | 7 |
+| egret_inv_x4 | sites | 6 | proven minimal | 1 |
+| egret_inv_x4 | misaligned | 0 | proven minimal | 1 |
+| egret_inv_x4 | wirelength | 612 | proven minimal | 1 |
+| egret_inv_x4 | balance | 0 | proven minimal | 1 |
+| egret_inv_x4 | position | 2200 | proven minimal | 1 |
 | egret_inv_x4 | metal2 | 0 | proven minimal | 1 |
 | egret_inv_x4 | missing_contacts | 4 | proven minimal | 1 |
 | egret_inv_x4 | wire | 3680 | proven minimal | 1 |

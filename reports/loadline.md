@@ -1,6 +1,6 @@
 # Load lines of the MOS-NDR C-elements
 
-Written by `egret loadline --config benches/loadline.toml --jobs 8 --out build/loadline --report build/reports/loadline.md` at commit c0d83573c8d4. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
+Written by `egret loadline --config benches/loadline.toml --jobs 4 --out build/loadline --report build/reports/loadline.md` at commit 61b06fd196d3 with uncommitted changes. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
 
 ## Bias
 
