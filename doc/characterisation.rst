@@ -74,7 +74,7 @@ Each edge is measured on the current of the VDD source alone, so the split betwe
 
 The rising output also carries the charge that the falling input draws from VDD through the gate capacitance of the p-channel devices, whose sources and n-well are on VDD. On the falling output the rising input pushes that charge back into VDD. Where it is larger than the short-circuit charge of the edge, fall_power is negative. The short-circuit charge grows with the input transition and shrinks as the load grows, so fall_power of egret_inv_x1 at tt is negative at every load up to 0.174 ns input transition and positive at every load from 1.263 ns.
 
-The PDK's Liberty splits the energy differently. The table below gives egret_inv_x1 and sg13g2_inv_1 at tt, 0.3294 ns input transition and 0.0648 pF. The egret figures are from ``lib/egret_tt.lib`` as written in commit 63dd9f0, which ``make`` rebuilds unchanged. The PDK figures are from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``.
+The PDK's Liberty splits the energy differently. The table below gives egret_inv_x1 and sg13g2_inv_1 at tt, 0.3294 ns input transition and 0.0648 pF. The egret figures are from ``lib/egret_tt.lib`` as written in commit a23f428. The PDK figures are from ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +83,13 @@ The PDK's Liberty splits the energy differently. The table below gives egret_inv
      - egret_inv_x1
      - sg13g2_inv_1
    * - rise_power (fJ)
-     - 4.039
+     - 4.061
      - 1.689
    * - fall_power (fJ)
-     - -0.267
+     - -0.288
      - 1.721
    * - sum (fJ)
-     - 3.772
+     - 3.773
      - 3.410
 
 Only the sum is comparable between the two libraries. OpenSTA takes the mean of rise_power and fall_power for every output transition and adds 0.5·C·V² of switching energy, so a cell whose output rises and falls equally often is charged the sum per cycle, whichever way it is split. ``reports/kit_compare.md`` compares the sums for this reason.
