@@ -38,6 +38,8 @@ The corners are read from the specification's ``[[corner]]`` tables in ``signoff
 
 Resistor, capacitor and HBT models are the typical ones at every corner and the diode models follow the MOS corner, as in signoff's own decks.
 
+The library is meant to work from 1.08 to 1.32 V and from -40 to 125 °C with typical, slow and fast devices, and tt, ss and the planned ff corner (fast devices, 1.32 V, -40 °C) bound that range. ff is not characterised yet. egret_ndrc2_x1 and egret_ndrc4_x1 miss that range: on their schematics they fail to reset within a 2 ns vector with slow devices below 125 °C (except at 1.32 V and 25 °C) and with typical devices at -40 °C up to 1.2 V. At ss, 1.08 V, -40 °C, x stays above the NDR peak voltage for 558 ns in egret_ndrc2_x1 and 700 ns in egret_ndrc4_x1 after the last input falls (reset table of ``reports/loadline.md``, written at commit c0d8357). The load-line guide gives the cause.
+
 Measurement
 -----------
 
@@ -209,14 +211,14 @@ Edge rows (R, F) and unknown next states (X) are refused, because the model has 
 
 The model is a combinational UDP whose last input is the output, fed back through an inertial delay of 1 ps. When two inputs change in one time step, as A and B do when they swap, the second change cancels the event that the first one scheduled, so Q holds as the schematic does. This holds with and without ``-gspecify`` in Icarus Verilog, and whichever order the two assignments take. The UDP gives x wherever the present state and the inputs do not decide the next state, so Q starts at x and stays there until A and B first agree.
 
-Each arc of such an output carries a ``when`` condition on the other inputs. It must switch the output in the states that its condition allows, and it holds cell_rise or cell_fall for exactly the edges that the output can make there. For egret_c2_x1 the arc from A ``when : "B"`` holds cell_rise and rise_transition, and the arc ``when : "!B"`` holds cell_fall and fall_transition, with ``timing_sense : positive_unate`` on both. Every state of the other inputs in which an input switches the output must be covered by exactly one arc. A missing arc, two arcs that overlap, a ``when`` that cannot be parsed or names a pin that is not another input, and a table for an edge that cannot happen each stop ``egret verilog`` with a message, and no model is written. Each arc becomes a state-dependent path. Where it makes one edge, it gets one delay:
+Each arc of such an output carries a ``when`` condition on the other inputs. It must switch the output in the states that its condition allows, and it holds cell_rise or cell_fall for exactly the edges that the output can make there. For egret_c2_x1 the arc from A ``when : "B"`` holds cell_rise and rise_transition, and the arc ``when : "!B"`` holds cell_fall and fall_transition, with ``timing_sense : positive_unate`` on both. Every state of the other inputs in which an input switches the output must be covered by exactly one arc. A missing arc, two arcs that overlap, a ``when`` that cannot be parsed or names a pin that is not another input, and a table for an edge that cannot happen each stop ``egret verilog`` with a message, and no model is written. Each arc becomes a state-dependent path. Where it makes one edge, it gets one delay. The delays in this example come from the writer's test library ``tests/cases/liberty/c2_tt.lib``, whose figures come from no simulation, and not from egret_c2_x1:
 
 .. code-block:: verilog
 
     if (B) (A => Q) = 0.131;
     if (~B) (A => Q) = 0.104;
 
-Until the characteriser writes egret_c2_x1, the writer is tested on the test library ``tests/cases/liberty/c2_tt.lib``, whose figures come from no simulation, and ``cells/next/egret_c2_x1.v`` holds the same UDP without delays. The testbench ``tests/cases/c2/c2_tb.v`` runs the steps of ``benches/c2_schematic.sp`` and then swaps A and B by two assignments in one time step, in the order that passes through the state that would switch Q, with and without ``#0`` between them. ``tests/views.rs`` also runs the schematic bench in ngspice and compares Q with the model after every step.
+Until the characteriser writes egret_c2_x1 into ``lib/``, the writer is tested on that test library, and ``cells/next/egret_c2_x1.v`` holds the same UDP without delays. The testbench ``tests/cases/c2/c2_tb.v`` runs the steps of ``benches/c2_schematic.sp`` and then swaps A and B by two assignments in one time step, in the order that passes through the state that would switch Q, with and without ``#0`` between them. ``tests/views.rs`` also runs the schematic bench in ngspice and compares Q with the model after every step.
 
 Comparison with the PDK
 -----------------------
