@@ -5,10 +5,11 @@ use crate::recipe::Recipe;
 use crate::sequential::{self, State, StateTable};
 use crate::wave::{self, Edge, Wave};
 use anyhow::{bail, Context, Result};
-use std::collections::{BTreeMap, VecDeque};
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 /// Index values of the kit's 7 by 7 tables (ns and pF). As in the kit, every load but the first
@@ -557,25 +558,36 @@ pub fn parse_indexed(log: &str, word: &str, count: usize) -> Result<Vec<f64>> {
     values.into_iter().enumerate().map(|(index, value)| value.with_context(|| format!("the log has no {word} of state {index}"))).collect()
 }
 
-/// Runs every job over a pool of workers, each job in its own folder.
-pub fn run_jobs(cells: &[Cell], arcs: &[Vec<Arc>], jobs: &[Job], settings: &Settings) -> Result<Vec<Outcome>> {
-    let queue = Mutex::new(jobs.iter().enumerate().collect::<VecDeque<_>>());
-    let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new((0..jobs.len()).map(|_| None).collect());
+/// Runs `work` on every item over a pool of `workers` threads, and returns the results in the items' order.
+pub fn in_parallel<T: Sync, R: Send>(items: &[T], workers: usize, work: impl Fn(&T) -> R + Sync) -> Vec<R> {
+    let next = AtomicUsize::new(0);
+    let results: Mutex<Vec<Option<R>>> = Mutex::new(items.iter().map(|_| None).collect());
     std::thread::scope(|scope| {
-        for _ in 0..settings.jobs.max(1) {
+        for _ in 0..workers.max(1) {
             scope.spawn(|| loop {
-                let Some((index, job)) = queue.lock().unwrap().pop_front() else { break };
-                let folder = settings.work.join(job_folder(cells, arcs, job));
-                let outcome = match job {
-                    Job::Arc { .. } => run_arc(cells, arcs, job, settings, &folder),
-                    Job::Leakage { .. } => run_leakage(cells, job, settings, &folder),
-                    Job::Sequence { .. } => run_sequence(cells, job, settings, &folder),
-                };
-                results.lock().unwrap()[index] = Some(outcome);
+                let index = next.fetch_add(1, Ordering::SeqCst);
+                let Some(item) = items.get(index) else { break };
+                let result = work(item);
+                results.lock().unwrap()[index] = Some(result);
             });
         }
     });
-    results.into_inner().unwrap().into_iter().map(|result| result.context("a job did not run")?).collect()
+    // every index below the count was taken by a worker, and a worker that panicked has ended the scope with it
+    results.into_inner().unwrap().into_iter().map(|result| result.expect("every item ran")).collect()
+}
+
+/// Runs every job over a pool of workers, each job in its own folder.
+pub fn run_jobs(cells: &[Cell], arcs: &[Vec<Arc>], jobs: &[Job], settings: &Settings) -> Result<Vec<Outcome>> {
+    in_parallel(jobs, settings.jobs, |job| {
+        let folder = settings.work.join(job_folder(cells, arcs, job));
+        match job {
+            Job::Arc { .. } => run_arc(cells, arcs, job, settings, &folder),
+            Job::Leakage { .. } => run_leakage(cells, job, settings, &folder),
+            Job::Sequence { .. } => run_sequence(cells, job, settings, &folder),
+        }
+    })
+    .into_iter()
+    .collect()
 }
 
 fn job_folder(cells: &[Cell], arcs: &[Vec<Arc>], job: &Job) -> String {
@@ -1171,6 +1183,19 @@ mod tests {
         let found = arcs(&cell).unwrap();
         assert_eq!(found.len(), 2);
         assert!(found.iter().all(|arc| !arc.positive && arc.side.values().all(|value| *value)));
+    }
+
+    #[test]
+    fn runs_in_parallel_in_item_order() {
+        // later items finish first, and the results still come back in the items' order
+        let items: Vec<u64> = (0..40).collect();
+        let squares = in_parallel(&items, 4, |&n| {
+            std::thread::sleep(std::time::Duration::from_micros((40 - n) * 20));
+            n * n
+        });
+        assert_eq!(squares, items.iter().map(|n| n * n).collect::<Vec<_>>());
+        assert!(in_parallel(&[] as &[u64], 3, |&n| n).is_empty());
+        assert_eq!(in_parallel(&[7u64], 0, |&n| n + 1), vec![8]);
     }
 
     #[test]

@@ -15,10 +15,16 @@ const FINE_SHARE: f64 = 500.0;
 /// Lowest x of the reset window, V.
 const RESET_FROM_V: f64 = 0.1;
 
-/// Input vectors of the transient, each this long, with edges this fast.
+/// Input vectors of the transient, each this long, with edges this fast. Q is read this long
+/// before a vector ends.
 const VECTOR_S: f64 = 2e-9;
 const EDGE_S: f64 = 50e-12;
-const MAX_STEP_S: f64 = 20e-12;
+const END_SAMPLE_S: f64 = 40e-12;
+
+/// Largest time step of the transient, about 5 ps. A 20 ps step read the reset up to 10 % short
+/// of a 1.25 ps run. A step of a round size makes ngspice 45 stop with 'Timestep too small' at the
+/// end of some runs, so it is stretched by an odd factor, as in the characteriser.
+const MAX_STEP_S: f64 = 5e-12 * 1.0137;
 const Q_LOAD_F: f64 = 5e-15;
 
 /// Slow parts of the current ramp and its largest time step. At 1 uA a 100 us the jump of x
@@ -30,10 +36,10 @@ const RAMP_STEP_S: f64 = 5e-9;
 const Q_SETTLED: f64 = 0.1;
 
 /// The last vector of the sequence runs on this long, so that a slow reset is still timed. A
-/// reset that is slower still is timed again in a run of this length with a coarser step.
+/// reset that is slower still is timed again in a run that may go on this long, and stops once x
+/// has fallen through V_peak.
 const RESET_TAIL_S: f64 = 10e-9;
 const LONG_TAIL_S: f64 = 2e-6;
-const LONG_STEP_S: f64 = 1e-9;
 
 #[derive(Debug, Clone, Copy)]
 pub struct Bias {
@@ -587,8 +593,9 @@ pub struct VectorEnd {
 }
 
 /// Writes the sequence deck. The last vector runs on for `tail_s` past its own length, and the
-/// time step is at most `step_s`.
-pub fn transient_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], vectors: &[Vec<bool>], tail_s: f64, step_s: f64) -> String {
+/// time step is at most `step_s`. With `stop_below`, the run stops once x falls below that level
+/// in the last vector.
+pub fn transient_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[String], vectors: &[Vec<bool>], tail_s: f64, step_s: f64, stop_below: Option<f64>) -> String {
     let vdd = setup.vdd;
     let mut out = bench_top(setup, netlist, cell, ports, &format!("{} input sequence", cell.name));
     for (bit, input) in cell.inputs.iter().enumerate() {
@@ -609,6 +616,9 @@ pub fn transient_deck(setup: &Setup, netlist: &Path, cell: &CellEntry, ports: &[
     // such as 2.8000000000000003e-8 a little off the step grid and gives up on a last step of 1e-23 s.
     let stop = ((vectors.len() as f64 * VECTOR_S + tail_s + step_s / 2.0) * 1e15).round() / 1e15;
     out += ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n";
+    if let Some(level) = stop_below {
+        writeln!(out, "stop when time > {:e} when v(x) < {level}", (vectors.len() - 1) as f64 * VECTOR_S + EDGE_S / 2.0).unwrap();
+    }
     writeln!(out, "tran {:e} {stop:e} 0 {step_s:e}", step_s / 2.0).unwrap();
     writeln!(out, "let supply = -(i(vvdd)*{vdd} + i(vvnmos)*{} + i(vvinv)*{} + i(vvbias)*{})/{vdd}", setup.bias.vnmos * vdd, setup.bias.vinv * vdd, setup.bias.vbias * vdd).unwrap();
     out += "wrdata sequence.txt v(q) supply v(x)\nquit\n.endc\n.end\n";
@@ -621,7 +631,7 @@ pub fn vector_ends(text: &str, vectors: &[Vec<bool>], vdd: f64) -> Result<Vec<Ve
     let wanted = expected(vectors);
     let mut ends = Vec::new();
     for (index, state) in vectors.iter().enumerate() {
-        let at = (index + 1) as f64 * VECTOR_S - 2.0 * MAX_STEP_S;
+        let at = (index + 1) as f64 * VECTOR_S - END_SAMPLE_S;
         let q = waves[0].at(at)?;
         let rail = if wanted[index] { vdd } else { 0.0 };
         ends.push(VectorEnd { state: state.clone(), expected: wanted[index], q, supply_current: waves[1].at(at)?, pass: (q - rail).abs() <= Q_SETTLED * vdd });
@@ -630,7 +640,7 @@ pub fn vector_ends(text: &str, vectors: &[Vec<bool>], vdd: f64) -> Result<Vec<Ve
 }
 
 pub fn run_transient(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<Vec<VectorEnd>> {
-    Ok(run_sequence(setup, run, netlist_text, cell, folder, RESET_TAIL_S, MAX_STEP_S)?.ends)
+    Ok(run_sequence(setup, run, netlist_text, cell, folder, RESET_TAIL_S, None)?.ends)
 }
 
 /// The sequence run: Q at each vector's end, and x over the whole run.
@@ -639,10 +649,10 @@ pub struct Sequence {
     pub x: Wave,
 }
 
-fn run_sequence(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, tail_s: f64, step_s: f64) -> Result<Sequence> {
+fn run_sequence(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, tail_s: f64, stop_below: Option<f64>) -> Result<Sequence> {
     let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
     let sequence = vectors(cell.inputs.len());
-    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence, tail_s, step_s);
+    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence, tail_s, MAX_STEP_S, stop_below);
     let tran_folder = folder.join("sequence");
     char::empty_folder(&tran_folder)?;
     std::fs::write(tran_folder.join("cell.spice"), &exposed)?;
@@ -705,13 +715,13 @@ impl Reset {
 pub fn run_reset(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path) -> Result<Reset> {
     let ((v_peak, _), (v_valley, i_valley)) = run_extremes(setup, run, netlist_text, cell, folder)?;
     let sequence = vectors(cell.inputs.len());
-    let first = run_sequence(setup, run, netlist_text, cell, folder, RESET_TAIL_S, MAX_STEP_S)?;
+    let first = run_sequence(setup, run, netlist_text, cell, folder, RESET_TAIL_S, None)?;
     let mut delays = reset_delays(&first.x, &sequence, v_peak, RESET_TAIL_S);
     let last = delays.last_mut().context("the sequence has no reset vector")?;
     let last_s = match last.1 {
         Some(time) => time,
         None => {
-            let long = run_sequence(setup, run, netlist_text, cell, &folder.join("long"), LONG_TAIL_S, LONG_STEP_S)?;
+            let long = run_sequence(setup, run, netlist_text, cell, &folder.join("long"), LONG_TAIL_S, Some(v_peak))?;
             let timed = reset_delays(&long.x, &sequence, v_peak, LONG_TAIL_S);
             timed.last().and_then(|(_, time)| *time).with_context(|| format!("x stays above V_peak ({v_peak:.3} V) for {:.0} ns after the last input falls", LONG_TAIL_S * 1e9))?
         }
@@ -726,7 +736,7 @@ pub fn run_reset(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: 
 pub fn run_reset_measure(setup: &Setup, run: &char::Settings, netlist_text: &str, cell: &CellEntry, folder: &Path, v_peak: f64) -> Result<f64> {
     let (exposed, ports) = expose(netlist_text, &cell.name, &["x", "y"])?;
     let sequence = vectors(cell.inputs.len());
-    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence, RESET_TAIL_S, MAX_STEP_S / 4.0);
+    let deck = transient_deck(setup, Path::new("cell.spice"), cell, &ports, &sequence, RESET_TAIL_S, MAX_STEP_S / 4.0, None);
 
     // the first input falls last, in the last vector
     let after = (sequence.len() as f64 - 1.5) * VECTOR_S;
@@ -1055,26 +1065,16 @@ pub fn run_resets(study: &Study) -> Result<Vec<ResetPoint>> {
             work.push((cell.clone(), netlist.clone(), corner.clone()));
         }
     }
-    let next = std::sync::atomic::AtomicUsize::new(0);
-    let found: std::sync::Mutex<Vec<Option<Result<Reset>>>> = std::sync::Mutex::new(work.iter().map(|_| None).collect());
-    std::thread::scope(|scope| {
-        for _ in 0..study.jobs.max(1) {
-            scope.spawn(|| loop {
-                let index = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                let Some((cell, netlist, corner)) = work.get(index) else { break };
-                eprintln!("egret loadline: reset of {} at {} {} V {} C", cell.name, corner.process, corner.vdd, corner.temp);
-                let setup = own_setup(&study.config, corner, &study.pdk_root);
-                let run = char::Settings { corner: corner.clone(), pdk_root: study.pdk_root.clone(), ngspice: study.ngspice.clone(), work: study.work.clone(), jobs: 1 };
-                let folder = study.work.join(&cell.name).join("reset").join(&corner.name);
-                let result = run_reset(&setup, &run, netlist, cell, &folder).with_context(|| format!("reset of {} at {}", cell.name, corner.name));
-                found.lock().unwrap()[index] = Some(result);
-            });
-        }
+    let found = char::in_parallel(&work, study.jobs, |(cell, netlist, corner)| {
+        eprintln!("egret loadline: reset of {} at {} {} V {} C", cell.name, corner.process, corner.vdd, corner.temp);
+        let setup = own_setup(&study.config, corner, &study.pdk_root);
+        let run = char::Settings { corner: corner.clone(), pdk_root: study.pdk_root.clone(), ngspice: study.ngspice.clone(), work: study.work.clone(), jobs: 1 };
+        let folder = study.work.join(&cell.name).join("reset").join(&corner.name);
+        run_reset(&setup, &run, netlist, cell, &folder).with_context(|| format!("reset of {} at {}", cell.name, corner.name))
     });
     let mut points = Vec::new();
-    for ((cell, _, corner), result) in work.into_iter().zip(found.into_inner().unwrap()) {
-        let reset = result.context("a reset run did not finish")??;
-        points.push(ResetPoint { cell, corner, reset });
+    for ((cell, _, corner), reset) in work.into_iter().zip(found) {
+        points.push(ResetPoint { cell, corner, reset: reset? });
     }
     Ok(points)
 }
@@ -1712,11 +1712,16 @@ mod tests {
 
     #[test]
     fn sequence_stops_in_few_digits() {
-        eprintln!("loadline: stop time of the sequence deck");
+        eprintln!("loadline: stop time and stop condition of the sequence deck");
         let cell = CellEntry { name: "cell".into(), inputs: vec!["A".into(), "B".into()], bench: "bench".into(), schematic: "cell.spice".into() };
         let setup = Setup { header: String::new(), vdd: 1.2, bias: Bias { vnmos: 0.65, vinv: 1.0, vbias: 1.0 }, step_v: 0.005 };
         let ports = vec!["A".to_string(), "B".to_string()];
-        let deck = transient_deck(&setup, Path::new("cell.spice"), &cell, &ports, &vectors(2), RESET_TAIL_S, MAX_STEP_S);
+        let deck = transient_deck(&setup, Path::new("cell.spice"), &cell, &ports, &vectors(2), RESET_TAIL_S, 20e-12, None);
         assert!(deck.contains("\ntran 1e-11 2.801e-8 0 2e-11\n"), "{deck}");
+        assert!(!deck.contains("stop when"), "{deck}");
+
+        // the long run stops once x falls below the level in the last vector, from the middle of its edge
+        let deck = transient_deck(&setup, Path::new("cell.spice"), &cell, &ports, &vectors(2), LONG_TAIL_S, 20e-12, Some(0.5));
+        assert!(deck.contains("\nstop when time > 1.6025e-8 when v(x) < 0.5\ntran "), "{deck}");
     }
 }

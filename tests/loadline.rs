@@ -64,12 +64,12 @@ fn reset_bench_times_the_reset_at_tt() {
 
 #[test]
 fn reset_bench_times_a_reset_longer_than_the_sequence() {
-    // ss, 1.08 V, -40 C takes hundreds of ns, so the time comes from the long run
+    // ss, 1.08 V, -40 C takes hundreds of ns, past the 10 ns tail, so the time comes from the long run
     let output = run_bench_at("reset-ss-cold", "cells/egret_ndrc2_x1.spice", &["--reset"], ("ss", 1.08, -40.0));
     let text = said(&output);
     assert!(output.status.success());
     let reset = figure(&text, "reset_ns");
-    assert!(reset.is_finite() && reset > 0.0, "{reset}");
+    assert!(reset.is_finite() && reset > 10.0 && reset < 2000.0, "{reset}");
 }
 
 #[test]
@@ -186,6 +186,6 @@ fn reset_agrees_with_a_second_run() {
     let (sequence, measure) = pair(text, "reset sequence ");
     let off = (sequence / measure - 1.0).abs();
     eprintln!("  reset: sequence {:.1} ps, ngspice measure at a quarter of the step {:.1} ps, {:.2} % off", sequence * 1e12, measure * 1e12, off * 100.0);
-    // the 20 ps step of the sequence reads about 5 % short of the 5 ps run at tt
-    assert!(measure > 0.0 && off <= 0.1);
+    // the 5 ps step of the sequence read 0.3 % short of the 1.25 ps run at tt
+    assert!(measure > 0.0 && off <= 0.02);
 }
