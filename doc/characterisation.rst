@@ -38,7 +38,7 @@ The corners are read from the specification's ``[[corner]]`` tables in ``signoff
 
 Resistor, capacitor and HBT models are the typical ones at every corner and the diode models follow the MOS corner, as in signoff's own decks.
 
-The library is meant to work from 1.08 to 1.32 V and from -40 to 125 °C with typical, slow and fast devices, and tt, ss and the planned ff corner (fast devices, 1.32 V, -40 °C) bound that range. ff is not characterised yet. egret_ndrc2_x1 and egret_ndrc4_x1 miss that range: on their schematics they fail to reset within a 2 ns vector with slow devices below 125 °C (except at 1.32 V and 25 °C) and with typical devices at -40 °C up to 1.2 V. At ss, 1.08 V, -40 °C, x stays above the NDR peak voltage for 558 ns in egret_ndrc2_x1 and 700 ns in egret_ndrc4_x1 after the last input falls (reset table of ``reports/loadline.md``, written at commit c0d8357). The load-line guide gives the cause.
+The library is meant to work from 1.08 to 1.32 V and from -40 to 125 °C with typical, slow and fast devices, and tt, ss and the planned ff corner (fast devices, 1.32 V, -40 °C) bound that range. ff is not characterised yet. egret_ndrc2_x1 and egret_ndrc4_x1 miss that range: on their schematics they fail to reset within a 2 ns vector with slow devices below 125 °C (except at 1.32 V and 25 °C) and with typical devices at -40 °C up to 1.2 V. At ss, 1.08 V, -40 °C, x stays above the NDR peak voltage for 790 ns in egret_ndrc2_x1 and 822 ns in egret_ndrc4_x1 after the last input falls (reset table of ``reports/loadline.md``, written at commit c54ea63). The load-line guide gives the cause.
 
 Measurement
 -----------

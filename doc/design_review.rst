@@ -285,7 +285,7 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - Open. A run with one worker, or a solution hint from the previous answer, would be tried next.
      - None yet (pending row cpsat_repeatability).
    * - 51
-     - With slow devices below 125 C the valley current collapses (0.34 nA at ss, 1.08 V, -40 C) and x needs 558 ns to reset.
+     - With slow devices below 125 C the valley current collapses (0.34 nA at ss, 1.08 V, -40 C) and x needs 790 ns to reset.
      - high
      - Open after three sizing attempts.
      - Signoff rows ``ndrc2_reset_time`` and ``ndrc4_reset_time``.

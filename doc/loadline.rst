@@ -66,7 +66,7 @@ The cells are meant to reset at every supply from 1.08 to 1.32 V and every tempe
    * - every reset
      - at most 1 ns, half a vector
 
-The last vector of the sequence runs on for 10 ns. A reset that takes longer is timed again in a run of 2 us with a 1 ns step, and the bench fails if x is still above V_peak after that.
+Every run of the sequence takes time steps of at most 5 ps. The last vector runs on for 10 ns. A reset that takes longer is timed again in a run of the same step that goes on for up to 2 us and stops once x falls through V_peak, and the bench fails if x is still above V_peak after 2 us.
 
 Corners and bias
 ----------------
@@ -106,7 +106,7 @@ Every figure meets its row at all five corners on the schematics. The table give
 
 The input sequence switches and holds correctly at tt and ss in both cells.
 
-Both cells fail to reset within a vector with slow devices below 125 °C (except at 1.32 V and 25 °C) and with typical devices at -40 °C up to 1.2 V. The reset row is unmet at 19 of its 54 points. At ss, 1.08 V, -40 °C the valley current is 0.34 nA, and x stays above V_peak for 558 ns in egret_ndrc2_x1 and 700 ns in egret_ndrc4_x1. The sequence goes wrong at -40 °C with slow devices at every supply and with typical devices up to 1.2 V, and at 25 °C with slow devices up to 1.2 V. With fast devices every reset is within 0.5 ns except at 1.08 V and -40 °C (1.03 and 1.18 ns). The valley lies between the switching of the NDR inverter, near VINV/2 plus half the threshold difference of NMOS1 and PMOS1, and the turn-on of PMOS2, whose threshold rises with its reverse body bias from the VDD-tied NWell. With cold, slow devices at 1.08 V the inverter switches before PMOS2 conducts, and in that gap both NMOS2 and PMOS2 are below threshold. The valley current then spans five decades over the range (0.34 nA to 32 uA at ff, 1.32 V, 125 °C), while the pull-up that must exceed it at the hot, fast end varies by only a few times. Widths, channel lengths and bias fractions within the structure of the cell moved the cold, slow valley current by at most a factor of about 70, which is still short by more than an order of magnitude: about 1.5 uA is needed to move 15 fF on x by 0.1 V in 1 ns. The figures are in the reset table of ``reports/loadline.md``. The static supply current at tt is 24 uA with every input low and 198 to 410 uA otherwise (0.24 to 0.49 mW), several times the 0.1 mW that a first simulation of the plan gave for a mixed state. This is the cost of a peak current of 455 uA, which the core PMOS must overcome to set the cell.
+Both cells fail to reset within a vector with slow devices below 125 °C (except at 1.32 V and 25 °C) and with typical devices at -40 °C up to 1.2 V. The reset row is unmet at 19 of its 54 points. At ss, 1.08 V, -40 °C the valley current is 0.34 nA, and x stays above V_peak for 790 ns in egret_ndrc2_x1 and 822 ns in egret_ndrc4_x1. The sequence goes wrong at -40 °C with slow devices at every supply and with typical devices up to 1.2 V, and at 25 °C with slow devices up to 1.2 V. With fast devices every reset is within 0.5 ns except at 1.08 V and -40 °C (1.11 and 1.23 ns). The valley lies between the switching of the NDR inverter, near VINV/2 plus half the threshold difference of NMOS1 and PMOS1, and the turn-on of PMOS2, whose threshold rises with its reverse body bias from the VDD-tied NWell. With cold, slow devices at 1.08 V the inverter switches before PMOS2 conducts, and in that gap both NMOS2 and PMOS2 are below threshold. The valley current then spans five decades over the range (0.34 nA to 32 uA at ff, 1.32 V, 125 °C), while the pull-up that must exceed it at the hot, fast end varies by only a few times. Widths, channel lengths and bias fractions within the structure of the cell moved the cold, slow valley current by at most a factor of about 70, which is still short by more than an order of magnitude: about 1.5 uA is needed to move 15 fF on x by 0.1 V in 1 ns. The figures are in the reset table of ``reports/loadline.md``. The static supply current at tt is 24 uA with every input low and 198 to 408 uA otherwise (0.24 to 0.49 mW), several times the 0.1 mW that a first simulation of the plan gave for a mixed state. This is the cost of a peak current of 455 uA, which the core PMOS must overcome to set the cell.
 
 Checks of the bench
 -------------------
@@ -133,8 +133,8 @@ The reset timer is tested on a synthetic x whose falls through V_peak are known:
      - operating point of the whole cell with x held by a voltage source, read through zero-volt sources in series with the drains of MC1 and MC2
      - 2%
    * - time of the last reset of the sequence at tt
-     - ngspice's own measure of the same edge and crossing, in a run at a quarter of the time step (5 ps)
-     - 10%
+     - ngspice's own measure of the same edge and crossing, in a run at a quarter of the time step (1.25 ps)
+     - 2%
    * - switching threshold V_M of the first buffer inverter
      - operating point of MB1N and MB1P alone, cut out of the schematic, with the input tied to the output
      - 2%

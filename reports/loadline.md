@@ -1,6 +1,6 @@
 # Load lines of the MOS-NDR C-elements
 
-Written by `egret loadline --config benches/loadline.toml --jobs 4 --out build/loadline --report build/reports/loadline.md` at commit 61b06fd196d3 with uncommitted changes. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
+Written by `egret loadline --config benches/loadline.toml --jobs 8 --out build/loadline --report build/reports/loadline.md` at commit c54ea63bc905. Each figure comes from DC sweeps of x on the schematic in 5 mV steps, in every input state. The limits are the rows of the specification, which binds tt and ss; ff, sf and fs are the study's own corners.
 
 ## Bias
 
@@ -115,60 +115,60 @@ The same sequence runs on the schematic at every crossing of process, supply and
 
 | cell | process | VDD (V) | temperature (C) | I_valley (uA) | V_valley | V_peak | longest reset in a vector (ns) | last reset (ns) | wrong vectors | met |
 |---|---|---|---|---|---|---|---|---|---|---|
-| egret_ndrc2_x1 | tt | 1.08 | -40 | 0.0104 | 0.617 | 0.508 | over 2 | 3.360 | 4, 5, 8 | no |
-| egret_ndrc2_x1 | tt | 1.08 | 25 | 0.1424 | 0.635 | 0.508 | 1.256 | 1.256 | none | no |
-| egret_ndrc2_x1 | tt | 1.08 | 125 | 2.5232 | 0.671 | 0.516 | 0.398 | 0.398 | none | yes |
-| egret_ndrc2_x1 | tt | 1.2 | -40 | 0.0415 | 0.698 | 0.562 | 1.889 | 1.889 | 4, 8 | no |
-| egret_ndrc2_x1 | tt | 1.2 | 25 | 0.4336 | 0.715 | 0.564 | 0.564 | 0.564 | none | yes |
-| egret_ndrc2_x1 | tt | 1.2 | 125 | 5.4649 | 0.752 | 0.576 | 0.267 | 0.267 | none | yes |
-| egret_ndrc2_x1 | tt | 1.32 | -40 | 0.1717 | 0.781 | 0.618 | 0.564 | 0.564 | none | yes |
-| egret_ndrc2_x1 | tt | 1.32 | 25 | 1.3285 | 0.798 | 0.621 | 0.319 | 0.319 | none | yes |
-| egret_ndrc2_x1 | tt | 1.32 | 125 | 11.0902 | 0.836 | 0.639 | 0.193 | 0.193 | none | yes |
-| egret_ndrc2_x1 | ss | 1.08 | -40 | 0.0003 | 0.599 | 0.519 | over 2 | 558.066 | 4, 5, 8 | no |
-| egret_ndrc2_x1 | ss | 1.08 | 25 | 0.0099 | 0.617 | 0.515 | over 2 | 4.157 | 4, 5, 8 | no |
-| egret_ndrc2_x1 | ss | 1.08 | 125 | 0.3778 | 0.650 | 0.515 | 0.914 | 0.914 | none | yes |
-| egret_ndrc2_x1 | ss | 1.2 | -40 | 0.0014 | 0.676 | 0.570 | over 2 | 30.294 | 4, 5, 8 | no |
-| egret_ndrc2_x1 | ss | 1.2 | 25 | 0.0318 | 0.694 | 0.567 | over 2 | 2.945 | 4, 5, 8 | no |
-| egret_ndrc2_x1 | ss | 1.2 | 125 | 0.9251 | 0.729 | 0.569 | 0.521 | 0.521 | none | yes |
-| egret_ndrc2_x1 | ss | 1.32 | -40 | 0.0067 | 0.758 | 0.620 | over 2 | 8.051 | 4, 5, 8 | no |
-| egret_ndrc2_x1 | ss | 1.32 | 25 | 0.1087 | 0.775 | 0.618 | 0.872 | 0.872 | none | yes |
-| egret_ndrc2_x1 | ss | 1.32 | 125 | 2.2768 | 0.811 | 0.625 | 0.333 | 0.333 | none | yes |
-| egret_ndrc2_x1 | ff | 1.08 | -40 | 0.1461 | 0.634 | 0.504 | 1.031 | 1.031 | none | no |
-| egret_ndrc2_x1 | ff | 1.08 | 25 | 1.1525 | 0.653 | 0.509 | 0.431 | 0.431 | none | yes |
-| egret_ndrc2_x1 | ff | 1.08 | 125 | 10.0718 | 0.692 | 0.528 | 0.221 | 0.221 | none | yes |
-| egret_ndrc2_x1 | ff | 1.2 | -40 | 0.5464 | 0.717 | 0.555 | 0.429 | 0.429 | none | yes |
-| egret_ndrc2_x1 | ff | 1.2 | 25 | 3.1516 | 0.735 | 0.572 | 0.260 | 0.260 | none | yes |
-| egret_ndrc2_x1 | ff | 1.2 | 125 | 18.5808 | 0.776 | 0.595 | 0.161 | 0.161 | none | yes |
-| egret_ndrc2_x1 | ff | 1.32 | -40 | 1.9710 | 0.801 | 0.627 | 0.240 | 0.240 | none | yes |
-| egret_ndrc2_x1 | ff | 1.32 | 25 | 7.8301 | 0.820 | 0.637 | 0.176 | 0.176 | none | yes |
-| egret_ndrc2_x1 | ff | 1.32 | 125 | 32.0001 | 0.863 | 0.665 | 0.123 | 0.123 | none | yes |
-| egret_ndrc4_x1 | tt | 1.08 | -40 | 0.0104 | 0.617 | 0.508 | over 2 | 7.546 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | tt | 1.08 | 25 | 0.1424 | 0.635 | 0.508 | 1.342 | 1.342 | none | no |
-| egret_ndrc4_x1 | tt | 1.08 | 125 | 2.5232 | 0.671 | 0.516 | 0.399 | 0.399 | none | yes |
-| egret_ndrc4_x1 | tt | 1.2 | -40 | 0.0415 | 0.698 | 0.562 | over 2 | 2.366 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | tt | 1.2 | 25 | 0.4336 | 0.715 | 0.564 | 0.597 | 0.597 | none | yes |
-| egret_ndrc4_x1 | tt | 1.2 | 125 | 5.4649 | 0.752 | 0.576 | 0.265 | 0.265 | none | yes |
-| egret_ndrc4_x1 | tt | 1.32 | -40 | 0.1717 | 0.781 | 0.618 | 0.655 | 0.655 | none | yes |
-| egret_ndrc4_x1 | tt | 1.32 | 25 | 1.3285 | 0.798 | 0.621 | 0.335 | 0.335 | none | yes |
-| egret_ndrc4_x1 | tt | 1.32 | 125 | 11.0902 | 0.836 | 0.639 | 0.189 | 0.189 | none | yes |
-| egret_ndrc4_x1 | ss | 1.08 | -40 | 0.0003 | 0.599 | 0.519 | over 2 | 700.479 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | ss | 1.08 | 25 | 0.0099 | 0.617 | 0.515 | over 2 | 6.532 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | ss | 1.08 | 125 | 0.3778 | 0.650 | 0.515 | 0.952 | 0.952 | none | yes |
-| egret_ndrc4_x1 | ss | 1.2 | -40 | 0.0014 | 0.676 | 0.570 | over 2 | 83.534 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | ss | 1.2 | 25 | 0.0318 | 0.694 | 0.567 | over 2 | 3.589 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | ss | 1.2 | 125 | 0.9251 | 0.729 | 0.569 | 0.539 | 0.539 | none | yes |
-| egret_ndrc4_x1 | ss | 1.32 | -40 | 0.0067 | 0.758 | 0.620 | over 2 | 5.494 | 8, 9, 10, 11, 16 | no |
-| egret_ndrc4_x1 | ss | 1.32 | 25 | 0.1087 | 0.775 | 0.618 | 1.030 | 1.030 | none | no |
-| egret_ndrc4_x1 | ss | 1.32 | 125 | 2.2768 | 0.811 | 0.625 | 0.341 | 0.341 | none | yes |
-| egret_ndrc4_x1 | ff | 1.08 | -40 | 0.1461 | 0.634 | 0.504 | 1.179 | 1.179 | none | no |
-| egret_ndrc4_x1 | ff | 1.08 | 25 | 1.1525 | 0.653 | 0.509 | 0.449 | 0.449 | none | yes |
-| egret_ndrc4_x1 | ff | 1.08 | 125 | 10.0718 | 0.692 | 0.528 | 0.219 | 0.219 | none | yes |
-| egret_ndrc4_x1 | ff | 1.2 | -40 | 0.5464 | 0.717 | 0.555 | 0.475 | 0.475 | none | yes |
-| egret_ndrc4_x1 | ff | 1.2 | 25 | 3.1516 | 0.735 | 0.572 | 0.269 | 0.269 | none | yes |
-| egret_ndrc4_x1 | ff | 1.2 | 125 | 18.5808 | 0.776 | 0.595 | 0.158 | 0.158 | none | yes |
-| egret_ndrc4_x1 | ff | 1.32 | -40 | 1.9710 | 0.801 | 0.627 | 0.257 | 0.257 | none | yes |
-| egret_ndrc4_x1 | ff | 1.32 | 25 | 7.8301 | 0.820 | 0.637 | 0.178 | 0.178 | none | yes |
-| egret_ndrc4_x1 | ff | 1.32 | 125 | 32.0001 | 0.863 | 0.665 | 0.118 | 0.118 | none | yes |
+| egret_ndrc2_x1 | tt | 1.08 | -40 | 0.0104 | 0.617 | 0.508 | over 2 | 15.908 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | tt | 1.08 | 25 | 0.1424 | 0.635 | 0.508 | 1.304 | 1.304 | none | no |
+| egret_ndrc2_x1 | tt | 1.08 | 125 | 2.5232 | 0.671 | 0.516 | 0.405 | 0.405 | none | yes |
+| egret_ndrc2_x1 | tt | 1.2 | -40 | 0.0415 | 0.698 | 0.562 | over 2 | 2.183 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | tt | 1.2 | 25 | 0.4336 | 0.715 | 0.564 | 0.593 | 0.593 | none | yes |
+| egret_ndrc2_x1 | tt | 1.2 | 125 | 5.4649 | 0.752 | 0.576 | 0.274 | 0.274 | none | yes |
+| egret_ndrc2_x1 | tt | 1.32 | -40 | 0.1717 | 0.781 | 0.618 | 0.625 | 0.625 | none | yes |
+| egret_ndrc2_x1 | tt | 1.32 | 25 | 1.3285 | 0.798 | 0.621 | 0.337 | 0.337 | none | yes |
+| egret_ndrc2_x1 | tt | 1.32 | 125 | 11.0902 | 0.836 | 0.639 | 0.199 | 0.199 | none | yes |
+| egret_ndrc2_x1 | ss | 1.08 | -40 | 0.0003 | 0.599 | 0.519 | over 2 | 790.444 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.08 | 25 | 0.0099 | 0.617 | 0.515 | over 2 | 14.466 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.08 | 125 | 0.3778 | 0.650 | 0.515 | 0.926 | 0.926 | none | yes |
+| egret_ndrc2_x1 | ss | 1.2 | -40 | 0.0014 | 0.676 | 0.570 | over 2 | 140.209 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.2 | 25 | 0.0318 | 0.694 | 0.567 | over 2 | 3.193 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.2 | 125 | 0.9251 | 0.729 | 0.569 | 0.533 | 0.533 | none | yes |
+| egret_ndrc2_x1 | ss | 1.32 | -40 | 0.0067 | 0.758 | 0.620 | over 2 | 10.947 | 4, 5, 8 | no |
+| egret_ndrc2_x1 | ss | 1.32 | 25 | 0.1087 | 0.775 | 0.618 | 0.955 | 0.955 | none | yes |
+| egret_ndrc2_x1 | ss | 1.32 | 125 | 2.2768 | 0.811 | 0.625 | 0.343 | 0.343 | none | yes |
+| egret_ndrc2_x1 | ff | 1.08 | -40 | 0.1461 | 0.634 | 0.504 | 1.106 | 1.106 | none | no |
+| egret_ndrc2_x1 | ff | 1.08 | 25 | 1.1525 | 0.653 | 0.509 | 0.445 | 0.445 | none | yes |
+| egret_ndrc2_x1 | ff | 1.08 | 125 | 10.0718 | 0.692 | 0.528 | 0.226 | 0.226 | none | yes |
+| egret_ndrc2_x1 | ff | 1.2 | -40 | 0.5464 | 0.717 | 0.555 | 0.455 | 0.455 | none | yes |
+| egret_ndrc2_x1 | ff | 1.2 | 25 | 3.1516 | 0.735 | 0.572 | 0.271 | 0.271 | none | yes |
+| egret_ndrc2_x1 | ff | 1.2 | 125 | 18.5808 | 0.776 | 0.595 | 0.166 | 0.166 | none | yes |
+| egret_ndrc2_x1 | ff | 1.32 | -40 | 1.9710 | 0.801 | 0.627 | 0.254 | 0.254 | none | yes |
+| egret_ndrc2_x1 | ff | 1.32 | 25 | 7.8301 | 0.820 | 0.637 | 0.183 | 0.183 | none | yes |
+| egret_ndrc2_x1 | ff | 1.32 | 125 | 32.0001 | 0.863 | 0.665 | 0.127 | 0.127 | none | yes |
+| egret_ndrc4_x1 | tt | 1.08 | -40 | 0.0104 | 0.617 | 0.508 | over 2 | 18.506 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | tt | 1.08 | 25 | 0.1424 | 0.635 | 0.508 | 1.385 | 1.385 | none | no |
+| egret_ndrc4_x1 | tt | 1.08 | 125 | 2.5232 | 0.671 | 0.516 | 0.404 | 0.404 | none | yes |
+| egret_ndrc4_x1 | tt | 1.2 | -40 | 0.0415 | 0.698 | 0.562 | over 2 | 2.605 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | tt | 1.2 | 25 | 0.4336 | 0.715 | 0.564 | 0.617 | 0.617 | none | yes |
+| egret_ndrc4_x1 | tt | 1.2 | 125 | 5.4649 | 0.752 | 0.576 | 0.270 | 0.270 | none | yes |
+| egret_ndrc4_x1 | tt | 1.32 | -40 | 0.1717 | 0.781 | 0.618 | 0.696 | 0.696 | none | yes |
+| egret_ndrc4_x1 | tt | 1.32 | 25 | 1.3285 | 0.798 | 0.621 | 0.344 | 0.344 | none | yes |
+| egret_ndrc4_x1 | tt | 1.32 | 125 | 11.0902 | 0.836 | 0.639 | 0.193 | 0.193 | none | yes |
+| egret_ndrc4_x1 | ss | 1.08 | -40 | 0.0003 | 0.599 | 0.519 | over 2 | 821.625 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.08 | 25 | 0.0099 | 0.617 | 0.515 | over 2 | 17.220 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.08 | 125 | 0.3778 | 0.650 | 0.515 | 0.963 | 0.963 | none | yes |
+| egret_ndrc4_x1 | ss | 1.2 | -40 | 0.0014 | 0.676 | 0.570 | over 2 | 163.692 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.2 | 25 | 0.0318 | 0.694 | 0.567 | over 2 | 3.834 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.2 | 125 | 0.9251 | 0.729 | 0.569 | 0.548 | 0.548 | none | yes |
+| egret_ndrc4_x1 | ss | 1.32 | -40 | 0.0067 | 0.758 | 0.620 | over 2 | 17.090 | 8, 9, 10, 11, 16 | no |
+| egret_ndrc4_x1 | ss | 1.32 | 25 | 0.1087 | 0.775 | 0.618 | 1.094 | 1.094 | none | no |
+| egret_ndrc4_x1 | ss | 1.32 | 125 | 2.2768 | 0.811 | 0.625 | 0.348 | 0.348 | none | yes |
+| egret_ndrc4_x1 | ff | 1.08 | -40 | 0.1461 | 0.634 | 0.504 | 1.234 | 1.234 | none | no |
+| egret_ndrc4_x1 | ff | 1.08 | 25 | 1.1525 | 0.653 | 0.509 | 0.459 | 0.459 | none | yes |
+| egret_ndrc4_x1 | ff | 1.08 | 125 | 10.0718 | 0.692 | 0.528 | 0.221 | 0.221 | none | yes |
+| egret_ndrc4_x1 | ff | 1.2 | -40 | 0.5464 | 0.717 | 0.555 | 0.492 | 0.492 | none | yes |
+| egret_ndrc4_x1 | ff | 1.2 | 25 | 3.1516 | 0.735 | 0.572 | 0.275 | 0.275 | none | yes |
+| egret_ndrc4_x1 | ff | 1.2 | 125 | 18.5808 | 0.776 | 0.595 | 0.160 | 0.160 | none | yes |
+| egret_ndrc4_x1 | ff | 1.32 | -40 | 1.9710 | 0.801 | 0.627 | 0.268 | 0.268 | none | yes |
+| egret_ndrc4_x1 | ff | 1.32 | 25 | 7.8301 | 0.820 | 0.637 | 0.183 | 0.183 | none | yes |
+| egret_ndrc4_x1 | ff | 1.32 | 125 | 32.0001 | 0.863 | 0.665 | 0.120 | 0.120 | none | yes |
 
 The row is unmet at 19 of 54 points.
 
@@ -181,30 +181,30 @@ egret_ndrc2_x1:
 | state | Q | current (uA) | power (uW) |
 |---|---|---|---|
 | A0 B0 | 0 | 23.85 | 28.6 |
-| A1 B0 | 0 | 308.57 | 370.3 |
-| A1 B1 | 1 | 406.87 | 488.2 |
-| A0 B1 | 1 | 237.25 | 284.7 |
-| A0 B1 | 0 | 308.57 | 370.3 |
-| A1 B0 | 1 | 237.25 | 284.7 |
+| A1 B0 | 0 | 308.26 | 369.9 |
+| A1 B1 | 1 | 407.64 | 489.2 |
+| A0 B1 | 1 | 237.42 | 284.9 |
+| A0 B1 | 0 | 308.26 | 369.9 |
+| A1 B0 | 1 | 237.42 | 284.9 |
 
 egret_ndrc4_x1:
 
 | state | Q | current (uA) | power (uW) |
 |---|---|---|---|
 | A0 B0 C0 D0 | 0 | 23.94 | 28.7 |
-| A1 B0 C0 D0 | 0 | 232.64 | 279.2 |
-| A1 B1 C0 D0 | 0 | 321.97 | 386.4 |
-| A1 B1 C1 D0 | 0 | 341.47 | 409.8 |
-| A1 B1 C1 D1 | 1 | 409.59 | 491.5 |
-| A0 B1 C1 D1 | 1 | 251.43 | 301.7 |
-| A0 B0 C1 D1 | 1 | 243.62 | 292.3 |
-| A0 B0 C0 D1 | 1 | 197.81 | 237.4 |
-| A0 B0 C0 D1 | 0 | 232.64 | 279.2 |
-| A0 B0 C1 D1 | 0 | 321.97 | 386.4 |
-| A0 B1 C1 D1 | 0 | 341.47 | 409.8 |
-| A1 B1 C1 D0 | 1 | 251.43 | 301.7 |
-| A1 B1 C0 D0 | 1 | 243.62 | 292.3 |
-| A1 B0 C0 D0 | 1 | 197.81 | 237.4 |
+| A1 B0 C0 D0 | 0 | 232.63 | 279.2 |
+| A1 B1 C0 D0 | 0 | 321.96 | 386.4 |
+| A1 B1 C1 D0 | 0 | 341.45 | 409.7 |
+| A1 B1 C1 D1 | 1 | 408.48 | 490.2 |
+| A0 B1 C1 D1 | 1 | 251.46 | 301.8 |
+| A0 B0 C1 D1 | 1 | 243.65 | 292.4 |
+| A0 B0 C0 D1 | 1 | 197.84 | 237.4 |
+| A0 B0 C0 D1 | 0 | 232.63 | 279.2 |
+| A0 B0 C1 D1 | 0 | 321.96 | 386.4 |
+| A0 B1 C1 D1 | 0 | 341.45 | 409.7 |
+| A1 B1 C1 D0 | 1 | 251.46 | 301.8 |
+| A1 B1 C0 D0 | 1 | 243.65 | 292.4 |
+| A1 B0 C0 D0 | 1 | 197.84 | 237.4 |
 
 ## Cross-check at tt
 
@@ -220,9 +220,9 @@ The static currents of the all-low and all-high states, where the cell has one o
 | cell | state | sequence (uA) | operating point (uA) |
 |---|---|---|---|
 | egret_ndrc2_x1 | all low | 23.85 | 23.85 |
-| egret_ndrc2_x1 | all high | 406.87 | 407.64 |
+| egret_ndrc2_x1 | all high | 407.64 | 407.64 |
 | egret_ndrc4_x1 | all low | 23.94 | 23.94 |
-| egret_ndrc4_x1 | all high | 409.59 | 408.49 |
+| egret_ndrc4_x1 | all high | 408.48 | 408.49 |
 
 The pull-up current in the state of peak_ratio is read again from two operating points of the whole cell, with x held at V_peak and at V_valley, through zero-volt sources in series with the drains of MC1 and MC2. The threshold of the first buffer inverter is the operating point of MB1N and MB1P alone (cut out of the schematic) with the input tied to the output.
 
