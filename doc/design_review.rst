@@ -288,7 +288,7 @@ A later review read the landed characteriser, load-line study, QA decks and bloc
      - With slow devices below 125 C the valley current collapses (0.34 nA at ss, 1.08 V, -40 C) and x needs 790 ns to reset.
      - high
      - Open after three sizing attempts.
-     - Signoff rows ``ndrc2_reset_time`` and ``ndrc4_reset_time``.
+     - Signoff rows ``ndrc2_reset_time``, ``ndrc4_reset_time``; ``reset_agrees_with_a_second_run``.
    * - 52
      - The time step followed the input ramp up to 20 ps, so egret_buf_x2's 36 ps output edge at 0.001 pF read 11 % long.
      - medium
